@@ -1,0 +1,3 @@
+from gonsa.cli import main
+
+raise SystemExit(main())

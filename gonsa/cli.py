@@ -1,0 +1,59 @@
+import argparse
+import importlib
+import sys
+import traceback
+from pathlib import Path
+
+
+def run_check_layout(arguments):
+    from gonsa.layout_check import check_layout
+
+    try:
+        report = check_layout(arguments.gds, arguments.cell)
+    except Exception:
+        # a crash is a failed check, so the verdict line still ends the output
+        traceback.print_exc()
+        print("check-layout: FAIL")
+        return 2
+    for line in report.lines():
+        print(line)
+    return 0 if report.passed else 1
+
+
+def add_check_layout(commands):
+    command = commands.add_parser(
+        "check-layout",
+        help="check the common-centroid input-pair array of a GDS",
+    )
+    command.add_argument("gds", type=Path, help="GDS file")
+    command.add_argument("--cell", default="input_pair", help="top cell of the array (default input_pair)")
+    command.set_defaults(handler=run_check_layout)
+
+
+STAGES = {
+    "layout": ("gonsa.layout", "draw the device cells with Magic and place the array with KLayout"),
+    "schematic": ("gonsa.schematic", "write the xschem schematic of a cell and netlist it"),
+}
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="gonsa")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+    add_check_layout(commands)
+    for name, (_, summary) in STAGES.items():
+        commands.add_parser(name, help=summary)
+    return parser
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # stages parse their own options
+    if argv and argv[0] in STAGES:
+        module = importlib.import_module(STAGES[argv[0]][0])
+        return module.main(argv[1:])
+
+    arguments = build_parser().parse_args(argv)
+    code = arguments.handler(arguments)
+    sys.stdout.flush()
+    return code

@@ -1,0 +1,482 @@
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+CONDUCTORS = {
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+}
+CONTACTS = [
+    ("tap", "licon"),
+    ("poly", "licon"),
+    ("licon", "li"),
+    ("li", "mcon"),
+    ("mcon", "met1"),
+    ("met1", "via"),
+    ("via", "met2"),
+    ("met2", "via2"),
+    ("via2", "met3"),
+]
+LABEL_LAYERS = {
+    (67, 5): "li",
+    (68, 5): "met1",
+    (68, 16): "met1",
+    (69, 5): "met2",
+    (69, 16): "met2",
+    (70, 5): "met3",
+    (70, 16): "met3",
+}
+DIFF = (65, 20)
+NSDM = (93, 44)
+NWELL = (64, 20)
+PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VDD", "VSS")
+KINDS = {"INP": "A", "INN": "B", "VDD": "dummy"}
+TOLERANCE_NM = 5
+GDS_HEADER = b"\x00\x06\x00\x02"
+POSITIONS_SHOWN = 4
+
+
+class CheckStopped(Exception):
+    pass
+
+
+@dataclass
+class Gate:
+    polygon: db.Polygon
+    kind: str
+
+    @property
+    def box(self):
+        return self.polygon.bbox()
+
+
+@dataclass
+class Label:
+    text: str
+    layer: tuple
+    point: db.Point
+
+
+@dataclass
+class LayoutCheck:
+    path: Path
+    cell: str
+    figures: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures
+
+    def lines(self):
+        verdict = "PASS" if self.passed else "FAIL"
+        return (
+            self.figures
+            + [f"fail: {reason}" for reason in self.failures]
+            + [f"check-layout: {verdict}"]
+        )
+
+
+class Geometry:
+    def __init__(self, dbu):
+        self.dbu = Fraction(dbu).limit_denominator(10**9)
+
+    def um(self, value):
+        return f"{float(value * self.dbu):.3f}"
+
+    def nm(self, value):
+        return value * self.dbu * 1000
+
+    def point(self, point):
+        return f"({self.um(point.x)}, {self.um(point.y)})"
+
+    def centre(self, box):
+        return f"({self.um(Fraction(box.left + box.right, 2))}, {self.um(Fraction(box.bottom + box.top, 2))})"
+
+
+def check_layout(path, cell="input_pair"):
+    report = LayoutCheck(Path(path), cell)
+    report.figures.append(f"check-layout: {path}, cell {cell}")
+    try:
+        _check(report)
+    except CheckStopped as stop:
+        report.failures.append(str(stop))
+    return report
+
+
+def _check(report):
+    layout, top = _read(report.path, report.cell)
+    geometry = Geometry(layout.dbu)
+    labels, ignored = _top_labels(layout, top)
+    if ignored:
+        report.figures.append(f"labels in subcells, ignored: {ignored}")
+    top.flatten(-1, True)
+
+    for name, layer in (("poly", CONDUCTORS["poly"]), ("diff", DIFF)):
+        if _region(layout, top, layer).is_empty():
+            raise CheckStopped(f"no {name} {_layer_name(layer)} shapes in cell {report.cell}")
+
+    nets = _extract(layout, top)
+    _check_labels(report, geometry, labels, nets)
+    gates = _classify(report, geometry, nets)
+    if not gates:
+        raise CheckStopped(f"no gates (poly 66/20 AND diff 65/20) on a net in cell {report.cell}")
+
+    _check_centroids(report, geometry, gates)
+    _check_ring(report, layout, top, nets, gates)
+    _check_dummies(report, geometry, gates)
+
+
+def _read(path, cell):
+    if not path.is_file():
+        raise CheckStopped(f"GDS file {path} does not exist")
+    with open(path, "rb") as stream:
+        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise CheckStopped(f"{path} is not a GDS file (no HEADER record at the start)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckStopped(f"cannot read GDS file {path}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        names = sorted(each.name for each in layout.each_cell())
+        shown = ", ".join(names[:8]) if names else "none"
+        raise CheckStopped(f"cell {cell} not found in {path} (cells: {shown})")
+    return layout, top
+
+
+def _layer_name(layer):
+    return f"{layer[0]}/{layer[1]}"
+
+
+def _region(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def _top_labels(layout, top):
+    labels = []
+    ignored = 0
+    for layer in LABEL_LAYERS:
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            labels.append(Label(text.string, layer, db.Point(text.trans.disp.x, text.trans.disp.y)))
+
+        # subcell labels would name nets after flattening, but ports are labelled in the top cell only
+        for each in layout.each_cell():
+            if each.cell_index() != top.cell_index():
+                shapes = each.shapes(index)
+                ignored += sum(1 for _ in shapes.each(db.Shapes.STexts))
+                shapes.clear()
+    return labels, ignored
+
+
+@dataclass
+class Net:
+    labels: set
+    label_shapes: list
+    gates: list
+    taps: list
+
+
+def _extract(layout, top):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    regions = {
+        name: l2n.make_layer(layout.layer(*layer), name) for name, layer in CONDUCTORS.items()
+    }
+    diff = l2n.make_layer(layout.layer(*DIFF), "diff")
+    gate = regions["poly"] & diff
+    l2n.register(gate, "gate")
+    texts = {
+        layer: l2n.make_text_layer(layout.layer(*layer), f"label_{layer[0]}_{layer[1]}")
+        for layer in LABEL_LAYERS
+    }
+
+    for region in regions.values():
+        l2n.connect(region)
+    l2n.connect(gate)
+    for lower, upper in CONTACTS:
+        l2n.connect(regions[lower], regions[upper])
+    l2n.connect(gate, regions["poly"])
+    for layer, text in texts.items():
+        l2n.connect(regions[LABEL_LAYERS[layer]], text)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    nets = []
+    if circuit is None:
+        return nets
+    for net in circuit.each_net():
+        label_shapes = []
+        for layer, text in texts.items():
+            for shape in l2n.shapes_of_net(net, text, True).each():
+                point = db.Point(shape.trans.disp.x, shape.trans.disp.y)
+                label_shapes.append(Label(shape.string, layer, point))
+        gates = list(l2n.shapes_of_net(net, gate, True).merged().each())
+        taps = list(l2n.shapes_of_net(net, regions["tap"], True).merged().each())
+        if label_shapes or gates or taps:
+            labels = {each.text for each in label_shapes}
+            nets.append(Net(labels, label_shapes, gates, taps))
+    return nets
+
+
+def _check_labels(report, geometry, labels, nets):
+    for port in ("INP", "INN"):
+        if not any(label.text == port for label in labels):
+            raise CheckStopped(f"no {port} label in cell {report.cell} on the label layers")
+
+    attached = {(each.text, each.layer, each.point.x, each.point.y) for net in nets for each in net.label_shapes}
+    for label in labels:
+        if (label.text, label.layer, label.point.x, label.point.y) not in attached:
+            metal = LABEL_LAYERS[label.layer]
+            report.failures.append(
+                f"label {label.text} on {_layer_name(label.layer)} at {geometry.point(label.point)} um "
+                f"sits on no {metal} shape"
+            )
+
+    for port in PORTS:
+        count = sum(1 for net in nets if port in net.labels)
+        if count > 1:
+            report.failures.append(f"label {port} names {count} separate nets")
+    for net in nets:
+        ports = sorted(net.labels & set(PORTS))
+        if len(ports) > 1:
+            report.failures.append(f"one net carries the labels {', '.join(ports)}")
+
+
+def _net_name(net):
+    ports = sorted(net.labels & set(PORTS))
+    if len(ports) == 1:
+        return ports[0]
+    if ports:
+        return " and ".join(ports)
+    return None
+
+
+def _classify(report, geometry, nets):
+    gates = []
+    for net in nets:
+        if not net.gates:
+            continue
+        name = _net_name(net)
+        kind = KINDS.get(name)
+        if kind is not None:
+            gates.extend(Gate(polygon, kind) for polygon in net.gates)
+            continue
+
+        if name is None and net.labels:
+            where = f"on net {', '.join(sorted(net.labels))}"
+        elif name is None:
+            where = "on an unlabelled net"
+        else:
+            where = f"on net {name}"
+        positions = ", ".join(geometry.centre(polygon.bbox()) for polygon in net.gates[:POSITIONS_SHOWN])
+        more = len(net.gates) - POSITIONS_SHOWN
+        tail = f" and {more} more" if more > 0 else ""
+        noun = "gate" if len(net.gates) == 1 else "gates"
+        report.failures.append(
+            f"{len(net.gates)} {noun} {where}, not INP, INN or VDD, at {positions} um{tail}"
+        )
+    return gates
+
+
+def _moments(polygon):
+    area2 = 0
+    moment_x = 0
+    moment_y = 0
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
+    for number, points in enumerate(contours):
+        cross_sum = 0
+        x_sum = 0
+        y_sum = 0
+        for here, there in zip(points, points[1:] + points[:1]):
+            cross = here.x * there.y - there.x * here.y
+            cross_sum += cross
+            x_sum += (here.x + there.x) * cross
+            y_sum += (here.y + there.y) * cross
+
+        # hull counts positive and holes negative whatever the stored orientation
+        sign = 1 if (cross_sum > 0) == (number == 0) else -1
+        area2 += sign * cross_sum
+        moment_x += sign * x_sum
+        moment_y += sign * y_sum
+    return area2, moment_x, moment_y
+
+
+def _centroid(polygons):
+    area2 = 0
+    moment_x = 0
+    moment_y = 0
+    for polygon in polygons:
+        a, x, y = _moments(polygon)
+        area2 += a
+        moment_x += x
+        moment_y += y
+    return Fraction(area2, 2), Fraction(moment_x, 3 * area2), Fraction(moment_y, 3 * area2)
+
+
+def _check_centroids(report, geometry, gates):
+    centroids = {}
+    areas = {}
+    for kind, net in (("A", "INP"), ("B", "INN"), ("dummy", "VDD")):
+        title = f"{kind} gates ({net})"
+        polygons = [gate.polygon for gate in gates if gate.kind == kind]
+        if not polygons:
+            report.figures.append(f"{title}: 0")
+            if kind != "dummy":
+                report.failures.append(f"no {kind} gates: no gate sits on the {net} net")
+            continue
+        area, x, y = _centroid(polygons)
+        area_um2 = float(area * geometry.dbu * geometry.dbu)
+        line = f"{title}: {len(polygons)}, area {area_um2:.3f} um2"
+        if kind != "dummy":
+            line += f", centroid ({geometry.um(x)}, {geometry.um(y)}) um"
+            centroids[kind] = (x, y)
+            areas[kind] = area
+        report.figures.append(line)
+
+    if len(centroids) < 2:
+        return
+
+    # a missing finger near the centre moves no centroid, so the areas are compared as well
+    if areas["A"] != areas["B"]:
+        report.failures.append(
+            f"A and B gate areas differ: A {float(areas['A'] * geometry.dbu**2):.3f} um2, "
+            f"B {float(areas['B'] * geometry.dbu**2):.3f} um2"
+        )
+    dx = geometry.nm(centroids["A"][0] - centroids["B"][0])
+    dy = geometry.nm(centroids["A"][1] - centroids["B"][1])
+    difference = f"dx = {float(dx):+.3f} nm, dy = {float(dy):+.3f} nm"
+    report.figures.append(f"centroid A - B: {difference} (limit {TOLERANCE_NM} nm)")
+    if abs(dx) > TOLERANCE_NM or abs(dy) > TOLERANCE_NM:
+        report.failures.append(f"A and B centroids differ by more than {TOLERANCE_NM} nm: {difference}")
+
+
+def _check_ring(report, layout, top, nets, gates):
+    pair = db.Region([gate.polygon for gate in gates if gate.kind in ("A", "B")])
+    if pair.is_empty():
+        return
+
+    missing = [
+        f"{name} {_layer_name(layer)}"
+        for name, layer in (("tap", CONDUCTORS["tap"]), ("nsdm", NSDM), ("nwell", NWELL))
+        if _region(layout, top, layer).is_empty()
+    ]
+    rings = []
+    if missing:
+        report.failures.append(f"no n-tap ring: no {' or '.join(missing)} shapes in cell {report.cell}")
+    else:
+        nwell = _region(layout, top, NWELL).merged()
+        ntap = (_region(layout, top, CONDUCTORS["tap"]) & _region(layout, top, NSDM)).merged().inside(nwell)
+        for polygon in ntap.each():
+            for hole in range(polygon.holes()):
+                inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+                if pair.not_inside(inside).is_empty():
+                    rings.append(polygon)
+                    break
+
+    names = []
+    for ring in rings:
+        owner = next((net for net in nets if not db.Region(net.taps).interacting(db.Region(ring)).is_empty()), None)
+        names.append(_net_name(owner) if owner else None)
+    tied = ", ".join(name or "unlabelled" for name in names)
+    report.figures.append(f"closed n-tap rings around the pair: {len(rings)}" + (f" (net {tied})" if rings else ""))
+    if not rings and not missing:
+        report.failures.append(
+            "no closed n-tap ring (tap 65/44 AND nsdm 93/44 inside nwell 64/20) has a hole that holds every A and B gate"
+        )
+    if rings and "VDD" not in names:
+        report.failures.append(f"the n-tap ring around the pair is not tied to VDD (net {tied})")
+
+
+def _rows(gates):
+    rows = []
+    for gate in sorted(gates, key=lambda each: each.box.bottom):
+        if rows and gate.box.bottom < rows[-1]["top"]:
+            rows[-1]["gates"].append(gate)
+            rows[-1]["top"] = max(rows[-1]["top"], gate.box.top)
+        else:
+            rows.append({"gates": [gate], "bottom": gate.box.bottom, "top": gate.box.top})
+    return rows
+
+
+def _row_name(geometry, rows, number):
+    row = rows[number]
+    return f"row {number + 1} from the bottom (y {geometry.um(row['bottom'])} to {geometry.um(row['top'])} um)"
+
+
+def _check_dummies(report, geometry, gates):
+    rows = _rows(gates)
+    active = [number for number, row in enumerate(rows) if any(gate.kind != "dummy" for gate in row["gates"])]
+    if not active:
+        return
+
+    ended = 0
+    for number in active:
+        row = rows[number]["gates"]
+        left = min(gate.box.left for gate in row)
+        right = max(gate.box.right for gate in row)
+        ends = [("leftmost", [g for g in row if g.box.left == left]), ("rightmost", [g for g in row if g.box.right == right])]
+        good = True
+        for side, end in ends:
+            for gate in end:
+                if gate.kind != "dummy":
+                    good = False
+                    report.failures.append(
+                        f"{_row_name(geometry, rows, number)}: the {side} gate at "
+                        f"{geometry.centre(gate.box)} um is {gate.kind}, not a dummy"
+                    )
+        ended += good
+    report.figures.append(f"active rows with a dummy at both ends: {ended} of {len(active)}")
+
+    pair = [gate for gate in gates if gate.kind != "dummy"]
+    left = min(gate.box.left for gate in pair)
+    right = max(gate.box.right for gate in pair)
+    for side, outer, number in (("above", active[-1], active[-1] + 1), ("below", active[0], active[0] - 1)):
+        if number < 0 or number >= len(rows):
+            report.figures.append(f"dummy row {side}: none")
+            report.failures.append(f"no dummy row {side} {_row_name(geometry, rows, outer)}")
+            continue
+        row = rows[number]["gates"]
+        row_left = min(gate.box.left for gate in row)
+        row_right = max(gate.box.right for gate in row)
+        report.figures.append(
+            f"dummy row {side}: {len(row)} gates, x {geometry.um(row_left)} to {geometry.um(row_right)} um"
+        )
+        if row_left > left or row_right < right:
+            report.failures.append(
+                f"the dummy {_row_name(geometry, rows, number)} spans x {geometry.um(row_left)} to "
+                f"{geometry.um(row_right)} um, short of the active gates at x {geometry.um(left)} to {geometry.um(right)} um"
+            )
+
+        # a full extent can still hide a missing unit, so every active column needs a dummy gate
+        bare = sorted(
+            {
+                (gate.box.left, gate.box.right)
+                for gate in pair
+                if not any(dummy.box.left < gate.box.right and dummy.box.right > gate.box.left for dummy in row)
+            }
+        )
+        if bare:
+            shown = ", ".join(f"{geometry.um(a)} to {geometry.um(b)}" for a, b in bare[:POSITIONS_SHOWN])
+            more = f" and {len(bare) - POSITIONS_SHOWN} more" if len(bare) > POSITIONS_SHOWN else ""
+            report.failures.append(
+                f"the dummy {_row_name(geometry, rows, number)} has no gate over the active gates at x {shown} um{more}"
+            )

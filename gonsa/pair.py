@@ -1,0 +1,27 @@
+from dataclasses import dataclass
+
+MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+@dataclass(frozen=True)
+class PairArray:
+    rows: int = 10
+    columns: int = 20
+    finger_width: float = 5.0
+    length: float = 0.35
+    fingers: int = 2
+
+    @property
+    def units_per_device(self):
+        return self.rows * self.columns // 2
+
+    @property
+    def dummies(self):
+        return 2 * (self.columns + 2) + 2 * self.rows
+
+    @property
+    def unit_width(self):
+        return self.finger_width * self.fingers
+
+
+ARRAY = PairArray()

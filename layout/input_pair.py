@@ -1,0 +1,281 @@
+import argparse
+import sys
+
+import klayout.db as db
+
+from gonsa.pair import ARRAY
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+PINS = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+
+TRACK_WIDTH = 0.5
+VIA1_PAD = 0.32
+BUS_WIDTH = 0.6
+BUS_PITCH = 1.1
+RING_WIDTH = 0.5
+ROW_GAP = 0.3
+
+# track centres above the unit's origin: source and drains over the channel, gates above it
+OVER_CHANNEL = {"TAIL": 1.2, "D1": 2.2, "D2": 3.2, "VDD": 4.2}
+GATE_TRACKS = {"INP": 6.25, "INN": 6.95}
+
+# n-tap strip between rows keeps every p-diffusion within the latch-up distance of a tap
+TAP_STRIP = (6.25, 6.75)
+
+
+def unit_kind(row, column):
+    if (row + column // 2) % 2 == 0:
+        return "A"
+    return "B"
+
+
+def placement(rows, columns):
+    kinds = {}
+    for row in range(rows):
+        for column in range(columns):
+            kinds[(row, column)] = unit_kind(row, column)
+    return kinds
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, x, y))
+        self.box(PINS[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def via1(self, x, y):
+        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        half = VIA1_PAD / 2
+        self.box(MET1, x - half, y - half, x + half, y + half)
+        self.box(MET2, x - half, y - half, x + half, y + half)
+
+    def via2(self, x, y):
+        self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+    def contact_row(self, cut, size, pitch, start, stop, fixed, horizontal):
+        count = int((stop - start - size) // pitch) + 1
+        offset = start + (stop - start - size - (count - 1) * pitch) / 2
+        for step in range(count):
+            low = offset + step * pitch
+            if horizontal:
+                self.box(cut, low, fixed - size / 2, low + size, fixed + size / 2)
+            else:
+                self.box(cut, fixed - size / 2, low, fixed + size / 2, low + size)
+
+    def ring(self, implant, outer, width, implant_margin):
+        left, bottom, right, top = outer
+        sides = [
+            (left, bottom, right, bottom + width),
+            (left, top - width, right, top),
+            (left, bottom, left + width, top),
+            (right - width, bottom, right, top),
+        ]
+        for side in sides:
+            self.box(TAP, *side)
+            self.box(LI, *side)
+            self.box(MET1, *side)
+        self.box(implant, left - implant_margin, bottom - implant_margin,
+                 right + implant_margin, bottom + width + implant_margin)
+        self.box(implant, left - implant_margin, top - width - implant_margin,
+                 right + implant_margin, top + implant_margin)
+        self.box(implant, left - implant_margin, bottom - implant_margin,
+                 left + width + implant_margin, top + implant_margin)
+        self.box(implant, right - width - implant_margin, bottom - implant_margin,
+                 right + implant_margin, top + implant_margin)
+
+        # contacts along the straight parts only, clear of the corners
+        middle = width / 2
+        inner = (left + width + 0.2, bottom + width + 0.2, right - width - 0.2, top - width - 0.2)
+        for fixed in (bottom + middle, top - middle):
+            self.contact_row(LICON, 0.17, 0.5, inner[0], inner[2], fixed, True)
+            self.contact_row(MCON, 0.17, 0.5, inner[0], inner[2], fixed, True)
+        for fixed in (left + middle, right - middle):
+            self.contact_row(LICON, 0.17, 0.5, inner[1], inner[3], fixed, False)
+            self.contact_row(MCON, 0.17, 0.5, inner[1], inner[3], fixed, False)
+
+
+def unit_geometry(layout, unit):
+    met1 = db.Region(unit.begin_shapes_rec(layout.layer(*MET1))).merged()
+    boxes = sorted((polygon.bbox() for polygon in met1.each()), key=lambda box: (box.left, box.bottom))
+    dbu = layout.dbu
+    tallest = max(box.height() for box in boxes)
+    stripes = [box for box in boxes if box.height() == tallest]
+    pads = [box for box in boxes if box.height() != tallest]
+    if len(stripes) != 3 or len(pads) != 2:
+        sys.exit(f"input_pair: unit has {len(stripes)} metal1 stripes and {len(pads)} gate pads, expected 3 and 2")
+    stripe_x = [(box.left + box.right) / 2 * dbu for box in stripes]
+    stripe_top = stripes[0].top * dbu
+    pad_box = db.DBox(pads[0].left * dbu, pads[0].bottom * dbu, pads[1].right * dbu, pads[1].top * dbu)
+    return stripe_x, stripe_top, pad_box
+
+
+def build(unit_path, out_path):
+    source = db.Layout()
+    source.read(unit_path)
+    unit_source = source.cell("pair_unit")
+    if unit_source is None:
+        sys.exit(f"input_pair: {unit_path} has no cell pair_unit")
+
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    top = layout.create_cell("input_pair")
+    unit = layout.create_cell("pair_unit")
+    unit.copy_tree(unit_source)
+    draw = Drawing(layout, top)
+
+    frame = unit.dbbox()
+    if abs(frame.left) > 1e-6 or abs(frame.bottom) > 1e-6:
+        sys.exit(f"input_pair: unit origin is not its lower left corner ({frame})")
+    stripe_x, stripe_top, pads = unit_geometry(layout, unit)
+    centre_x = (pads.left + pads.right) / 2
+    implant = db.Region(unit.begin_shapes_rec(layout.layer(*PSDM))).bbox().to_dtype(layout.dbu)
+
+    pitch_x = frame.width()
+    gate_top = GATE_TRACKS["INN"] + TRACK_WIDTH / 2
+    pitch_y = round(max(frame.height(), gate_top) + ROW_GAP, 3)
+
+    rows = ARRAY.rows
+    columns = ARRAY.columns
+    kinds = placement(rows, columns)
+    all_rows = rows + 2
+    all_columns = columns + 2
+
+    # buses inside the n-tap ring, left and right of the array
+    array_left = 3 * BUS_PITCH + 0.6
+    array_right = array_left + all_columns * pitch_x
+    left_buses = {"INP": 0.6 + 0.5 * BUS_PITCH, "D1": 0.6 + 1.5 * BUS_PITCH, "TAIL": 0.6 + 2.5 * BUS_PITCH}
+    right_buses = {
+        "TAIL": array_right + 0.5 * BUS_PITCH,
+        "D2": array_right + 1.5 * BUS_PITCH,
+        "INN": array_right + 2.5 * BUS_PITCH,
+    }
+    ring_inner_right = array_right + 3 * BUS_PITCH + 0.6
+    array_bottom = 1.5
+    array_top = array_bottom + all_rows * pitch_y
+    ring_inner = (-0.0, -0.0, ring_inner_right, array_top + 1.5)
+
+    for grid_row in range(all_rows):
+        origin_y = array_bottom + grid_row * pitch_y
+        dummy_row = grid_row in (0, all_rows - 1)
+        for grid_column in range(all_columns):
+            origin_x = array_left + grid_column * pitch_x
+            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(origin_x, origin_y)))
+            dummy = dummy_row or grid_column in (0, all_columns - 1)
+            kind = "dummy" if dummy else kinds[(grid_row - 1, grid_column - 1)]
+            wire_unit(draw, kind, origin_x, origin_y, stripe_x, stripe_top, pads, centre_x)
+
+        # implant under the row, n-tap strip above it
+        draw.box(PSDM, array_left, origin_y + implant.bottom, array_right, origin_y + implant.top)
+        strip_bottom, strip_top = (origin_y + edge for edge in TAP_STRIP)
+        draw.box(TAP, array_left, strip_bottom, array_right, strip_top)
+        draw.box(NSDM, array_left - 0.13, strip_bottom - 0.13, array_right + 0.13, strip_top + 0.13)
+        draw.box(LI, ring_inner[0], strip_bottom, ring_inner[2], strip_top)
+        draw.contact_row(LICON, 0.17, 1.0, array_left, array_right, (strip_bottom + strip_top) / 2, True)
+
+        # tracks of equal length, ring to ring
+        nets = ["VDD"] if dummy_row else list(OVER_CHANNEL)
+        for net in nets:
+            y = origin_y + OVER_CHANNEL[net]
+            draw.box(MET2, ring_inner[0] - RING_WIDTH, y - TRACK_WIDTH / 2,
+                     ring_inner[2] + RING_WIDTH, y + TRACK_WIDTH / 2)
+        if not dummy_row:
+            for net, offset in GATE_TRACKS.items():
+                y = origin_y + offset
+                draw.box(MET2, ring_inner[0] - RING_WIDTH, y - TRACK_WIDTH / 2,
+                         ring_inner[2] + RING_WIDTH, y + TRACK_WIDTH / 2)
+
+        # track ends on the ring and on the buses
+        y = origin_y + OVER_CHANNEL["VDD"]
+        draw.via1(ring_inner[0] - RING_WIDTH / 2, y)
+        draw.via1(ring_inner[2] + RING_WIDTH / 2, y)
+        if not dummy_row:
+            offsets = dict(OVER_CHANNEL, **GATE_TRACKS)
+            for buses in (left_buses, right_buses):
+                for net, x in buses.items():
+                    draw.via2(x, origin_y + offsets[net])
+
+    bus_bottom = array_bottom
+    bus_top = array_top
+    for buses in (left_buses, right_buses):
+        for net, x in buses.items():
+            draw.box(MET3, x - BUS_WIDTH / 2, bus_bottom, x + BUS_WIDTH / 2, bus_top)
+            draw.label(MET3, net, x, (bus_bottom + bus_top) / 2)
+
+    # well over the array
+    ntap_outer = (ring_inner[0] - RING_WIDTH, ring_inner[1] - RING_WIDTH,
+                  ring_inner[2] + RING_WIDTH, ring_inner[3] + RING_WIDTH)
+    draw.ring(NSDM, ntap_outer, RING_WIDTH, 0.13)
+    well_margin = 0.6
+    draw.box(NWELL, ntap_outer[0] - well_margin, ntap_outer[1] - well_margin,
+             ntap_outer[2] + well_margin, ntap_outer[3] + well_margin)
+    draw.label(MET1, "VDD", ntap_outer[0] + RING_WIDTH / 2, (ntap_outer[1] + ntap_outer[3]) / 2)
+
+    ptap_gap = well_margin + 0.6
+    ptap_outer = (ntap_outer[0] - ptap_gap - RING_WIDTH, ntap_outer[1] - ptap_gap - RING_WIDTH,
+                  ntap_outer[2] + ptap_gap + RING_WIDTH, ntap_outer[3] + ptap_gap + RING_WIDTH)
+    draw.ring(PSDM, ptap_outer, RING_WIDTH, 0.13)
+    draw.label(MET1, "VSS", ptap_outer[0] + RING_WIDTH / 2, (ptap_outer[1] + ptap_outer[3]) / 2)
+
+    layout.write(out_path)
+    box = top.dbbox()
+    print(f"input_pair: {rows} x {columns} units and dummies, {box.width():.2f} x {box.height():.2f} um")
+
+
+def wire_unit(draw, kind, origin_x, origin_y, stripe_x, stripe_top, pads, centre_x):
+    # join both gate pads
+    draw.box(MET1, origin_x + pads.left, origin_y + pads.bottom, origin_x + pads.right, origin_y + pads.top)
+
+    if kind == "dummy":
+        # gate, source and drains all to VDD
+        middle = origin_x + stripe_x[1]
+        draw.box(MET1, middle - 0.115, origin_y + stripe_top - 0.1, middle + 0.115, origin_y + pads.bottom + 0.1)
+        for x in stripe_x:
+            draw.via1(origin_x + x, origin_y + OVER_CHANNEL["VDD"])
+        return
+
+    drain = "D1" if kind == "A" else "D2"
+    gate = "INP" if kind == "A" else "INN"
+    draw.via1(origin_x + stripe_x[1], origin_y + OVER_CHANNEL["TAIL"])
+    for x in (stripe_x[0], stripe_x[2]):
+        draw.via1(origin_x + x, origin_y + OVER_CHANNEL[drain])
+
+    # gate stub up to its track
+    stub_top = origin_y + GATE_TRACKS[gate] + VIA1_PAD / 2
+    draw.box(MET1, origin_x + centre_x - VIA1_PAD / 2, origin_y + pads.bottom,
+             origin_x + centre_x + VIA1_PAD / 2, stub_top)
+    draw.via1(origin_x + centre_x, origin_y + GATE_TRACKS[gate])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="place and wire the input-pair array")
+    parser.add_argument("--unit", required=True)
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args()
+    build(arguments.unit, arguments.out)
+
+
+if __name__ == "__main__":
+    main()

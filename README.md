@@ -1,0 +1,69 @@
+# gonsa
+
+gonsa sizes, draws and proves a fully differential charge-sensitive amplifier (csa) for a 10 pF photomultiplier on SKY130 at 1.8 V, and the first integrator of a switched-capacitor delta-sigma modulator beside it. It is a Python package that turns a specification file into gm/ID tables, a sizing with predicted figures, xschem schematics with their testbenches, and layouts drawn with Magic's device generators and placed with KLayout.
+
+The first drawn cell is the csa's input pair M1/M2, a common-centroid array of pfet_01v8_lvt units in the cell `input_pair`. Everything else of the plan is listed as not built yet in signoff/pending.
+
+## Set-up
+
+On a fresh machine of the project's kind, run the main job, which builds every layout and netlist from source:
+
+    make
+
+and the tests:
+
+    make test
+
+Both create a virtual environment in .venv and install gonsa into it. Build output goes to build/.
+
+## Tools
+
+The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
+
+| Tool | Used for |
+| --- | --- |
+| signoff | the project's sign-off: DRC, LVS, extraction, benches and planted faults |
+| magic | device cells from the kit's generators |
+| klayout (Python module) | placement, wiring and the layout check |
+| xschem | schematics and their netlists |
+| ngspice | simulation |
+| netgen | LVS, run by signoff |
+
+`signoff run signoff/csa.toml` judges the csa. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
+
+## Flow
+
+| Stage | Command | Output |
+| --- | --- | --- |
+| tables | gonsa tables | not built yet |
+| size | gonsa size specs/csa.toml | not built yet |
+| schematic | gonsa schematic --cell input_pair | build/schematic/input_pair.sch and its netlist |
+| layout | gonsa layout | build/layout/input_pair.gds |
+| check | gonsa check-layout build/layout/input_pair.gds | centroid, guard ring and dummy figures |
+| signoff | signoff run signoff/csa.toml | build/signoff/csa/report.json |
+
+`make` runs the layout and schematic stages, `make check` the layout check and `make signoff` the sign-off. The stages that are not built yet stop with a message.
+
+## Input-pair array
+
+| Parameter | Value |
+| --- | --- |
+| device | sky130_fd_pr__pfet_01v8_lvt, L = 0.35 um |
+| unit | two fingers of 5 um, source shared in the middle, gates contacted at the top |
+| active units | 10 rows of 20, 100 for M1 (A) and 100 for M2 (B) |
+| dummies | one unit at both ends of every row, one row above and one below |
+| rings | n-tap guard ring tied to VDD, p-tap ring tied to VSS around it |
+
+A unit at row r and column c belongs to M1 when r + floor(c/2) is even, which makes each device point-symmetric about the array centre. Gates, drains and the common source run on metal2 tracks of equal length that span the array from ring to ring, and metal3 buses at the sides join them. An n-tap strip runs between the rows, because Magic's latch-up rule asks for a tap within 15 um of every p-diffusion.
+
+| Port | Net |
+| --- | --- |
+| INP, INN | gates of M1 and M2 |
+| D1, D2 | drains of M1 and M2 |
+| TAIL | common source |
+| VDD | n-well, n-tap ring and dummies |
+| VSS | p-tap ring |
+
+## Tests
+
+`make test` runs the unit tests with pytest. Failing cases that are kept are listed in tests/misses.md. Planted faults are patches under tests/faults/, applied by signoff to a copy of the project.
