@@ -2,14 +2,18 @@ VENV ?= .venv
 PYTHON ?= python3
 PY := $(VENV)/bin/python
 GONSA := $(PY) -m gonsa
+INSTALLED := $(VENV)/.installed
+
+LAYOUT := build/layout/input_pair.gds
+SCHEMATIC := build/schematic/input_pair.spice
 
 .PHONY: all venv tables size schematic layout check signoff test clean
 
 all: layout schematic
 
-venv: $(VENV)/.installed
+venv: $(INSTALLED)
 
-$(VENV)/.installed: pyproject.toml
+$(INSTALLED): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e ".[test]"
@@ -19,19 +23,24 @@ tables size:
 	@echo "make $@: this stage is not built yet (signoff/pending lists gonsa:$@)" >&2
 	@exit 1
 
-schematic: venv
+schematic: $(SCHEMATIC)
+
+$(SCHEMATIC): gonsa/schematic.py gonsa/pair.py | $(INSTALLED)
 	$(GONSA) schematic --cell input_pair --out build/schematic
 
-layout: venv
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/unit.tcl layout/input_pair.py gonsa/layout.py gonsa/pair.py | $(INSTALLED)
 	$(GONSA) layout --out build/layout
 
-check: layout
-	$(GONSA) check-layout build/layout/input_pair.gds
+check: $(LAYOUT)
+	$(GONSA) check-layout $(LAYOUT)
 
+# the fault copies call python from PATH, so the venv comes first
 signoff: all
-	signoff run signoff/csa.toml
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/csa.toml
 
-test: venv
+test: $(INSTALLED)
 	$(PY) -m pytest -q tests
 
 clean:

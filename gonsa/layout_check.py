@@ -4,17 +4,19 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gonsa.layers import DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, TAP, VIA, VIA2
+
 CONDUCTORS = {
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
+    "tap": TAP,
+    "poly": POLY,
+    "licon": LICON,
+    "li": LI,
+    "mcon": MCON,
+    "met1": MET1,
+    "via": VIA,
+    "met2": MET2,
+    "via2": VIA2,
+    "met3": MET3,
 }
 CONTACTS = [
     ("tap", "licon"),
@@ -36,9 +38,6 @@ LABEL_LAYERS = {
     (70, 5): "met3",
     (70, 16): "met3",
 }
-DIFF = (65, 20)
-NSDM = (93, 44)
-NWELL = (64, 20)
 PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VDD", "VSS")
 KINDS = {"INP": "A", "INN": "B", "VDD": "dummy"}
 TOLERANCE_NM = 5

@@ -3,22 +3,9 @@ import sys
 
 import klayout.db as db
 
+from gonsa.layers import LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PSDM, TAP, VIA, VIA2
 from gonsa.pair import ARRAY
 
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
 LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 PINS = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
@@ -65,7 +52,7 @@ class Drawing:
         self.box(PINS[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
     def via1(self, x, y):
-        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box(VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         half = VIA1_PAD / 2
         self.box(MET1, x - half, y - half, x + half, y + half)
         self.box(MET2, x - half, y - half, x + half, y + half)

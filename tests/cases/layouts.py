@@ -2,20 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-NWELL = (64, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
+from gonsa.layers import DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA2
 
 # all lengths in nm, with a database unit of 1 nm
 COLUMN_PITCH = 2000

@@ -1,0 +1,339 @@
+Design review
+=============
+
+This document holds the design review of gonsa. It gives the findings R1 to R7 of Design review of the plan, each with the fix that the gonsa architecture adopted and the test or run that covers it. It then gives the six cases of the second review, with the short check that was run here for each and the rule that the part must follow. A finding or case counts as covered only by a test or run that exists in this repository. Every item that is not covered yet is listed in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+The first review read the plan, worked by hand and ran single SKY130 devices in ngspice. The last column names the stage of the flow table (the gonsa architecture, section Flow) that will carry each test. Of these stages, only the schematic and layout of the input-pair array and its check are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With an input pair of standard pfet_01v8 and 0.8 V at its gates, the tail node sits within 0.1 V of VDD. At ss, -20 C and 1.71 V the tail device M5 falls into triode, the M25:M5 ratio rises to 0.85 and the output common mode settles up to 49 mV low.
+     - blocker
+     - The input pair is pfet_01v8_lvt at L = 0.35 um. gonsa chooses VOCM between 0.85 and 0.95 V from the headroom of M5 at that crossing.
+     - Not covered yet. Signoff stage: the headroom and cm benches at the five corners and at ss, -20 C, 1.71 V.
+   * - R2
+     - The kit's nfet_01v8 gives the sinks a white drain noise of 2 to 3 times 4kTgm. Undegenerated sinks put the ENC between 1530 and 2220 e against 1500 e, and a single gamma would predict it about 2 times low.
+     - blocker
+     - Poly resistors of about 250 Ohm in the sources of M3 and M4. ENC is predicted from each device's own .noise columns in the tables.
+     - Not covered yet. Tables stage for the noise columns. Signoff stage: the noise bench at tt and ss_hot with each device's share, and the prediction within 10% of .noise at every corner.
+   * - R3
+     - Undegenerated CMFB pairs at 0.25 mA a device put the common-mode crossover between 290 and 500 MHz, above the fold pole, which leaves 2 to 17 degrees of margin.
+     - blocker
+     - Each CMFB tail is split into two sinks with a resistor between the sources of the pair, for a crossover near 60 MHz. Every pole of the loop is budgeted. M25 and M5 have equal length and drain voltages matched within 0.1 V.
+     - Not covered yet. Signoff stage: the loop bench at CMFB/TAILG at every corner, the headroom bench for the CMFB sinks at ss, -20 C, 1.71 V, and the cm bench.
+   * - R4
+     - The tables held only standard devices, although the input pair, the CMFB pairs and the followers are lvt devices. pfet_01v8_lvt has no model below L = 0.35 um and no bin for one instance of 1400 um, and OUTP came out between 0.19 and 0.25 V instead of 0.35 V.
+     - major
+     - Tables for nfet_01v8_lvt and pfet_01v8_lvt inside their bins. Every device is netlisted and drawn as repeated unit instances. A device or length without a table stops the sizing with a message that names it. Node voltages are predicted and compared with .op.
+     - In part. The tests of the input pair's schematic, which run in CI, check that the pair is netlisted as units of pfet_01v8_lvt at L = 0.35 um and that the netlist finds its model bins in ngspice. The rest is not covered yet. Tables stage: an lvt pfet at L = 0.25 um must stop with a clear message. Signoff stage: the follower levels and the VGS of M21 against .op within 20 mV.
+   * - R5
+     - The planted fault with Ids25/Ids5 cut to 0.1 could keep 57 degrees of common-mode margin and pass the row meant to catch it.
+     - major
+     - The fault makes M25 and both CMFB tails five times smaller and leaves M5 and the degeneration resistors alone. gonsa predicts pm_cm for the clean design and the copy, and a copy that still passes is listed as a miss.
+     - Not covered yet. Size stage for both predictions. Signoff stage: the fault run on the loop bench.
+   * - R6
+     - At 700 fC, VOP1 must rise 0.35 V in 5 ns. Cf and the load then need 87 uA while M9 gives 80 uA, so M7 turns off during the edge.
+     - minor (stretch row)
+     - The cascode and load branches carry 0.15 mA a side, with the total supply current unchanged.
+     - Not covered yet. Signoff stage: the linearity bench at steps of 0.1 V and 1.0 V, printing the least current of M6 and M7.
+   * - R7
+     - Magic leaves out the gate resistance under the channel, which may reach 5% of the pair's noise power, so the extracted ENC and the prediction read about 1% low.
+     - minor
+     - gonsa sizes against the limit less the unextracted part and reports both figures side by side.
+     - Not covered yet. Signoff stage: a characterisation run with the distributed gate resistance added at each gate of a copy of the extracted netlist, whose ENC difference must equal gonsa's added term.
+
+Cases of the second review
+--------------------------
+
+The second review listed six cases found by reading the plan and the specification, with nothing simulated. Each case was checked here by the shortest run that shows it, which is one device or one mirror at one corner, or a short calculation where no simulation applies. The decks and scripts are in studies/second_review, and their outputs go to build/second_review. Every ngspice run used ngspice-45 with the kit's combined models, one thread and a run folder of its own.
+
+No case was wrong. None of the parts concerned is built yet, so the rule of each case is proposed as a pending row and belongs in the description of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 22 14 24
+
+   * - Case
+     - Subject
+     - Verdict for the plan
+     - Disposition
+     - Pending row
+   * - 1
+     - integrator switches at ss, -20 C, 1.71 V
+     - held, and worse than the case estimated
+     - not built yet
+     - gonsa:integrator:crossing_ss_cold
+   * - 2
+     - negative charge at INP
+     - held
+     - not built yet
+     - gonsa:csa:negative_charge
+   * - 3
+     - common-mode error over mismatch
+     - held
+     - not built yet
+     - gonsa:csa:cm_mismatch
+   * - 4
+     - ENC at ss, 85 C with low resistors
+     - held, with a smaller rise than the case estimated
+     - not built yet
+     - gonsa:csa:enc_resistors_low
+   * - 5
+     - the SNDR tone
+     - held
+     - not built yet
+     - gonsa:integrator:sndr_tone
+   * - 6
+     - device noise in the SNDR figure
+     - held
+     - not built yet
+     - gonsa:integrator:sndr_noise
+
+Case 1: integrator switches at slow, cold, low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The integrator's rows bind at 1.8 V only, and its only slow corner is hot. Its transmission gates pass about 0.9 V, where both devices of a gate of standard devices are close to threshold at ss, -20 C and 1.71 V. Settling 1 pF to 0.1% in 50 ns needs a time constant of 7.2 ns, which allows about 7 kOhm in the path.
+
+The deck switch.sp holds one gate of nfet_01v8 and pfet_01v8 at L = 0.15 um. It reads the on-resistance from a 1 mV difference across the gate while the passed voltage is swept from 0.6 to 1.2 V, the span of the input and reference switches, and repeats this for widths from 2 um and 4 um up to 32 um and 64 um. The table gives what the runs printed, from the folders build/second_review/switch_CORNER_TEMPC_SUPPLYV. The thresholds are those of the 2 um and 4 um devices at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Thresholds, nfet and pfet
+     - 2 um and 4 um, at 0.9 V
+     - 2 um and 4 um, highest
+     - 24 um and 48 um, highest
+   * - tt, 27 C, 1.8 V
+     - 0.87 V, 0.93 V
+     - 4.06 kOhm
+     - 5.80 kOhm
+     - 0.44 kOhm
+   * - tt, -20 C, 1.71 V
+     - 0.90 V, 1.01 V
+     - 25.5 kOhm
+     - 32.0 kOhm
+     - 2.36 kOhm
+   * - ss, 85 C, 1.8 V
+     - 0.86 V, 0.88 V
+     - 4.38 kOhm
+     - 5.14 kOhm
+     - 0.38 kOhm
+   * - ss, -20 C, 1.71 V
+     - 0.94 V, 1.06 V
+     - 67.6 kOhm
+     - 85.3 kOhm
+     - 5.84 kOhm
+
+The case held, and the gate is more resistive than the case estimated. At ss, -20 C and 1.71 V the nfet has 0.81 V of gate drive against its threshold and the pfet 0.90 V, so both conduct below threshold. A gate of 2 um and 4 um stays within the budget at tt and at ss_hot, the two locked corners that were run, and is 12 times over it at the crossing. To stay below 7 kOhm over the whole span, the gate needs 24 um and 48 um, since 16 um and 32 um still reach 8.75 kOhm. Bottom-plate sampling puts two switches in series with Cs, which leaves each about 3.6 kOhm, and even 32 um and 64 um reach 4.38 kOhm. The switch size, its charge injection and its clock load therefore belong to the integrator's sizing, where low-threshold or boosted switches are the other choices.
+
+Rule: gonsa sizes the integrator's switches at ss, -20 C and 1.71 V, so that the sum of the on-resistances in each path times its capacitor settles to 0.1% in half a clock period less the non-overlap time. The settling and SNDR benches run at that crossing outside CI against the same limits.
+
+Case 2: negative charge at INP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each output follower of the csa has room to swing one way only. Positive charge at INP, which every bench injects, makes VON1 fall and VOP1 rise, which suits the PMOS follower on VON1 and the NMOS follower on VOP1. A photomultiplier's anode delivers electrons, and the ports table (the gonsa architecture, section Ports) states no polarity.
+
+The script arithmetic.py takes the plan's levels at tt and 27 C, which are 0.90 V at rest on VON1 and VOP1, 1.33 V on OUTN, 0.35 V on OUTP and a swing of 0.35 V a side at 700 fC. The room of the PMOS follower's load is the supply less OUTN, and the room of the NMOS follower's sink is OUTP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge at INP
+     - VON1
+     - VOP1
+     - OUTN
+     - OUTP
+     - Room above OUTN, 1.8 V and 1.71 V
+   * - positive
+     - 0.55 V
+     - 1.25 V
+     - 0.98 V
+     - 0.70 V
+     - 0.82 V, 0.73 V
+   * - negative
+     - 1.25 V
+     - 0.55 V
+     - 1.68 V
+     - 0.00 V
+     - 0.12 V, 0.03 V
+
+The case held. With negative charge at INP, OUTP would have to reach ground, so the NMOS follower's sink leaves saturation whatever its size, and the PMOS follower's load keeps 0.03 V at 1.71 V. The input stage swings the same way in both directions and is not at fault. Negative charge at INN gives the same differential signal as positive charge at INP, and so the same follower directions.
+
+Rule: the ports table states that a detector of positive charge joins INP/FBP and a detector of negative charge, such as a photomultiplier's anode, joins INN/FBN, with the balance capacitor on the other input. The linearity bench runs once with negative charge at INN.
+
+Case 3: common-mode error over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cm bench is a nominal .op, so mismatch never reaches the common-mode error. The plan's static error of about 2 mV for each microampere of imbalance on a side (the gonsa architecture, section Feedback loops) leaves 15 uA a side, or 3% of the tail current, for the 30 mV row.
+
+The script mirror_mismatch.py runs 100 copies of the tail mirror in one .op at tt_mm, 27 C, with seed 7. M25 has 34 and M5 68 units of pfet_01v8_lvt, each 20 um wide in 4 fingers at L = 0.5 um, which gives 340 and 680 um2 of gate. M25 carries 0.5 mA, and the drain of M5 is held at the drain voltage of M25. The kit's mismatch models vary the threshold only, by a coefficient over the root of each instance's gate area. The run folder is build/second_review/mirror_mismatch_tt_mm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Printed
+   * - gm/ID and vdsat of an M5 unit
+     - 12.3 1/V, 0.114 V
+   * - kit coefficient of pfet_01v8_lvt
+     - 10.89 mV um
+   * - sigma of the threshold difference, from the coefficient and the areas
+     - 0.723 mV
+   * - sigma of the threshold difference that explains the current spread
+     - 0.663 mV
+   * - error of the tail current, mean and sigma
+     - -0.088%, 0.816%
+   * - error of the tail current, range over the samples
+     - -1.660% to +1.941%
+   * - common-mode error from the tail alone, abs(mean) + 3 sigma
+     - 25.4 mV
+
+The case held. The tail mirror alone takes 25.4 mV of the 30 mV at a size that suits the headroom of M5. The sensing pairs of the CMFB add their own offset straight to the common mode. With the split tail, a current difference between the two sinks of one pair appears at its input multiplied by half the resistor between the sources. For 0.5 mS of degenerated transconductance and about 3.5 mS in each device, that is about 1.7 mV for each microampere. This last figure was worked by hand and not simulated.
+
+Rule: the project's configuration carries a cm row over 30 mismatch samples at tt, with abs(mean) + 3 sigma within 30 mV, as for offset. gonsa sizes M25, M5, the sensing pairs and their tail sinks for that row.
+
+Case 4: ENC at slow, hot transistors with low resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked ss_hot corner has high resistors and high capacitors. High resistors lower the noise of Rf and, through the degeneration, of the sinks, so ss at 85 C with low resistors is the worse case for ENC.
+
+The deck resistor.sp holds Rf as res_xhigh_po_0p35 at L = 40.7 um and a sink resistor as res_high_po_5p73 at L = 2.8 um. The plan does not name the kind of the sink resistor, and res_high_po was taken for it. The deck ran at the kit's ll, tt and hh corners, at 27 and 85 C, and the table gives the values at 85 C. At 27 C the ratios between corners are the same within 0.1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor corner
+     - Rf
+     - Sink resistor
+   * - ll
+     - 255.0 kOhm
+     - 203.5 Ohm
+   * - tt
+     - 300.0 kOhm
+     - 237.1 Ohm
+   * - hh
+     - 345.0 kOhm
+     - 269.2 Ohm
+
+The script arithmetic.py then scales the plan's ss, 85 C table (the gonsa architecture, section Noise). It takes that table as the one at typical resistors and capacitors. The Rf term scales with the inverse root of Rf. The sink term scales with the root of the output noise of a degenerated device, (gamma gm + gm^2 Rs) / (1 + gm Rs)^2, for gm = 6 mS and gamma = 2.5 as the case assumed. The series terms scale with the total input capacitance of 12.6 pF as Cf moves with the kit's MIM corners, by -11% and +11.5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistors, capacitors
+     - Pair
+     - Sinks
+     - Loads
+     - Rf
+     - Total
+   * - high, high (ss_hot)
+     - 959 e
+     - 813 e
+     - 303 e
+     - 321 e
+     - 1332 e
+   * - low, low
+     - 942 e
+     - 896 e
+     - 297 e
+     - 373 e
+     - 1385 e
+   * - low, high
+     - 959 e
+     - 912 e
+     - 303 e
+     - 373 e
+     - 1408 e
+
+The case held, with a smaller rise than it estimated, because the kit spreads these resistors by 13.5 to 15% and not 20%. signoff's sky130 corners move resistors and capacitors together, so the crossing it can run is ss, 85 C with both low, which is 3.9% above ss_hot. Low resistors with high capacitors are 5.7% above ss_hot and leave 6.1% of margin to 1500 e, less than the 10% that the plan asks of the sizing.
+
+Rule: the noise bench runs at ss, 85 C with resistors and capacitors low, outside CI, held to 1500 e. gonsa's sizing holds its ENC margin at ss, 85 C at both resistor corners and both capacitor corners, of which low resistors with high capacitors are the worst.
+
+Case 5: the SNDR tone
+~~~~~~~~~~~~~~~~~~~~~
+
+The SNDR row names a coherent 4096-point FFT and a band of 78 kHz, but no tone. A third harmonic above the band never enters the figure.
+
+The script arithmetic.py gives bins of 2441.41 Hz at 10 MHz, so the band of 78125 Hz ends at bin 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone bin
+     - Frequency
+     - H2
+     - H3
+     - H4
+     - H5
+   * - 7
+     - 17.09 kHz
+     - bin 14, in band
+     - bin 21, in band
+     - bin 28, in band
+     - bin 35, out of band
+   * - 13
+     - 31.74 kHz
+     - bin 26, in band
+     - bin 39, out of band
+     - bin 52, out of band
+     - bin 65, out of band
+
+The odd bins whose third harmonic falls in the band are 1, 3, 5, 7 and 9. The case held.
+
+Rule: the SNDR bench puts its tone at bin 7, an odd bin for coherence, with the second to fourth harmonics in the band. gonsa's FFT fails on a tone at an even bin or at a bin whose third harmonic lies outside the band.
+
+Case 6: device noise in the SNDR figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A transient carries no device noise, so the SNDR figure holds distortion and quantisation noise only, and no row bounds the integrator's own noise.
+
+The script arithmetic.py takes the full scale as 0.6 V peak, differential, as the case did. A tone at -6 dBFS is then 0.2126 V rms, and 70 dB allows 67.2 uV rms of noise and distortion. The switch noise in the band is 4kT/Cs over the oversampling ratio of 64, counting both phases and both sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Switch noise in band
+     - SNDR from it alone
+     - Share of the allowed noise power
+     - Left for the OTA and distortion
+   * - 27 C
+     - 16.1 uV rms
+     - 82.4 dB
+     - 5.7%
+     - 65.3 uV rms
+   * - 85 C
+     - 17.6 uV rms
+     - 81.7 dB
+     - 6.8%
+     - 64.9 uV rms
+
+The case held. The switch noise alone does not break the row. The OTA's thermal noise and its flicker noise, which the first integrator passes into a band that reaches down to DC, are counted nowhere.
+
+Rule: the SNDR figure adds the in-band noise power of the switches and of the OTA, flicker noise included, computed from .noise data and the sampling capacitors, to the noise and distortion power of the FFT, and the sum is held to 70 dB.
+
+Running the studies
+-------------------
+
+The studies run from the repository's root with the kit under PDK_ROOT. run.sh runs one deck at one corner, temperature and supply in a folder of its own and prints its result lines.
+
+.. code-block:: sh
+
+   studies/second_review/run.sh switch.sp ss -20 1.71
+   studies/second_review/run.sh resistor.sp ll 85 1.8
+   python3 studies/second_review/mirror_mismatch.py
+   python3 studies/second_review/arithmetic.py
+
+The other switch corners are tt 27 1.8, tt -20 1.71 and ss 85 1.8, and the other resistor corners are tt and hh, at 27 and 85 C. arithmetic.py reads the resistor runs at ll, tt and hh at 85 C and stops when one is missing. The mirror study takes about 90 seconds, and each of the other runs a few seconds.
