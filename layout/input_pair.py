@@ -17,11 +17,19 @@ RING_WIDTH = 0.5
 ROW_GAP = 0.3
 
 # track centres above the unit's origin: source and drains over the channel, gates above it
-OVER_CHANNEL = {"TAIL": 1.2, "D1": 2.2, "D2": 3.2, "VDD": 4.2}
-GATE_TRACKS = {"INP": 6.25, "INN": 6.95}
+CHANNEL_TRACKS = (1.2, 2.2, 3.2, 4.2)
+GATE_TRACKS = (6.25, 6.95)
 
 # n-tap strip between rows keeps every p-diffusion within the latch-up distance of a tap
 TAP_STRIP = (6.25, 6.75)
+
+
+def row_tracks(row):
+    # odd rows swap the drain tracks and the gate tracks, so that D1 and D2, INP and INN have the same neighbours
+    drains = ("D1", "D2") if row % 2 == 0 else ("D2", "D1")
+    gates = ("INP", "INN") if row % 2 == 0 else ("INN", "INP")
+    nets = ("TAIL",) + drains + ("VDD",) + gates
+    return dict(zip(nets, CHANNEL_TRACKS + GATE_TRACKS))
 
 
 def unit_kind(row, column):
@@ -141,7 +149,7 @@ def build(unit_path, out_path):
     implant = db.Region(unit.begin_shapes_rec(layout.layer(*PSDM))).bbox().to_dtype(layout.dbu)
 
     pitch_x = frame.width()
-    gate_top = GATE_TRACKS["INN"] + TRACK_WIDTH / 2
+    gate_top = max(GATE_TRACKS) + TRACK_WIDTH / 2
     pitch_y = round(max(frame.height(), gate_top) + ROW_GAP, 3)
 
     rows = ARRAY.rows
@@ -167,12 +175,13 @@ def build(unit_path, out_path):
     for grid_row in range(all_rows):
         origin_y = array_bottom + grid_row * pitch_y
         dummy_row = grid_row in (0, all_rows - 1)
+        tracks = {"VDD": row_tracks(0)["VDD"]} if dummy_row else row_tracks(grid_row - 1)
         for grid_column in range(all_columns):
             origin_x = array_left + grid_column * pitch_x
             top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(origin_x, origin_y)))
             dummy = dummy_row or grid_column in (0, all_columns - 1)
             kind = "dummy" if dummy else kinds[(grid_row - 1, grid_column - 1)]
-            wire_unit(draw, kind, origin_x, origin_y, stripe_x, stripe_top, pads, centre_x)
+            wire_unit(draw, kind, origin_x, origin_y, tracks, stripe_x, stripe_top, pads, centre_x)
 
         # implant under the row, n-tap strip above it
         draw.box(PSDM, array_left, origin_y + implant.bottom, array_right, origin_y + implant.top)
@@ -183,26 +192,19 @@ def build(unit_path, out_path):
         draw.contact_row(LICON, 0.17, 1.0, array_left, array_right, (strip_bottom + strip_top) / 2, True)
 
         # tracks of equal length, ring to ring
-        nets = ["VDD"] if dummy_row else list(OVER_CHANNEL)
-        for net in nets:
-            y = origin_y + OVER_CHANNEL[net]
+        for offset in tracks.values():
+            y = origin_y + offset
             draw.box(MET2, ring_inner[0] - RING_WIDTH, y - TRACK_WIDTH / 2,
                      ring_inner[2] + RING_WIDTH, y + TRACK_WIDTH / 2)
-        if not dummy_row:
-            for net, offset in GATE_TRACKS.items():
-                y = origin_y + offset
-                draw.box(MET2, ring_inner[0] - RING_WIDTH, y - TRACK_WIDTH / 2,
-                         ring_inner[2] + RING_WIDTH, y + TRACK_WIDTH / 2)
 
         # track ends on the ring and on the buses
-        y = origin_y + OVER_CHANNEL["VDD"]
+        y = origin_y + tracks["VDD"]
         draw.via1(ring_inner[0] - RING_WIDTH / 2, y)
         draw.via1(ring_inner[2] + RING_WIDTH / 2, y)
         if not dummy_row:
-            offsets = dict(OVER_CHANNEL, **GATE_TRACKS)
             for buses in (left_buses, right_buses):
                 for net, x in buses.items():
-                    draw.via2(x, origin_y + offsets[net])
+                    draw.via2(x, origin_y + tracks[net])
 
     bus_bottom = array_bottom
     bus_top = array_top
@@ -231,7 +233,7 @@ def build(unit_path, out_path):
     print(f"input_pair: {rows} x {columns} units and dummies, {box.width():.2f} x {box.height():.2f} um")
 
 
-def wire_unit(draw, kind, origin_x, origin_y, stripe_x, stripe_top, pads, centre_x):
+def wire_unit(draw, kind, origin_x, origin_y, tracks, stripe_x, stripe_top, pads, centre_x):
     # join both gate pads
     draw.box(MET1, origin_x + pads.left, origin_y + pads.bottom, origin_x + pads.right, origin_y + pads.top)
 
@@ -240,20 +242,20 @@ def wire_unit(draw, kind, origin_x, origin_y, stripe_x, stripe_top, pads, centre
         middle = origin_x + stripe_x[1]
         draw.box(MET1, middle - 0.115, origin_y + stripe_top - 0.1, middle + 0.115, origin_y + pads.bottom + 0.1)
         for x in stripe_x:
-            draw.via1(origin_x + x, origin_y + OVER_CHANNEL["VDD"])
+            draw.via1(origin_x + x, origin_y + tracks["VDD"])
         return
 
     drain = "D1" if kind == "A" else "D2"
     gate = "INP" if kind == "A" else "INN"
-    draw.via1(origin_x + stripe_x[1], origin_y + OVER_CHANNEL["TAIL"])
+    draw.via1(origin_x + stripe_x[1], origin_y + tracks["TAIL"])
     for x in (stripe_x[0], stripe_x[2]):
-        draw.via1(origin_x + x, origin_y + OVER_CHANNEL[drain])
+        draw.via1(origin_x + x, origin_y + tracks[drain])
 
     # gate stub up to its track
-    stub_top = origin_y + GATE_TRACKS[gate] + VIA1_PAD / 2
+    stub_top = origin_y + tracks[gate] + VIA1_PAD / 2
     draw.box(MET1, origin_x + centre_x - VIA1_PAD / 2, origin_y + pads.bottom,
              origin_x + centre_x + VIA1_PAD / 2, stub_top)
-    draw.via1(origin_x + centre_x, origin_y + GATE_TRACKS[gate])
+    draw.via1(origin_x + centre_x, origin_y + tracks[gate])
 
 
 def main():

@@ -54,7 +54,7 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 | dummies | one unit at both ends of every row, one row above and one below |
 | rings | n-tap guard ring tied to VDD, p-tap ring tied to VSS around it |
 
-A unit at row r and column c belongs to M1 when r + floor(c/2) is even, which makes each device point-symmetric about the array centre. Gates, drains and the common source run on metal2 tracks of equal length that span the array from ring to ring, and metal3 buses at the sides join them. An n-tap strip runs between the rows, because Magic's latch-up rule asks for a tap within 15 um of every p-diffusion.
+A unit at row r and column c belongs to M1 when r + floor(c/2) is even, which makes each device point-symmetric about the array centre. Gates, drains and the common source run on metal2 tracks of equal length that span the array from ring to ring, and metal3 buses at the sides join them. Odd rows swap the places of the D1 and D2 tracks and of the INP and INN tracks, so that both devices see the same wiring capacitance. An n-tap strip runs between the rows, because Magic's latch-up rule asks for a tap within 15 um of every p-diffusion.
 
 | Port | Net |
 | --- | --- |
@@ -63,6 +63,17 @@ A unit at row r and column c belongs to M1 when r + floor(c/2) is even, which ma
 | TAIL | common source |
 | VDD | n-well, n-tap ring and dummies |
 | VSS | p-tap ring |
+
+The table gives the array's figures as `make check` and `signoff run signoff/csa.toml` printed them on the commit that added this table, with capacitances summed from signoff's extracted netlist build/signoff/csa/netlists/input_pair.spice.
+
+| Figure | Value |
+| --- | --- |
+| size | 54.92 x 97.66 um |
+| area | 5363.5 um2 |
+| gate area of M1 and of M2 | 350.000 um2 each |
+| centroid difference of M1 and M2 | 0 nm in x and in y |
+| wiring capacitance, D1 and D2 to TAIL | 167.6 fF each |
+| wiring capacitance, INP and INN to VDD | 68.6 fF and 67.0 fF |
 
 ## Tests
 
