@@ -6,7 +6,7 @@ This document holds the design review of gonsa. It gives the findings R1 to R7 o
 Findings of the first review
 ----------------------------
 
-The first review read the plan, worked by hand and ran single SKY130 devices in ngspice. The last column names the stage of the flow table (the gonsa architecture, section Flow) that will carry each test. Of these stages, only the schematic and layout of the input-pair array and its check are built.
+The first review worked from the plan, from calculations and from ngspice runs of single SKY130 devices. The last column names the stage of the flow table (the gonsa architecture, section Flow) that will carry each test. Of these stages, only the schematic and layout of the input-pair array and its check are built.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ The script mirror_mismatch.py runs 100 copies of the tail mirror in one .op at t
    * - common-mode error from the tail alone, abs(mean) + 3 sigma
      - 25.4 mV
 
-The case held. The tail mirror alone takes 25.4 mV of the 30 mV at a size that suits the headroom of M5. The sensing pairs of the CMFB add their own offset straight to the common mode. With the split tail, a current difference between the two sinks of one pair appears at its input multiplied by half the resistor between the sources. For 0.5 mS of degenerated transconductance and about 3.5 mS in each device, that is about 1.7 mV for each microampere. This last figure was worked by hand and not simulated.
+The case held. The tail mirror alone takes 25.4 mV of the 30 mV at a size that suits the headroom of M5. The sensing pairs of the CMFB add their own offset straight to the common mode. With the split tail, a current difference between the two sinks of one pair appears at its input multiplied by half the resistor between the sources. For 0.5 mS of degenerated transconductance and about 3.5 mS in each device, that is about 1.7 mV for each microampere. This last figure is a calculation from the plan's values and was not simulated.
 
 Rule: the project's configuration carries a cm row over 30 mismatch samples at tt, with abs(mean) + 3 sigma within 30 mV, as for offset. gonsa sizes M25, M5, the sensing pairs and their tail sinks for that row.
 
