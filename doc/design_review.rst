@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document holds the design review of gonsa. It gives the findings R1 to R7 of Design review of the plan, each with the fix that the gonsa architecture adopted and the test or run that covers it. It then gives the six cases of the second review, with the short check that was run here for each and the rule that the part must follow. A finding or case counts as covered only by a test or run that exists in this repository. Every item that is not covered yet is listed in signoff/pending.
+This document holds the design review of gonsa. It gives the findings R1 to R7 of Design review of the plan, each with the fix that the gonsa architecture adopted and the test or run that covers it. It then gives the six cases of the second review, with the short check that was run here for each and the rule that the part must follow. Last come the findings of the review of the drawn input-pair array. A finding or case counts as covered only by a test or run that exists in this repository. Every item that is not covered yet is listed in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -324,6 +324,48 @@ The case held. The switch noise alone does not break the row. The OTA's thermal 
 
 Rule: the SNDR figure adds the in-band noise power of the switches and of the OTA, flicker noise included, computed from .noise data and the sampling capacitors, to the noise and distortion power of the FFT, and the sum is held to 70 dB.
 
+Review of the input-pair array
+------------------------------
+
+The layout of the input pair departs from the plan's Layout section in three ways. An n-tap strip runs between every two rows of units, because Magic's latch-up rule LU.3 wants a tap within 15 um of every p-diffusion. Gates are contacted at the top end only. Odd rows swap the places of the D1 and D2 tracks and of the INP and INN tracks. A reviewer with no part in the layout got the requirements of the array and these changes, built the array in a clone of its own, and ran gonsa's layout check, signoff's DRC, LVS and extraction, ngspice on one unit at tt, and corrupted or patched copies of the array. The table gives the findings and what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The placement script fixed every track, the tap strip and the row pitch for a finger width of 5 um. At 3.5 um DRC found 2048 met1.2 errors, at 5.5 um the tap strip lay on the gate poly, and at 6.0 um all seven ports were one net, while gonsa layout still exited 0.
+     - major
+     - The four tracks over the channel are spread over the unit's metal1 stripes, and the gate tracks, the tap strip and the row pitch follow the unit's top edge. gonsa layout takes the finger width as an option and stops when four tracks do not fit over the channel.
+     - tests/test_layout.py draws and checks the array at 3 and 8 um and refuses 2 um. studies/finger_width/run.sh took the array through gonsa's check and signoff's DRC and LVS at 3, 4, 5, 6, 7 and 8 um, and all passed. At 2.5 um the layout step stopped with its message.
+   * - A2
+     - gonsa's check compared only centroids. A placement with (row 0, column 0) swapped with (0, 2) and (1, 3) with (1, 1) kept both centroids and passed, though the plan asks for a point-symmetric pattern.
+     - minor
+     - The check takes the point image of every pair gate about the centre of the pair and fails when the nearest gate there is of the other kind.
+     - tests/test_layout_check.py: a mirror-symmetric array that is not point-symmetric fails, one moved by 20 nm passes, and A and B images of the wrong kind fail in both orders. The reviewer's swap on the real array reads 384 of 400 and fails.
+   * - A3
+     - A 2 um gap cut through the VSS ring on every layer passed gonsa's check, DRC and LVS.
+     - minor
+     - The check asks for a closed p-tap ring outside the n-well, on the net labelled VSS, whose hole holds the n-tap ring.
+     - tests/test_layout_check.py: a missing ring, a ring with a gap, a ring beside the n-well, a ring inside it, an unlabelled ring and a ring on D1 fail.
+   * - A4
+     - In the extracted netlist INP had 68.64 fF to VDD and 43.81 fF to TAIL, and INN 66.97 fF and 45.60 fF. The upper gate track of the top active row had the dummy row as its neighbour, where the other rows have a TAIL track.
+     - minor
+     - The dummy rows carry a TAIL track as well.
+     - signoff's extraction of this revision gives INP 69.84 fF to VDD and 47.17 fF to TAIL, and INN 69.46 fF and 47.30 fF. Both gate nets hold 236 fF in all, and D1 and D2 385.4 fF each.
+   * - A5
+     - The plan and finding R7 take it that Magic leaves out the gate poly under the channel. With parasitics = "rc", Magic puts each gate terminal at the centre of its channel and extracts the poly below it to that point, 344 Ohm a finger against the distributed value of 229.5 Ohm. Adding the formula to the extraction would count that part twice.
+     - minor
+     - The characterisation run of R7 replaces the lumped part with the distributed value instead of adding it.
+     - Not covered yet. The pending row gonsa:study:gate_resistance states the rule.
+
+The reviewer also reported figures that the sizing needs, from the extracted netlist and one unit at tt, 27 C. A unit at VSG = 0.407 V carries 4.94 uA with gm = 74.0 uS, which is gm/ID = 15.0. The whole gate network of one device, contacts included, adds about 4.8% to the pair's channel noise with the lumped part replaced, while the distributed part alone adds 1.57%, so the plan's 5% rule holds for the distributed part but the contacts use most of it. The pair puts about 0.74 pF on each fold node in differential mode, 69% of it wiring. The matching figures, the current density in straps and vias, the antenna ratios, the dummies, the wells and the rings were found sound.
+
 Running the studies
 -------------------
 
@@ -337,3 +379,9 @@ The studies run from the repository's root with the kit under PDK_ROOT. run.sh r
    python3 studies/second_review/arithmetic.py
 
 The other switch corners are tt 27 1.8, tt -20 1.71 and ss 85 1.8, and the other resistor corners are tt and hh, at 27 and 85 C. arithmetic.py reads the resistor runs at ll, tt and hh at 85 C and stops when one is missing. The mirror study takes about 90 seconds, and each of the other runs a few seconds.
+
+The finger-width study needs the virtual environment that `make` builds. It takes the array through gonsa's check and signoff's DRC and LVS at each finger width it is given, or at 2.5 to 8 um by default, each in a copy of the sources under build/finger_width.
+
+.. code-block:: sh
+
+   studies/finger_width/run.sh 3 5 8

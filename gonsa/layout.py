@@ -25,17 +25,19 @@ def run_logged(command, log, environment=None):
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment,
                                 stdin=subprocess.DEVNULL)
     if result.returncode != 0:
-        raise SystemExit(f"gonsa layout: {command[0]} exited with {result.returncode}, see {log}")
+        lines = Path(log).read_text(errors="replace").strip().splitlines()
+        last = f": {lines[-1]}" if lines else ""
+        raise SystemExit(f"gonsa layout: {Path(command[0]).name} exited with {result.returncode}, see {log}{last}")
 
 
-def draw_unit(out_dir):
+def draw_unit(out_dir, finger_width):
     unit = out_dir / "pair_unit.gds"
     unit.unlink(missing_ok=True)
     run = out_dir / "unit_run"
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir()
     environment = dict(os.environ, UNIT_OUT=str(unit.resolve()), UNIT_RUN=str(run.resolve()),
-                       UNIT_WF=f"{ARRAY.finger_width:g}")
+                       UNIT_WF=f"{finger_width:g}")
     log = out_dir / "pair_unit.log"
     run_logged(magic_command(Path("layout") / "unit.tcl"), log, environment)
 
@@ -61,9 +63,10 @@ def place_array(unit, out_dir):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gonsa layout", description="draw the device cells and place the array")
     parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--finger-width", type=float, default=ARRAY.finger_width, help="W_f in um")
     arguments = parser.parse_args(argv)
     out_dir = Path(arguments.out)
     out_dir.mkdir(parents=True, exist_ok=True)
-    unit = draw_unit(out_dir)
+    unit = draw_unit(out_dir, arguments.finger_width)
     place_array(unit, out_dir)
     return 0

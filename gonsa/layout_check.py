@@ -3,8 +3,9 @@ from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
+import numpy
 
-from gonsa.layers import DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, TAP, VIA, VIA2
+from gonsa.layers import DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA2
 
 CONDUCTORS = {
     "tap": TAP,
@@ -43,6 +44,7 @@ KINDS = {"INP": "A", "INN": "B", "VDD": "dummy"}
 TOLERANCE_NM = 5
 GDS_HEADER = b"\x00\x06\x00\x02"
 POSITIONS_SHOWN = 4
+IMAGES_SHOWN = 2
 
 
 class CheckStopped(Exception):
@@ -132,7 +134,9 @@ def _check(report):
         raise CheckStopped(f"no gates (poly 66/20 AND diff 65/20) on a net in cell {report.cell}")
 
     _check_centroids(report, geometry, gates)
-    _check_ring(report, layout, top, nets, gates)
+    _check_symmetry(report, geometry, gates)
+    rings = _check_ring(report, layout, top, nets, gates)
+    _check_ptap_ring(report, layout, top, nets, gates, rings)
     _check_dummies(report, geometry, gates)
 
 
@@ -368,10 +372,51 @@ def _check_centroids(report, geometry, gates):
         report.failures.append(f"A and B centroids differ by more than {TOLERANCE_NM} nm: {difference}")
 
 
+def _check_symmetry(report, geometry, gates):
+    pair = [gate for gate in gates if gate.kind in ("A", "B")]
+    if not pair:
+        return
+
+    # doubled coordinates keep the centre and the images on the database grid
+    centres = numpy.array(
+        [(gate.box.left + gate.box.right, gate.box.bottom + gate.box.top) for gate in pair], dtype=numpy.int64
+    )
+    bound = db.Box()
+    for gate in pair:
+        bound += gate.box
+    centre = numpy.array([bound.left + bound.right, bound.bottom + bound.top], dtype=numpy.int64)
+    images = 2 * centre - centres
+    distances = ((images[:, None, :] - centres[None, :, :]) ** 2).sum(axis=2)
+    kinds = numpy.array([gate.kind for gate in pair])
+
+    # a tie with a gate of the other kind counts against the gate
+    mirrored = {"A": [], "B": []}
+    for number, gate in enumerate(pair):
+        nearest = kinds[distances[number] == distances[number].min()]
+        if (nearest != gate.kind).any():
+            mirrored[gate.kind].append(gate)
+
+    own = len(pair) - len(mirrored["A"]) - len(mirrored["B"])
+    report.figures.append(f"point symmetry: {own} of {len(pair)} pair gates have an image of their own kind")
+    about = geometry.centre(bound)
+    for kind, other in (("A", "a B"), ("B", "an A")):
+        wrong = sorted(mirrored[kind], key=lambda gate: (gate.box.bottom, gate.box.left))
+        if not wrong:
+            continue
+        positions = ", ".join(geometry.centre(gate.box) for gate in wrong[:IMAGES_SHOWN])
+        more = len(wrong) - IMAGES_SHOWN
+        tail = f" and {more} more" if more > 0 else ""
+        noun = "gate has" if len(wrong) == 1 else "gates have"
+        report.failures.append(
+            f"pattern not point-symmetric: {len(wrong)} {kind} {noun} {other} gate nearest the point image "
+            f"about {about} um, at {positions} um{tail}"
+        )
+
+
 def _check_ring(report, layout, top, nets, gates):
     pair = db.Region([gate.polygon for gate in gates if gate.kind in ("A", "B")])
     if pair.is_empty():
-        return
+        return []
 
     missing = [
         f"{name} {_layer_name(layer)}"
@@ -391,10 +436,7 @@ def _check_ring(report, layout, top, nets, gates):
                     rings.append(polygon)
                     break
 
-    names = []
-    for ring in rings:
-        owner = next((net for net in nets if not db.Region(net.taps).interacting(db.Region(ring)).is_empty()), None)
-        names.append(_net_name(owner) if owner else None)
+    names = _ring_nets(nets, rings)
     tied = ", ".join(name or "unlabelled" for name in names)
     report.figures.append(f"closed n-tap rings around the pair: {len(rings)}" + (f" (net {tied})" if rings else ""))
     if not rings and not missing:
@@ -403,6 +445,59 @@ def _check_ring(report, layout, top, nets, gates):
         )
     if rings and "VDD" not in names:
         report.failures.append(f"the n-tap ring around the pair is not tied to VDD (net {tied})")
+    return rings
+
+
+def _ring_nets(nets, rings):
+    names = []
+    for ring in rings:
+        owner = next((net for net in nets if not db.Region(net.taps).interacting(db.Region(ring)).is_empty()), None)
+        names.append(_net_name(owner) if owner else None)
+    return names
+
+
+def _check_ptap_ring(report, layout, top, nets, gates, ntap_rings):
+    pair = db.Region([gate.polygon for gate in gates if gate.kind in ("A", "B")])
+    if pair.is_empty():
+        return
+
+    # without an n-tap ring around the pair the p-tap ring still has to hold the pair
+    if ntap_rings:
+        enclosed = db.Region(ntap_rings)
+        title = "closed p-tap rings around the n-tap ring"
+        what = "the n-tap ring around the pair"
+    else:
+        enclosed = pair
+        title = "closed p-tap rings around the pair gates"
+        what = "every A and B gate"
+
+    missing = [
+        f"{name} {_layer_name(layer)}"
+        for name, layer in (("tap", CONDUCTORS["tap"]), ("psdm", PSDM))
+        if _region(layout, top, layer).is_empty()
+    ]
+    rings = []
+    if missing:
+        report.failures.append(f"no p-tap ring: no {' or '.join(missing)} shapes in cell {report.cell}")
+    else:
+        ptap = (_region(layout, top, CONDUCTORS["tap"]) & _region(layout, top, PSDM)).merged()
+        ptap = ptap.outside(_region(layout, top, NWELL).merged())
+        for polygon in ptap.each():
+            for hole in range(polygon.holes()):
+                inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+                if (enclosed - inside).is_empty():
+                    rings.append(polygon)
+                    break
+
+    names = _ring_nets(nets, rings)
+    tied = ", ".join(name or "unlabelled" for name in names)
+    report.figures.append(f"{title}: {len(rings)}" + (f" (net {tied})" if rings else ""))
+    if not rings and not missing:
+        report.failures.append(
+            f"no closed p-tap ring (tap 65/44 AND psdm 94/20 outside nwell 64/20) has a hole that holds {what}"
+        )
+    if rings and "VSS" not in names:
+        report.failures.append(f"the p-tap ring is not on VSS (net {tied})")
 
 
 def _rows(gates):

@@ -10,26 +10,41 @@ LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 PINS = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
 TRACK_WIDTH = 0.5
+TRACK_SPACE = 0.2
+GRID = 0.005
 VIA1_PAD = 0.32
 BUS_WIDTH = 0.6
 BUS_PITCH = 1.1
 RING_WIDTH = 0.5
 ROW_GAP = 0.3
 
-# track centres above the unit's origin: source and drains over the channel, gates above it
-CHANNEL_TRACKS = (1.2, 2.2, 3.2, 4.2)
-GATE_TRACKS = (6.25, 6.95)
+# gate tracks above the unit's top edge
+GATE_TRACKS = (0.435, 1.135)
 
-# n-tap strip between rows keeps every p-diffusion within the latch-up distance of a tap
-TAP_STRIP = (6.25, 6.75)
+# n-tap strip above the unit's top edge keeps every p-diffusion within the latch-up distance of a tap
+TAP_STRIP = (0.435, 0.935)
 
 
-def row_tracks(row):
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def track_offsets(stripe_bottom, stripe_top, unit_top):
+    pitch = (stripe_top - stripe_bottom) / 4
+    if pitch < TRACK_WIDTH + TRACK_SPACE:
+        sys.exit(f"input_pair: metal1 stripes of {stripe_top - stripe_bottom:.3f} um leave no room for four "
+                 f"tracks of {TRACK_WIDTH} um over the channel; the finger width is too small")
+    channel = tuple(snap(stripe_bottom + (track + 0.5) * pitch) for track in range(4))
+    gates = tuple(snap(unit_top + offset) for offset in GATE_TRACKS)
+    return channel, gates
+
+
+def row_tracks(row, channel, gates):
     # odd rows swap the drain tracks and the gate tracks, so that D1 and D2, INP and INN have the same neighbours
     drains = ("D1", "D2") if row % 2 == 0 else ("D2", "D1")
-    gates = ("INP", "INN") if row % 2 == 0 else ("INN", "INP")
-    nets = ("TAIL",) + drains + ("VDD",) + gates
-    return dict(zip(nets, CHANNEL_TRACKS + GATE_TRACKS))
+    gate_nets = ("INP", "INN") if row % 2 == 0 else ("INN", "INP")
+    nets = ("TAIL",) + drains + ("VDD",) + gate_nets
+    return dict(zip(nets, channel + gates))
 
 
 def unit_kind(row, column):
@@ -122,9 +137,10 @@ def unit_geometry(layout, unit):
     if len(stripes) != 3 or len(pads) != 2:
         sys.exit(f"input_pair: unit has {len(stripes)} metal1 stripes and {len(pads)} gate pads, expected 3 and 2")
     stripe_x = [(box.left + box.right) / 2 * dbu for box in stripes]
+    stripe_bottom = stripes[0].bottom * dbu
     stripe_top = stripes[0].top * dbu
     pad_box = db.DBox(pads[0].left * dbu, pads[0].bottom * dbu, pads[1].right * dbu, pads[1].top * dbu)
-    return stripe_x, stripe_top, pad_box
+    return stripe_x, stripe_bottom, stripe_top, pad_box
 
 
 def build(unit_path, out_path):
@@ -144,13 +160,13 @@ def build(unit_path, out_path):
     frame = unit.dbbox()
     if abs(frame.left) > 1e-6 or abs(frame.bottom) > 1e-6:
         sys.exit(f"input_pair: unit origin is not its lower left corner ({frame})")
-    stripe_x, stripe_top, pads = unit_geometry(layout, unit)
+    stripe_x, stripe_bottom, stripe_top, pads = unit_geometry(layout, unit)
     centre_x = (pads.left + pads.right) / 2
     implant = db.Region(unit.begin_shapes_rec(layout.layer(*PSDM))).bbox().to_dtype(layout.dbu)
 
     pitch_x = frame.width()
-    gate_top = max(GATE_TRACKS) + TRACK_WIDTH / 2
-    pitch_y = round(max(frame.height(), gate_top) + ROW_GAP, 3)
+    channel, gates = track_offsets(stripe_bottom, stripe_top, frame.height())
+    pitch_y = snap(max(gates) + TRACK_WIDTH / 2 + ROW_GAP)
 
     rows = ARRAY.rows
     columns = ARRAY.columns
@@ -175,7 +191,11 @@ def build(unit_path, out_path):
     for grid_row in range(all_rows):
         origin_y = array_bottom + grid_row * pitch_y
         dummy_row = grid_row in (0, all_rows - 1)
-        tracks = {"VDD": row_tracks(0)["VDD"]} if dummy_row else row_tracks(grid_row - 1)
+        tracks = row_tracks(grid_row - 1, channel, gates)
+
+        # dummy rows carry TAIL too, so that the gate tracks of the outer rows have the same neighbours as the rest
+        if dummy_row:
+            tracks = {net: tracks[net] for net in ("TAIL", "VDD")}
         for grid_column in range(all_columns):
             origin_x = array_left + grid_column * pitch_x
             top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(origin_x, origin_y)))
@@ -185,7 +205,7 @@ def build(unit_path, out_path):
 
         # implant under the row, n-tap strip above it
         draw.box(PSDM, array_left, origin_y + implant.bottom, array_right, origin_y + implant.top)
-        strip_bottom, strip_top = (origin_y + edge for edge in TAP_STRIP)
+        strip_bottom, strip_top = (snap(origin_y + frame.height() + edge) for edge in TAP_STRIP)
         draw.box(TAP, array_left, strip_bottom, array_right, strip_top)
         draw.box(NSDM, array_left - 0.13, strip_bottom - 0.13, array_right + 0.13, strip_top + 0.13)
         draw.box(LI, ring_inner[0], strip_bottom, ring_inner[2], strip_top)
@@ -201,9 +221,9 @@ def build(unit_path, out_path):
         y = origin_y + tracks["VDD"]
         draw.via1(ring_inner[0] - RING_WIDTH / 2, y)
         draw.via1(ring_inner[2] + RING_WIDTH / 2, y)
-        if not dummy_row:
-            for buses in (left_buses, right_buses):
-                for net, x in buses.items():
+        for buses in (left_buses, right_buses):
+            for net, x in buses.items():
+                if net in tracks:
                     draw.via2(x, origin_y + tracks[net])
 
     bus_bottom = array_bottom

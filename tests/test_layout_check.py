@@ -3,10 +3,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from cases.layouts import CLEAN, ArrayLayout, write_array, write_empty, write_empty_cell, write_no_gates
 from gonsa.cli import main
+from gonsa.layout_check import Gate, Geometry, LayoutCheck, _check_symmetry
 
 ROOT = Path(__file__).resolve().parents[1]
 CENTROID = re.compile(r"^(A|B) gates \((INP|INN)\): (\d+), area ([\d.]+) um2, centroid \(([-\d.]+), ([-\d.]+)\) um$", re.M)
@@ -51,6 +53,8 @@ def test_clean_array_passes(tmp_path, capsys):
     assert "active rows with a dummy at both ends: 2 of 2" in output
     assert "dummy row above: 12 gates, x 0.500 to 11.500 um" in output
     assert "dummy row below: 12 gates, x 0.500 to 11.500 um" in output
+    assert "point symmetry: 16 of 16 pair gates have an image of their own kind" in output
+    assert "closed p-tap rings around the n-tap ring: 1 (net VSS)" in output
 
 
 def test_clean_centroid_matches_hand_calculation(tmp_path, capsys):
@@ -164,6 +168,37 @@ def test_ring_outside_nwell_fails(tmp_path, capsys):
     assert_failed(code, output, "no n-tap ring: no nwell 64/20 shapes")
 
 
+@pytest.mark.parametrize(
+    "options, words",
+    [
+        ({"ptap": "none"}, ["closed p-tap rings around the n-tap ring: 0", "no p-tap ring: no psdm 94/20 shapes"]),
+        ({"ptap": "gap"}, ["closed p-tap rings around the n-tap ring: 0", "no closed p-tap ring"]),
+        ({"ptap": "beside"}, ["closed p-tap rings around the n-tap ring: 0", "holds the n-tap ring around the pair"]),
+        ({"ptap": "in-nwell"}, ["closed p-tap rings around the n-tap ring: 0", "no closed p-tap ring"]),
+        (
+            {"labels": ("INP", "INN", "VDD")},
+            ["closed p-tap rings around the n-tap ring: 1 (net unlabelled)", "is not on VSS (net unlabelled)"],
+        ),
+        (
+            {"ptap_label": "D1"},
+            ["closed p-tap rings around the n-tap ring: 1 (net D1)", "is not on VSS (net D1)"],
+        ),
+    ],
+    ids=["none", "gap", "beside", "in-nwell", "unlabelled", "on-D1"],
+)
+def test_ptap_ring_faults(tmp_path, capsys, options, words):
+    code, output = run(tmp_path, capsys, **options)
+    assert_failed(code, output, *words)
+    assert "closed n-tap rings around the pair: 1 (net VDD)" in output
+
+
+def test_ptap_ring_without_ntap_ring_holds_the_pair(tmp_path, capsys):
+    code, output = run(tmp_path, capsys, ring="gap")
+    assert_failed(code, output, "no closed n-tap ring")
+    assert "closed p-tap rings around the pair gates: 1 (net VSS)" in output
+    assert not [line for line in output.splitlines() if line.startswith("fail:") and "p-tap" in line], output
+
+
 # dummies
 
 def replace(pattern, row, text):
@@ -186,6 +221,62 @@ def replace(pattern, row, text):
 def test_dummy_faults(tmp_path, capsys, pattern, words):
     code, output = run(tmp_path, capsys, pattern=pattern)
     assert_failed(code, output, *words)
+
+
+# point symmetry
+
+def test_mirror_symmetric_pattern_fails(tmp_path, capsys):
+    # mirror-symmetric about the vertical axis with equal centroids, but the image of each unit is of the other kind
+    pattern = replace(replace(CLEAN, 1, "DABBAD"), 2, "DBAABD")
+    code, output = run(tmp_path, capsys, pattern=pattern)
+    assert_failed(
+        code,
+        output,
+        "point symmetry: 0 of 16 pair gates have an image of their own kind",
+        "8 A gates have a B gate nearest the point image about (6.000, 13.500) um, at (4.675, 10.000), (5.325, 10.000) um",
+        "8 B gates have an A gate nearest the point image about (6.000, 13.500) um, at (2.675, 10.000), (3.325, 10.000) um",
+    )
+    assert difference(output) == (0.0, 0.0)
+    assert "A and B centroids differ" not in output
+
+
+def test_unit_moved_by_20_nm_is_still_point_symmetric(tmp_path, capsys):
+    code, output = run(tmp_path, capsys, moves={(1, 1): (20, 0)})
+    assert code == 0, output
+    assert "point symmetry: 16 of 16 pair gates have an image of their own kind" in output
+
+
+@pytest.mark.parametrize(
+    "upper, lower, words, absent",
+    [
+        # the B unit in column 3 of the lower row has its image where the upper column 2 unit is missing,
+        # and its nearest gates are the fingers of the A units beside that place
+        ("DA.ABD", "DBABAD", "2 B gates have an A gate nearest the point image", "A gates have"),
+        ("DB.BAD", "DABABD", "2 A gates have a B gate nearest the point image", "B gates have"),
+    ],
+    ids=["B-image-A", "A-image-B"],
+)
+def test_point_image_of_other_kind_fails(tmp_path, capsys, upper, lower, words, absent):
+    pattern = replace(replace(CLEAN, 1, upper), 2, lower)
+    code, output = run(tmp_path, capsys, pattern=pattern)
+    assert_failed(code, output, "point symmetry: 12 of 14 pair gates", words, "at (6.675, 10.000), (7.325, 10.000) um")
+    assert absent not in output
+
+
+@pytest.mark.parametrize("kind, other", [("A", "B"), ("B", "A")])
+def test_tie_with_other_kind_counts_against_the_gate(kind, other):
+    # gates 10 nm square, in nm. The outer pair puts the centre at (500, 0), so the gate at (400, 0) has its image
+    # at (600, 0), 100 nm from a gate of its own kind above and from one of the other kind below.
+    centres = [(0, 0, kind), (1000, 0, kind), (400, 0, kind), (600, 100, kind), (600, -100, other)]
+    gates = [Gate(db.Polygon(db.Box(x - 5, y - 5, x + 5, y + 5)), each) for x, y, each in centres]
+    report = LayoutCheck(Path("synthetic.gds"), "input_pair")
+    _check_symmetry(report, Geometry(0.001), gates)
+    assert "point symmetry: 3 of 5 pair gates have an image of their own kind" in report.figures
+    article = "an" if other == "A" else "a"
+    about = "nearest the point image about (0.500, 0.000) um"
+    assert f"pattern not point-symmetric: 1 {kind} gate has {article} {other} gate {about}, at (0.400, 0.000) um" in report.failures
+    assert len(report.failures) == 2, report.failures
+    assert any(f"1 {other} gate has" in each and "at (0.600, -0.100) um" in each for each in report.failures)
 
 
 # nets and labels

@@ -12,6 +12,8 @@ TRACK_WIDTH = 200
 BUSES = {"INP": -3600, "INN": -3000, "VDD": -1500}
 BUS_WIDTH = 300
 RING_WIDTH = 500
+PTAP_WIDTH = 400
+PTAP_GAP = 2000
 
 CLEAN = (
     "DDDDDD",
@@ -32,11 +34,17 @@ LABELS = {
 class ArrayLayout:
     """Pattern rows read top to bottom. A unit is A (gate on INP), B (INN), D (dummy on VDD),
     N (A with fingers of half the width), M (B with fingers of half the width), F (gate stub ends short of every track) or
-    X (floating gate stub labelled D1); "." leaves the place empty."""
+    X (floating gate stub labelled D1); "." leaves the place empty.
+
+    The p-tap ring is "closed", "gap" (cut on every layer), "none", "beside" (closed, but to the right of the n-well
+    rather than around it) or "in-nwell" (the n-well grown over it). The VSS entry of labels puts the text
+    ptap_label on the p-tap ring."""
 
     pattern: tuple = CLEAN
     moves: dict = field(default_factory=dict)
     ring: str = "closed"
+    ptap: str = "closed"
+    ptap_label: str = "VSS"
     labels: tuple = ("INP", "INN", "VDD", "VSS")
     extra_labels: tuple = ()
     unit_labels: tuple = ()
@@ -52,13 +60,13 @@ def _square(cell, layout, layer, x, y, half):
     _box(cell, layout, layer, x - half, y - half, x + half, y + half)
 
 
-def _frame(cell, layout, layer, left, bottom, right, top, width, gap=False):
+def _frame(cell, layout, layer, left, bottom, right, top, width, gap=0):
     region = db.Region(db.Box(left, bottom, right, top)) - db.Region(
         db.Box(left + width, bottom + width, right - width, top - width)
     )
     if gap:
         middle = (bottom + top) // 2
-        region -= db.Region(db.Box(right - width - 10, middle - 150, right + 10, middle + 150))
+        region -= db.Region(db.Box(right - width - 10, middle - gap // 2, right + 10, middle + gap // 2))
     cell.shapes(layout.layer(*layer)).insert(region)
 
 
@@ -141,7 +149,7 @@ def _rings(layout, top, rows, columns, ring):
         if ring == "small":
             right = (columns // 2) * COLUMN_PITCH
         if ring != "implant-only":
-            _frame(top, layout, TAP, left, bottom, right, top_edge, RING_WIDTH, gap=(ring == "gap"))
+            _frame(top, layout, TAP, left, bottom, right, top_edge, RING_WIDTH, gap=300 if ring == "gap" else 0)
 
         # a p-tap ring inside the n-well, with one nsdm patch on its corner
         if ring == "wrong-implant":
@@ -156,25 +164,45 @@ def _rings(layout, top, rows, columns, ring):
             for layer, half in ((LICON, 85), (LI, 150), (MCON, 85), (MET1, 150), (VIA, 75), (MET2, 150), (VIA2, 75)):
                 _square(top, layout, layer, x, y, half)
 
-    # p-tap ring tied to VSS outside the n-well
-    outer = (-2600, -2000, columns * COLUMN_PITCH + 2000, rows * ROW_PITCH + 1500)
-    _frame(top, layout, TAP, *outer, 400)
-    _frame(top, layout, PSDM, outer[0] - 100, outer[1] - 100, outer[2] + 100, outer[3] + 100, 600)
-    _frame(top, layout, LI, *outer, 400)
+
+def _ptap_outer(rows, columns, ptap):
+    if ptap == "none":
+        return None
+    if ptap == "beside":
+        left = columns * COLUMN_PITCH + 2000
+        return (left, -2000, left + 3000, rows * ROW_PITCH + 1500)
+    return (-2600, -2000, columns * COLUMN_PITCH + 2000, rows * ROW_PITCH + 1500)
+
+
+def _ptap_ring(layout, top, rows, columns, ptap):
+    outer = _ptap_outer(rows, columns, ptap)
+    if outer is None:
+        return
+    gap = PTAP_GAP if ptap == "gap" else 0
+    _frame(top, layout, TAP, *outer, PTAP_WIDTH, gap)
+    _frame(top, layout, PSDM, outer[0] - 100, outer[1] - 100, outer[2] + 100, outer[3] + 100, PTAP_WIDTH + 200, gap)
+    _frame(top, layout, LI, *outer, PTAP_WIDTH, gap)
     for x in range(outer[0] + 1000, outer[2] - 1000, 3000):
         _square(top, layout, LICON, x, outer[1] + 200, 85)
+    if ptap == "in-nwell":
+        _box(top, layout, NWELL, outer[0] - 500, outer[1] - 500, outer[2] + 500, outer[3] + 500)
 
 
-def _labels(layout, top, options):
+def _labels(layout, top, rows, columns, options):
     for name in options.labels:
         layer, place = LABELS[name]
+        text = name
         if place == "bus":
             point = (BUSES[name] + BUS_WIDTH // 2, 100)
         elif place == "track":
             point = (0, TRACKS["VDD"] + TRACK_WIDTH // 2)
         else:
-            point = (0, -2000 + 200)
-        top.shapes(layout.layer(*layer)).insert(db.Text(name, db.Trans(*point)))
+            outer = _ptap_outer(rows, columns, options.ptap)
+            if outer is None:
+                continue
+            text = options.ptap_label
+            point = ((outer[0] + outer[2]) // 2, outer[1] + PTAP_WIDTH // 2)
+        top.shapes(layout.layer(*layer)).insert(db.Text(text, db.Trans(*point)))
     for name, layer, point in options.extra_labels:
         top.shapes(layout.layer(*layer)).insert(db.Text(name, db.Trans(*point)))
 
@@ -187,7 +215,8 @@ def write_array(path, options=None):
     rows, columns = _place(layout, top, options)
     _route(layout, top, rows, columns)
     _rings(layout, top, rows, columns, options.ring)
-    _labels(layout, top, options)
+    _ptap_ring(layout, top, rows, columns, options.ptap)
+    _labels(layout, top, rows, columns, options)
     for layer in options.drop_layers:
         index = layout.find_layer(*layer)
         if index is not None:

@@ -39,7 +39,7 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 | size | gonsa size specs/csa.toml | not built yet |
 | schematic | gonsa schematic --cell input_pair | build/schematic/input_pair.sch and its netlist |
 | layout | gonsa layout | build/layout/input_pair.gds |
-| check | gonsa check-layout build/layout/input_pair.gds | centroid, guard ring and dummy figures |
+| check | gonsa check-layout build/layout/input_pair.gds | centroid, point symmetry, guard ring and dummy figures |
 | signoff | signoff run signoff/csa.toml | build/signoff/csa/report.json |
 
 `make` runs the layout and schematic stages, `make check` the layout check and `make signoff` the sign-off. The stages that are not built yet stop with a message.
@@ -54,7 +54,9 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 | dummies | one unit at both ends of every row, one row above and one below |
 | rings | n-tap guard ring tied to VDD, p-tap ring tied to VSS around it |
 
-A unit at row r and column c belongs to M1 when r + floor(c/2) is even, which makes each device point-symmetric about the array centre. Gates, drains and the common source run on metal2 tracks of equal length that span the array from ring to ring, and metal3 buses at the sides join them. Odd rows swap the places of the D1 and D2 tracks and of the INP and INN tracks, so that both devices see the same wiring capacitance. An n-tap strip runs between the rows, because Magic's latch-up rule asks for a tap within 15 um of every p-diffusion.
+A unit at row r and column c belongs to M1 when r + floor(c/2) is even, which makes each device point-symmetric about the array centre. Gates, drains and the common source run on metal2 tracks of equal length that span the array from ring to ring, and metal3 buses at the sides join them. Odd rows swap the places of the D1 and D2 tracks and of the INP and INN tracks, and the dummy rows carry a TAIL track, so that the tracks of M1 and M2 have the same neighbours. An n-tap strip runs between the rows, because Magic's latch-up rule asks for a tap within 15 um of every p-diffusion.
+
+The tracks are placed from the unit's own geometry, so `gonsa layout --finger-width W` draws the array for another finger width. Below about 2.8 um the four tracks over the channel do not fit, and the command stops with a message.
 
 | Port | Net |
 | --- | --- |
@@ -72,8 +74,8 @@ The table gives the array's figures as `make check` and `signoff run signoff/csa
 | area | 5363.5 um2 |
 | gate area of M1 and of M2 | 350.000 um2 each |
 | centroid difference of M1 and M2 | 0 nm in x and in y |
-| wiring capacitance, D1 and D2 to TAIL | 167.6 fF each |
-| wiring capacitance, INP and INN to VDD | 68.6 fF and 67.0 fF |
+| wiring capacitance, D1 and D2 to TAIL | 164.7 fF each |
+| wiring capacitance, INP and INN to VDD | 69.8 fF and 69.5 fF |
 
 ## Tests
 
