@@ -429,12 +429,7 @@ def _check_ring(report, layout, top, nets, gates):
     else:
         nwell = _region(layout, top, NWELL).merged()
         ntap = (_region(layout, top, CONDUCTORS["tap"]) & _region(layout, top, NSDM)).merged().inside(nwell)
-        for polygon in ntap.each():
-            for hole in range(polygon.holes()):
-                inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-                if pair.not_inside(inside).is_empty():
-                    rings.append(polygon)
-                    break
+        rings = _rings_around(ntap, pair)
 
     names = _ring_nets(nets, rings)
     tied = ", ".join(name or "unlabelled" for name in names)
@@ -445,6 +440,17 @@ def _check_ring(report, layout, top, nets, gates):
         )
     if rings and "VDD" not in names:
         report.failures.append(f"the n-tap ring around the pair is not tied to VDD (net {tied})")
+    return rings
+
+
+def _rings_around(taps, enclosed):
+    rings = []
+    for polygon in taps.each():
+        for hole in range(polygon.holes()):
+            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if (enclosed - inside).is_empty():
+                rings.append(polygon)
+                break
     return rings
 
 
@@ -482,12 +488,7 @@ def _check_ptap_ring(report, layout, top, nets, gates, ntap_rings):
     else:
         ptap = (_region(layout, top, CONDUCTORS["tap"]) & _region(layout, top, PSDM)).merged()
         ptap = ptap.outside(_region(layout, top, NWELL).merged())
-        for polygon in ptap.each():
-            for hole in range(polygon.holes()):
-                inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-                if (enclosed - inside).is_empty():
-                    rings.append(polygon)
-                    break
+        rings = _rings_around(ptap, enclosed)
 
     names = _ring_nets(nets, rings)
     tied = ", ".join(name or "unlabelled" for name in names)
