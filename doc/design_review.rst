@@ -380,7 +380,7 @@ The studies run from the repository's root with the kit under PDK_ROOT. run.sh r
 
 The other switch corners are tt 27 1.8, tt -20 1.71 and ss 85 1.8, and the other resistor corners are tt and hh, at 27 and 85 C. arithmetic.py reads the resistor runs at ll, tt and hh at 85 C and stops when one is missing. The mirror study takes about 90 seconds, and each of the other runs a few seconds.
 
-The finger-width study needs the virtual environment that `make` builds. It takes the array through gonsa's check and signoff's DRC and LVS at each finger width it is given, or at 2.5 to 8 um by default, each in a copy of the sources under build/finger_width.
+The finger-width study needs the virtual environment that `make` builds. It takes the array through gonsa's check and signoff's DRC and LVS at each finger width it is given, or at 2.5 to 8 um by default, each in a run folder of its own under build/finger_width, with the same width given to `gonsa layout` and `gonsa schematic`.
 
 .. code-block:: sh
 

@@ -414,32 +414,68 @@ def _check_symmetry(report, geometry, gates):
 
 
 def _check_ring(report, layout, top, nets, gates):
-    pair = db.Region([gate.polygon for gate in gates if gate.kind in ("A", "B")])
+    pair = _pair_region(gates)
     if pair.is_empty():
         return []
+    return _closed_tap_rings(
+        report, layout, top, nets, "n", NSDM, "nsdm", pair,
+        title="closed n-tap rings around the pair",
+        what="every A and B gate",
+        net="VDD",
+        untied="the n-tap ring around the pair is not tied to VDD",
+    )
 
-    missing = [
-        f"{name} {_layer_name(layer)}"
-        for name, layer in (("tap", CONDUCTORS["tap"]), ("nsdm", NSDM), ("nwell", NWELL))
-        if _region(layout, top, layer).is_empty()
-    ]
+
+def _check_ptap_ring(report, layout, top, nets, gates, ntap_rings):
+    pair = _pair_region(gates)
+    if pair.is_empty():
+        return
+
+    # without an n-tap ring around the pair the p-tap ring still has to hold the pair
+    if ntap_rings:
+        enclosed, around, what = db.Region(ntap_rings), "the n-tap ring", "the n-tap ring around the pair"
+    else:
+        enclosed, around, what = pair, "the pair gates", "every A and B gate"
+    _closed_tap_rings(
+        report, layout, top, nets, "p", PSDM, "psdm", enclosed,
+        title=f"closed p-tap rings around {around}",
+        what=what,
+        net="VSS",
+        untied="the p-tap ring is not on VSS",
+    )
+
+
+def _pair_region(gates):
+    return db.Region([gate.polygon for gate in gates if gate.kind in ("A", "B")])
+
+
+def _closed_tap_rings(report, layout, top, nets, kind, implant, implant_name, enclosed, title, what, net, untied):
+    # an n-tap ring lies in the n-well, a p-tap ring outside it
+    well = "inside" if kind == "n" else "outside"
+    needed = [("tap", CONDUCTORS["tap"]), (implant_name, implant)]
+    if kind == "n":
+        needed.append(("nwell", NWELL))
+    missing = [f"{name} {_layer_name(layer)}" for name, layer in needed if _region(layout, top, layer).is_empty()]
+
     rings = []
     if missing:
-        report.failures.append(f"no n-tap ring: no {' or '.join(missing)} shapes in cell {report.cell}")
+        report.failures.append(f"no {kind}-tap ring: no {' or '.join(missing)} shapes in cell {report.cell}")
     else:
         nwell = _region(layout, top, NWELL).merged()
-        ntap = (_region(layout, top, CONDUCTORS["tap"]) & _region(layout, top, NSDM)).merged().inside(nwell)
-        rings = _rings_around(ntap, pair)
+        taps = (_region(layout, top, CONDUCTORS["tap"]) & _region(layout, top, implant)).merged()
+        taps = taps.inside(nwell) if kind == "n" else taps.outside(nwell)
+        rings = _rings_around(taps, enclosed)
 
     names = _ring_nets(nets, rings)
     tied = ", ".join(name or "unlabelled" for name in names)
-    report.figures.append(f"closed n-tap rings around the pair: {len(rings)}" + (f" (net {tied})" if rings else ""))
+    report.figures.append(f"{title}: {len(rings)}" + (f" (net {tied})" if rings else ""))
     if not rings and not missing:
         report.failures.append(
-            "no closed n-tap ring (tap 65/44 AND nsdm 93/44 inside nwell 64/20) has a hole that holds every A and B gate"
+            f"no closed {kind}-tap ring (tap 65/44 AND {implant_name} {_layer_name(implant)} {well} nwell 64/20) "
+            f"has a hole that holds {what}"
         )
-    if rings and "VDD" not in names:
-        report.failures.append(f"the n-tap ring around the pair is not tied to VDD (net {tied})")
+    if rings and net not in names:
+        report.failures.append(f"{untied} (net {tied})")
     return rings
 
 
@@ -460,45 +496,6 @@ def _ring_nets(nets, rings):
         owner = next((net for net in nets if not db.Region(net.taps).interacting(db.Region(ring)).is_empty()), None)
         names.append(_net_name(owner) if owner else None)
     return names
-
-
-def _check_ptap_ring(report, layout, top, nets, gates, ntap_rings):
-    pair = db.Region([gate.polygon for gate in gates if gate.kind in ("A", "B")])
-    if pair.is_empty():
-        return
-
-    # without an n-tap ring around the pair the p-tap ring still has to hold the pair
-    if ntap_rings:
-        enclosed = db.Region(ntap_rings)
-        title = "closed p-tap rings around the n-tap ring"
-        what = "the n-tap ring around the pair"
-    else:
-        enclosed = pair
-        title = "closed p-tap rings around the pair gates"
-        what = "every A and B gate"
-
-    missing = [
-        f"{name} {_layer_name(layer)}"
-        for name, layer in (("tap", CONDUCTORS["tap"]), ("psdm", PSDM))
-        if _region(layout, top, layer).is_empty()
-    ]
-    rings = []
-    if missing:
-        report.failures.append(f"no p-tap ring: no {' or '.join(missing)} shapes in cell {report.cell}")
-    else:
-        ptap = (_region(layout, top, CONDUCTORS["tap"]) & _region(layout, top, PSDM)).merged()
-        ptap = ptap.outside(_region(layout, top, NWELL).merged())
-        rings = _rings_around(ptap, enclosed)
-
-    names = _ring_nets(nets, rings)
-    tied = ", ".join(name or "unlabelled" for name in names)
-    report.figures.append(f"{title}: {len(rings)}" + (f" (net {tied})" if rings else ""))
-    if not rings and not missing:
-        report.failures.append(
-            f"no closed p-tap ring (tap 65/44 AND psdm 94/20 outside nwell 64/20) has a hole that holds {what}"
-        )
-    if rings and "VSS" not in names:
-        report.failures.append(f"the p-tap ring is not on VSS (net {tied})")
 
 
 def _rows(gates):

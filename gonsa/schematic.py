@@ -3,7 +3,7 @@ import os
 import shutil
 import subprocess
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from gonsa.pair import ARRAY, MODEL
@@ -282,9 +282,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="gonsa schematic", description="write the xschem schematic of a cell and netlist it")
     parser.add_argument("--cell", required=True, choices=[CELL])
     parser.add_argument("--out", type=Path, default=Path("build/schematic"))
+    parser.add_argument("--finger-width", type=float, default=ARRAY.finger_width, help="W_f in um, as for gonsa layout")
     arguments = parser.parse_args(argv)
+    array = replace(ARRAY, finger_width=arguments.finger_width)
     try:
-        spice, counts = build(arguments.out)
+        spice, counts = build(arguments.out, array)
     except SchematicError as error:
         raise SystemExit(f"gonsa schematic: {error}") from None
     print(f"{arguments.cell}: {counts['A']} A units, {counts['B']} B units, {counts['dummy']} dummies in {spice}")

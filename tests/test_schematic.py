@@ -281,3 +281,14 @@ print -i(VUTAIL)
     assert values["-i(vtail)"] == pytest.approx(2 * ARRAY.units_per_device * unit, rel=1e-3)
     assert values["i(vd1)"] == pytest.approx(ARRAY.units_per_device * unit, rel=1e-3)
     assert values["i(vd2)"] == pytest.approx(ARRAY.units_per_device * unit, rel=1e-3)
+
+
+def test_finger_width_option_sets_the_unit_width(tmp_path, capsys):
+    from gonsa.schematic import main
+
+    assert main(["--cell", "input_pair", "--out", str(tmp_path), "--finger-width", "3"]) == 0
+    widths = {card.split("W=")[1].split()[0] for card in (tmp_path / "input_pair.spice").read_text().splitlines()
+              if card.startswith("XM")}
+
+    # two fingers of 3 um each, against 10 um for the default
+    assert widths == {"6"}

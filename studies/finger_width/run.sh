@@ -10,26 +10,22 @@ if [ ${#widths[@]} -eq 0 ]; then
 fi
 
 for width in "${widths[@]}"; do
+    # one run folder for each width, with its own copy of the configuration that names build/
     folder=$root/build/finger_width/w$width
-
-    # a copy of the sources with ARRAY's finger width changed, one run folder for each width
     rm -rf "$folder"
     mkdir -p "$folder"
-    cp -r "$root"/gonsa "$root"/layout "$root"/signoff "$folder"/
-    sed -i "s/finger_width: float = [0-9.]*/finger_width: float = $width/" "$folder"/gonsa/pair.py
-    cd "$folder"
+    cp -r "$root"/signoff "$folder"/
 
     echo "W_f = $width um"
-    if ! PYTHONPATH=$folder "$python" -m gonsa layout > layout.txt 2>&1; then
-        echo "  layout: $(tail -n 1 layout.txt)"
-        cd "$root"
+    if ! "$python" -m gonsa layout --finger-width "$width" --out "$folder"/build/layout > "$folder"/layout.txt 2>&1; then
+        echo "  layout: $(tail -n 1 "$folder"/layout.txt)"
         continue
     fi
-    echo "  layout: $(tail -n 1 layout.txt)"
-    PYTHONPATH=$folder "$python" -m gonsa schematic --cell input_pair --out build/schematic > schematic.txt 2>&1
-    PYTHONPATH=$folder "$python" -m gonsa check-layout build/layout/input_pair.gds > check.txt 2>&1 || true
-    echo "  $(tail -n 1 check.txt)"
-    signoff run signoff/csa.toml --only drc,lvs > signoff.txt 2>&1 || true
-    grep -E "^(PASS|FAIL) " signoff.txt | sed 's/^/  /'
-    cd "$root"
+    echo "  layout: $(tail -n 1 "$folder"/layout.txt)"
+    "$python" -m gonsa schematic --cell input_pair --finger-width "$width" --out "$folder"/build/schematic \
+        > "$folder"/schematic.txt 2>&1
+    "$python" -m gonsa check-layout "$folder"/build/layout/input_pair.gds > "$folder"/check.txt 2>&1 || true
+    echo "  $(tail -n 1 "$folder"/check.txt)"
+    (cd "$folder" && signoff run signoff/csa.toml --only drc,lvs > signoff.txt 2>&1) || true
+    grep -E "^(PASS|FAIL) " "$folder"/signoff.txt | sed 's/^/  /'
 done

@@ -56,7 +56,7 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 
 A unit at row r and column c belongs to M1 when r + floor(c/2) is even, which makes each device point-symmetric about the array centre. Gates, drains and the common source run on metal2 tracks of equal length that span the array from ring to ring, and metal3 buses at the sides join them. Odd rows swap the places of the D1 and D2 tracks and of the INP and INN tracks, and the dummy rows carry a TAIL track, so that the tracks of M1 and M2 have the same neighbours. An n-tap strip runs between the rows, because Magic's latch-up rule asks for a tap within 15 um of every p-diffusion.
 
-The tracks are placed from the unit's own geometry, so `gonsa layout --finger-width W` draws the array for another finger width. Below about 2.8 um the four tracks over the channel do not fit, and the command stops with a message.
+The tracks are placed from the unit's own geometry, so `gonsa layout --finger-width W` draws the array for another finger width, and `gonsa schematic --finger-width W` writes its netlist. Below about 2.8 um the four tracks over the channel do not fit, and the command stops with a message.
 
 | Port | Net |
 | --- | --- |
