@@ -9,7 +9,7 @@ SCHEMATIC := build/schematic/input_pair.spice
 
 .PHONY: all venv tables size schematic layout check signoff test clean
 
-all: layout schematic
+all: tables layout schematic
 
 venv: $(INSTALLED)
 
@@ -19,7 +19,11 @@ $(INSTALLED): pyproject.toml
 	$(PY) -m pip install --quiet -e ".[test]"
 	touch $@
 
-tables size:
+# gonsa keeps a table whose key still matches, so a second run simulates nothing
+tables: | $(INSTALLED)
+	$(GONSA) tables
+
+size:
 	@echo "make $@: this stage is not built yet (signoff/pending lists gonsa:$@)" >&2
 	@exit 1
 

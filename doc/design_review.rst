@@ -6,7 +6,7 @@ This document holds the design review of gonsa. It gives the findings R1 to R7 o
 Findings of the first review
 ----------------------------
 
-The first review worked from the plan, from calculations and from ngspice runs of single SKY130 devices. The last column names the stage of the flow table (the gonsa architecture, section Flow) that will carry each test. Of these stages, only the schematic and layout of the input-pair array and its check are built.
+The first review worked from the plan, from calculations and from ngspice runs of single SKY130 devices. The last column names the stage of the flow table (the gonsa architecture, section Flow) that will carry each test. Of these stages, only the tables, the schematic and layout of the input-pair array and its check are built.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The first review worked from the plan, from calculations and from ngspice runs o
      - The kit's nfet_01v8 gives the sinks a white drain noise of 2 to 3 times 4kTgm. Undegenerated sinks put the ENC between 1530 and 2220 e against 1500 e, and a single gamma would predict it about 2 times low.
      - blocker
      - Poly resistors of about 250 Ohm in the sources of M3 and M4. ENC is predicted from each device's own .noise columns in the tables.
-     - Not covered yet. Tables stage for the noise columns. Signoff stage: the noise bench at tt and ss_hot with each device's share, and the prediction within 10% of .noise at every corner.
+     - In part. The tables hold white and flicker drain noise for every device at every corner, and the tests of the tables, which run in CI, hold a lookup within 10% of a direct .noise for each device and compare the ratio to 4kTgm with the review's figures (the gm/ID tables, section Accuracy). The rest is not covered yet. Signoff stage: the noise bench at tt and ss_hot with each device's share, and the prediction within 10% of .noise at every corner.
    * - R3
      - Undegenerated CMFB pairs at 0.25 mA a device put the common-mode crossover between 290 and 500 MHz, above the fold pole, which leaves 2 to 17 degrees of margin.
      - blocker
@@ -36,7 +36,7 @@ The first review worked from the plan, from calculations and from ngspice runs o
      - The tables held only standard devices, although the input pair, the CMFB pairs and the followers are lvt devices. pfet_01v8_lvt has no model below L = 0.35 um and no bin for one instance of 1400 um, and OUTP came out between 0.19 and 0.25 V instead of 0.35 V.
      - major
      - Tables for nfet_01v8_lvt and pfet_01v8_lvt inside their bins. Every device is netlisted and drawn as repeated unit instances. A device or length without a table stops the sizing with a message that names it. Node voltages are predicted and compared with .op.
-     - In part. The tests of the input pair's schematic, which run in CI, check that the pair is netlisted as units of pfet_01v8_lvt at L = 0.35 um and that the netlist finds its model bins in ngspice. The rest is not covered yet. Tables stage: an lvt pfet at L = 0.25 um must stop with a clear message. Signoff stage: the follower levels and the VGS of M21 against .op within 20 mV.
+     - In part. The tests of the input pair's schematic, which run in CI, check that the pair is netlisted as units of pfet_01v8_lvt at L = 0.35 um and that the netlist finds its model bins in ngspice. The tables hold nfet_01v8_lvt and pfet_01v8_lvt, and a test that runs in CI holds that a lookup of pfet_01v8_lvt at L = 0.25 um stops with a message that names the device and the length. The rest is not covered yet. Signoff stage: the follower levels and the VGS of M21 against .op within 20 mV.
    * - R5
      - The planted fault with Ids25/Ids5 cut to 0.1 could keep 57 degrees of common-mode margin and pass the row meant to catch it.
      - major

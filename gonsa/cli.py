@@ -31,6 +31,8 @@ def add_check_layout(commands):
 
 
 STAGES = {
+    "tables": ("gonsa.tables", "build the gm/ID and noise tables of the kit's devices at every corner"),
+    "lookup": ("gonsa.lookup", "read a column or a width from the tables"),
     "layout": ("gonsa.layout", "draw the device cells with Magic and place the array with KLayout"),
     "schematic": ("gonsa.schematic", "write the xschem schematic of a cell and netlist it"),
 }

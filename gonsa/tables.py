@@ -1,0 +1,430 @@
+import argparse
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gonsa import kit
+from gonsa.rawfile import RawFileError, read_raw
+
+FORMAT = 1
+TABLES = Path("build/tables")
+
+# one unit of two fingers of 5 um with the source strip in the middle, as the input pair draws it
+FINGER_WIDTH = 5.0
+FINGERS = 2
+DIFFUSION = 0.29
+
+DC_COLUMNS = ("id", "gm", "gds", "gmb", "vt", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "cbd", "cbs")
+NOISE_COLUMNS = ("sid_white", "sid_flicker", "flicker_exponent")
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd",
+         "capbd", "capbs", "cgso", "cgdo", "cgbo")
+
+# white noise is read where flicker has died away, flicker at two decades apart below it
+WHITE_FREQUENCY = 1e7
+FLICKER_FREQUENCIES = (1e3, 1e5)
+
+
+class TableBuildError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Grid:
+    vgs_mv: tuple = tuple(range(0, 1801, 25))
+    vds_mv: tuple = tuple(range(50, 1801, 50))
+    vsb_mv: tuple = tuple(range(0, 1201, 150))
+    noise_vgs_mv: tuple = tuple(range(0, 1801, 50))
+    noise_vds_mv: tuple = (50, 100, 200, 400, 600, 900, 1200, 1500, 1800)
+    noise_vsb_mv: tuple = (0, 300, 600, 900, 1200)
+
+    def check(self):
+        for axis in ("vgs", "vds", "vsb"):
+            fine = getattr(self, f"{axis}_mv")
+            coarse = getattr(self, f"noise_{axis}_mv")
+            steps = np.diff(fine)
+            if len(fine) < 2 or np.any(steps != steps[0]) or steps[0] <= 0:
+                raise TableBuildError(f"the {axis} grid must be evenly spaced and rising")
+            missing = sorted(set(coarse) - set(fine))
+            if missing:
+                raise TableBuildError(f"noise {axis} points {missing} mV are not on the {axis} grid")
+
+
+GRID = Grid()
+
+
+def unit_geometry(finger_width=FINGER_WIDTH, fingers=FINGERS):
+    """Instance parameters of one table unit: drains at both ends, sources shared between fingers."""
+    drains = (fingers + 1) // 2 if fingers % 2 else fingers // 2 + 1
+    sources = fingers + 1 - drains
+    return {
+        "w": finger_width * fingers,
+        "nf": fingers,
+        "ad": drains * finger_width * DIFFUSION,
+        "as": sources * finger_width * DIFFUSION,
+        "pd": 2 * drains * (finger_width + DIFFUSION),
+        "ps": 2 * sources * (finger_width + DIFFUSION),
+    }
+
+
+def instance_parameters(length, geometry):
+    values = dict(geometry, l=length)
+    return " ".join(f"{key}={values[key]:.6g}" for key in ("w", "l", "nf", "ad", "as", "pd", "ps"))
+
+
+def table_key(device, corner, grid, models):
+    text = json.dumps({
+        "format": FORMAT,
+        "model": device.model,
+        "lengths": device.lengths,
+        "geometry": unit_geometry(),
+        "process": corner.process,
+        "temp": corner.temp,
+        "grid": asdict(grid),
+        "models": models,
+        "white_frequency": WHITE_FREQUENCY,
+        "flicker_frequencies": FLICKER_FREQUENCIES,
+    }, sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def table_path(root, device, corner):
+    return Path(root) / f"{device.name}__{corner.name}.npz"
+
+
+def deck_head(device, corner, library, title):
+    lines = [
+        f"* {title}",
+        f'.lib "{library}" {corner.process}',
+        f".temp {corner.temp:g}",
+    ]
+    return lines
+
+
+def volts(millivolts, polarity=1):
+    return f"{polarity * millivolts / 1000:.4f}"
+
+
+def dc_deck(device, corner, grid, library):
+    polarity = device.polarity
+    geometry = unit_geometry()
+    lines = deck_head(device, corner, library, f"gonsa table {device.name} {corner.name} dc")
+    lines += ["vg g 0 0", "vd d 0 0", "vb b 0 0"]
+    for index, length in enumerate(device.lengths):
+        lines.append(f"x{index} d g 0 b {device.model} {instance_parameters(length, geometry)}")
+    saved = ["v(g)", "v(d)"] + [
+        f"@m.x{index}.m{device.model}[{name}]" for index in range(len(device.lengths)) for name in SAVED
+    ]
+    vgs, vds = grid.vgs_mv, grid.vds_mv
+    step_g = vgs[1] - vgs[0]
+    step_d = vds[1] - vds[0]
+    lines += [".control", "set filetype=binary", "save " + " ".join(saved)]
+    for index, vsb in enumerate(grid.vsb_mv):
+        lines += [
+            f"alter vb dc = {volts(vsb, -polarity)}",
+            f"dc vg {volts(vgs[0], polarity)} {volts(vgs[-1], polarity)} {volts(step_g, polarity)} "
+            f"vd {volts(vds[0], polarity)} {volts(vds[-1], polarity)} {volts(step_d, polarity)}",
+            f"write dc_{index}.raw",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_points(grid):
+    return [(vsb, vds, vgs) for vsb in grid.noise_vsb_mv for vds in grid.noise_vds_mv for vgs in grid.noise_vgs_mv]
+
+
+def noise_deck(device, corner, grid, library):
+    polarity = device.polarity
+    geometry = unit_geometry()
+    lines = deck_head(device, corner, library, f"gonsa table {device.name} {corner.name} noise")
+    lines += ["vg g 0 dc 0 ac 1", "vd d 0 0", "vb b 0 0"]
+
+    # each drain current is copied into a chain of unit transresistances, so the output noise of the chain
+    # is split by device and by mechanism in A^2/Hz
+    previous = "0"
+    for index, length in enumerate(device.lengths):
+        lines.append(f"vs{index} d d{index} 0")
+        lines.append(f"x{index} d{index} g 0 b {device.model} {instance_parameters(length, geometry)}")
+        lines.append(f"h{index} n{index} {previous} vs{index} 1")
+        previous = f"n{index}"
+    vectors = ["frequency"]
+    for index in range(len(device.lengths)):
+        vectors += [f"onoise.m.x{index}.m{device.model}", f"onoise.m.x{index}.m{device.model}.1overf"]
+    start, stop = min(FLICKER_FREQUENCIES), WHITE_FREQUENCY
+    decades = round(np.log10(stop / start))
+    lines += [".control", "set filetype=binary", "set appendwrite", "set sqrnoise"]
+    for vsb, vds, vgs in noise_points(grid):
+        lines += [
+            f"alter vb dc = {volts(vsb, -polarity)}",
+            f"alter vd dc = {volts(vds, polarity)}",
+            f"alter vg dc = {volts(vgs, polarity)}",
+            f"noise v({previous}) vg dec 1 {start:g} {stop:g} 1",
+            "setplot noise1",
+            "write noise.raw " + " ".join(vectors),
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    assert decades >= 2
+    return "\n".join(lines) + "\n"
+
+
+FAILURE = re.compile(r"^\s*error|\berror\b|aborted|valid modelname|singular matrix|fatal|no such", re.IGNORECASE)
+
+
+def run_ngspice(deck, run_dir, name):
+    deck_path = run_dir / f"{name}.sp"
+    log = run_dir / f"{name}.log"
+    deck_path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, stdout=stream,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    if result.returncode != 0:
+        raise TableBuildError(f"ngspice exited with {result.returncode}, see {log}")
+    for line in log.read_text(errors="replace").splitlines():
+        if FAILURE.search(line):
+            raise TableBuildError(f"ngspice reported '{line.strip()}', see {log}")
+    return log
+
+
+def read_dc(device, grid, run_dir, log):
+    shape = (len(grid.vds_mv), len(grid.vgs_mv))
+    expected_g = device.polarity * np.array(grid.vgs_mv) / 1000
+    expected_d = device.polarity * np.array(grid.vds_mv) / 1000
+    table = np.empty((len(device.lengths), len(grid.vsb_mv)) + shape + (len(DC_COLUMNS),), dtype=np.float32)
+    for k in range(len(grid.vsb_mv)):
+        try:
+            plots = read_raw(run_dir / f"dc_{k}.raw")
+        except RawFileError as error:
+            raise TableBuildError(f"{error}; see {log}") from None
+        plot = plots[-1]
+        try:
+            gate = plot["v(g)"]
+            drain = plot["v(d)"]
+            if gate.size != shape[0] * shape[1]:
+                raise TableBuildError(f"dc_{k}.raw has {gate.size} points, the grid {shape[0] * shape[1]}; see {log}")
+            gate = gate.reshape(shape)
+            drain = drain.reshape(shape)
+            if np.max(np.abs(gate - expected_g[None, :])) > 1e-6 or np.max(np.abs(drain - expected_d[:, None])) > 1e-6:
+                raise TableBuildError(f"dc_{k}.raw does not follow the grid; see {log}")
+            for index in range(len(device.lengths)):
+                values = {name: plot[f"@m.x{index}.m{device.model}[{name}]"].reshape(shape) for name in SAVED}
+                columns = {
+                    "id": values["id"],
+                    "gm": values["gm"],
+                    "gds": values["gds"],
+                    "gmb": values["gmbs"],
+                    "vt": values["vth"],
+                    "vdsat": values["vdsat"],
+                    "cgg": values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"],
+                    "cgs": -values["cgs"] + values["cgso"],
+                    "cgd": -values["cgd"] + values["cgdo"],
+                    "cgb": -values["cgb"] + values["cgbo"],
+                    "cdd": values["cdd"] + values["cgdo"] + values["capbd"],
+                    "cbd": values["capbd"],
+                    "cbs": values["capbs"],
+                }
+                for column, name in enumerate(DC_COLUMNS):
+                    table[index, k, :, :, column] = columns[name]
+        except RawFileError as error:
+            raise TableBuildError(f"{error}; see {log}") from None
+    if not np.all(np.isfinite(table)):
+        raise TableBuildError(f"the dc sweep holds values that are not finite; see {log}")
+    return table
+
+
+def read_noise(device, grid, run_dir, log):
+    points = noise_points(grid)
+    try:
+        plots = read_raw(run_dir / "noise.raw")
+    except RawFileError as error:
+        raise TableBuildError(f"{error}; see {log}") from None
+    if len(plots) != len(points):
+        raise TableBuildError(f"noise.raw has {len(plots)} of {len(points)} noise runs; see {log}")
+    shape = (len(device.lengths), len(grid.noise_vsb_mv), len(grid.noise_vds_mv), len(grid.noise_vgs_mv))
+    table = np.empty(shape + (len(NOISE_COLUMNS),))
+    low, high = FLICKER_FREQUENCIES
+    try:
+        for number, plot in enumerate(plots):
+            frequency = plot["frequency"]
+            picks = []
+            for wanted in (low, high, WHITE_FREQUENCY):
+                hits = np.flatnonzero(np.abs(frequency / wanted - 1) < 1e-6)
+                if hits.size != 1:
+                    raise TableBuildError(f"noise run {number} has no point at {wanted:g} Hz; see {log}")
+                picks.append(hits[0])
+            at_low, at_high, at_white = picks
+            k, rest = divmod(number, len(grid.noise_vds_mv) * len(grid.noise_vgs_mv))
+            j, i = divmod(rest, len(grid.noise_vgs_mv))
+            for index in range(len(device.lengths)):
+                total = plot[f"onoise.m.x{index}.m{device.model}"]
+                flicker = plot[f"onoise.m.x{index}.m{device.model}.1overf"]
+                white = total[at_white] - flicker[at_white]
+                if flicker[at_low] > 0 and flicker[at_high] > 0:
+                    exponent = np.log(flicker[at_low] / flicker[at_high]) / np.log(high / low)
+                    at_one_hertz = flicker[at_low] * low ** exponent
+                else:
+                    exponent, at_one_hertz = 1.0, 0.0
+                table[index, k, j, i] = (white, at_one_hertz, exponent)
+    except RawFileError as error:
+        raise TableBuildError(f"{error}; see {log}") from None
+    if not np.all(np.isfinite(table)):
+        raise TableBuildError(f"the noise runs hold values that are not finite; see {log}")
+    return table
+
+
+def build_one(device_name, corner_name, grid, root, kit_name, pdk_root):
+    started = time.monotonic()
+    device = kit.device(device_name)
+    corner = kit.corner(corner_name)
+    library = kit.library(kit_name, pdk_root)
+    models = kit.models_hash(kit_name, corner.process, pdk_root)
+    key = table_key(device, corner, grid, models)
+    run_dir = Path(root) / "runs" / f"{device.name}__{corner.name}"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+
+    dc_log = run_ngspice(dc_deck(device, corner, grid, library), run_dir, "dc")
+    dc = read_dc(device, grid, run_dir, dc_log)
+    noise_log = run_ngspice(noise_deck(device, corner, grid, library), run_dir, "noise")
+    noise = read_noise(device, grid, run_dir, noise_log)
+
+    # write beside the final name and rename, so that no half-written table is ever read
+    path = table_path(root, device, corner)
+    partial = path.with_name(path.name + ".partial")
+    geometry = unit_geometry()
+    try:
+        write_table(partial, key, device, corner, grid, geometry, dc, noise)
+    except BaseException:
+        partial.unlink(missing_ok=True)
+        raise
+    os.replace(partial, path)
+    shutil.rmtree(run_dir)
+    return path, time.monotonic() - started
+
+
+def write_table(partial, key, device, corner, grid, geometry, dc, noise):
+    with open(partial, "wb") as stream:
+        np.savez(
+            stream,
+            key=np.array(key),
+            device=np.array(device.name),
+            corner=np.array(corner.name),
+            temp=np.array(corner.temp),
+            width=np.array(geometry["w"]),
+            fingers=np.array(geometry["nf"]),
+            lengths=np.array(device.lengths),
+            vgs=np.array(grid.vgs_mv) / 1000,
+            vds=np.array(grid.vds_mv) / 1000,
+            vsb=np.array(grid.vsb_mv) / 1000,
+            dc=dc,
+            dc_columns=np.array(DC_COLUMNS),
+            noise_vgs=np.array(grid.noise_vgs_mv) / 1000,
+            noise_vds=np.array(grid.noise_vds_mv) / 1000,
+            noise_vsb=np.array(grid.noise_vsb_mv) / 1000,
+            noise=noise,
+            noise_columns=np.array(NOISE_COLUMNS),
+        )
+
+
+def stored_key(path):
+    try:
+        with np.load(path) as data:
+            return str(data["key"])
+    except Exception:
+        return None
+
+
+def progress(line):
+    print(line, flush=True)
+
+
+def build_tables(root=TABLES, devices=None, corners=None, grid=GRID, kit_name=kit.KIT, pdk_root=None, jobs=None,
+                 report=progress):
+    grid.check()
+    if shutil.which("ngspice") is None:
+        raise TableBuildError("ngspice is not on PATH")
+    devices = [kit.device(name) for name in (devices or kit.DEVICES)]
+    corners = [kit.corner(name) for name in (corners or kit.CORNERS)]
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+
+    # a table left half-written by a killed build is removed
+    for partial in root.glob("*.partial"):
+        partial.unlink()
+
+    # a table whose key matches its models, corner and grid is kept
+    hashes = {process: kit.models_hash(kit_name, process, pdk_root) for process in {c.process for c in corners}}
+    wanted = []
+    kept = []
+    for device in devices:
+        for corner in corners:
+            path = table_path(root, device, corner)
+            key = table_key(device, corner, grid, hashes[corner.process])
+            if path.is_file() and stored_key(path) == key:
+                kept.append(path)
+            else:
+                wanted.append((device.name, corner.name))
+    report(f"tables: {len(kept)} up to date, {len(wanted)} to build in {root}")
+    if not wanted:
+        return kept
+
+    jobs = jobs or os.cpu_count() or 1
+    built = []
+    with ProcessPoolExecutor(max_workers=min(jobs, len(wanted))) as pool:
+        futures = {pool.submit(build_one, device, corner, grid, str(root), kit_name, pdk_root): (device, corner)
+                   for device, corner in wanted}
+        pending = set(futures)
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                device, corner = futures[future]
+                error = future.exception()
+                if error is not None:
+                    pool.shutdown(wait=True, cancel_futures=True)
+                    raise TableBuildError(f"{device} at {corner}: {error}")
+                path, seconds = future.result()
+                built.append(path)
+                report(f"[{len(built)}/{len(wanted)}] {device} {corner}: {seconds:.1f} s")
+    return kept + built
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gonsa tables", description="build the gm/ID and noise tables")
+    parser.add_argument("--out", type=Path, default=TABLES)
+    parser.add_argument("--kit", default=kit.KIT)
+    parser.add_argument("--devices", nargs="+", choices=list(kit.DEVICES))
+    parser.add_argument("--corners", nargs="+", choices=list(kit.CORNERS))
+    parser.add_argument("--jobs", type=int, help="ngspice runs side by side (default: one a core)")
+    parser.add_argument("--plot", action="store_true", help="draw gm/ID, gm/gds and fT plots into OUT/plots")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        paths = build_tables(arguments.out, arguments.devices, arguments.corners, kit_name=arguments.kit,
+                             jobs=arguments.jobs)
+    except (TableBuildError, kit.KitError) as error:
+        raise SystemExit(f"gonsa tables: {error}") from None
+    print(f"tables: {len(paths)} tables ready in {time.monotonic() - started:.1f} s")
+    if arguments.plot:
+        from gonsa.lookup import TableError
+        from gonsa.plots import plot_tables
+
+        try:
+            paths = plot_tables(arguments.out, arguments.devices, arguments.corners, kit_name=arguments.kit)
+        except TableError as error:
+            raise SystemExit(f"gonsa tables: {error}") from None
+        print(f"plots: {len(paths)} in {arguments.out / 'plots'}")
+    sys.stdout.flush()
+    return 0

@@ -2,11 +2,11 @@
 
 gonsa sizes, draws and proves a fully differential charge-sensitive amplifier (csa) for a 10 pF photomultiplier on SKY130 at 1.8 V, and the first integrator of a switched-capacitor delta-sigma modulator beside it. It is a Python package that turns a specification file into gm/ID tables, a sizing with predicted figures, xschem schematics with their testbenches, and layouts drawn with Magic's device generators and placed with KLayout.
 
-The first drawn cell is the csa's input pair M1/M2, a common-centroid array of pfet_01v8_lvt units in the cell `input_pair`. Everything else of the plan is listed as not built yet in signoff/pending.
+The first drawn cell is the csa's input pair M1/M2, a common-centroid array of pfet_01v8_lvt units in the cell `input_pair`. The gm/ID and noise tables that the sizing will stand on are built for four devices at every corner, as doc/tables.rst describes. Everything else of the plan is listed as not built yet in signoff/pending.
 
 ## Set-up
 
-On a fresh machine of the project's kind, run the main job, which builds every layout and netlist from source:
+On a fresh machine of the project's kind, run the main job, which builds the tables and every layout and netlist from source:
 
     make
 
@@ -26,7 +26,7 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 | magic | device cells from the kit's generators |
 | klayout (Python module) | placement, wiring and the layout check |
 | xschem | schematics and their netlists |
-| ngspice | simulation |
+| ngspice | simulation and the gm/ID tables |
 | netgen | LVS, run by signoff |
 
 `signoff run signoff/csa.toml` judges the csa. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
@@ -35,14 +35,15 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 
 | Stage | Command | Output |
 | --- | --- | --- |
-| tables | gonsa tables | not built yet |
+| tables | gonsa tables | build/tables/DEVICE__CORNER.npz, and with --plot the figures in build/tables/plots |
+| lookup | gonsa lookup DEVICE --length L --vds V --gm-id G | every column of the device at that bias point, or the width for --current |
 | size | gonsa size specs/csa.toml | not built yet |
 | schematic | gonsa schematic --cell input_pair | build/schematic/input_pair.sch and its netlist |
 | layout | gonsa layout | build/layout/input_pair.gds |
 | check | gonsa check-layout build/layout/input_pair.gds | centroid, point symmetry, guard ring and dummy figures |
 | signoff | signoff run signoff/csa.toml | build/signoff/csa/report.json |
 
-`make` runs the layout and schematic stages, `make check` the layout check and `make signoff` the sign-off. The stages that are not built yet stop with a message.
+`make` runs the tables, layout and schematic stages, `make check` the layout check and `make signoff` the sign-off. The stages that are not built yet stop with a message.
 
 ## Input-pair array
 
