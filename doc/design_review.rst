@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document holds the design review of gonsa. It gives the findings R1 to R7 of Design review of the plan, each with the fix that the gonsa architecture adopted and the test or run that covers it. It then gives the six cases of the second review, with the short check that was run here for each and the rule that the part must follow. Last come the findings of the review of the drawn input-pair array. A finding or case counts as covered only by a test or run that exists in this repository. Every item that is not covered yet is listed in signoff/pending.
+This document holds the design review of gonsa. It gives the findings R1 to R7 of Design review of the plan, each with the fix that the gonsa architecture adopted and the test or run that covers it. It then gives the six cases of the second review, with the short check that was run here for each and the rule that the part must follow. Last come the findings of the reviews of the drawn input-pair array and of the gm/ID tables. A finding or case counts as covered only by a test or run that exists in this repository. Every item that is not covered yet is listed in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -366,6 +366,66 @@ The layout of the input pair departs from the plan's Layout section in three way
 
 The reviewer also reported figures that the sizing needs, from the extracted netlist and one unit at tt, 27 C. A unit at VSG = 0.407 V carries 4.94 uA with gm = 74.0 uS, which is gm/ID = 15.0. The whole gate network of one device, contacts included, adds about 4.8% to the pair's channel noise with the lumped part replaced, while the distributed part alone adds 1.57%, so the plan's 5% rule holds for the distributed part but the contacts use most of it. The pair puts about 0.74 pF on each fold node in differential mode, 69% of it wiring. The matching figures, the current density in straps and vias, the antenna ratios, the dummies, the wells and the rings were found sound.
 
+Review of the tables
+--------------------
+
+A reviewer with no part in the tables got the requirements of the tables stage and the first version of gonsa tables and gonsa lookup, read the tables of that version and compared lookups with direct ngspice runs of one unit at about 60 random points and at chosen ones. The table gives the findings and what became of them. The reviewer found the grid points, the range and length messages, the kit and corner messages, an interrupted build and the cache of unchanged tables sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A table whose data was damaged but whose key still read was kept by the build as up to date, while the lookup called it damaged and asked for gonsa tables.
+     - major
+     - The build reads every array of a table back before it keeps it.
+     - tests/test_table_build.py: a table with 64 bytes cleared in the middle is built again.
+   * - T2
+     - The comparisons of cgg and of the noise with a direct run used pytest's default absolute tolerance of 1e-12, far above a capacitance of 1e-14 F or a noise of 1e-23 A2/Hz, so they could not fail.
+     - major
+     - Every comparison of the tables' tests is relative only.
+     - The tests of the tables and the lookup.
+   * - T3
+     - Between VDS = 50 and 100 mV, ID and gm missed a direct run by up to 1.4% and gds by up to 3.7%.
+     - major
+     - The VDS grid has steps of 10 mV up to 100 mV and reaches down to 10 mV, and ID is splined as the logarithm of ID / VDS.
+     - tests/test_tables.py holds the reviewer's three triode points within 1%. studies/table_accuracy/run.py compares 120 random points (the gm/ID tables, section Accuracy).
+   * - T4
+     - gm and gmb at or below zero, at L = 0.15 um at ff_cold and ff_hot, were clamped to 1e-30 before the logarithm, so the lookup lost them at their grid points and rang around them.
+     - major
+     - gm and gmb are splined as gm / ID and gmb / ID, which may cross zero. A table with a drain current or gds at or below zero stops both the build and the lookup.
+     - tests/test_table_build.py and tests/test_lookup.py: a current or gds of zero stops the build and the lookup.
+   * - T5
+     - The white noise in deep weak inversion, below about 50 pA in a unit, came out 15% to 45% above a direct .noise.
+     - minor
+     - The white noise is interpolated as its logarithm, which brings two of the reviewer's three points within 10%.
+     - Listed in tests/misses.md with two failing cases.
+   * - T6
+     - gm/ID or ID/W of zero or below crashed with a math error.
+     - minor
+     - The lookup stops with a message.
+     - tests/test_lookup.py
+   * - T7
+     - The width could not be asked for by ID/W.
+     - minor
+     - width takes ID/W as well.
+     - tests/test_lookup.py, by hand.
+   * - T8
+     - A table rebuilt in the same process was not read again.
+     - minor
+     - The table cache is keyed by the file's time and size.
+     - tests/test_lookup.py
+   * - T9
+     - For pfet_01v8 at L = 0.15 and 0.18 um at the cold corners, gm/ID comes back to the target at a higher VGS, and the lookup took the first point without saying so.
+     - minor
+     - The lookup stops and names each VGS where the target is met.
+     - tests/test_tables.py on the reviewer's point, and tests/test_lookup.py on a table with two peaks.
+
 Running the studies
 -------------------
 
@@ -385,3 +445,10 @@ The finger-width study needs the virtual environment that `make` builds. It take
 .. code-block:: sh
 
    studies/finger_width/run.sh 3 5 8
+
+The studies of the tables need the tables that `make tables` builds. The benchmark builds a second full set in build/table_benchmark, and the accuracy study compares 120 random points with direct runs in folders under build/table_accuracy. The gm/ID tables, sections Accuracy and Build time, give what they printed.
+
+.. code-block:: sh
+
+   .venv/bin/python studies/table_benchmark/run.py
+   .venv/bin/python studies/table_accuracy/run.py

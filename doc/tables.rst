@@ -55,7 +55,7 @@ The shortest length of each device is the shortest that its model bins allow. pf
 Grid and columns
 ----------------
 
-Every voltage and current is given in the device's own sense. For a pfet, VGS, VDS and VSB stand for VSG, VSD and VBS, and the drain current is positive.
+Every voltage and current is given in the device's own sense. For a pfet, VGS, VDS and VSB stand for VSG, VSD and VBS, and the drain current is positive. The close VDS steps below 100 mV follow a device in triode, whose current and transconductance grow in proportion to VDS there, and reach down to the small VDS of a switch.
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +67,8 @@ Every voltage and current is given in the device's own sense. For a pfet, VGS, V
      - 0 to 1.8 V in steps of 25 mV
      - 0 to 1.8 V in steps of 50 mV
    * - VDS
-     - 50 mV to 1.8 V in steps of 50 mV
-     - 50, 100, 200, 400, 600, 900, 1200, 1500 and 1800 mV
+     - 10 to 100 mV in steps of 10 mV, then 150 mV to 1.8 V in steps of 50 mV
+     - 10, 20, 50, 100, 200, 400, 600, 900, 1200, 1500 and 1800 mV
    * - VSB
      - 0 to 1.2 V in steps of 150 mV
      - 0 to 1.2 V in steps of 300 mV
@@ -117,16 +117,18 @@ Building the tables
 
 `gonsa tables` runs two ngspice decks for each table, each in one process with one thread in its own folder build/tables/runs/DEVICE__CORNER. The processes run side by side in a pool with one worker a core, or as many as --jobs gives, and each finished table prints a progress line with its time.
 
-The DC deck holds one unit of each length in parallel between the same nodes. For each VSB it sets the bulk source and runs one nested DC sweep of VGS inside VDS, saving the model's operating-point parameters of every unit to a binary raw file. The noise deck passes the drain current of each unit through a zero-volt source whose current a unit transresistance copies into a series chain, so that one .noise run splits the output noise by device and by mechanism. It runs .noise at each point of the noise grid, one point per decade from 1 kHz to 10 MHz, and appends every run to one raw file.
+The DC deck holds one unit of each length in parallel between the same nodes. For each VSB it sets the bulk source and runs one nested DC sweep of VGS inside VDS for each run of equal VDS steps, saving the model's operating-point parameters of every unit to a binary raw file. The noise deck passes the drain current of each unit through a zero-volt source whose current a unit transresistance copies into a series chain, so that one .noise run splits the output noise by device and by mechanism. It runs .noise at each point of the noise grid, one point per decade from 1 kHz to 10 MHz, and appends every run to one raw file.
 
-A run that exits with an error, prints an error, leaves a raw file missing, truncated or garbled, or gives fewer points than the grid stops the build with a message that names its log. The table is written under a temporary name and renamed when it is complete, so a half-written table is never read, and one left by a killed build is removed when the next build starts. The run folder is removed once its table is written and kept with its logs when the run fails.
+A run that exits with an error, prints an error, leaves a raw file missing, truncated or garbled, gives fewer points than the grid, or gives a drain current, an output conductance or a noise density at or below zero stops the build with a message that names its log. The table is written under a temporary name and renamed when it is complete, so a half-written table is never read, and one left by a killed build is removed when the next build starts. The run folder is removed once its table is written and kept with its logs when the run fails.
 
-The tables are stored as build/tables/DEVICE__CORNER.npz with a key that hashes the model library with every file that its process section includes, the corner's process and temperature, the grid, the unit and the noise frequencies. A build keeps every table whose key matches and simulates only the others, so a second `gonsa tables` with nothing changed simulates nothing. `make tables` runs the build, and `gonsa tables --devices D --corners C` builds a part of the set.
+The tables are stored as build/tables/DEVICE__CORNER.npz with a key that hashes the model library with every file that its process section includes, the corner's process and temperature, the grid, the unit and the noise frequencies. A build keeps every table whose key matches and whose every array reads back whole, and simulates only the others, so a second `gonsa tables` with nothing changed simulates nothing. `make tables` runs the build, and `gonsa tables --devices D --corners C` builds a part of the set.
 
 Lookup
 ------
 
-A lookup takes a device, a corner, a length that has a table, VDS and VSB, and one of VGS, gm/ID and ID/W. It interpolates the DC columns with cubic splines along VDS, then VSB, then VGS, with id, gm, gds and gmb taken as logarithms because they grow exponentially below threshold. A point given by gm/ID is found on the strong-inversion side of the greatest gm/ID along VGS, and a point given by ID/W anywhere along VGS. The noise is interpolated with monotone cubic (pchip) interpolation on the coarser grid, the white part as gamma and the flicker part referred to the gate, because both are smooth in bias where the drain noise itself is not.
+A lookup takes a device, a corner, a length that has a table, VDS and VSB, and one of VGS, gm/ID and ID/W. It interpolates along VDS, then VSB, then VGS. Currents and conductances take cubic splines of quantities that vary smoothly with bias: the logarithm of ID / VDS, gm / ID, gmb / ID and the logarithm of gds. The threshold, Vdsat and the capacitances, which bend sharply or cross zero, take monotone cubic (pchip) interpolation. The noise takes pchip interpolation on the coarser grid, the white part as its logarithm and the flicker part as the logarithm of its gate-referred density.
+
+A point given by gm/ID is looked for on the strong-inversion side of the greatest gm/ID along VGS, and a point given by ID/W anywhere along VGS. Where the target is met at more than one VGS, as gm/ID is for the short pfet_01v8 at the cold corners, the lookup stops and names each VGS, and the caller gives VGS or ID/W instead. A table rebuilt since it was read is read again.
 
 In Python:
 
@@ -153,9 +155,13 @@ The lookup stops with a message that names what it lacks in each of these cases.
    * - Case
      - Message
    * - VGS, VDS or VSB outside the grid
-     - vds = 1.801 V is outside the table of nfet_01v8 at tt (0.05 to 1.8 V)
+     - vds = 1.801 V is outside the table of nfet_01v8 at tt (0.01 to 1.8 V)
    * - gm/ID or ID/W that the curve does not reach
      - gm/ID = 40 is outside the table of DEVICE at CORNER, L = L um (lowest to highest)
+   * - gm/ID or ID/W met at more than one VGS
+     - gm/ID = 20 is met at more than one VGS (0.745, 1.013, 1.032 V) of pfet_01v8 at ss_cold; give vgs or id_w
+   * - gm/ID, ID/W or VGS that is not a positive finite number
+     - gm_id = 0 is not a positive finite number
    * - a length without a table
      - pfet_01v8_lvt has no table at L = 0.25 um; its lengths are 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um
    * - a table not built, truncated or garbled
@@ -168,7 +174,43 @@ The lookup stops with a message that names what it lacks in each of these cases.
 Accuracy
 --------
 
-The tests of the tables (tests/test_tables.py), which CI runs, hold a lookup at one off-grid point of each device at tt against a direct ngspice run of one unit at the same point. ID, gm, gds and cgg agree within 1%, cgg also against the gate current of an .ac run, and the white noise and the flicker noise at 1 kHz within 10% of a direct .noise. The width that the lookup gives for 0.5 mA in the input pair, built as whole units in a direct run, carries the current within 1%.
+The tests of the tables (tests/test_tables.py), which CI runs, hold a lookup at one off-grid point of each device at tt against a direct ngspice run of one unit at the same point. ID, gm, gds and cgg agree within 1%, cgg also against the gate current of an .ac run, and the white noise and the flicker noise at 1 kHz within 10% of a direct .noise. The same tests hold three triode points below VDS = 100 mV within 1%, and the width that the lookup gives for 0.5 mA in the input pair, built as whole units in a direct run, carries the current within 1%.
+
+The study studies/table_accuracy/run.py draws 120 points at random with a fixed seed over every device, corner and length, a third of them in triode with VDS between 10 and 150 mV, and compares a lookup at each with a direct run. The table gives what it printed on the commit that added this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - 97 points above 1 nA a unit
+     - 23 points below 1 nA a unit
+   * - ID, largest error
+     - 1%
+     - 0.03%
+     - 0.03%
+   * - gm, largest error
+     - 1%
+     - 0.09%
+     - 0.03%
+   * - gds, largest error
+     - 1%
+     - 0.36%
+     - 0.28%
+   * - cgg, largest error
+     - 1%
+     - 0.08%
+     - 0.02%
+   * - white noise, largest error
+     - 10%
+     - 2.55%
+     - 39.06%, and 7 points over the limit
+   * - flicker noise at 1 kHz, largest error
+     - 10%
+     - 2.34%
+     - 0.46%
+
+Below about 1 nA in a unit of 10 um, the white part, which the tables take as the total less the flicker part at 10 MHz, is a small difference of two large numbers and changes by up to a factor of 200 within one step of the noise grid. The tables do not follow it there, and tests/misses.md lists two such cases. No bias of the csa or the integrator lies in that range.
 
 The review of the plan (Design review of the plan, finding R2) gave the white drain noise as a share of 4kT gm. The table shows these figures as `gonsa lookup ... --column gamma` printed them at tt.
 
@@ -180,13 +222,13 @@ The review of the plan (Design review of the plan, finding R2) gave the white dr
      - Table
    * - pfet_01v8_lvt, L = 0.35 um, VSD = 0.9 V, VBS = 0.48 V, 0.5 uA/um (gm/ID 14.9)
      - near 0.64
-     - 0.535
+     - 0.537
    * - nfet_01v8, L = 1 um, VDS = 0.3 V, gm/ID = 5
      - 2 to 3
-     - 2.144
+     - 2.053
    * - nfet_01v8, L = 0.5 um, VDS = 0.3 V, gm/ID = 5
      - 2 to 3
-     - 1.967
+     - 1.898
 
 The case at L = 0.5 um falls below the review's range. A direct .noise of the same unit agrees with the table, and the case is kept as a listed miss in tests/misses.md.
 
@@ -206,22 +248,22 @@ The benchmark studies/table_benchmark/run.py builds the full set from an empty f
      - Value
      - Target
    * - full set, 28 tables, wall time
-     - 60.8 s
+     - 81.7 s
      - under 5 minutes on 8 cores
    * - peak memory of the build
-     - 1384 MiB
+     - 1361 MiB
      - under 2 GB
-   * - one table, 189216 DC points and its noise runs, on one core
-     - 13.5 s
+   * - one table, 231264 DC points and its noise runs, on one core
+     - 14.5 s
      -
-   * - naive, one ngspice process a point, 3.67 s a point over 24 points
-     - 193.1 h, 51494 times the sweeps
+   * - naive, one ngspice process a point, 4.86 s a point over 24 points
+     - 312.3 h, 77546 times the sweeps
      - at least 20 times
-   * - naive, .op point after point in one process, 2.4 ms a point over 2000 points
-     - 450 s, 33.3 times the sweeps
+   * - naive, .op point after point in one process, 2.8 ms a point over 2000 points
+     - 642 s, 44.3 times the sweeps
      - at least 20 times
 
-The sweep's time includes the noise runs, which the naive runs leave out. The naive currents differ from the table's by at most 4e-5 of their value.
+The sweep's time includes the noise runs, which the naive runs leave out. The naive currents differ from the table's by at most 4.1e-5 of their value.
 
 Plots
 -----

@@ -5,7 +5,7 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline, RegularGridInterpolator, make_interp_spline
+from scipy.interpolate import CubicSpline, PchipInterpolator, RegularGridInterpolator, make_interp_spline
 from scipy.optimize import brentq
 
 from gonsa import kit
@@ -13,11 +13,14 @@ from gonsa.tables import GRID, TABLES, table_key, table_path
 
 BOLTZMANN = 1.380649e-23
 
-# these columns grow exponentially with VGS below threshold, so they are interpolated as logarithms
-LOGARITHMIC = ("id", "gm", "gds", "gmb")
-TINY = 1e-30
-DERIVED = ("gm_id", "id_w", "gm_gds", "ft")
-NOISE = ("sid_white", "sid_flicker", "flicker_exponent", "gamma")
+# currents and conductances are splined as smooth functions of bias, so that the exponential growth below
+# threshold and the growth with VDS in triode are carried by one column, the logarithm of ID / VDS
+SMOOTH = ("id", "gm", "gds", "gmb")
+
+# the other columns bend sharply or cross zero, so they take monotone (pchip) interpolation
+MONOTONE = ("vt", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "cbd", "cbs")
+NEEDED = ("key", "device", "corner", "temp", "width", "lengths", "vgs", "vds", "vsb", "dc", "dc_columns",
+          "noise_vgs", "noise_vds", "noise_vsb", "noise", "noise_columns")
 
 
 class TableError(Exception):
@@ -28,15 +31,13 @@ class Table:
     def __init__(self, path, expected_key):
         path = Path(path)
         if not path.is_file():
-            raise TableError(f"no table {path}; run gonsa tables")
+            raise TableError(f"no table {path.resolve()}; run gonsa tables")
         try:
             with np.load(path) as data:
                 arrays = {name: data[name] for name in data.files}
         except (zipfile.BadZipFile, EOFError, ValueError, OSError, KeyError) as error:
             raise TableError(f"the table {path} is damaged ({error}); run gonsa tables") from None
-        needed = ("key", "device", "corner", "temp", "width", "lengths", "vgs", "vds", "vsb", "dc", "dc_columns",
-                  "noise_vgs", "noise_vds", "noise_vsb", "noise", "noise_columns")
-        missing = [name for name in needed if name not in arrays]
+        missing = [name for name in NEEDED if name not in arrays]
         if missing:
             raise TableError(f"the table {path} lacks {', '.join(missing)}; run gonsa tables")
         if str(arrays["key"]) != expected_key:
@@ -52,36 +53,44 @@ class Table:
         self.vsb = arrays["vsb"]
         self.columns = [str(name) for name in arrays["dc_columns"]]
         self.noise_columns = [str(name) for name in arrays["noise_columns"]]
+        self.noise_axes = (arrays["noise_vsb"], arrays["noise_vds"], arrays["noise_vgs"])
+        if sorted(self.columns) != sorted(SMOOTH + MONOTONE):
+            raise TableError(f"the table {path} holds the columns {', '.join(self.columns)}; run gonsa tables")
         dc = arrays["dc"].astype(float)
         noise = arrays["noise"]
         shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs), len(self.columns))
-        noise_shape = (len(self.lengths), len(arrays["noise_vsb"]), len(arrays["noise_vds"]),
-                       len(arrays["noise_vgs"]), len(self.noise_columns))
+        noise_shape = (len(self.lengths),) + tuple(len(axis) for axis in self.noise_axes) + (len(self.noise_columns),)
         if dc.shape != shape or noise.shape != noise_shape:
             raise TableError(f"the table {path} has arrays of the wrong shape; run gonsa tables")
-        for index, name in enumerate(self.columns):
-            if name in LOGARITHMIC:
-                dc[..., index] = np.log(np.maximum(dc[..., index], TINY))
-        self.dc = dc
-        self.noise_axes = (arrays["noise_vsb"], arrays["noise_vds"], arrays["noise_vgs"])
-        self.noise_normalised = self.normalise_noise(noise)
+        for name, values in (("id", dc[..., self.columns.index("id")]), ("gds", dc[..., self.columns.index("gds")]),
+                             ("white noise", noise[..., 0]), ("flicker noise", noise[..., 1])):
+            if not np.all(values > 0):
+                raise TableError(f"the table {path} holds {name} at or below zero; run gonsa tables")
+        self.noise = self.transform_noise(noise, dc)
+        self.smooth, self.monotone = self.transform(dc)
 
-    def normalise_noise(self, noise):
-        """White noise as a share of 4kT gm and flicker as gate-referred density, both smooth in bias."""
-        gm = np.exp(self.dc[..., self.columns.index("gm")])
+    def transform(self, dc):
+        column = {name: dc[..., self.columns.index(name)] for name in self.columns}
+        smooth = np.stack([
+            np.log(column["id"]) - np.log(self.vds)[None, None, :, None],
+            column["gm"] / column["id"],
+            np.log(column["gds"]),
+            column["gmb"] / column["id"],
+        ], axis=-1)
+        monotone = np.stack([column[name] for name in MONOTONE], axis=-1)
+        return smooth, monotone
+
+    def transform_noise(self, noise, dc):
+        """White noise as its logarithm, flicker as the logarithm of its gate-referred density."""
         picks = []
         for fine, coarse in zip((self.vsb, self.vds, self.vgs), self.noise_axes):
             indices = [int(np.argmin(np.abs(fine - value))) for value in coarse]
             if np.max(np.abs(fine[indices] - coarse)) > 1e-9:
                 raise TableError(f"the noise grid of {self.path} is not on its dc grid")
             picks.append(indices)
+        gm = dc[..., self.columns.index("gm")]
         gm = gm[:, picks[0]][:, :, picks[1]][:, :, :, picks[2]]
-        thermal = 4 * BOLTZMANN * (self.temp + 273.15) * gm
-        normalised = np.empty_like(noise)
-        normalised[..., 0] = noise[..., 0] / thermal
-        normalised[..., 1] = np.log(np.maximum(noise[..., 1] / gm ** 2, TINY))
-        normalised[..., 2] = noise[..., 2]
-        return normalised
+        return np.stack([np.log(noise[..., 0]), np.log(noise[..., 1] / gm ** 2), noise[..., 2]], axis=-1)
 
     def length_index(self, length):
         hits = np.flatnonzero(np.abs(self.lengths - length) < 1e-6)
@@ -96,67 +105,89 @@ class Table:
                              f"({axis[0]:g} to {axis[-1]:g} V)")
 
     def curves(self, length, vds, vsb):
-        """Every column along the VGS grid at one length, VDS and VSB."""
+        """Both groups of columns along the VGS grid at one length, VDS and VSB."""
         self.check_range("vds", vds, self.vds)
         self.check_range("vsb", vsb, self.vsb)
-        values = self.dc[self.length_index(length)]
-        along_vds = make_interp_spline(self.vds, values, k=3, axis=1)(vds)
-        return make_interp_spline(self.vsb, along_vds, k=3, axis=0)(vsb)
+        index = self.length_index(length)
+        smooth = make_interp_spline(self.vds, self.smooth[index], k=3, axis=1)(vds)
+        smooth = make_interp_spline(self.vsb, smooth, k=3, axis=0)(vsb)
+        smooth[:, 0] += math.log(vds)
+        monotone = PchipInterpolator(self.vds, self.monotone[index], axis=1)(vds)
+        monotone = PchipInterpolator(self.vsb, monotone, axis=0)(vsb)
+        return smooth, monotone
+
+    def splines(self, length, vds, vsb):
+        smooth, monotone = self.curves(length, vds, vsb)
+        return CubicSpline(self.vgs, smooth, axis=0), PchipInterpolator(self.vgs, monotone, axis=0), smooth
+
+    def columns_at(self, smooth, monotone):
+        current = np.exp(smooth[..., 0])
+        values = {
+            "id": current,
+            "gm": smooth[..., 1] * current,
+            "gds": np.exp(smooth[..., 2]),
+            "gmb": smooth[..., 3] * current,
+        }
+        for index, name in enumerate(MONOTONE):
+            values[name] = monotone[..., index]
+        return {name: values[name] for name in self.columns}
 
     def sweep(self, length, vds, vsb, vgs):
         """Every DC column at one length, VDS and VSB, along a list of VGS values."""
         vgs = np.asarray(vgs, dtype=float)
         for value in (vgs.min(), vgs.max()):
             self.check_range("vgs", value, self.vgs)
-        values = CubicSpline(self.vgs, self.curves(length, vds, vsb), axis=0)(vgs)
-        return {name: np.exp(values[:, index]) if name in LOGARITHMIC else values[:, index]
-                for index, name in enumerate(self.columns)}
+        smooth, monotone, _ = self.splines(length, vds, vsb)
+        return self.columns_at(smooth(vgs), monotone(vgs))
+
+    def solve(self, label, target, values, function, falling):
+        """The one VGS at which a column meets its target, or None and the column's range."""
+        start = int(np.argmax(values)) if falling else 0
+        branch = values[start:]
+        if not branch.min() <= target <= branch.max():
+            return None, (branch.min(), branch.max())
+        above = branch >= target
+        crossings = np.flatnonzero(above[1:] != above[:-1])
+        if crossings.size == 0:
+            return float(self.vgs[start + int(np.argmin(np.abs(branch - target)))]), None
+        found = [brentq(function, self.vgs[start + index], self.vgs[start + index + 1], xtol=1e-9)
+                 for index in crossings]
+        if len(found) > 1:
+            places = ", ".join(f"{value:.3f}" for value in found)
+            raise TableError(f"{label} is met at more than one VGS ({places} V) of "
+                             f"{self.device} at {self.corner}; give vgs or id_w")
+        return found[0], None
 
     def point(self, length, vds, vsb=0.0, vgs=None, gm_id=None, id_w=None):
         given = [name for name, value in (("vgs", vgs), ("gm_id", gm_id), ("id_w", id_w)) if value is not None]
         if len(given) != 1:
             raise TableError("give exactly one of vgs, gm_id and id_w")
-        curves = self.curves(length, vds, vsb)
-        spline = CubicSpline(self.vgs, curves, axis=0)
-        log_id = self.columns.index("id")
-        log_gm = self.columns.index("gm")
+        value = {"vgs": vgs, "gm_id": gm_id, "id_w": id_w}[given[0]]
+        if not math.isfinite(value) or (given[0] != "vgs" and value <= 0):
+            raise TableError(f"{given[0]} = {value:g} is not a positive finite number")
+        smooth, monotone, grid = self.splines(length, vds, vsb)
 
-        if vgs is None:
-            if gm_id is not None:
-                target = math.log(gm_id)
-                ratio = curves[:, log_gm] - curves[:, log_id]
-                # the strong-inversion branch starts at the peak of gm/ID
-                start = int(np.argmax(ratio))
-                branch = ratio[start:]
-                name, shown = "gm/ID", gm_id
-                function = lambda v: spline(v)[log_gm] - spline(v)[log_id] - target
-                falling = True
-            else:
-                target = math.log(id_w * self.width)
-                start = 0
-                branch = curves[:, log_id]
-                name, shown = "ID/W", id_w
-                function = lambda v: spline(v)[log_id] - target
-                falling = False
-            low, high = (branch[-1], branch[0]) if falling else (branch[0], branch[-1])
-            if not low <= target <= high:
-                raise TableError(f"{name} = {shown:g} is outside the table of {self.device} at {self.corner}, "
-                                 f"L = {length:g} um ({math.exp(low):.4g} to {math.exp(high):.4g})")
-            signs = np.sign(branch - target)
-            if falling:
-                signs = -signs
-            crossing = start + int(np.argmax(signs >= 0))
-            if crossing == start:
-                vgs = float(self.vgs[start])
-            else:
-                vgs = brentq(function, self.vgs[crossing - 1], self.vgs[crossing], xtol=1e-9)
+        if gm_id is not None:
+            # the strong-inversion branch starts at the greatest gm/ID along VGS
+            label = f"gm/ID = {gm_id:g}"
+            vgs, bounds = self.solve(label, gm_id, grid[:, 1], lambda v: smooth(v)[1] - gm_id, falling=True)
+        elif id_w is not None:
+            label = f"ID/W = {id_w:g}"
+            target = math.log(id_w * self.width)
+            vgs, bounds = self.solve(label, target, grid[:, 0], lambda v: smooth(v)[0] - target, falling=False)
+            if bounds is not None:
+                bounds = tuple(math.exp(bound) / self.width for bound in bounds)
         else:
             self.check_range("vgs", vgs, self.vgs)
+            bounds = None
+        if bounds is not None:
+            raise TableError(f"{label} is outside the table of {self.device} at {self.corner}, "
+                             f"L = {length:g} um ({bounds[0]:.4g} to {bounds[1]:.4g})")
 
-        values = spline(vgs)
+        values = self.columns_at(smooth(vgs), monotone(vgs))
         result = {"vgs": float(vgs), "vds": float(vds), "vsb": float(vsb), "l": float(length), "w": self.width}
-        for index, name in enumerate(self.columns):
-            result[name] = float(math.exp(values[index]) if name in LOGARITHMIC else values[index])
+        for name in self.columns:
+            result[name] = float(values[name])
         result["gm_id"] = result["gm"] / result["id"]
         result["id_w"] = result["id"] / self.width
         result["gm_gds"] = result["gm"] / result["gds"]
@@ -167,24 +198,35 @@ class Table:
     def noise_at(self, length, vds, vsb, vgs, gm):
         for name, value, axis in zip(("vsb", "vds", "vgs"), (vsb, vds, vgs), self.noise_axes):
             self.check_range(f"{name} of the noise table", value, axis)
-        values = self.noise_normalised[self.length_index(length)]
-        interpolator = RegularGridInterpolator(self.noise_axes, values, method="pchip")
-        gamma, flicker, exponent = interpolator([[vsb, vds, vgs]])[0]
+        interpolator = RegularGridInterpolator(self.noise_axes, self.noise[self.length_index(length)], method="pchip")
+        white, flicker, exponent = interpolator([[vsb, vds, vgs]])[0]
         thermal = 4 * BOLTZMANN * (self.temp + 273.15) * gm
         return {
-            "sid_white": float(gamma * thermal),
+            "sid_white": float(math.exp(white)),
             "sid_flicker": float(math.exp(flicker) * gm ** 2),
             "flicker_exponent": float(exponent),
-            "gamma": float(gamma),
+            "gamma": float(math.exp(white) / thermal),
         }
 
 
 @functools.lru_cache(maxsize=None)
+def read_table(path, key, stamp):
+    return Table(path, key)
+
+
 def load(device_name, corner_name, root=str(TABLES), kit_name=kit.KIT, pdk_root=None):
     device = kit.device(device_name)
     corner = kit.corner(corner_name)
     models = kit.models_hash(kit_name, corner.process, pdk_root)
-    return Table(table_path(root, device, corner), table_key(device, corner, GRID, models))
+    path = table_path(root, device, corner)
+
+    # a table rebuilt since it was read is read again
+    try:
+        status = path.stat()
+        stamp = (status.st_mtime_ns, status.st_size, status.st_ino)
+    except OSError:
+        stamp = None
+    return read_table(path, table_key(device, corner, GRID, models), stamp)
 
 
 def lookup(device, corner, length, vds, vsb=0.0, vgs=None, gm_id=None, id_w=None, root=TABLES, kit_name=kit.KIT):
@@ -196,11 +238,12 @@ def lookup(device, corner, length, vds, vsb=0.0, vgs=None, gm_id=None, id_w=None
     return table.point(length, vds, vsb, vgs=vgs, gm_id=gm_id, id_w=id_w)
 
 
-def width(device, corner, length, current, vds, vsb=0.0, vgs=None, gm_id=None, root=TABLES, kit_name=kit.KIT):
-    """Drawn width that carries the current at the bias point."""
-    if current <= 0:
+def width(device, corner, length, current, vds, vsb=0.0, vgs=None, gm_id=None, id_w=None, root=TABLES,
+          kit_name=kit.KIT):
+    """Drawn width in um that carries the current at the bias point."""
+    if not current > 0:
         raise TableError(f"the current must be positive, not {current:g} A")
-    point = lookup(device, corner, length, vds, vsb, vgs=vgs, gm_id=gm_id, root=root, kit_name=kit_name)
+    point = lookup(device, corner, length, vds, vsb, vgs=vgs, gm_id=gm_id, id_w=id_w, root=root, kit_name=kit_name)
     return current / point["id_w"]
 
 
@@ -233,7 +276,7 @@ def main(argv=None):
     for name in names:
         print(f"{name} = {point[name]:.6g}")
     if arguments.current is not None:
-        if arguments.current <= 0:
+        if not arguments.current > 0:
             raise SystemExit(f"gonsa lookup: the current must be positive, not {arguments.current:g} A")
         print(f"width = {arguments.current / point['id_w']:.6g}")
     return 0

@@ -1,8 +1,6 @@
 import math
 from pathlib import Path
 
-import numpy as np
-
 from gonsa import kit
 from gonsa.lookup import load
 
@@ -17,23 +15,17 @@ KINDS = {
 
 
 def curves(table):
-    j = int(np.argmin(np.abs(table.vds - PLOT_VDS)))
-    k = int(np.argmin(np.abs(table.vsb - PLOT_VSB)))
-    columns = table.columns
-    for index, length in enumerate(table.lengths):
-        values = table.dc[index, k, j]
-        current = np.exp(values[:, columns.index("id")])
-        gm = np.exp(values[:, columns.index("gm")])
-        gds = np.exp(values[:, columns.index("gds")])
-        cgg = values[:, columns.index("cgg")]
+    for length in table.lengths:
+        values = table.sweep(length, PLOT_VDS, PLOT_VSB, table.vgs)
+        current = values["id"]
 
         # below 1 nA a unit is in leakage, where gm/ID means nothing
         keep = current > 1e-9
         yield length, {
             "id_w": current[keep] / table.width,
-            "gm_id": gm[keep] / current[keep],
-            "gm_gds": gm[keep] / gds[keep],
-            "ft": gm[keep] / (2 * math.pi * cgg[keep]),
+            "gm_id": values["gm"][keep] / current[keep],
+            "gm_gds": values["gm"][keep] / values["gds"][keep],
+            "ft": values["gm"][keep] / (2 * math.pi * values["cgg"][keep]),
         }
 
 

@@ -29,7 +29,7 @@ NOISE_COLUMNS = ("sid_white", "sid_flicker", "flicker_exponent")
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd",
          "capbd", "capbs", "cgso", "cgdo", "cgbo")
 
-# white noise is read where flicker has died away, flicker at two decades apart below it
+# white noise is the total less the flicker part at 10 MHz, and flicker is fitted at two frequencies
 WHITE_FREQUENCY = 1e7
 FLICKER_FREQUENCIES = (1e3, 1e5)
 
@@ -38,23 +38,42 @@ class TableBuildError(Exception):
     pass
 
 
+def even_runs(values):
+    """Split a rising axis into runs of equal steps, one nested DC sweep each."""
+    runs = []
+    start = 0
+    while start < len(values):
+        end = start + 1
+        if end < len(values):
+            step = values[end] - values[start]
+            while end + 1 < len(values) and values[end + 1] - values[end] == step:
+                end += 1
+        runs.append(tuple(values[start:end + 1]))
+        start = end + 1
+    return runs
+
+
 @dataclass(frozen=True)
 class Grid:
     vgs_mv: tuple = tuple(range(0, 1801, 25))
-    vds_mv: tuple = tuple(range(50, 1801, 50))
+
+    # a triode device needs close steps at low VDS, where the current grows as VDS itself
+    vds_mv: tuple = tuple(range(10, 101, 10)) + tuple(range(150, 1801, 50))
     vsb_mv: tuple = tuple(range(0, 1201, 150))
     noise_vgs_mv: tuple = tuple(range(0, 1801, 50))
-    noise_vds_mv: tuple = (50, 100, 200, 400, 600, 900, 1200, 1500, 1800)
+    noise_vds_mv: tuple = (10, 20, 50, 100, 200, 400, 600, 900, 1200, 1500, 1800)
     noise_vsb_mv: tuple = (0, 300, 600, 900, 1200)
 
     def check(self):
         for axis in ("vgs", "vds", "vsb"):
-            fine = getattr(self, f"{axis}_mv")
-            coarse = getattr(self, f"noise_{axis}_mv")
-            steps = np.diff(fine)
-            if len(fine) < 2 or np.any(steps != steps[0]) or steps[0] <= 0:
-                raise TableBuildError(f"the {axis} grid must be evenly spaced and rising")
-            missing = sorted(set(coarse) - set(fine))
+            if len(getattr(self, f"{axis}_mv")) < 2 or np.any(np.diff(getattr(self, f"{axis}_mv")) <= 0):
+                raise TableBuildError(f"the {axis} grid must have two or more rising points")
+        if len(even_runs(self.vgs_mv)) != 1:
+            raise TableBuildError("the vgs grid must be evenly spaced")
+        if min(len(run) for run in even_runs(self.vds_mv)) < 2:
+            raise TableBuildError("the vds grid must be made of evenly spaced runs of two or more points")
+        for axis in ("vgs", "vds", "vsb"):
+            missing = sorted(set(getattr(self, f"noise_{axis}_mv")) - set(getattr(self, f"{axis}_mv")))
             if missing:
                 raise TableBuildError(f"noise {axis} points {missing} mV are not on the {axis} grid")
 
@@ -124,18 +143,19 @@ def dc_deck(device, corner, grid, library):
     saved = ["v(g)", "v(d)"] + [
         f"@m.x{index}.m{device.model}[{name}]" for index in range(len(device.lengths)) for name in SAVED
     ]
-    vgs, vds = grid.vgs_mv, grid.vds_mv
+    vgs = grid.vgs_mv
     step_g = vgs[1] - vgs[0]
-    step_d = vds[1] - vds[0]
     lines += [".control", "set filetype=binary", "save " + " ".join(saved)]
     for index, vsb in enumerate(grid.vsb_mv):
-        lines += [
-            f"alter vb dc = {volts(vsb, -polarity)}",
-            f"dc vg {volts(vgs[0], polarity)} {volts(vgs[-1], polarity)} {volts(step_g, polarity)} "
-            f"vd {volts(vds[0], polarity)} {volts(vds[-1], polarity)} {volts(step_d, polarity)}",
-            f"write dc_{index}.raw",
-            "destroy all",
-        ]
+        lines.append(f"alter vb dc = {volts(vsb, -polarity)}")
+        for number, run in enumerate(even_runs(grid.vds_mv)):
+            step_d = run[1] - run[0]
+            lines += [
+                f"dc vg {volts(vgs[0], polarity)} {volts(vgs[-1], polarity)} {volts(step_g, polarity)} "
+                f"vd {volts(run[0], polarity)} {volts(run[-1], polarity)} {volts(step_d, polarity)}",
+                f"write dc_{index}_{number}.raw",
+                "destroy all",
+            ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -162,7 +182,6 @@ def noise_deck(device, corner, grid, library):
     for index in range(len(device.lengths)):
         vectors += [f"onoise.m.x{index}.m{device.model}", f"onoise.m.x{index}.m{device.model}.1overf"]
     start, stop = min(FLICKER_FREQUENCIES), WHITE_FREQUENCY
-    decades = round(np.log10(stop / start))
     lines += [".control", "set filetype=binary", "set appendwrite", "set sqrnoise"]
     for vsb, vds, vgs in noise_points(grid):
         lines += [
@@ -175,7 +194,6 @@ def noise_deck(device, corner, grid, library):
             "destroy all",
         ]
     lines += [".endc", ".end"]
-    assert decades >= 2
     return "\n".join(lines) + "\n"
 
 
@@ -198,28 +216,39 @@ def run_ngspice(deck, run_dir, name):
     return log
 
 
-def read_dc(device, grid, run_dir, log):
-    shape = (len(grid.vds_mv), len(grid.vgs_mv))
+def read_sweep(device, grid, run, path, log):
+    shape = (len(run), len(grid.vgs_mv))
     expected_g = device.polarity * np.array(grid.vgs_mv) / 1000
-    expected_d = device.polarity * np.array(grid.vds_mv) / 1000
-    table = np.empty((len(device.lengths), len(grid.vsb_mv)) + shape + (len(DC_COLUMNS),), dtype=np.float32)
+    expected_d = device.polarity * np.array(run) / 1000
+    try:
+        plot = read_raw(path)[-1]
+        gate = plot["v(g)"]
+        drain = plot["v(d)"]
+        if gate.size != shape[0] * shape[1]:
+            raise TableBuildError(f"{path.name} has {gate.size} points, the grid {shape[0] * shape[1]}; see {log}")
+        gate = gate.reshape(shape)
+        drain = drain.reshape(shape)
+        if np.max(np.abs(gate - expected_g[None, :])) > 1e-6 or np.max(np.abs(drain - expected_d[:, None])) > 1e-6:
+            raise TableBuildError(f"{path.name} does not follow the grid; see {log}")
+        values = []
+        for index in range(len(device.lengths)):
+            values.append({name: plot[f"@m.x{index}.m{device.model}[{name}]"].reshape(shape) for name in SAVED})
+    except RawFileError as error:
+        raise TableBuildError(f"{error}; see {log}") from None
+    return values
+
+
+def read_dc(device, grid, run_dir, log):
+    runs = even_runs(grid.vds_mv)
+    table = np.empty((len(device.lengths), len(grid.vsb_mv), len(grid.vds_mv), len(grid.vgs_mv), len(DC_COLUMNS)),
+                     dtype=np.float32)
     for k in range(len(grid.vsb_mv)):
-        try:
-            plots = read_raw(run_dir / f"dc_{k}.raw")
-        except RawFileError as error:
-            raise TableBuildError(f"{error}; see {log}") from None
-        plot = plots[-1]
-        try:
-            gate = plot["v(g)"]
-            drain = plot["v(d)"]
-            if gate.size != shape[0] * shape[1]:
-                raise TableBuildError(f"dc_{k}.raw has {gate.size} points, the grid {shape[0] * shape[1]}; see {log}")
-            gate = gate.reshape(shape)
-            drain = drain.reshape(shape)
-            if np.max(np.abs(gate - expected_g[None, :])) > 1e-6 or np.max(np.abs(drain - expected_d[:, None])) > 1e-6:
-                raise TableBuildError(f"dc_{k}.raw does not follow the grid; see {log}")
-            for index in range(len(device.lengths)):
-                values = {name: plot[f"@m.x{index}.m{device.model}[{name}]"].reshape(shape) for name in SAVED}
+        first = 0
+        for number, run in enumerate(runs):
+            sweep = read_sweep(device, grid, run, run_dir / f"dc_{k}_{number}.raw", log)
+            rows = slice(first, first + len(run))
+            first += len(run)
+            for index, values in enumerate(sweep):
                 columns = {
                     "id": values["id"],
                     "gm": values["gm"],
@@ -236,11 +265,14 @@ def read_dc(device, grid, run_dir, log):
                     "cbs": values["capbs"],
                 }
                 for column, name in enumerate(DC_COLUMNS):
-                    table[index, k, :, :, column] = columns[name]
-        except RawFileError as error:
-            raise TableBuildError(f"{error}; see {log}") from None
+                    table[index, k, rows, :, column] = columns[name]
     if not np.all(np.isfinite(table)):
         raise TableBuildError(f"the dc sweep holds values that are not finite; see {log}")
+
+    # the lookup takes logarithms of these two
+    for name in ("id", "gds"):
+        if np.any(table[..., DC_COLUMNS.index(name)] <= 0):
+            raise TableBuildError(f"the dc sweep holds {name} at or below zero; see {log}")
     return table
 
 
@@ -271,12 +303,13 @@ def read_noise(device, grid, run_dir, log):
                 total = plot[f"onoise.m.x{index}.m{device.model}"]
                 flicker = plot[f"onoise.m.x{index}.m{device.model}.1overf"]
                 white = total[at_white] - flicker[at_white]
-                if flicker[at_low] > 0 and flicker[at_high] > 0:
-                    exponent = np.log(flicker[at_low] / flicker[at_high]) / np.log(high / low)
-                    at_one_hertz = flicker[at_low] * low ** exponent
-                else:
-                    exponent, at_one_hertz = 1.0, 0.0
-                table[index, k, j, i] = (white, at_one_hertz, exponent)
+
+                # the lookup takes logarithms of both parts
+                if not (white > 0 and flicker[at_low] > 0 and flicker[at_high] > 0):
+                    raise TableBuildError(f"noise run {number} gives white or flicker noise at or below zero for "
+                                          f"L = {device.lengths[index]:g} um; see {log}")
+                exponent = np.log(flicker[at_low] / flicker[at_high]) / np.log(high / low)
+                table[index, k, j, i] = (white, flicker[at_low] * low ** exponent, exponent)
     except RawFileError as error:
         raise TableBuildError(f"{error}; see {log}") from None
     if not np.all(np.isfinite(table)):
@@ -340,8 +373,11 @@ def write_table(partial, key, device, corner, grid, geometry, dc, noise):
 
 
 def stored_key(path):
+    """The key of a table whose every member reads back whole, or None."""
     try:
         with np.load(path) as data:
+            for name in data.files:
+                data[name]
             return str(data["key"])
     except Exception:
         return None

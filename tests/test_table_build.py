@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gonsa import kit, lookup, tables
+from gonsa import kit, tables
+from gonsa.rawfile import device_name
 from gonsa.tables import Grid, TableBuildError, build_tables
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,7 +69,7 @@ def test_tiny_build_agrees_with_the_full_table(tiny):
     for vgs in (0.6, 0.9, 1.2):
         a = small["noise"][:, 0, 0, list(small["noise_vgs"]).index(vgs)]
         b = full["noise"][:, 0, list(full["noise_vds"]).index(0.9), list(full["noise_vgs"]).index(vgs)]
-        assert a == pytest.approx(b, rel=1e-4)
+        assert a == pytest.approx(b, rel=1e-4, abs=0)
 
 
 def small_index(table, vsb, vds, vgs):
@@ -86,6 +87,19 @@ def test_second_build_simulates_nothing(tiny, fake_path):
     lines = []
     assert build_tiny(root, report=lines.append) == paths
     assert lines == [f"tables: 1 up to date, 0 to build in {root}"]
+
+
+def test_damaged_table_with_a_readable_key_is_built_again(tiny, tmp_path, fake_path):
+    root, paths, _ = tiny
+    data = bytearray(paths[0].read_bytes())
+    middle = len(data) // 2
+    data[middle:middle + 64] = bytes(64)
+    (tmp_path / "nfet_01v8__tt.npz").write_bytes(bytes(data))
+    fake_path("exit 1\n")
+    lines = []
+    with pytest.raises(TableBuildError, match=r"nfet_01v8 at tt: ngspice exited with 1"):
+        build_tiny(tmp_path, report=lines.append)
+    assert lines[0] == f"tables: 0 up to date, 1 to build in {tmp_path}"
 
 
 def test_stale_table_is_built_again(tmp_path, fake_path):
@@ -106,13 +120,13 @@ def test_failed_run_names_its_log_and_leaves_no_table(tmp_path, fake_path):
 
 def test_run_without_raw_file_stops(tmp_path, fake_path):
     fake_path("exit 0\n")
-    with pytest.raises(TableBuildError, match=r"no raw file .*dc_0\.raw; see .*dc\.log"):
+    with pytest.raises(TableBuildError, match=r"no raw file .*dc_0_0\.raw; see .*dc\.log"):
         build_tiny(tmp_path)
     assert leftovers(tmp_path) == []
 
 
 def test_garbled_raw_file_stops(tmp_path, fake_path):
-    fake_path("for k in 0 1 2; do echo garbage > dc_$k.raw; done\n")
+    fake_path("for k in 0 1 2; do echo garbage > dc_${k}_0.raw; done\n")
     with pytest.raises(TableBuildError, match=r"unparsed header line: garbage; see .*dc\.log"):
         build_tiny(tmp_path)
     assert leftovers(tmp_path) == []
@@ -128,7 +142,7 @@ def test_truncated_raw_file_stops(tiny, tmp_path, fake_path):
     # a real sweep cut short, as a run killed while writing leaves it
     root, _, _ = tiny
     real = build_tiny_raw(root, tmp_path)
-    fake_path(f"for k in 0 1 2; do head -c {len(real) - 100} {tmp_path / 'real.raw'} > dc_$k.raw; done\n")
+    fake_path(f"for k in 0 1 2; do head -c {len(real) - 100} {tmp_path / 'real.raw'} > dc_${{k}}_0.raw; done\n")
     with pytest.raises(TableBuildError, match=r"is truncated.*; see .*dc\.log"):
         build_tiny(tmp_path / "out")
     assert leftovers(tmp_path / "out") == []
@@ -140,9 +154,37 @@ def build_tiny_raw(root, tmp_path):
     run_dir = tmp_path / "real"
     run_dir.mkdir()
     tables.run_ngspice(tables.dc_deck(device, corner, TINY, kit.library()), run_dir, "dc")
-    data = (run_dir / "dc_0.raw").read_bytes()
+    data = (run_dir / "dc_0_0.raw").read_bytes()
     (tmp_path / "real.raw").write_bytes(data)
     return data
+
+
+def patched(data, vector, value):
+    """A binary raw file with the first point of one vector replaced."""
+    header_end = data.index(b"Binary:\n") + len(b"Binary:\n")
+    lines = data[:header_end].decode().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [device_name(line.split()[1].lower()) for line in lines[start:start + count]]
+    offset = header_end + 8 * names.index(vector)
+    return data[:offset] + np.float64(value).tobytes() + data[offset + 8:]
+
+
+@pytest.mark.parametrize("vector", ["@m.x0.msky130_fd_pr__nfet_01v8[id]", "@m.x0.msky130_fd_pr__nfet_01v8[gds]"])
+def test_current_at_zero_stops(tiny, tmp_path, fake_path, vector):
+    real = build_tiny_raw(tiny[0], tmp_path)
+    (tmp_path / "zero.raw").write_bytes(patched(real, vector, 0.0))
+    fake_path(f"for k in 0 1 2; do cp {tmp_path / 'zero.raw'} dc_${{k}}_0.raw; done\n")
+    name = vector[vector.index("[") + 1:-1]
+    with pytest.raises(TableBuildError, match=rf"the dc sweep holds {name} at or below zero; see .*dc\.log"):
+        build_tiny(tmp_path / "out")
+    assert leftovers(tmp_path / "out") == []
+
+
+def test_sweep_runs_follow_the_steps():
+    assert tables.even_runs((10, 20, 30, 100, 150, 200)) == [(10, 20, 30), (100, 150, 200)]
+    assert tables.even_runs(tables.GRID.vds_mv) == [tuple(range(10, 101, 10)), tuple(range(150, 1801, 50))]
+    assert tables.even_runs((10, 20, 40)) == [(10, 20), (40,)]
 
 
 def test_missing_ngspice_stops(tmp_path, monkeypatch):
@@ -164,7 +206,10 @@ def test_command_line_names_the_unknown_kit(tmp_path):
 
 @pytest.mark.parametrize("grid, message", [
     (Grid(vgs_mv=(0, 25, 75)), r"the vgs grid must be evenly spaced"),
-    (Grid(vds_mv=(100,)), r"the vds grid must be evenly spaced"),
+    (Grid(vds_mv=(100,)), r"the vds grid must have two or more rising points"),
+    (Grid(vds_mv=(100, 50)), r"the vds grid must have two or more rising points"),
+    (Grid(vds_mv=(50, 100, 200), noise_vds_mv=(50,)),
+     r"the vds grid must be made of evenly spaced runs of two or more points"),
     (Grid(noise_vsb_mv=(0, 100)), r"noise vsb points \[100\] mV are not on the vsb grid"),
 ])
 def test_uneven_or_mismatched_grid_stops(tmp_path, grid, message):

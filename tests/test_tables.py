@@ -24,15 +24,30 @@ POINTS = [
 PAIR = dict(device="pfet_01v8_lvt", length=0.35, vds=0.9, vsb=0.48, id_w=0.5e-6)
 
 
+# triode points between the close VDS steps, and weak-inversion points where the white noise is hard to follow
+LOW_VDS = [
+    ("pfet_01v8", "tt", 0.25, 1.216, 0.063, 0.327),
+    ("nfet_01v8", "ss_cold", 0.75, 0.89, 0.073, 0.424),
+    ("pfet_01v8", "ff_hot", 3.0, 0.752, 0.07, 0.551),
+]
+MISS = pytest.mark.xfail(strict=True, reason="listed in tests/misses.md")
+WEAK = [
+    ("nfet_01v8", "tt", 0.18, 0.284, 0.501, 0.75),
+    pytest.param("pfet_01v8", "sf", 1.0, 0.689, 0.161, 0.349, marks=MISS),
+    ("nfet_01v8_lvt", "ff_cold", 1.0, 0.232, 0.826, 0.871),
+    pytest.param("nfet_01v8", "ss_cold", 3.0, 0.2295, 0.2647, 0.107, marks=MISS),
+]
+
+
 @pytest.fixture(scope="module")
 def tables():
-    # make tables builds every corner first; alone, the tests need only tt
-    build_tables(TABLES, corners=["tt"], report=lambda line: None)
+    # make tables has built the set already in CI; this builds what is missing
+    build_tables(TABLES, report=lambda line: None)
     return TABLES
 
 
-def table(tables, device):
-    return lookup.load(device, "tt", str(tables))
+def table(tables, device, corner="tt"):
+    return lookup.load(device, corner, str(tables))
 
 
 def white(point, frequency=1e7):
@@ -44,17 +59,32 @@ def test_lookup_matches_a_direct_run(tables, tmp_path, device, length, vgs, vds,
     point = table(tables, device).point(length, vds, vsb, vgs=vgs)
     direct = direct_point(tmp_path, device, "tt", length, vgs, vds, vsb)
 
-    assert point["id"] == pytest.approx(direct["id"], rel=0.01)
-    assert point["gm"] == pytest.approx(direct["gm"], rel=0.01)
-    assert point["gds"] == pytest.approx(direct["gds"], rel=0.01)
-    assert point["cgg"] == pytest.approx(direct["cgg_total"], rel=0.01)
+    assert point["id"] == pytest.approx(direct["id"], rel=0.01, abs=0)
+    assert point["gm"] == pytest.approx(direct["gm"], rel=0.01, abs=0)
+    assert point["gds"] == pytest.approx(direct["gds"], rel=0.01, abs=0)
+    assert point["cgg"] == pytest.approx(direct["cgg_total"], rel=0.01, abs=0)
 
     # the gate current of a small-signal run checks the sum of the capacitances a second way
-    assert point["cgg"] == pytest.approx(direct["cgg_ac"], rel=0.01)
+    assert point["cgg"] == pytest.approx(direct["cgg_ac"], rel=0.01, abs=0)
 
-    assert point["sid_white"] == pytest.approx(white(direct), rel=0.10)
+    assert point["sid_white"] == pytest.approx(white(direct), rel=0.10, abs=0)
     flicker = point["sid_flicker"] / 1e3 ** point["flicker_exponent"]
-    assert flicker == pytest.approx(direct["noise_flicker_1000"], rel=0.10)
+    assert flicker == pytest.approx(direct["noise_flicker_1000"], rel=0.10, abs=0)
+
+
+@pytest.mark.parametrize("device, corner, length, vgs, vds, vsb", LOW_VDS)
+def test_low_vds_matches_a_direct_run(tables, tmp_path, device, corner, length, vgs, vds, vsb):
+    point = table(tables, device, corner).point(length, vds, vsb, vgs=vgs)
+    direct = direct_point(tmp_path, device, corner, length, vgs, vds, vsb)
+    for name in ("id", "gm", "gds"):
+        assert point[name] == pytest.approx(direct[name], rel=0.01, abs=0), name
+
+
+@pytest.mark.parametrize("device, corner, length, vgs, vds, vsb", WEAK)
+def test_white_noise_in_weak_inversion(tables, tmp_path, device, corner, length, vgs, vds, vsb):
+    point = table(tables, device, corner).point(length, vds, vsb, vgs=vgs)
+    direct = direct_point(tmp_path, device, corner, length, vgs, vds, vsb)
+    assert point["sid_white"] == pytest.approx(white(direct), rel=0.10, abs=0)
 
 
 def test_width_carries_the_current_in_a_direct_run(tables, tmp_path):
@@ -62,13 +92,13 @@ def test_width_carries_the_current_in_a_direct_run(tables, tmp_path):
     point = table(tables, PAIR["device"]).point(PAIR["length"], PAIR["vds"], PAIR["vsb"], gm_id=15)
     width = lookup.width(PAIR["device"], "tt", PAIR["length"], current, PAIR["vds"], PAIR["vsb"], gm_id=15,
                          root=tables)
-    assert width == pytest.approx(current / point["id"] * 10, rel=1e-9)
+    assert width == pytest.approx(current / point["id"] * 10, rel=1e-9, abs=0)
 
     # the nearest whole number of table units in parallel carries the current scaled by their width
     units = round(width / 10)
     direct = direct_point(tmp_path, PAIR["device"], "tt", PAIR["length"], point["vgs"], PAIR["vds"], PAIR["vsb"],
                           units=units)
-    assert direct["total_id"] == pytest.approx(current * units * 10 / width, rel=0.01)
+    assert direct["total_id"] == pytest.approx(current * units * 10 / width, rel=0.01, abs=0)
 
 
 def gamma_by_hand(sid, gm, temp=27.0):
@@ -78,13 +108,13 @@ def gamma_by_hand(sid, gm, temp=27.0):
 def test_white_noise_of_the_pair_device(tables, tmp_path):
     point = table(tables, PAIR["device"]).point(PAIR["length"], PAIR["vds"], PAIR["vsb"], id_w=PAIR["id_w"])
     gamma = gamma_by_hand(point["sid_white"], point["gm"])
-    assert gamma == pytest.approx(point["gamma"], rel=1e-6)
+    assert gamma == pytest.approx(point["gamma"], rel=1e-6, abs=0)
 
     # the review measured near 0.64; the tables give about 0.53
-    assert gamma == pytest.approx(0.64, rel=0.20)
+    assert gamma == pytest.approx(0.64, rel=0.20, abs=0)
 
     direct = direct_point(tmp_path, PAIR["device"], "tt", PAIR["length"], point["vgs"], PAIR["vds"], PAIR["vsb"])
-    assert gamma_by_hand(white(direct), direct["gm"]) == pytest.approx(gamma, rel=0.10)
+    assert gamma_by_hand(white(direct), direct["gm"]) == pytest.approx(gamma, rel=0.10, abs=0)
 
 
 @pytest.mark.parametrize("length", [
@@ -95,7 +125,7 @@ def test_white_noise_of_nfet_in_strong_inversion(tables, tmp_path, length):
     point = table(tables, "nfet_01v8").point(length, 0.3, 0.0, gm_id=5)
     direct = direct_point(tmp_path, "nfet_01v8", "tt", length, point["vgs"], 0.3, 0.0)
     gamma = gamma_by_hand(point["sid_white"], point["gm"])
-    assert gamma_by_hand(white(direct), direct["gm"]) == pytest.approx(gamma, rel=0.10)
+    assert gamma_by_hand(white(direct), direct["gm"]) == pytest.approx(gamma, rel=0.10, abs=0)
     assert 2.0 <= gamma <= 3.0
 
 
@@ -121,14 +151,14 @@ def test_grid_points_return_the_stored_values(tables, device):
             assert point[name] == pytest.approx(noise[li, k, j, i, index], rel=1e-5, abs=1e-40), name
 
 
-def rising_between(axis, stored, samples):
-    """Intervals where the stored values rise but the interpolated curve falls somewhere inside."""
+def leaving(stored, samples):
+    """Intervals inside a monotone run of three steps where the interpolated curve turns back."""
+    steps = np.sign(np.diff(stored))
     bad = []
-    for index in range(len(axis) - 1):
-        if stored[index + 1] > stored[index]:
-            inside = samples[index]
-            if np.any(np.diff(inside) < 0):
-                bad.append(axis[index])
+    for index in range(1, len(stored) - 2):
+        if steps[index] != 0 and steps[index - 1] == steps[index] == steps[index + 1]:
+            if np.any(np.sign(np.diff(samples[index])) == -steps[index]):
+                bad.append(index)
     return bad
 
 
@@ -136,24 +166,27 @@ def rising_between(axis, stored, samples):
 def test_interpolation_is_monotonic_where_the_data_are(tables, device):
     subject = table(tables, device)
     data = np.load(tables / f"{device}__tt.npz")
-    current = data["dc"][..., 0]
+    names = [str(name) for name in data["dc_columns"]]
     for li in (0, len(subject.lengths) // 2):
         length = subject.lengths[li]
 
         # along VGS, at grid and off-grid VDS and VSB
         fine = np.concatenate([np.linspace(low, high, 9) for low, high in zip(subject.vgs[:-1], subject.vgs[1:])])
-        for vds, vsb in ((subject.vds[8], subject.vsb[2]), (0.437, 0.21), (1.13, 0.0)):
-            stored = subject.sweep(length, vds, vsb, subject.vgs)["id"]
-            inside = subject.sweep(length, vds, vsb, fine)["id"].reshape(-1, 9)
-            assert rising_between(subject.vgs, stored, inside) == []
+        for vds, vsb in ((subject.vds[12], subject.vsb[2]), (0.437, 0.21), (1.13, 0.0), (0.063, 0.33)):
+            stored = subject.sweep(length, vds, vsb, subject.vgs)
+            inside = subject.sweep(length, vds, vsb, fine)
+            for name in names:
+                assert leaving(stored[name], inside[name].reshape(-1, 9)) == [], (name, vds, vsb)
 
         # along VDS, at grid VGS and VSB
         picks = (12, 28, 48, 72)
         fine = np.concatenate([np.linspace(low, high, 6) for low, high in zip(subject.vds[:-1], subject.vds[1:])])
-        along = np.array([subject.sweep(length, vds, subject.vsb[2], subject.vgs[list(picks)])["id"] for vds in fine])
+        along = [subject.sweep(length, vds, subject.vsb[2], subject.vgs[list(picks)]) for vds in fine]
         for column, i in enumerate(picks):
-            stored = current[li, 2, :, i]
-            assert rising_between(subject.vds, stored, along[:, column].reshape(-1, 6)) == []
+            for name in names:
+                stored = data["dc"][li, 2, :, i, names.index(name)]
+                inside = np.array([values[name][column] for values in along]).reshape(-1, 6)
+                assert leaving(stored, inside) == [], (name, subject.vgs[i])
 
 
 @pytest.mark.parametrize("device", [point[0] for point in POINTS])
@@ -164,7 +197,13 @@ def test_gm_id_and_current_density_lead_back_to_the_same_vgs(tables, device):
     by_density = subject.point(0.5, 0.6, 0.1, id_w=start["id_w"])
     assert by_gm_id["vgs"] == pytest.approx(0.7, abs=1e-6)
     assert by_density["vgs"] == pytest.approx(0.7, abs=1e-6)
-    assert by_gm_id["gm_id"] == pytest.approx(start["gm_id"], rel=1e-6)
+    assert by_gm_id["gm_id"] == pytest.approx(start["gm_id"], rel=1e-6, abs=0)
+
+
+def test_gm_id_met_at_two_bias_points_stops(tables):
+    # gm/ID of the short pfet comes back up at high VGS when cold
+    with pytest.raises(lookup.TableError, match=r"gm/ID = 20 is met at more than one VGS \(0.745, "):
+        table(tables, "pfet_01v8", "ss_cold").point(0.18, 0.6, 0.75, gm_id=20)
 
 
 def test_pfet_lvt_has_no_table_at_the_shortest_length(tables):
@@ -174,5 +213,5 @@ def test_pfet_lvt_has_no_table_at_the_shortest_length(tables):
 
 def test_fT_follows_its_definition(tables):
     point = table(tables, "nfet_01v8").point(0.5, 0.9, 0.0, gm_id=10)
-    assert point["ft"] == pytest.approx(point["gm"] / (2 * math.pi * point["cgg"]), rel=1e-12)
+    assert point["ft"] == pytest.approx(point["gm"] / (2 * math.pi * point["cgg"]), rel=1e-12, abs=0)
     assert 1e9 < point["ft"] < 1e11

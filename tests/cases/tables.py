@@ -6,12 +6,12 @@ from gonsa.tables import DC_COLUMNS, GRID, NOISE_COLUMNS, table_key, table_path
 KEY = "synthetic"
 WIDTH = 10.0
 TEMP = 27.0
-VGS = np.round(np.arange(0, 1.8001, 0.025), 4)
-VDS = np.round(np.arange(0.05, 1.8001, 0.05), 4)
-VSB = np.round(np.arange(0, 1.2001, 0.15), 4)
-NOISE_VGS = np.round(np.arange(0, 1.8001, 0.05), 4)
-NOISE_VDS = np.array([0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8])
-NOISE_VSB = np.array([0, 0.3, 0.6, 0.9, 1.2])
+VGS = np.array(GRID.vgs_mv) / 1000
+VDS = np.array(GRID.vds_mv) / 1000
+VSB = np.array(GRID.vsb_mv) / 1000
+NOISE_VGS = np.array(GRID.noise_vgs_mv) / 1000
+NOISE_VDS = np.array(GRID.noise_vds_mv) / 1000
+NOISE_VSB = np.array(GRID.noise_vsb_mv) / 1000
 CURRENT_AT_ZERO = 1e-12
 GAMMA = 0.8
 
