@@ -414,7 +414,7 @@ A reviewer with no part in the tables got the requirements of the tables stage a
      - The width could not be asked for by ID/W.
      - minor
      - width takes ID/W as well.
-     - tests/test_lookup.py, by hand.
+     - tests/test_lookup.py: 1 nA at 5 pA/um must give a width of 200 um.
    * - T8
      - A table rebuilt in the same process was not read again.
      - minor

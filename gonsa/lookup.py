@@ -214,10 +214,16 @@ def read_table(path, key, stamp):
     return Table(path, key)
 
 
+# hashing the model files takes longer than a lookup, so it is done once a process
+@functools.lru_cache(maxsize=None)
+def models_hash(kit_name, process, pdk_root):
+    return kit.models_hash(kit_name, process, pdk_root)
+
+
 def load(device_name, corner_name, root=str(TABLES), kit_name=kit.KIT, pdk_root=None):
     device = kit.device(device_name)
     corner = kit.corner(corner_name)
-    models = kit.models_hash(kit_name, corner.process, pdk_root)
+    models = models_hash(kit_name, corner.process, pdk_root)
     path = table_path(root, device, corner)
 
     # a table rebuilt since it was read is read again

@@ -317,13 +317,10 @@ def read_noise(device, grid, run_dir, log):
     return table
 
 
-def build_one(device_name, corner_name, grid, root, kit_name, pdk_root):
+def build_one(device_name, corner_name, grid, root, library, key):
     started = time.monotonic()
     device = kit.device(device_name)
     corner = kit.corner(corner_name)
-    library = kit.library(kit_name, pdk_root)
-    models = kit.models_hash(kit_name, corner.process, pdk_root)
-    key = table_key(device, corner, grid, models)
     run_dir = Path(root) / "runs" / f"{device.name}__{corner.name}"
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
@@ -412,16 +409,17 @@ def build_tables(root=TABLES, devices=None, corners=None, grid=GRID, kit_name=ki
             if path.is_file() and stored_key(path) == key:
                 kept.append(path)
             else:
-                wanted.append((device.name, corner.name))
+                wanted.append((device.name, corner.name, key))
     report(f"tables: {len(kept)} up to date, {len(wanted)} to build in {root}")
     if not wanted:
         return kept
 
-    jobs = jobs or os.cpu_count() or 1
+    library = kit.library(kit_name, pdk_root)
+    jobs = jobs or len(os.sched_getaffinity(0))
     built = []
     with ProcessPoolExecutor(max_workers=min(jobs, len(wanted))) as pool:
-        futures = {pool.submit(build_one, device, corner, grid, str(root), kit_name, pdk_root): (device, corner)
-                   for device, corner in wanted}
+        futures = {pool.submit(build_one, device, corner, grid, str(root), library, key): (device, corner)
+                   for device, corner, key in wanted}
         pending = set(futures)
         while pending:
             done, pending = wait(pending, return_when=FIRST_COMPLETED)

@@ -57,50 +57,30 @@ def test_missing_file_stops(tmp_path):
         read_raw(tmp_path / "none.raw")
 
 
-def test_empty_file_stops(tmp_path):
-    (tmp_path / "empty.raw").write_bytes(b"")
-    with pytest.raises(RawFileError, match=r"holds no plot"):
-        read_raw(tmp_path / "empty.raw")
-
-
-def test_truncated_file_stops(divider, tmp_path):
-    data = divider.read_bytes()
-    (tmp_path / "short.raw").write_bytes(data[:-8])
-    with pytest.raises(RawFileError, match=r"is truncated"):
+@pytest.mark.parametrize("cut, message", [
+    (lambda data: data[:-8], r"is truncated"),
+    (lambda data: data[:data.index(b"Variables:")], r"ends inside a header"),
+])
+def test_real_file_cut_short_stops(divider, tmp_path, cut, message):
+    (tmp_path / "short.raw").write_bytes(cut(divider.read_bytes()))
+    with pytest.raises(RawFileError, match=message):
         read_raw(tmp_path / "short.raw")
 
 
-def test_file_cut_inside_a_header_stops(divider, tmp_path):
-    data = divider.read_bytes()
-    (tmp_path / "short.raw").write_bytes(data[:data.index(b"Variables:")])
-    with pytest.raises(RawFileError, match=r"ends inside a header"):
-        read_raw(tmp_path / "short.raw")
+VARIABLE = b"Title: x\nNo. Variables: {count}\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n"
 
 
-def test_garbled_header_stops(tmp_path):
-    (tmp_path / "garbled.raw").write_bytes(b"Title: x\nthis line has no colon\nBinary:\n")
-    with pytest.raises(RawFileError, match=r"unparsed header line: this line has no colon"):
+@pytest.mark.parametrize("data, message", [
+    (b"", r"holds no plot"),
+    (b"Title: x\nthis line has no colon\nBinary:\n", r"unparsed header line: this line has no colon"),
+    (b"Title: x\nPlotname: Operating Point\nBinary:\n", r"header without its counts"),
+    (VARIABLE.replace(b"{count}", b"2") + b"Binary:\n" + bytes(16), r"unparsed variable line: Binary:"),
+    (VARIABLE.replace(b"{count}", b"1") + b"Values:\n0\t1.0\n", r"is an ASCII raw file"),
+])
+def test_garbled_file_stops(tmp_path, data, message):
+    (tmp_path / "garbled.raw").write_bytes(data)
+    with pytest.raises(RawFileError, match=message):
         read_raw(tmp_path / "garbled.raw")
-
-
-def test_header_without_counts_stops(tmp_path):
-    (tmp_path / "counts.raw").write_bytes(b"Title: x\nPlotname: Operating Point\nBinary:\n")
-    with pytest.raises(RawFileError, match=r"header without its counts"):
-        read_raw(tmp_path / "counts.raw")
-
-
-def test_short_variable_list_stops(tmp_path):
-    text = b"Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + bytes(16)
-    (tmp_path / "short.raw").write_bytes(text)
-    with pytest.raises(RawFileError, match=r"unparsed variable line|lists 1 of 2 variables"):
-        read_raw(tmp_path / "short.raw")
-
-
-def test_ascii_file_stops(tmp_path):
-    text = b"Title: x\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nValues:\n0\t1.0\n"
-    (tmp_path / "ascii.raw").write_bytes(text)
-    with pytest.raises(RawFileError, match=r"is an ASCII raw file"):
-        read_raw(tmp_path / "ascii.raw")
 
 
 def test_saved_device_parameters_lose_their_wrapper():

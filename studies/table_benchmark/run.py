@@ -70,12 +70,10 @@ def full_build(out):
 
 
 def sample_points(count, rng):
-    device = kit.device(DEVICE)
-    points = []
-    for _ in range(count):
-        points.append((rng.choice(device.lengths), rng.choice(GRID.vsb_mv), rng.choice(GRID.vds_mv),
-                       rng.choice(GRID.vgs_mv)))
-    return points
+    """Points of the table's grid as the index of the length and VSB, VDS and VGS in mV."""
+    lengths = len(kit.device(DEVICE).lengths)
+    return [(int(rng.choice(lengths)), rng.choice(GRID.vsb_mv), rng.choice(GRID.vds_mv), rng.choice(GRID.vgs_mv))
+            for _ in range(count)]
 
 
 def op_lines(device, length, vsb, vds, vgs):
@@ -138,8 +136,7 @@ def main():
     table_seconds = seconds[f"{DEVICE} {CORNER}"]
 
     rng = np.random.default_rng(SEED)
-    process_points = [(int(np.flatnonzero(np.isclose(device.lengths, length))[0]), vsb, vds, vgs)
-                      for length, vsb, vds, vgs in sample_points(PROCESS_SAMPLE, rng)]
+    process_points = sample_points(PROCESS_SAMPLE, rng)
     process_seconds = 0.0
     process_currents = []
     for number, point in enumerate(process_points):
@@ -150,8 +147,7 @@ def main():
         process_currents += currents
     per_process = process_seconds / PROCESS_SAMPLE
 
-    loop_points = [(int(np.flatnonzero(np.isclose(device.lengths, length))[0]), vsb, vds, vgs)
-                   for length, vsb, vds, vgs in sample_points(LOOP_SAMPLE, rng)]
+    loop_points = sample_points(LOOP_SAMPLE, rng)
     loop_seconds, loop_currents = run_deck(naive_deck(loop_points, range(len(device.lengths))), ROOT / "naive" / "loop")
     if len(loop_currents) != LOOP_SAMPLE:
         raise SystemExit(f"the naive loop printed {len(loop_currents)} of {LOOP_SAMPLE} currents")
