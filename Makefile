@@ -7,9 +7,9 @@ INSTALLED := $(VENV)/.installed
 LAYOUT := build/layout/input_pair.gds
 SCHEMATIC := build/schematic/input_pair.spice
 
-.PHONY: all venv tables size schematic layout check signoff test clean
+.PHONY: all venv tables passives pelgrom size schematic layout check signoff test clean
 
-all: tables layout schematic
+all: tables size layout schematic
 
 venv: $(INSTALLED)
 
@@ -23,9 +23,14 @@ $(INSTALLED): pyproject.toml
 tables: | $(INSTALLED)
 	$(GONSA) tables
 
-size:
-	@echo "make $@: this stage is not built yet (signoff/pending lists gonsa:$@)" >&2
-	@exit 1
+passives: | $(INSTALLED)
+	$(GONSA) passives
+
+pelgrom: tables
+	$(GONSA) pelgrom
+
+size: tables passives pelgrom
+	$(GONSA) size specs/csa.toml --out build/csa
 
 schematic: $(SCHEMATIC)
 

@@ -32,9 +32,12 @@ def add_check_layout(commands):
 
 STAGES = {
     "tables": ("gonsa.tables", "build the gm/ID and noise tables of the kit's devices at every corner"),
+    "pelgrom": ("gonsa.pelgrom", "measure Pelgrom coefficients from the kit's mismatch models"),
     "lookup": ("gonsa.lookup", "read a column or a width from the tables"),
     "layout": ("gonsa.layout", "draw the device cells with Magic and place the array with KLayout"),
     "schematic": ("gonsa.schematic", "write the xschem schematic of a cell and netlist it"),
+    "passives": ("gonsa.passives", "measure the kit's resistors and MIM capacitor at every corner"),
+    "size": ("gonsa.size", "size the csa and predict its figures at every corner"),
 }
 
 

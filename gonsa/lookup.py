@@ -104,16 +104,24 @@ class Table:
             raise TableError(f"{name} = {value:g} V is outside the table of {self.device} at {self.corner} "
                              f"({axis[0]:g} to {axis[-1]:g} V)")
 
+    # the splines along VDS are built once a length, since the sizing looks up many points at each length
+    @functools.lru_cache(maxsize=None)
+    def vds_splines(self, index):
+        return (make_interp_spline(self.vds, self.smooth[index], k=3, axis=1),
+                PchipInterpolator(self.vds, self.monotone[index], axis=1))
+
+    @functools.lru_cache(maxsize=None)
+    def noise_interpolator(self, index):
+        return RegularGridInterpolator(self.noise_axes, self.noise[index], method="pchip")
+
     def curves(self, length, vds, vsb):
         """Both groups of columns along the VGS grid at one length, VDS and VSB."""
         self.check_range("vds", vds, self.vds)
         self.check_range("vsb", vsb, self.vsb)
-        index = self.length_index(length)
-        smooth = make_interp_spline(self.vds, self.smooth[index], k=3, axis=1)(vds)
-        smooth = make_interp_spline(self.vsb, smooth, k=3, axis=0)(vsb)
+        smooth_vds, monotone_vds = self.vds_splines(self.length_index(length))
+        smooth = make_interp_spline(self.vsb, smooth_vds(vds), k=3, axis=0)(vsb)
         smooth[:, 0] += math.log(vds)
-        monotone = PchipInterpolator(self.vds, self.monotone[index], axis=1)(vds)
-        monotone = PchipInterpolator(self.vsb, monotone, axis=0)(vsb)
+        monotone = PchipInterpolator(self.vsb, monotone_vds(vds), axis=0)(vsb)
         return smooth, monotone
 
     def splines(self, length, vds, vsb):
@@ -158,7 +166,7 @@ class Table:
                              f"{self.device} at {self.corner}; give vgs or id_w")
         return found[0], None
 
-    def point(self, length, vds, vsb=0.0, vgs=None, gm_id=None, id_w=None):
+    def point(self, length, vds, vsb=0.0, vgs=None, gm_id=None, id_w=None, noise=True):
         given = [name for name, value in (("vgs", vgs), ("gm_id", gm_id), ("id_w", id_w)) if value is not None]
         if len(given) != 1:
             raise TableError("give exactly one of vgs, gm_id and id_w")
@@ -192,14 +200,14 @@ class Table:
         result["id_w"] = result["id"] / self.width
         result["gm_gds"] = result["gm"] / result["gds"]
         result["ft"] = result["gm"] / (2 * math.pi * result["cgg"])
-        result.update(self.noise_at(length, vds, vsb, vgs, result["gm"]))
+        if noise:
+            result.update(self.noise_at(length, vds, vsb, vgs, result["gm"]))
         return result
 
     def noise_at(self, length, vds, vsb, vgs, gm):
         for name, value, axis in zip(("vsb", "vds", "vgs"), (vsb, vds, vgs), self.noise_axes):
             self.check_range(f"{name} of the noise table", value, axis)
-        interpolator = RegularGridInterpolator(self.noise_axes, self.noise[self.length_index(length)], method="pchip")
-        white, flicker, exponent = interpolator([[vsb, vds, vgs]])[0]
+        white, flicker, exponent = self.noise_interpolator(self.length_index(length))([[vsb, vds, vgs]])[0]
         thermal = 4 * BOLTZMANN * (self.temp + 273.15) * gm
         return {
             "sid_white": float(math.exp(white)),

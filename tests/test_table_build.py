@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -15,22 +14,6 @@ TINY = Grid(vgs_mv=tuple(range(0, 1801, 300)), vds_mv=(100, 900, 1700), vsb_mv=(
 
 def quiet(line):
     pass
-
-
-def fake_ngspice(directory, script):
-    directory.mkdir(exist_ok=True)
-    path = directory / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
-    path.chmod(0o755)
-    return directory
-
-
-@pytest.fixture
-def fake_path(tmp_path, monkeypatch):
-    def install(script):
-        directory = fake_ngspice(tmp_path / "bin", script)
-        monkeypatch.setenv("PATH", f"{directory}{os.pathsep}{os.environ['PATH']}")
-    return install
 
 
 def build_tiny(root, report=quiet):

@@ -11,6 +11,24 @@ AC_FREQUENCY = 1e6
 NOISE_FREQUENCIES = (1e3, 1e7)
 
 
+def run_deck(run_dir, deck, prefixes, expected):
+    """Run a deck in its own folder on one thread and read every "name = number" line that starts with a prefix."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    (run_dir / "direct.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=run_dir, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    values = {}
+    for line in result.stdout.splitlines():
+        key, equals, value = line.partition(" = ")
+        if equals and key.strip().startswith(prefixes):
+            values[key.strip()] = float(value.split()[0])
+    if result.returncode != 0 or len(values) != expected:
+        raise RuntimeError(f"direct run failed in {run_dir}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return values
+
+
 def direct_point(run_dir, device_name, corner_name, length, vgs, vds, vsb, units=1):
     """One device at one bias point, by .op, .ac and .noise in a single ngspice run, with the first of several
     units in parallel reported alone and the total drain current beside it."""
@@ -50,20 +68,7 @@ def direct_point(run_dir, device_name, corner_name, length, vgs, vds, vsb, units
         ".endc",
         ".end",
     ]) + "\n"
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
-    (run_dir / "direct.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=run_dir, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    values = {}
-    for line in result.stdout.splitlines():
-        key, equals, value = line.partition(" = ")
-        if equals and key.strip().startswith(("op_", "ac_", "noise_")):
-            values[key.strip()] = float(value.split()[0])
-    expected = len(names) + 2 + 2 * len(NOISE_FREQUENCIES)
-    if result.returncode != 0 or len(values) != expected:
-        raise RuntimeError(f"direct run failed in {run_dir}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    values = run_deck(run_dir, deck, ("op_", "ac_", "noise_"), len(names) + 2 + 2 * len(NOISE_FREQUENCIES))
     point = {name: values[f"op_{name}"] for name in names}
     point["total_id"] = values["op_total"]
     point["cgg_total"] = point["cgg"] + point["cgso"] + point["cgdo"] + point["cgbo"]

@@ -1,0 +1,267 @@
+The csa sizing
+==============
+
+`gonsa size specs/csa.toml` sizes every device of the charge-sensitive amplifier of the gonsa architecture (section Charge-sensitive amplifier) and predicts each row of the specification at every corner and crossing, before any schematic exists. It reads the gm/ID and noise tables (the gm/ID tables), the kit's passive values and the Pelgrom coefficients that gonsa measures, and writes build/csa/sizing.json and build/csa/report.md. `make size` builds the passive values and the coefficients when they are missing and then runs the sizing.
+
+The circuit
+-----------
+
+The sizing follows the plan's circuit. Every transistor is a whole number of units, each of two fingers of 5 um with the source strip in the middle, as the tables hold them. Mirrors are made of units that carry the same current, so every mirror ratio is a ratio of unit counts. The table gives the devices as `make size` sized them on the commit that added this document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Kind
+     - L (um)
+     - Units of 10 um
+     - Rule
+   * - M1, M2 (input pair)
+     - pfet_01v8_lvt
+     - 0.35
+     - 224
+     - gm/ID chosen for the least ENC at ss, 85 C
+   * - M5 (tail), M25 (CMFB diode)
+     - pfet_01v8_lvt
+     - 0.5
+     - 146, 73
+     - VSG5 equal to VSD5 at tt, so that the drains of M5 and M25 match there; M25 is half of M5
+   * - M3, M4 (sinks)
+     - nfet_01v8
+     - 2
+     - 32
+     - gm/ID near 11 at 20 uA a unit, above 313 Ohm of res_high_po_5p73 that drops 0.2 V
+   * - M6, M7 (NMOS cascodes)
+     - nfet_01v8
+     - 1
+     - 14
+     - one unit for each 10 uA
+   * - M8, M9 (PMOS loads)
+     - pfet_01v8
+     - 2
+     - 14
+     - gm/ID near 8 at 10 uA a unit, since their noise adds to the input's
+   * - M10, M11 (PMOS cascodes)
+     - pfet_01v8
+     - 0.35
+     - 14
+     - gm/ID near 14, so that their gate bias leaves room under it
+   * - M21 to M24 (CMFB pairs)
+     - nfet_01v8_lvt
+     - 0.5
+     - 9
+     - gm/ID 16 at 0.25 mA, with 4110 Ohm between the sources of each pair
+   * - M26A, M26B, M27A, M27B (CMFB tails)
+     - nfet_01v8
+     - 2
+     - 25
+     - the NMOS bias family, long for matching
+   * - MFN, MSN (NMOS follower and its sink)
+     - nfet_01v8_lvt, nfet_01v8
+     - 0.5, 2
+     - 3, 10
+     - 0.1 mA
+   * - MFP, MLP (PMOS follower and its load)
+     - pfet_01v8_lvt, pfet_01v8
+     - 0.35, 2
+     - 16, 10
+     - 0.1 mA, the follower's n-well on its source
+   * - MB1 to MB9 (bias)
+     - both
+     - as their families
+     - 1 or 2
+     - 10 uA a branch
+
+The 20 uA reference enters the diode MB1, which sets the NMOS bias line. MB2 feeds the PMOS diode MB3, which sets the loads' gate line. Three wide-swing branches make the other bias voltages, each from a unit replica of the device it biases.
+
+* MB4 feeds MB5, one unit of the sinks above 32 times their resistor, so that the sinks carry 32 times its current.
+* MB6 feeds MB7, one unit of the NMOS cascodes above a resistor that drops the fold-node voltage. The fold node then sits at the sinks' drop, their Vdsat and 120 mV more.
+* MB8 draws MB9, one unit of the PMOS cascodes under a resistor from VDD that drops the loads' Vdsat and 150 mV more.
+
+All three bias resistors are res_high_po_0p35, the same kind as the sinks' res_high_po_5p73, so that the fold-node voltage follows the sinks' drop over the resistor corners. The feedback networks are 1 pF of cap_mim_m3_1, 22.21 um square, and 300 kOhm of res_xhigh_po_0p35, 40.7 um long.
+
+How the sizing chooses
+----------------------
+
+The sizing works at tt, 27 C and the nominal supply, and takes its steps in this order. `gonsa size --explain` prints each choice with its numbers.
+
+1. The cascode branches and the followers carry 1.4 times the current that slewing the largest charge of the max_charge row in the rise time of the published step needs. The sized outputs carry 0.564 pF besides Cf, so the cascodes need 109 uA of their 140 uA.
+2. VOCM lies midway between two bounds, on a 5 mV step and inside the specification's range. The upper bound leaves M5 the larger of its Vdsat with the headroom margin and the 0.2 V of the plan at ss, -20 C and 1.71 V. The lower bound keeps the NMOS cascodes saturated at the lowest output, 0.35 V below VOCM at 700 fC. A range above the upper bound stops the sizing with M5's shortfall and the best VOCM.
+3. The current that the budget leaves after the cascodes, the followers and the bias goes to the tail. The pair's gm/ID is the one of 13, 15, 17, 19 and 21 that gives the least ENC at ss, 85 C, taken as the worst of the four resistor and capacitor corners there. If that ENC is more than the enc margin of the specification under the row's limit, the sizing stops with the best ENC and the corner where it falls.
+4. The finger width is the widest of 3 to 8 um, in steps of 0.5 um and not above the 5 um of the tables' unit, whose distributed gate resistance R_sh W_f / (3 L N_f) stays within 5% of the pair's channel noise.
+5. The resistor between each CMFB pair's sources is the least that keeps the common-mode phase margin at least the phase margin of the specification above the row's limit, at each of its five corners. The least resistor gives the CMFB the largest loop transconductance.
+
+How the figures are predicted
+-----------------------------
+
+At each case the sizing solves the DC operating point from the reference current, with the widths fixed. Each device is looked up by its current density at its own VDS and VSB, so mirror ratios move with channel-length modulation. The output common mode is the level at which the CMFB pairs' currents balance M25, whose current follows M5 through the mirror, and the error against VOCM is the cm_error figure.
+
+Both loops are solved as small-signal networks of one half of the circuit, with every device's gm, gmb, gds and capacitances from the tables. The differential loop is broken at the gate of M1, whose capacitances move to the detector side. The common-mode loop is broken at the gate of M5, whose capacitances move to the CMFB node. The networks hold the fold nodes, the output, the tail node, the CMFB pair's sources, the CMFB node and the follower. The phase margin is the least over the loop gain's 0 dB crossings, and a loop that never crosses fails.
+
+The ENC integrates the output noise of each contributor through an ideal CR-RC shaper of the specification's peaking time and divides by the shaped peak of a unit charge, whose step decays with Rf Cf. The pair, the degenerated sinks, the loads and the cascodes are referred to the input by gm1 and reach the output through the noise gain of the detector and the balance capacitor, rolled off by the loop gain above its crossover. Rf adds its current noise at each input. The followers add their own noise at the outputs. The distributed gate resistance adds 4 k T R_g at each input, and the report gives the ENC with it and without it.
+
+The offset is the root sum of squares of the pair's threshold mismatch and the sinks', resistors' and loads' current mismatch referred to the input, doubled in power for the two halves. The common-mode error over mismatch adds the tail mirror, the sensing pairs, the CMFB tails and the sinks and loads, each through the CMFB's transconductance. The area is an estimate that scales the drawn input pair's area per unit site with each device's length and counts twice the drawn area of each resistor and capacitor.
+
+Cases
+-----
+
+The five corners of the specification are judged against the rows. The other cases are crossings outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Transistors, temperature, supply
+     - Resistors, capacitors
+   * - ss_cold_low
+     - ss, -20 C, 1.71 V
+     - nominal
+   * - ff_hot_low
+     - ff, 85 C, 1.71 V
+     - nominal
+   * - ss_hot_r_high_c_low, ss_hot_r_low_c_high, ss_hot_r_low_c_low
+     - ss, 85 C, 1.8 V
+     - the other three corners of ss_hot
+   * - ff_cold_rc_high
+     - ff, -20 C, 1.8 V
+     - high, the opposite of ff_cold
+
+Predicted figures
+-----------------
+
+The table gives the figures at the five corners as `make size` printed them on the commit that added this document, with real Pelgrom coefficients from `gonsa pelgrom`. Margins are to the rows of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+     - Least margin
+   * - Open-loop gain (dB)
+     - >= 60
+     - 67.8
+     - 65.1
+     - 69.1
+     - 66.0
+     - 68.3
+     - 5.1
+   * - Phase margin (deg)
+     - >= 55
+     - 74.1
+     - 74.0
+     - 74.1
+     - 73.4
+     - 74.9
+     - 18.4
+   * - Common-mode phase margin (deg)
+     - >= 55
+     - 69.4
+     - 72.1
+     - 65.4
+     - 73.0
+     - 65.0
+     - 10.0
+   * - Same, copy with Ids25/Ids5 cut to 0.1 (deg)
+     - -
+     - 5.6
+     - 8.8
+     - 0.9
+     - 12.6
+     - -0.2
+     - -
+   * - ENC (e)
+     - <= 1500
+     - 1032
+     - 1195
+     - 914
+     - 1007
+     - 1062
+     - 305
+   * - ENC without the distributed R_g (e)
+     - -
+     - 1030
+     - 1193
+     - 912
+     - 1005
+     - 1060
+     - -
+   * - Offset, 3 sigma (mV)
+     - <= 5
+     - 2.16
+     - -
+     - -
+     - -
+     - -
+     - 2.84
+   * - Supply current (mA)
+     - <= 3
+     - 2.472
+     - 2.491
+     - 2.452
+     - 2.466
+     - 2.475
+     - 0.509
+   * - Common-mode error (mV)
+     - within +/- 30
+     - -6.7
+     - -14.5
+     - 12.6
+     - -139.4
+     - 121.8
+     - -109.4
+   * - Common-mode error over mismatch, 3 sigma (mV)
+     - -
+     - 29.8
+     - 32.1
+     - 27.2
+     - 33.8
+     - 25.8
+     - -
+   * - Ids25/Ids5
+     - -
+     - 0.497
+     - 0.494
+     - 0.493
+     - 0.550
+     - 0.444
+     - -
+   * - Least VDS - Vdsat (mV)
+     - -
+     - 116
+     - 135
+     - 95
+     - 90
+     - 117
+     - -
+   * - Largest charge, cascodes saturated (fC)
+     - >= 700
+     - 715
+     - 551
+     - 807
+     - 451
+     - 550
+     - -249
+
+The area estimate is 29866 um2 against the stretch row's 100000 um2. The least budget at which the sizing still holds its ENC target at ss, 85 C is 2.23 mA, where the worst ENC there is 1331 e.
+
+Predicted failures
+------------------
+
+The common-mode error is predicted to fail its row at sf and fs, by several times its limit. The tail mirror M25 to M5 sets the current that the CMFB pairs must balance. M25 is a diode, so its drain sits at VSG5, while M5's drain sits at VDD - VOCM - VSG1. The two move apart in opposite senses when the PMOS threshold moves, by 0.18 V at sf and 0.21 V at fs, and channel-length modulation then moves the mirror ratio from 0.5 to 0.55 and 0.44. The CMFB pairs turn that current into an output shift through their degenerated transconductance, which the common-mode margin holds low. At DC the input common mode follows the output through Rf and the tail node follows the input, so M5's own output conductance takes part in the balance and the common-mode loop gain at low frequency is only about 2. A longer mirror at L = 1 um brings the ratio within 0.475 to 0.52 but needs three times the degeneration for the same margin, and predicts -145 mV and +113 mV. Both loops and every other binding row hold at all five corners. The row stays in signoff/pending. A fix changes the architecture, for example a tail that keeps its ratio with VDS or a CMFB whose diode's drain follows the tail node, and needs its own design review.
+
+The largest charge within the cascodes' saturation, a stretch row, falls below 700 fC at ss_hot, sf and fs and at most crossings, because the fold node carries 120 mV of room above the sinks' Vdsat so that the sinks keep their margin at the low resistor corner. At ss, -20 C and 1.71 V the common-mode error pulls the outputs down so far that the follower sink MSN leaves saturation. The APD-like peaking time needs a transient and is not predicted.
+
+Errors
+------
+
+A missing key, a value without its unit or with another unit, an unknown key and a garbled file stop `gonsa size` with a message that names the key or the file. So do a limits file that lacks a row or a corner, a budget above the supply_current row, a VOCM range that does not rise, and a device or length without a table. A missing or stale table, passive value or Pelgrom coefficient stops it with the command that rebuilds it. An infeasible specification stops with the constraint that cannot be met and the best figure reached.
+
+Tests
+-----
+
+tests/test_csa.py sizes the csa once with fixed Pelgrom coefficients and holds each kind of figure at tt against a hand calculation from the devices' own table values: the pair's gm against gm/ID times its current, the open-loop gain against the folded cascode's output resistance and the followers' gains, the fold-node pole against the network's own fold-node impedance, the phase margin against the one-pole loop with the fold pole, the ENC against the plan's formula for white noise, the gate resistance and its ENC term against their formulas, and the offset against the root sum of squares. They also hold a VOCM range just past M5's bound and just inside it, an ENC margin out of reach, and a budget 1% below and 1% above the least budget at which the sizing meets its ENC target. tests/test_network.py holds the network's phase margin against a two-pole calculation, the least margin over two crossings in both orders, and the ENC of white voltage, white current and flicker noise against their closed forms. tests/test_spec.py holds the specification file's errors.

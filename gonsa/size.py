@@ -1,0 +1,163 @@
+import argparse
+import json
+import math
+import sys
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from gonsa import csa
+from gonsa.network import NetworkError
+from gonsa.spec import SpecError, read_spec
+from gonsa.tables import TABLES
+
+OUT = Path("build/csa")
+
+# the figures of the report table, with their units and the rows they answer
+REPORT = (
+    ("gain_db", "open-loop gain", "dB", "gain"),
+    ("pm_deg", "phase margin", "deg", "phase_margin"),
+    ("fc_hz", "crossover", "MHz", None),
+    ("pm_cm_deg", "cm phase margin", "deg", "cm_phase_margin"),
+    ("fc_cm_hz", "cm crossover", "MHz", None),
+    ("fault_pm_cm_deg", "cm phase margin, ratio 0.1 copy", "deg", None),
+    ("enc_e", "ENC", "e", "enc"),
+    ("enc_extracted_e", "ENC without distributed R_g", "e", None),
+    ("offset_3sigma_mv", "offset, 3 sigma", "mV", "offset"),
+    ("cm_3sigma_mv", "cm error over mismatch, 3 sigma", "mV", None),
+    ("idd_ma", "supply current", "mA", "supply_current"),
+    ("cm_error_mv", "cm error", "mV", "cm_error"),
+    ("ratio", "Ids25/Ids5", "", None),
+    ("least_margin_mv", "least VDS - Vdsat", "mV", None),
+    ("qmax_fc", "largest charge, cascodes saturated", "fC", "max_charge"),
+)
+
+
+def scaled(key, value):
+    if value is None:
+        return None
+    return value / 1e6 if key.endswith("_hz") else value
+
+
+def plain(value):
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, float) or hasattr(value, "item"):
+        value = float(value)
+        return value if math.isfinite(value) else None
+    return value
+
+
+def as_json(sizing):
+    design = sizing.design
+    return plain({
+        "spec": str(sizing.spec.path),
+        "limits": str(sizing.spec.limits_path),
+        "values": sizing.spec.values,
+        "rows": sizing.spec.rows,
+        "vocm": design.vocm,
+        "currents": design.currents,
+        "targets": design.targets,
+        "transistors": [dict(asdict(device), width=device.width) for device in design.transistors.values()],
+        "resistors": [asdict(resistor) for resistor in design.resistors.values()],
+        "capacitors": [asdict(capacitor) for capacitor in design.capacitors.values()],
+        "area_um2": csa.area_estimate(design),
+        "choices": sizing.choices,
+        "candidates": [{"pair_gm_id": gm_id, "enc_e": enc, "case": case, "error": error}
+                       for gm_id, enc, case, error in sizing.candidates],
+        "cases": [asdict(case) for case in sizing.cases],
+        "figures": sizing.figures,
+        "errors": sizing.errors,
+        "checks": sizing.rows,
+        "failing": failing(sizing),
+    })
+
+
+def failing(sizing):
+    return sorted({f"{row['row']} at {row['case']}" for row in sizing.rows if not row["passed"]})
+
+
+def report_lines(sizing):
+    design = sizing.design
+    lines = ["# csa sizing", "", f"VOCM {design.vocm:.3f} V, supply current at the design point "
+             f"{design.currents['supply'] * 1e3:.3f} mA of a budget of {sizing.spec.current * 1e3:g} mA.", "",
+             "| device | kind | L (um) | W (um) | units | finger (um) | role |", "|---|---|---|---|---|---|---|"]
+    for device in design.transistors.values():
+        lines.append(f"| {device.name} | {device.device} | {device.length:g} | {device.width:g} | {device.units} | "
+                     f"{device.finger_width:g} | {device.role} |")
+    lines += ["", "| element | kind | value | size (um) | role |", "|---|---|---|---|---|"]
+    for resistor in design.resistors.values():
+        lines.append(f"| {resistor.name} | {resistor.kind} | {resistor.ohms:.0f} Ohm | L {resistor.length:g} | "
+                     f"{resistor.role} |")
+    for capacitor in design.capacitors.values():
+        lines.append(f"| {capacitor.name} | cap_mim_m3_1 | {capacitor.farads * 1e12:g} pF | {capacitor.side:g} square | "
+                     f"{capacitor.role} |")
+
+    names = [case.name for case in sizing.cases]
+    lines += ["", "| figure | unit | limit | " + " | ".join(names) + " |", "|---" * (3 + len(names)) + "|"]
+    for key, label, unit, row in REPORT:
+        limit = ""
+        if row is not None:
+            sense = next(sense for name, _, sense in csa.ROW_FIGURES if name == row)
+            limit = {"min": ">= ", "max": "<= ", "abs": "+/- "}[sense] + f"{sizing.spec.rows[row]:g}"
+        cells = []
+        for name in names:
+            figures = sizing.figures.get(name)
+            value = None if figures is None else scaled(key, figures.get(key))
+            cells.append("failed" if figures is None else ("-" if value is None else f"{value:.3g}"))
+        lines.append(f"| {label} | {unit} | {limit} | " + " | ".join(cells) + " |")
+    lines += ["", f"Area estimate {csa.area_estimate(design):.0f} um2 against at most {sizing.spec.rows['area']:g} um2.",
+              "", "Cases whose name is not a corner of the limits file are crossings outside CI."]
+    missed = failing(sizing)
+    lines += ["", "Predicted to fail: " + (", ".join(missed) if missed else "nothing") + "."]
+    for name, error in sizing.errors.items():
+        lines.append(f"No figures at {name}: {error}.")
+    return lines
+
+
+def explain_lines(sizing):
+    lines = ["How the csa was sized:"]
+    lines += [f"  {choice}" for choice in sizing.choices]
+    for device in sizing.design.transistors.values():
+        lines.append(f"  {device.name}: {device.rule or device.role}")
+    for element in list(sizing.design.resistors.values()) + list(sizing.design.capacitors.values()):
+        lines.append(f"  {element.name}: {element.rule or element.role}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gonsa size", description="size the csa and predict its figures")
+    parser.add_argument("spec", type=Path, help="specification file, such as specs/csa.toml")
+    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--tables", type=Path, default=TABLES)
+    parser.add_argument("--passives", type=Path, default=Path("build/passives"))
+    parser.add_argument("--pelgrom", type=Path, default=Path("build/pelgrom"))
+    parser.add_argument("--jobs", type=int, help="cases sized side by side (default: one a core)")
+    parser.add_argument("--explain", action="store_true", help="print how each device was chosen")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+
+    from gonsa.passives import PassivesError, values
+    from gonsa.pelgrom import PelgromError, coefficients
+
+    try:
+        spec = read_spec(arguments.spec)
+        passives = values(arguments.passives)
+        mismatch = csa.Mismatch(coefficients(arguments.pelgrom))
+        sizing = csa.size(spec, passives, mismatch, arguments.tables, jobs=arguments.jobs)
+    except (SpecError, PassivesError, PelgromError, csa.SizingError, NetworkError) as error:
+        raise SystemExit(f"gonsa size: {error}") from None
+
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    (arguments.out / "sizing.json").write_text(json.dumps(as_json(sizing), indent=1) + "\n")
+    lines = report_lines(sizing)
+    (arguments.out / "report.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if arguments.explain:
+        print()
+        print("\n".join(explain_lines(sizing)))
+    print(f"size: {arguments.out / 'sizing.json'} in {time.monotonic() - started:.1f} s")
+    sys.stdout.flush()
+    return 0

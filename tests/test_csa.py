@@ -1,0 +1,262 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cases.mismatch import RESISTOR_PERCENT_UM, THRESHOLD_MV_UM, FixedMismatch
+from gonsa import csa
+from gonsa.lookup import BOLTZMANN
+from gonsa.network import ELECTRON, Network, frequency_grid
+from gonsa.passives import values
+from gonsa.spec import read_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "csa.toml"
+TABLES = ROOT / "build" / "tables"
+PASSIVES = ROOT / "build" / "passives"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return read_spec(SPEC)
+
+
+@pytest.fixture(scope="module")
+def passives():
+    return values(PASSIVES)
+
+
+@pytest.fixture(scope="module")
+def sizing(spec, passives):
+    return csa.size(spec, passives, FixedMismatch(), TABLES)
+
+
+@pytest.fixture(scope="module")
+def typical(sizing, passives):
+    case = sizing.spec.corners[0]
+    assert case.name == "tt"
+    bench = csa.Bench(case, passives, TABLES)
+    return bench, csa.operating_point(sizing.design, bench), sizing.figures["tt"]
+
+
+def total(design, op, name, column):
+    return design.transistors[name].units * op["devices"][name][column]
+
+
+def test_every_device_is_sized_inside_its_tables(sizing):
+    names = set(sizing.design.transistors)
+    for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M21", "M22", "M23", "M24",
+                 "M25", "M26A", "M26B", "M27A", "M27B", "MFN", "MFP", "MSN", "MLP"):
+        assert name in names
+    for device in sizing.design.transistors.values():
+        assert device.units >= 1 and device.units == int(device.units)
+        assert device.length in csa.kit.device(device.device).lengths
+    assert sizing.design.transistors["M25"].units * 2 == sizing.design.transistors["M5"].units
+    assert sizing.spec.vocm_min <= sizing.design.vocm <= sizing.spec.vocm_max
+    for name in ("R3", "RB5", "RB7", "RB9", "RC1", "RF1"):
+        assert sizing.design.resistors[name].length > 0
+    assert sizing.figures.keys() == {case.name for case in sizing.cases}
+
+
+def test_gm_of_the_pair_by_hand(sizing, typical):
+    bench, op, figures = typical
+    expected = sizing.design.targets["pair_gm_id"] * op["currents"]["M1"]
+    assert figures["gm_ms"]["M1"] * 1e-3 == pytest.approx(expected, rel=0.1)
+
+
+def test_gain_by_hand(sizing, typical):
+    bench, op, figures = typical
+    d = sizing.design
+    r3 = op["resistors"]["R3"]
+    sink = total(d, op, "M3", "gds") / (1 + (total(d, op, "M3", "gm") + total(d, op, "M3", "gmb")
+                                             + total(d, op, "M3", "gds")) * r3)
+    fold = 1 / (total(d, op, "M1", "gds") + sink)
+    r6 = 1 / total(d, op, "M6", "gds")
+    down = fold + r6 + (total(d, op, "M6", "gm") + total(d, op, "M6", "gmb")) * r6 * fold
+    r8, r10 = 1 / total(d, op, "M8", "gds"), 1 / total(d, op, "M10", "gds")
+    up = r8 + r10 + (total(d, op, "M10", "gm") + total(d, op, "M10", "gmb")) * r10 * r8
+    output = down * up / (down + up)
+    nmos = total(d, op, "MFN", "gm") / (total(d, op, "MFN", "gm") + total(d, op, "MFN", "gmb")
+                                        + total(d, op, "MFN", "gds") + total(d, op, "MSN", "gds"))
+    pmos = total(d, op, "MFP", "gm") / (total(d, op, "MFP", "gm") + total(d, op, "MFP", "gds")
+                                        + total(d, op, "MLP", "gds"))
+    # the pair's own drain conductance takes part of its signal current from the cascode's source
+    split = fold / (fold + 1 / (total(d, op, "M6", "gm") + total(d, op, "M6", "gmb")))
+    hand = 20 * math.log10(total(d, op, "M1", "gm") * split * output * (nmos + pmos) / 2)
+    assert figures["gain_db"] == pytest.approx(hand, abs=1.0)
+
+
+def fold_capacitance(d, op):
+    return (total(d, op, "M1", "cdd") + total(d, op, "M3", "cdd") + total(d, op, "M6", "cgs")
+            + total(d, op, "M6", "cbs"))
+
+
+def fold_conductance(d, op):
+    """The cascode's source and the fold node's own conductance, the pair's and the degenerated sink's."""
+    through = total(d, op, "M3", "gm") + total(d, op, "M3", "gmb") + total(d, op, "M3", "gds")
+    sink = total(d, op, "M3", "gds") / (1 + through * op["resistors"]["R3"])
+    return total(d, op, "M6", "gm") + total(d, op, "M6", "gmb") + total(d, op, "M1", "gds") + sink
+
+
+def test_fold_pole_by_hand_and_by_the_network(sizing, typical):
+    bench, op, figures = typical
+    d = sizing.design
+    hand = fold_conductance(d, op) / (2 * math.pi * fold_capacitance(d, op))
+
+    # the network's fold node, with the output held at ground, is an RC whose corner is the fold pole
+    net = csa.half_network(d, op, bench, "diff", "n")
+    frequencies = frequency_grid(1e4, 1e11, 400)
+    volts = net.solve(frequencies, drive={"G": 0.0, "O": 0.0}, inject={"F": 1.0})
+    impedance = np.abs(volts["F"])
+    corner = frequencies[np.argmax(impedance < impedance[0] / math.sqrt(2))]
+    assert corner == pytest.approx(hand, rel=0.15)
+    assert 2e8 < hand < 2e9
+
+
+def test_phase_margin_by_hand(sizing, typical, spec):
+    bench, op, figures = typical
+    d = sizing.design
+    gate = total(d, op, "M1", "cgs") + total(d, op, "M1", "cgd") + total(d, op, "M1", "cgb")
+    cf = bench.capacitance(d.capacitors["CF1"])
+    beta = cf / (cf + spec.cd + gate)
+    output = cf * (1 - beta) + d.targets["output_capacitance"]
+    crossover = beta * total(d, op, "M1", "gm") / (2 * math.pi * output)
+    fold = fold_conductance(d, op) / (2 * math.pi * fold_capacitance(d, op))
+    hand = 90 - math.degrees(math.atan(crossover / fold))
+    assert figures["fc_hz"] == pytest.approx(crossover, rel=0.25)
+    assert figures["pm_deg"] == pytest.approx(hand, abs=6.0)
+
+
+def test_enc_by_the_plan_formula(sizing, typical, spec):
+    bench, op, figures = typical
+    d = sizing.design
+    p = op["devices"]
+    kt4 = 4 * BOLTZMANN * (27 + 273.15)
+    r3 = op["resistors"]["R3"]
+    through = total(d, op, "M3", "gm") + total(d, op, "M3", "gmb") + total(d, op, "M3", "gds")
+    sink = (d.transistors["M3"].units * p["M3"]["sid_white"] + through ** 2 * r3 * kt4) / (1 + through * r3) ** 2
+    current = d.transistors["M1"].units * p["M1"]["sid_white"] + sink + d.transistors["M8"].units * p["M8"]["sid_white"]
+    gm1 = total(d, op, "M1", "gm")
+    gate = total(d, op, "M1", "cgs") + total(d, op, "M1", "cgd") + total(d, op, "M1", "cgb")
+    capacitance = spec.cd + bench.capacitance(d.capacitors["CF1"]) + gate
+    rf = op["resistors"]["RF1"]
+    hand = math.sqrt(math.e ** 2 / 8 * (2 * current / gm1 ** 2 * capacitance ** 2 / spec.peaking
+                                        + 2 * kt4 / rf * spec.peaking)) / ELECTRON
+
+    # the prediction also holds the flicker parts and the decay of the step through Rf, a few per cent
+    shares = figures["enc_shares_e"]
+    predicted = math.sqrt(sum(shares[name] ** 2 for name in ("pair", "sinks", "loads", "feedback resistors")))
+    assert predicted == pytest.approx(hand, rel=0.1)
+
+
+def test_gate_resistance_by_hand(sizing, typical, spec):
+    bench, op, figures = typical
+    d = sizing.design
+    pair = d.transistors["M1"]
+    fingers = pair.width / pair.finger_width
+    assert csa.gate_resistance(pair) == pytest.approx(48.2 * pair.finger_width / (3 * pair.length * fingers),
+                                                      rel=1e-12, abs=0)
+    kt4 = 4 * BOLTZMANN * (27 + 273.15)
+    gate = total(d, op, "M1", "cgs") + total(d, op, "M1", "cgd") + total(d, op, "M1", "cgb")
+    capacitance = spec.cd + bench.capacitance(d.capacitors["CF1"]) + gate
+    hand = math.sqrt(math.e ** 2 / 8 * 2 * kt4 * csa.gate_resistance(pair) * capacitance ** 2 / spec.peaking)
+    difference = math.sqrt(figures["enc_e"] ** 2 - figures["enc_extracted_e"] ** 2) * ELECTRON
+    assert difference == pytest.approx(hand, rel=0.1)
+    assert figures["enc_shares_e"]["gate resistance"] * ELECTRON == pytest.approx(hand, rel=0.1)
+
+
+def test_offset_by_hand(sizing, typical):
+    bench, op, figures = typical
+    d = sizing.design
+    gm1 = total(d, op, "M1", "gm")
+
+    def threshold(name):
+        device = d.transistors[name]
+        return THRESHOLD_MV_UM[device.device] * 1e-3 / math.sqrt(device.width * device.length)
+
+    through = (total(d, op, "M3", "gm") + total(d, op, "M3", "gmb") + total(d, op, "M3", "gds")) * op["resistors"]["R3"]
+    resistor = RESISTOR_PERCENT_UM * 1e-2 / math.sqrt(5.73 * d.resistors["R3"].length)
+    terms = [threshold("M1"),
+             total(d, op, "M3", "gm") * threshold("M3") / (1 + through) / gm1,
+             op["currents"]["M3"] * resistor * through / (1 + through) / gm1,
+             total(d, op, "M8", "gm") * threshold("M8") / gm1]
+    hand = math.sqrt(2) * math.sqrt(sum(term ** 2 for term in terms))
+    assert figures["offset_sigma_mv"] * 1e-3 == pytest.approx(hand, rel=0.01)
+    assert figures["offset_3sigma_mv"] == pytest.approx(3 * figures["offset_sigma_mv"], rel=1e-12, abs=0)
+
+
+def test_rows_are_judged_with_their_sense(sizing):
+    rows = {(row["row"], row["case"]): row for row in sizing.rows}
+    gain = rows[("gain", "tt")]
+    assert gain["margin"] == pytest.approx(gain["value"] - 60, rel=1e-12, abs=1e-12)
+    enc = rows[("enc", "tt")]
+    assert enc["margin"] == pytest.approx(1500 - enc["value"], rel=1e-12, abs=1e-12)
+    cm = rows[("cm_error", "tt")]
+    assert cm["margin"] == pytest.approx(30 - abs(cm["value"]), rel=1e-12, abs=1e-12)
+    assert ("offset", "ss_hot") not in rows and ("offset", "tt") in rows
+    for row in sizing.rows:
+        if row["value"] is not None and row["margin"] is not None and row["sense"] != "below":
+            assert row["passed"] == (row["margin"] >= 0)
+
+
+@pytest.mark.parametrize("value, sense, margin", [(61, "min", 1), (59, "min", -1), (1499, "max", 1),
+                                                   (1501, "max", -1), (-29, "abs", 1), (31, "abs", -1),
+                                                   (-31, "abs", -1)])
+def test_margin_just_either_side_of_a_limit(value, sense, margin):
+    limit = {"min": 60, "max": 1500, "abs": 30}[sense]
+    assert csa.margin_of(value, limit, sense) == pytest.approx(margin, rel=1e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("pick, order, expected", [(min, ("a", "b"), "a"), (min, ("b", "a"), "a"),
+                                                    (max, ("a", "b"), "b"), (max, ("b", "a"), "b")])
+def test_worst_case_in_both_orders(pick, order, expected):
+    values_by_case = {"a": {"figure": 1.0}, "b": {"figure": 2.0}}
+    figures = {name: values_by_case[name] for name in order}
+    assert csa.worst(figures, "figure", pick)[0] == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(csa.SizingError, match="no case"):
+        csa.worst({}, "figure")
+
+
+def test_the_fault_copy_is_predicted_to_fail_the_cm_margin(sizing, spec):
+    for corner in spec.corners:
+        figures = sizing.figures[corner.name]
+        assert figures["pm_cm_deg"] >= spec.rows["cm_phase_margin"]
+        assert figures["fault_pm_cm_deg"] < spec.rows["cm_phase_margin"]
+        assert figures["fault_ratio"] == pytest.approx(0.1, rel=0.3)
+
+
+def test_a_device_without_a_table_is_named(passives):
+    bench = csa.Bench(csa.DESIGN_CORNER, passives, TABLES)
+    with pytest.raises(csa.SizingError, match="pfet_01v8_lvt at L = 0.25 um"):
+        bench.point("pfet_01v8_lvt", 0.25, 0.5, 0.0, gm_id=15)
+
+
+def test_a_vocm_range_just_past_the_crossing_fails(sizing, spec, passives):
+    _, notes = csa.choose_vocm(spec, passives, TABLES, sizing.design)
+    upper = float(notes[0].split("up to VOCM = ")[1].split(" V")[0])
+    inside = replace(spec, values=dict(spec.values, vocm_min=upper - 0.005, vocm_max=upper - 0.005))
+    assert csa.choose_vocm(inside, passives, TABLES, sizing.design)[0] == pytest.approx(upper - 0.005, abs=1e-9)
+    outside = replace(spec, values=dict(spec.values, vocm_min=upper + 0.005, vocm_max=upper + 0.01))
+    with pytest.raises(csa.SizingError, match="leaves M5 .* short"):
+        csa.choose_vocm(outside, passives, TABLES, sizing.design)
+
+
+def test_an_enc_margin_out_of_reach_stops_with_the_best_figure(spec, passives):
+    strict = replace(spec, values=dict(spec.values, enc=0.5))
+    with pytest.raises(csa.SizingError, match=r"cannot be held to 750 e .* the best is \d+ e"):
+        csa.size(strict, passives, FixedMismatch(), TABLES)
+
+
+def test_a_budget_one_percent_below_the_need_fails(spec, passives):
+    need, enc, _ = csa.needed_budget(spec, passives, TABLES)
+    assert enc <= csa.enc_target(spec)
+    below = replace(spec, values=dict(spec.values, current=0.99 * need))
+    with pytest.raises(csa.SizingError, match="ENC at ss, 85 C cannot be held"):
+        csa.size(below, passives, FixedMismatch(), TABLES)
+    above = replace(spec, values=dict(spec.values, current=1.01 * need))
+    assert csa.size(above, passives, FixedMismatch(), TABLES).design.currents["supply"] <= 1.01 * need

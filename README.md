@@ -2,7 +2,7 @@
 
 gonsa sizes, draws and proves a fully differential charge-sensitive amplifier (csa) for a 10 pF photomultiplier on SKY130 at 1.8 V, and the first integrator of a switched-capacitor delta-sigma modulator beside it. It is a Python package that turns a specification file into gm/ID tables, a sizing with predicted figures, xschem schematics with their testbenches, and layouts drawn with Magic's device generators and placed with KLayout.
 
-The first drawn cell is the csa's input pair M1/M2, a common-centroid array of pfet_01v8_lvt units in the cell `input_pair`. The gm/ID and noise tables that the sizing will stand on are built for four devices at every corner, as doc/tables.rst describes. Everything else of the plan is listed as not built yet in signoff/pending.
+The first drawn cell is the csa's input pair M1/M2, a common-centroid array of pfet_01v8_lvt units in the cell `input_pair`. The gm/ID and noise tables are built for four devices at every corner, as the manual The gm/ID tables describes. `gonsa size` sizes the whole csa from specs/csa.toml on those tables, on the kit's passive values and on Pelgrom coefficients that gonsa measures, and predicts every row at every corner and crossing, as the manual The csa sizing describes. Everything else of the plan is listed as not built yet in signoff/pending.
 
 ## Set-up
 
@@ -37,13 +37,15 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 | --- | --- | --- |
 | tables | gonsa tables | build/tables/DEVICE__CORNER.npz, and with --plot the figures in build/tables/plots |
 | lookup | gonsa lookup DEVICE --length L --vds V --gm-id G | every column of the device at that bias point, or the width for --current |
-| size | gonsa size specs/csa.toml | not built yet |
+| passives | gonsa passives | build/passives/values.json, the kit's resistors and MIM capacitor at every corner |
+| pelgrom | gonsa pelgrom | build/pelgrom/coefficients.json, Pelgrom coefficients from the kit's mismatch models |
+| size | gonsa size specs/csa.toml | build/csa/sizing.json and report.md, the sized csa and its predicted figures; --explain prints each choice |
 | schematic | gonsa schematic --cell input_pair | build/schematic/input_pair.sch and its netlist |
 | layout | gonsa layout | build/layout/input_pair.gds |
 | check | gonsa check-layout build/layout/input_pair.gds | centroid, point symmetry, guard ring and dummy figures |
 | signoff | signoff run signoff/csa.toml | build/signoff/csa/report.json |
 
-`make` runs the tables, layout and schematic stages, `make check` the layout check and `make signoff` the sign-off. The stages that are not built yet stop with a message.
+`make` runs the tables, size, layout and schematic stages, `make size` builds the passive values and the Pelgrom coefficients first, `make check` runs the layout check and `make signoff` the sign-off.
 
 ## Input-pair array
 
