@@ -8,13 +8,13 @@ from scipy.optimize import brentq
 
 from gonsa import kit
 from gonsa.lookup import BOLTZMANN, TableError, load
-from gonsa.network import Network, NetworkError, crossings, enc_electrons, frequency_grid, phase_margin
+from gonsa.network import (Network, NetworkError, crossings, enc_electrons, frequency_grid, phase_margin,
+                           poles as network_poles)
 from gonsa.spec import Corner
 
 UNIT_WIDTH = 10.0
 FINGER_WIDTH = 5.0
 FINGERS = 2
-FINGER_WIDTHS = tuple(step / 2 for step in range(6, 17))
 POLY_SHEET = 48.2
 GATE_NOISE_SHARE = 0.05
 
@@ -56,7 +56,13 @@ SLEW_FACTOR = 1.4
 # the first estimate of the common-mode crossover, before the degeneration is solved at every corner
 CM_CROSSOVER = 60e6
 
+# the follower bias filters: xhigh poly carries no current there, and three of the largest MIM squares
+FILTER_OHMS = 2e6
+FILTER_FARADS = 1.6e-12
+FILTER_COUNT = 3
+
 RESISTOR_KINDS = {
+    "filter": "xhigh_po_0p35",
     "rs": "high_po_5p73",
     "replica": "high_po_0p35",
     "cmfb": "high_po_0p35",
@@ -163,9 +169,15 @@ class Bench:
                 raise SizingError(str(error)) from None
         return self.loaded[device]
 
-    def point(self, device, length, vds, vsb, noise=False, **bias):
-        vds = min(max(vds, 0.011), 1.8)
-        vsb = min(max(vsb, 0.0), 1.2)
+    def point(self, device, length, vds, vsb, noise=False, strict=False, **bias):
+        """A device's table point. VDS and VSB are taken on a 10 uV step so that repeated solves share their
+        splines. While a solve searches, a bias beyond the table is held at its edge; a strict point, as
+        the operating point's final one is, stops there instead."""
+        if not strict:
+            vds = min(max(vds, 0.011), 1.8)
+            vsb = min(max(vsb, 0.0), 1.2)
+        vds = round(vds, 5)
+        vsb = round(vsb, 5)
         try:
             return self.table(device).point(length, vds, vsb, noise=noise, **bias)
         except TableError as error:
@@ -224,13 +236,13 @@ def family_length(bench, device, target, unit_current):
 
 
 def finger_width(gm, gamma, length, width):
-    """The widest drawable finger whose distributed gate resistance stays within its share of the channel noise."""
+    """The finger of the tables' unit, if its distributed gate resistance stays within its share of the
+    channel noise; a narrower finger would not divide the unit into whole fingers of the tables."""
     bound = math.sqrt(GATE_NOISE_SHARE * gamma / gm * 3 * length * width / POLY_SHEET)
-    allowed = [value for value in FINGER_WIDTHS if value <= min(bound, FINGER_WIDTH) + 1e-9]
-    if not allowed:
-        raise SizingError(f"the gate-resistance rule allows fingers of {bound:.2f} um, below the narrowest "
-                          f"drawable finger of {FINGER_WIDTHS[0]:g} um")
-    return allowed[-1], bound
+    if bound < FINGER_WIDTH:
+        raise SizingError(f"the gate-resistance rule allows fingers of {bound:.2f} um, narrower than the "
+                          f"{FINGER_WIDTH:g} um fingers of the tables' unit")
+    return FINGER_WIDTH, bound
 
 
 def gate_resistance(transistor):
@@ -376,12 +388,13 @@ def build(spec, passives, bench, vocm, cascode, follower, pair_gm_id, lengths, p
     source_gate = 0.4
     for _ in range(6):
         tail_node = vocm + source_gate
-        point = bench.point(PAIR_DEVICE, PAIR_LENGTH, tail_node - fold, vdd - tail_node, gm_id=pair_gm_id)
+        point = bench.point(PAIR_DEVICE, PAIR_LENGTH, tail_node - fold, vdd - tail_node, gm_id=pair_gm_id,
+                            noise=True)
         source_gate = point["vgs"]
     pair_width = pair_current / point["id_w"]
     pair_units = even_units(pair_width)
     gm_pair = pair_gm_id * pair_current
-    fingers_width, bound = finger_width(gm_pair, 0.6, PAIR_LENGTH, pair_units * UNIT_WIDTH)
+    fingers_width, bound = finger_width(gm_pair, point["gamma"], PAIR_LENGTH, pair_units * UNIT_WIDTH)
     for name, gate, drain in (("M1", "INP", "F1"), ("M2", "INN", "F2")):
         add(Transistor(name, PAIR_DEVICE, PAIR_LENGTH, pair_units, drain, gate, "TAIL", "VDD", "input pair",
                        f"lvt at the shortest length for headroom (R1); gm/ID {pair_gm_id:g} at {pair_current * 1e3:.3f} mA "
@@ -449,10 +462,10 @@ def build(spec, passives, bench, vocm, cascode, follower, pair_gm_id, lengths, p
         load_units = int(round(follower / unit))
         family_device, _, _ = FAMILIES[family]
         if name == "MFN":
-            add(Transistor(load_name, family_device, lengths[family][0], load_units, source_node, "VBN", "VSS", "VSS",
+            add(Transistor(load_name, family_device, lengths[family][0], load_units, source_node, "VBNF", "VSS", "VSS",
                            "follower sink", family_rule(family, f"; {load_units} units")))
         else:
-            add(Transistor(load_name, family_device, lengths[family][0], load_units, source_node, "VBP", "VDD", "VDD",
+            add(Transistor(load_name, family_device, lengths[family][0], load_units, source_node, "VBPF", "VDD", "VDD",
                            "follower load", family_rule(family, f"; {load_units} units")))
 
     # bias branches
@@ -469,6 +482,17 @@ def build(spec, passives, bench, vocm, cascode, follower, pair_gm_id, lengths, p
     add(Transistor("MB8", nbias_device, nbias_length, 1, "VCP", "VBN", "VSS", "VSS", "bias mirror",
                    "draws the PMOS cascode bias"))
 
+    # the follower bias lines are filtered, since each feeds one output only and its noise is differential there
+    filter_length = passives.length_for(RESISTOR_KINDS["filter"], FILTER_OHMS)
+    filter_side = passives.side_for(FILTER_FARADS)
+    for line, filtered, rail in (("VBN", "VBNF", "VSS"), ("VBP", "VBPF", "VDD")):
+        add(Resistor(f"RF{line[2]}", RESISTOR_KINDS["filter"], FILTER_OHMS, filter_length, line, filtered,
+                     "follower bias filter", f"{FILTER_OHMS / 1e6:g} MOhm with {FILTER_COUNT} capacitors of "
+                     f"{FILTER_FARADS * 1e12:g} pF puts the corner of {line}'s noise far below the shaper's band"))
+        for index in range(1, FILTER_COUNT + 1):
+            add(Capacitor(f"CF{line[2]}{index}", FILTER_FARADS, filter_side, filtered, rail, "follower bias filter",
+                          f"cap_mim_m3_1, {filter_side:g} um square"))
+
     # feedback networks
     side = passives.side_for(spec.cf)
     for name, top, bottom in (("CF1", "FBP", "VON1"), ("CF2", "FBN", "VOP1")):
@@ -481,7 +505,7 @@ def build(spec, passives, bench, vocm, cascode, follower, pair_gm_id, lengths, p
     return design
 
 
-def settle(function, start, tolerance=1e-5, limit=40, what="a node"):
+def settle(function, start, tolerance=1e-4, limit=40, what="a node"):
     """The fixed point of a node's update, by secant steps on the update's residual, which also
     converges where the plain iteration would swing."""
     previous, residual_previous = start, function(start) - start
@@ -583,7 +607,7 @@ def operating_point(design, bench):
             point, found = bench.at_vgs(t["M3"], nodes["VBNS"] - drop, vf - drop, drop)
             step = (found - sink) / (1 + t["M3"].units * (point["gm"] + point["gmb"]) * r["R3"])
             sink += step
-            if abs(step) < 1e-9:
+            if abs(step) < 2e-7:
                 break
         else:
             raise SizingError("the sink current did not settle")
@@ -637,6 +661,8 @@ def operating_point(design, bench):
         nodes[name] = vo
     nodes["TAILG"] = nodes["CMFB"]
     nodes["IBIAS"] = nodes["VBN"]
+    nodes["VBNF"] = nodes["VBN"]
+    nodes["VBPF"] = nodes["VBP"]
     for twin, name in (("M4", "M3"), ("M7", "M6"), ("M9", "M8"), ("M11", "M10"), ("M2", "M1"),
                        ("M24", "M21"), ("M23", "M22"), ("M27A", "M26A"), ("M27B", "M26B")):
         points[twin] = points[name]
@@ -668,7 +694,7 @@ def operating_point(design, bench):
         sign = device.polarity
         vgs, vds, vsb = sign * (g - s), sign * (d - s), sign * (s - b)
         terminals[name] = (vgs, vds, vsb)
-        points[name] = bench.point(device.device, device.length, vds, vsb, noise=True,
+        points[name] = bench.point(device.device, device.length, vds, vsb, noise=True, strict=True,
                                    id_w=currents[name] / device.width)
     supply = (currents["M5"] + 2 * currents["M8"] + currents["M25"] + 2 * currents["M21"] + currents["MFN"]
               + currents["MLP"] + bench_reference(design) + currents["MB2"] + currents["MB4"] + currents["MB6"]
@@ -733,6 +759,22 @@ def half_network(design, op, bench, mode, side, rcm=None, open_loop=False):
         net.transistor("T", "TG", "0", "0", p["M5"], t["M5"].units / 2, gate_side="C")
         net.transistor("C", "C", "0", "0", p["M25"], t["M25"].units / 2)
     return net
+
+
+def named_poles(design, op, bench, rcm=None):
+    """The poles that the plan budgets: the output and the fold node in the differential loop, the tail node
+    and the CMFB node in the common-mode loop, each the pole in whose mode its node takes the largest share."""
+    found = {}
+    for mode, held, names in (("diff", ("G",), {"O": "output", "F": "fold"}),
+                              ("cm", ("TG",), {"T": "tail", "C": "cmfb"})):
+        listed = network_poles(half_network(design, op, bench, mode, "n", rcm), held)
+        unstable = [frequency for frequency, stable, _ in listed if not stable]
+        if unstable:
+            raise SizingError(f"the {mode} half-circuit has an unstable pole at {unstable[0]:.3g} Hz")
+        for node, name in names.items():
+            frequency, _, _ = max(listed, key=lambda item: (item[2][node], -item[0]))
+            found[name] = frequency
+    return found
 
 
 def loop_gain(design, op, bench, mode, side, frequencies, rcm=None):
@@ -816,6 +858,8 @@ def noise_shares(design, op, bench, frequencies, loop):
     cf = bench.capacitance(design.capacitors["CF1"])
     feedback = 1j * omega * cf + 1 / r["RF1"]
     gate = t["M1"].units * (p["M1"]["cgs"] + p["M1"]["cgd"] + p["M1"]["cgb"])
+    if abs(design.targets["balance"] - design.targets["detector"]) > 1e-6 * design.targets["detector"]:
+        raise SizingError("the noise is predicted for a balance capacitor equal to the detector only")
     gains = []
     for detector in (design.targets["detector"], design.targets["balance"]):
         gains.append(np.abs(1 + 1j * omega * (detector + gate) / feedback) ** 2)
@@ -845,14 +889,44 @@ def noise_shares(design, op, bench, frequencies, loop):
         "feedback resistors": 2 * (thermal / r["RF1"]) / np.abs(feedback) ** 2 * closed,
         "gate resistance": thermal * gate_resistance(t["M1"]) * noise_gain,
     }
-    followers = np.zeros(len(frequencies))
+    # followers and their bias lines, added at the outputs and referred back through the followers' gains
+    def total(name, column):
+        return t[name].units * p[name][column]
+
+    conductance, gains = {}, {}
     for follower, load in (("MFN", "MSN"), ("MFP", "MLP")):
-        f, l = p[follower], p[load]
-        body = f["gmb"] if follower == "MFN" else 0.0
-        conductance = t[follower].units * (f["gm"] + body + f["gds"]) + t[load].units * l["gds"]
-        followers = followers + (drain_noise(f, t[follower].units, frequencies)
-                                 + drain_noise(l, t[load].units, frequencies)) / conductance ** 2
-    shares["followers"] = followers
+        body = total(follower, "gmb") if follower == "MFN" else 0.0
+        conductance[follower] = total(follower, "gm") + body + total(follower, "gds") + total(load, "gds")
+        gains[follower] = total(follower, "gm") / conductance[follower]
+    gain = (gains["MFN"] + gains["MFP"]) / 2
+    own = sum((drain_noise(p[follower], t[follower].units, frequencies)
+               + drain_noise(p[load], t[load].units, frequencies)) / conductance[follower] ** 2
+              for follower, load in (("MFN", "MSN"), ("MFP", "MLP")))
+    shares["followers"] = own / gain ** 2
+
+    # MSN hangs on VBN and MLP on VBP, each on one side only, so the noise of the reference diodes, of MB2
+    # and of the filters reaches the outputs as a difference; the loads' and sinks' share of the lines is
+    # common mode
+    def line(net, diode):
+        gates = sum(device.units * p[name]["cgg"] for name, device in t.items() if device.gate == net)
+        return total(diode, "gm") + total(diode, "gds") + 1j * omega * gates
+
+    def smoothing(net, resistor):
+        gates = sum(device.units * p[name]["cgg"] for name, device in t.items() if device.gate == net)
+        held = sum(bench.capacitance(capacitor) for capacitor in design.capacitors.values()
+                   if capacitor.top == net)
+        return 1 / (1 + 1j * omega * r[resistor] * (gates + held))
+
+    line_n, line_p = line("VBN", "MB1"), line("VBP", "MB3")
+    to_outp = total("MSN", "gm") * smoothing("VBNF", "RFN") / conductance["MFN"]
+    to_outn = total("MLP", "gm") * smoothing("VBPF", "RFP") / conductance["MFP"]
+    from_reference = np.abs((to_outp + to_outn * total("MB2", "gm") / line_p) / line_n) ** 2
+    from_pmos = np.abs(to_outn / line_p) ** 2
+    shares["follower bias lines"] = (
+        drain_noise(p["MB1"], t["MB1"].units, frequencies) * from_reference
+        + (drain_noise(p["MB2"], t["MB2"].units, frequencies)
+           + drain_noise(p["MB3"], t["MB3"].units, frequencies)) * from_pmos
+        + thermal * r["RFN"] * np.abs(to_outp) ** 2 + thermal * r["RFP"] * np.abs(to_outn) ** 2) / gain ** 2
     return shares, 1 / cf, cf * r["RF1"]
 
 
@@ -908,11 +982,23 @@ def offset_figures(design, op, coefficients):
     mirror = t["M25"].units * p["M25"]["gm"] * math.hypot(sigma("M25")[0], sigma("M5")[0])
     ratio = c["M25"] / c["M5"]
     branches = math.sqrt(2) * math.hypot(current_sigma("M3") / (1 + through), current_sigma("M8"))
+
+    # the bias chain scales all sinks or all loads together, and so the tail current that M25 must mirror,
+    # while the CMFB tails hang on VBN alone
+    def relative(name):
+        return current_sigma(name) / c[name]
+
+    sinks, loads = 2 * c["M3"], 2 * c["M8"]
+    replica = t["MB5"].units * (p["MB5"]["gm"] + p["MB5"]["gmb"] + p["MB5"]["gds"]) * r["RB5"]
+    chain = math.sqrt((relative("MB2") * (sinks - loads)) ** 2 + (relative("MB3") * (sinks - loads)) ** 2
+                      + (relative("MB4") * sinks) ** 2 + (relative("MB5") / (1 + replica) * sinks) ** 2
+                      + (coefficients.resistor(design.resistors["RB5"]) * replica / (1 + replica) * sinks) ** 2)
     cm_terms = {
         "tail mirror": mirror / (2 * conductance),
         "sensing pairs": sigma("M21")[0],
         "CMFB tails": current_sigma("M26A") * math.hypot(1 / gm21, 1 / gm21 + r["RC1"]) / math.sqrt(2),
         "sinks and loads": ratio * branches / (2 * conductance),
+        "bias chain": ratio * chain / (2 * conductance),
     }
     cm = math.sqrt(sum(value ** 2 for value in cm_terms.values()))
     return {"offset_sigma_mv": offset * 1e3, "offset_3sigma_mv": 3 * offset * 1e3,
@@ -925,27 +1011,35 @@ SATURATED = ("M1", "M5", "M3", "M6", "M8", "M10", "M21", "M22", "M26A", "M26B", 
              "MB2", "MB4", "MB6", "MB8")
 
 
+OPPOSITE = {"high": "low", "low": "high", "nominal": "nominal"}
+
+
+def extreme(spec, process, pick):
+    found = [corner for corner in spec.corners if corner.process == process]
+    if not found:
+        raise SizingError(f"the limits file has no {process} corner")
+    return pick(found, key=lambda corner: corner.temp)
+
+
 def crossing_cases(spec):
-    """The specification's corners, then the crossings that the plan names outside CI."""
-    by_name = {corner.name: corner for corner in spec.corners}
+    """The specification's corners, then the crossings that the plan names outside CI: ss cold and ff hot at
+    the low supply, the hottest ss corner at its other resistor and capacitor corners, and the coldest ff
+    corner at its opposite ones."""
     cases = list(spec.corners)
-    hot = by_name.get("ss_hot")
-    cold = by_name.get("ff_cold")
-    cases.append(Corner("ss_cold_low", "ss", spec.vdd_low, -20.0))
-    cases.append(Corner("ff_hot_low", "ff", spec.vdd_low, 85.0))
-    if hot is not None:
-        cases += [case for case in enc_cases(spec) if (case.res, case.cap) != (hot.res, hot.cap)]
-    if cold is not None:
-        cases.append(replace(cold, name="ff_cold_rc_high", res="high", cap="high"))
+    hot = extreme(spec, "ss", max)
+    cold = extreme(spec, "ff", min)
+    cases.append(Corner("ss_cold_low", "ss", spec.vdd_low, cold.temp))
+    cases.append(Corner("ff_hot_low", "ff", spec.vdd_low, hot.temp))
+    cases += [case for case in enc_cases(spec) if (case.res, case.cap) != (hot.res, hot.cap)]
+    cases.append(replace(cold, name=f"{cold.name}_opposite", res=OPPOSITE[cold.res], cap=OPPOSITE[cold.cap]))
     return cases
 
 
 def enc_cases(spec):
-    """ss at 85 C at both resistor corners and both capacitor corners, where the sizing holds its ENC margin."""
-    hot = next((corner for corner in spec.corners if corner.process == "ss" and corner.temp >= 85), None)
-    if hot is None:
-        raise SizingError("the limits file has no ss corner at 85 C, where the sizing holds its ENC margin")
-    return [replace(hot, name=f"ss_hot_r_{res}_c_{cap}", res=res, cap=cap)
+    """The hottest ss corner at both resistor corners and both capacitor corners, where the sizing holds its
+    ENC margin."""
+    hot = extreme(spec, "ss", max)
+    return [replace(hot, name=f"{hot.name}_r_{res}_c_{cap}", res=res, cap=cap)
             for res in ("high", "low") for cap in ("high", "low")]
 
 
@@ -977,6 +1071,7 @@ def predict(design, bench, spec, coefficients, frequencies):
         "margin_mv": {name: (p[name]["vds"] - p[name]["vdsat"]) * 1e3 for name in SATURATED},
         "resistors_ohm": dict(op["resistors"]),
     }
+    figures["poles_hz"] = named_poles(design, op, bench)
     figures["least_margin_mv"] = min(figures["margin_mv"].values())
     figures["least_margin_device"] = min(figures["margin_mv"], key=figures["margin_mv"].get)
     figures["drain_mismatch_v"] = (op["nodes"]["VDD"] - op["nodes"]["TAIL"]) - (op["nodes"]["VDD"] - op["nodes"]["CMFB"])
@@ -998,10 +1093,12 @@ def predict(design, bench, spec, coefficients, frequencies):
         copy.transistors[name] = replace(design.transistors[name], units=design.transistors[name].units / 5)
     try:
         fault_op = operating_point(copy, bench)
-        fault = margins(copy, fault_op, bench, frequencies)["cm"]
+        fault = margins(copy, fault_op, bench, frequencies)
         figures["fault_ratio"] = fault_op["currents"]["M25"] / fault_op["currents"]["M5"]
-        figures["fault_pm_cm_deg"] = fault[0]
-        figures["fault_fc_cm_hz"] = fault[1]
+        figures["fault_pm_deg"] = fault["diff"][0]
+        figures["fault_pm_cm_deg"] = fault["cm"][0]
+        figures["fault_fc_cm_hz"] = fault["cm"][1]
+        figures["fault_poles_hz"] = named_poles(copy, fault_op, bench)
     except (SizingError, NetworkError) as error:
         figures["fault_pm_cm_deg"] = None
         figures["fault_note"] = str(error)
@@ -1012,6 +1109,9 @@ def predict(design, bench, spec, coefficients, frequencies):
 # the sized design is checked against its own figure
 OUTPUT_ESTIMATE = 0.25e-12
 PAIR_GM_IDS = (13.0, 15.0, 17.0, 19.0, 21.0)
+
+# rounds of the search for the split of the budget between the pair, the cascodes and the followers
+SPLIT_ROUNDS = 3
 
 # area of one unit site, scaled from the drawn input pair (5363.5 um2 for 264 sites of L = 0.35 um, with
 # dummies and rings); resistors and capacitors count twice their drawn area for spacing and guard rings
@@ -1062,7 +1162,7 @@ def enc_target(spec):
 def choose_vocm(spec, passives, tables, design):
     """VOCM between the specification's bounds, from M5's room at the slow, cold, low-supply crossing and
     the NMOS cascodes' room at the lowest output."""
-    crossing = Corner("ss_cold_low", "ss", spec.vdd_low, -20.0)
+    crossing = Corner("ss_cold_low", "ss", spec.vdd_low, extreme(spec, "ff", min).temp)
     bench = bench_for(crossing, passives, tables)
     t = design.transistors
     pair = design.currents["pair"]
@@ -1092,8 +1192,10 @@ def choose_vocm(spec, passives, tables, design):
         notes.append(f"the two bounds cross, so VOCM = {vocm:.3f} V keeps M5's room and gives up the "
                      "cascodes' room at the largest charge")
     else:
-        vocm = max(low, 0.005 * math.floor((low + high) / 2 / 0.005 + 1e-9))
-        notes.append(f"VOCM = {vocm:.3f} V lies midway between them")
+        middle = (low + high) / 2
+        vocm = max(low, 0.005 * math.floor(middle / 0.005 + 1e-9))
+        notes.append(f"VOCM = {vocm:.3f} V, the midpoint {middle:.4f} V of the room between them on the 5 mV step "
+                     "below it")
     return vocm, notes
 
 
@@ -1177,20 +1279,41 @@ def size(spec, passives, coefficients, tables, jobs=None):
                           f"{where}, with the pair at gm/ID {gm_id:g}")
     choices.append(f"pair gm/ID {gm_id:g} gives the least ENC at ss, 85 C, {enc:.0f} e at {where}, against "
                    f"{target:.0f} e")
+
+    # the split: more current in the cascodes or the followers than slewing needs is tried against the pair
+    step = 2 * quantum(spec)
+    for _ in range(SPLIT_ROUNDS):
+        splits = [(cascode + step, follower), (cascode, follower + step)]
+        tasks = [(spec, passives, tables, vocm, more_cascode, more_follower, gm_id, lengths, None)
+                 for more_cascode, more_follower in splits]
+        results = run_all(candidate_enc, tasks, jobs)
+        best = None
+        for (more_cascode, more_follower), (_, other, _, error) in zip(splits, results):
+            candidates.append((gm_id, other, None, error))
+            if other is not None and other < enc and (best is None or other < best[2]):
+                best = (more_cascode, more_follower, other)
+        if best is None:
+            break
+        cascode, follower, enc = best
+        choices.append(f"{cascode * 1e6:.0f} uA in each cascode and {follower * 1e6:.0f} uA in each follower "
+                       f"lowers the ENC to {enc:.0f} e")
+    choices.append(f"a further {step * 1e6:.0f} uA in the cascodes or the followers lowers the ENC no more")
     design = build(spec, passives, bench, vocm, cascode, follower, gm_id, lengths)
 
     # CMFB degeneration for the common-mode margin at every corner of the specification
     frequencies = frequency_grid()
+    # the resistor moves the pairs' sources a little, so the operating points are found again once
     benches = [bench_for(case, passives, tables) for case in spec.corners]
-    ops = [result for result in run_all(corner_op, [(design, case, passives, tables) for case in spec.corners], jobs)]
     wanted = spec.rows["cm_phase_margin"] + spec.phase
-    ohms = solve_degeneration(design, ops, benches, wanted, frequencies)
-    length = passives.length_for(RESISTOR_KINDS["cmfb"], ohms)
-    rule = (f"{ohms:.0f} Ohm between each pair's sources is the least that keeps {wanted:g} deg of common-mode "
-            f"margin at every corner")
-    for name, plus, minus in (("RC1", "C1", "C2"), ("RC2", "C3", "C4")):
-        design.resistors[name] = Resistor(name, RESISTOR_KINDS["cmfb"], ohms, length, plus, minus,
-                                          "CMFB degeneration", rule)
+    for _ in range(2):
+        ops = run_all(corner_op, [(design, case, passives, tables) for case in spec.corners], jobs)
+        ohms = solve_degeneration(design, ops, benches, wanted, frequencies)
+        length = passives.length_for(RESISTOR_KINDS["cmfb"], ohms)
+        rule = (f"{ohms:.0f} Ohm between each pair's sources is the least that keeps {wanted:g} deg of "
+                f"common-mode margin at every corner")
+        for name, plus, minus in (("RC1", "C1", "C2"), ("RC2", "C3", "C4")):
+            design.resistors[name] = Resistor(name, RESISTOR_KINDS["cmfb"], ohms, length, plus, minus,
+                                              "CMFB degeneration", rule)
     choices.append(rule)
 
     # slewing against the sized output capacitance
@@ -1232,6 +1355,9 @@ ROW_FIGURES = (
     ("max_charge", "qmax_fc", "min"),
 )
 STRETCH = ("max_charge", "area", "apd_peaking")
+
+# the plan matches the drain voltages of M25 and M5 within this, in V
+DRAIN_MATCH = 0.1
 
 
 def margin_of(value, limit, sense):
@@ -1281,6 +1407,11 @@ def judge(sizing):
                      "margin": figures["least_margin_mv"] - spec.headroom * 1e3,
                      "passed": figures["least_margin_mv"] >= spec.headroom * 1e3,
                      "note": f"least VDS - Vdsat, {figures['least_margin_device']}"})
+        rows.append({"row": "drain_match", "case": case.name, "in_ci": case.name in locked, "stretch": False,
+                     "limit": DRAIN_MATCH, "sense": "abs", "value": figures["drain_mismatch_v"],
+                     "margin": DRAIN_MATCH - abs(figures["drain_mismatch_v"]),
+                     "passed": abs(figures["drain_mismatch_v"]) <= DRAIN_MATCH,
+                     "note": "VSD5 against VSD25, which the plan matches within 0.1 V"})
         fault = figures.get("fault_pm_cm_deg")
         if case.name in locked:
             rows.append({"row": "fault_cmfb_ratio", "case": case.name, "in_ci": True, "stretch": False,
@@ -1309,12 +1440,10 @@ class Mismatch:
     """The Pelgrom coefficients that gonsa pelgrom measured, as the sizing reads them."""
 
     def __init__(self, data):
-        from gonsa.pelgrom import RESISTOR, RESISTOR_WIDTH, length_key
+        from gonsa.pelgrom import length_key
 
         self.data = data
         self.length_key = length_key
-        self.resistor_name = RESISTOR.removeprefix(kit.PREFIX)
-        self.resistor_width = RESISTOR_WIDTH
 
     def lookup(self, device, length):
         try:
@@ -1326,14 +1455,14 @@ class Mismatch:
     def resistor(self, resistor):
         """The relative sigma of one resistor, interpolated over the measured lengths, since the head's
         mismatch keeps the product of sigma and the root of the area from being constant."""
-        if resistor.kind != self.resistor_name.removeprefix("res_"):
+        record = self.data["resistor"].get(f"res_{resistor.kind}")
+        if record is None:
             raise SizingError(f"no Pelgrom coefficient for the resistor {resistor.kind}")
-        record = self.data["resistor"][self.resistor_name]
         lengths = np.log(record["lengths"])
         sigmas = np.log(record["sigma"])
         place = math.log(resistor.length)
         if not lengths[0] - 1e-9 <= place <= lengths[-1] + 1e-9:
-            raise SizingError(f"the resistor mismatch is measured from {record['lengths'][0]:g} to "
+            raise SizingError(f"the mismatch of {resistor.kind} is measured from {record['lengths'][0]:g} to "
                               f"{record['lengths'][-1]:g} um, not at {resistor.length:g} um")
         return math.exp(float(np.interp(place, lengths, sigmas))) * 1e-2
 

@@ -124,6 +124,8 @@ class Table:
         monotone = PchipInterpolator(self.vsb, monotone_vds(vds), axis=0)(vsb)
         return smooth, monotone
 
+    # the sizing's solves come back to the same bias many times, so the splines of a bias are kept
+    @functools.lru_cache(maxsize=65536)
     def splines(self, length, vds, vsb):
         smooth, monotone = self.curves(length, vds, vsb)
         return CubicSpline(self.vgs, smooth, axis=0), PchipInterpolator(self.vgs, monotone, axis=0), smooth

@@ -108,6 +108,25 @@ class Network:
         return voltages
 
 
+def poles(network, held=()):
+    """Every natural frequency of the network with the held nodes at AC ground, as (hertz, stable, modes),
+    where modes gives each node's share of the pole's mode, the largest being one."""
+    import scipy.linalg
+
+    conductance, capacitance = network.matrices()
+    names = [name for name in network.nodes if name not in held]
+    keep = [network.nodes[name] for name in names]
+    values, vectors = scipy.linalg.eig(conductance[np.ix_(keep, keep)], -capacitance[np.ix_(keep, keep)])
+    found = []
+    for index, value in enumerate(values):
+        if not np.isfinite(value) or value == 0:
+            continue
+        amplitude = np.abs(vectors[:, index])
+        modes = dict(zip(names, amplitude / amplitude.max()))
+        found.append((abs(value) / (2 * math.pi), bool(value.real < 0), modes))
+    return sorted(found, key=lambda item: item[0])
+
+
 def frequency_grid(start=1e2, stop=1e11, per_decade=60):
     decades = math.log10(stop / start)
     return np.logspace(math.log10(start), math.log10(stop), int(round(decades * per_decade)) + 1)
@@ -144,7 +163,8 @@ def phase_margin(frequencies, loop_gain):
 
 
 def cr_rc(frequencies, peaking):
-    """The ideal CR-RC shaper of one time constant, equal to its peaking time, with unity gain at its centre."""
+    """The ideal CR-RC shaper of one time constant, equal to its peaking time; its gain is one half at its
+    centre frequency and its step response peaks at 1/e."""
     s = 2j * math.pi * np.asarray(frequencies) * peaking
     return s / (1 + s) ** 2
 

@@ -21,8 +21,10 @@ PELGROM = Path("build/pelgrom")
 COEFFICIENTS = "coefficients.json"
 SECTION = "tt_mm"
 TEMP = 27.0
+# the sinks' degeneration and the replica resistor of their bias, each with its drawn width
+RESISTORS = {kit.PREFIX + "res_high_po_5p73": 5.73, kit.PREFIX + "res_high_po_0p35": 0.35}
 RESISTOR = kit.PREFIX + "res_high_po_5p73"
-RESISTOR_WIDTH = 5.73
+RESISTOR_WIDTH = RESISTORS[RESISTOR]
 
 # the two gate biases must differ in gm/ID by this much, or the threshold and the current factor cannot be told apart
 SLOPE_GAP = 2.0
@@ -80,7 +82,7 @@ def measurement_key(plan, models):
         "models": models,
         "plan": asdict(plan),
         "devices": {name: device.lengths for name, device in kit.DEVICES.items()},
-        "resistor": [RESISTOR, RESISTOR_WIDTH],
+        "resistor": sorted(RESISTORS.items()),
     }, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
 
@@ -168,9 +170,9 @@ def fet_deck(device, length, plan, seed, vgs, library):
     return "\n".join(lines) + "\n"
 
 
-def resistor_deck(plan, seed, library):
+def resistor_deck(plan, seed, library, model=RESISTOR):
     lines = [
-        f"* gonsa pelgrom {RESISTOR}",
+        f"* gonsa pelgrom {model}",
         f'.lib "{library}" {SECTION}',
         f".options seed={seed}",
         f".temp {TEMP:g}",
@@ -180,7 +182,7 @@ def resistor_deck(plan, seed, library):
     for length in plan.resistor_lengths:
         for _ in range(plan.resistor_instances):
             lines.append(f"vr{number} t{number} 0 {plan.resistor_volts:.4f}")
-            lines.append(f"x{number} t{number} 0 0 {RESISTOR} l={length:g}")
+            lines.append(f"x{number} t{number} 0 0 {model} l={length:g}")
             saved.append(f"i(vr{number})")
             number += 1
     lines += [".control", "set filetype=binary"]
@@ -258,21 +260,22 @@ def measure_fet(device, length, plan, seed, vgs, run_dir, library):
     return record
 
 
-def measure_resistor(plan, seed, run_dir, library):
+def measure_resistor(plan, seed, run_dir, library, model=RESISTOR):
     """Sigma of the relative value of one resistor at each length."""
-    log = run_ngspice(resistor_deck(plan, seed, library), run_dir, "pelgrom")
+    width = RESISTORS[model]
+    log = run_ngspice(resistor_deck(plan, seed, library, model), run_dir, "pelgrom")
     names = [f"i(vr{number})" for number in range(len(plan.resistor_lengths) * plan.resistor_instances)]
     [(_, current)] = read_plots(run_dir / "pelgrom.raw", names, 1, 1, log)
     current = current[:, 0]
 
-    record = {"width": RESISTOR_WIDTH, "lengths": list(plan.resistor_lengths), "areas": [], "resistance": [],
+    record = {"width": width, "lengths": list(plan.resistor_lengths), "areas": [], "resistance": [],
               "sigma": []}
     for index, length in enumerate(plan.resistor_lengths):
         rows = slice(index * plan.resistor_instances, (index + 1) * plan.resistor_instances)
         values = np.log(plan.resistor_volts / current[rows])
-        record["areas"].append(RESISTOR_WIDTH * length)
+        record["areas"].append(width * length)
         record["resistance"].append(float(np.exp(np.mean(values))))
-        record["sigma"].append(100 * sigma(values, f"{RESISTOR} at L = {length:g} um", log))
+        record["sigma"].append(100 * sigma(values, f"{model} at L = {length:g} um", log))
     record["a_r"] = fit(record["areas"], record["sigma"])
     record["misfit"] = misfit(record["areas"], record["sigma"], record["a_r"])
     record["sampling_error"] = sampling_error(plan.resistor_instances, len(plan.resistor_lengths))
@@ -287,7 +290,7 @@ def measure_one(task, plan, root, library):
         record = measure_fet(kit.device(task["device"]), task["length"], plan, task["seed"], task["vgs"], run_dir,
                              library)
     else:
-        record = measure_resistor(plan, task["seed"], run_dir, library)
+        record = measure_resistor(plan, task["seed"], run_dir, library, kit.PREFIX + task["run"])
     shutil.rmtree(run_dir)
     return record, time.monotonic() - started
 
@@ -307,14 +310,15 @@ def gate_biases(device, length, plan, tables):
 
 
 def tasks(plan, tables):
-    """One run a device and length and one for the resistor, each with its own seed."""
+    """One run a device and length and one a resistor, each with its own seed."""
     wanted = []
     for device in kit.DEVICES.values():
         for length in device.lengths:
             wanted.append({"kind": "fet", "device": device.name, "length": length,
                            "run": f"{device.name}__l{length_key(length)}",
                            "vgs": gate_biases(device, length, plan, tables)})
-    wanted.append({"kind": "resistor", "run": RESISTOR.removeprefix(kit.PREFIX)})
+    for model in RESISTORS:
+        wanted.append({"kind": "resistor", "run": model.removeprefix(kit.PREFIX)})
     for number, task in enumerate(wanted):
         task["seed"] = plan.seed + number
     return wanted
@@ -323,7 +327,7 @@ def tasks(plan, tables):
 def label(task):
     if task["kind"] == "fet":
         return f"{task['device']} L = {task['length']:g} um"
-    return RESISTOR.removeprefix(kit.PREFIX)
+    return task["run"]
 
 
 def progress(line):
@@ -354,7 +358,7 @@ def build(root=PELGROM, plan=PLAN, kit_name=kit.KIT, pdk_root=None, jobs=None, t
     report(f"pelgrom: {len(wanted)} runs to make in {root}")
     jobs = jobs or len(os.sched_getaffinity(0))
     devices = {}
-    resistor = None
+    resistors = {}
     finished = 0
     with ProcessPoolExecutor(max_workers=min(jobs, len(wanted))) as pool:
         futures = {pool.submit(measure_one, task, plan, str(root), library): task for task in wanted}
@@ -373,7 +377,7 @@ def build(root=PELGROM, plan=PLAN, kit_name=kit.KIT, pdk_root=None, jobs=None, t
                 if task["kind"] == "fet":
                     devices.setdefault(task["device"], {})[length_key(task["length"])] = record
                 else:
-                    resistor = record
+                    resistors[task["run"]] = record
                 finished += 1
                 report(f"[{finished}/{len(wanted)}] {label(task)}: {seconds:.1f} s")
 
@@ -388,7 +392,7 @@ def build(root=PELGROM, plan=PLAN, kit_name=kit.KIT, pdk_root=None, jobs=None, t
                   "sigma": "%", "areas": "um2", "vgs": "V", "resistance": "Ohm"},
         "devices": {name: {length_key(length): devices[name][length_key(length)] for length in device.lengths}
                     for name, device in kit.DEVICES.items()},
-        "resistor": {RESISTOR.removeprefix(kit.PREFIX): resistor},
+        "resistor": {model.removeprefix(kit.PREFIX): resistors[model.removeprefix(kit.PREFIX)] for model in RESISTORS},
     }
 
     # write beside the final name and rename, so that no half-written file is ever read
@@ -431,13 +435,14 @@ def read_coefficients(path, key):
                 if not positive(record[name]):
                     raise PelgromError(f"the Pelgrom coefficients {path} give {name} = {record[name]} for "
                                        f"{device.name} at L = {length:g} um; run gonsa pelgrom")
-    name = RESISTOR.removeprefix(kit.PREFIX)
-    record = data["resistor"].get(name)
-    if not isinstance(record, dict) or any(field not in record for field in RESISTOR_FIELDS):
-        raise PelgromError(f"the Pelgrom coefficients {path} lack {name}; run gonsa pelgrom")
-    if not positive(record["a_r"]):
-        raise PelgromError(f"the Pelgrom coefficients {path} give a_r = {record['a_r']} for {name}; "
-                           f"run gonsa pelgrom")
+    for model in RESISTORS:
+        name = model.removeprefix(kit.PREFIX)
+        record = data["resistor"].get(name)
+        if not isinstance(record, dict) or any(field not in record for field in RESISTOR_FIELDS):
+            raise PelgromError(f"the Pelgrom coefficients {path} lack {name}; run gonsa pelgrom")
+        if not positive(record["a_r"]):
+            raise PelgromError(f"the Pelgrom coefficients {path} give a_r = {record['a_r']} for {name}; "
+                               f"run gonsa pelgrom")
     return data
 
 

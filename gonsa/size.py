@@ -6,6 +6,8 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
+import numpy as np
+
 from gonsa import csa
 from gonsa.network import NetworkError
 from gonsa.spec import SpecError, read_spec
@@ -40,6 +42,8 @@ def scaled(key, value):
 
 
 def plain(value):
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
     if isinstance(value, dict):
         return {str(key): plain(item) for key, item in value.items()}
     if isinstance(value, (list, tuple)):
@@ -75,8 +79,44 @@ def as_json(sizing):
     })
 
 
+# the sizing's own checks, which signoff/pending lists under gonsa:size
+OWN_CHECKS = ("headroom", "drain_match", "fault_cmfb_ratio", "enc_margin")
+
+
 def failing(sizing):
     return sorted({f"{row['row']} at {row['case']}" for row in sizing.rows if not row["passed"]})
+
+
+def pending_key(row):
+    """The row of signoff/pending that must list a predicted failure, or None for a stretch row, which
+    gates nothing."""
+    if row["row"] in OWN_CHECKS:
+        return f"gonsa:size:{row['row']}"
+    if row["stretch"]:
+        return None
+    if not row["in_ci"]:
+        return "gonsa:crossings"
+    return f"csa:spec:{row['row']}"
+
+
+def read_pending(path):
+    if not path.is_file():
+        raise SystemExit(f"gonsa size: no pending list {path}, so predicted failures cannot be judged")
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.strip():
+            keys.add(line.split()[0])
+    return keys
+
+
+def unlisted(sizing, keys):
+    """Each predicted failure whose pending row is missing, as "row at case (key)"."""
+    found = []
+    for row in sizing.rows:
+        key = pending_key(row)
+        if not row["passed"] and key is not None and key not in keys:
+            found.append(f"{row['row']} at {row['case']} ({key})")
+    return sorted(set(found))
 
 
 def report_lines(sizing):
@@ -136,6 +176,8 @@ def main(argv=None):
     parser.add_argument("--pelgrom", type=Path, default=Path("build/pelgrom"))
     parser.add_argument("--jobs", type=int, help="cases sized side by side (default: one a core)")
     parser.add_argument("--explain", action="store_true", help="print how each device was chosen")
+    parser.add_argument("--pending", type=Path, help="the pending list that must name every predicted failure "
+                                                     "(default: signoff/pending beside the specs folder)")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
 
@@ -159,5 +201,9 @@ def main(argv=None):
         print()
         print("\n".join(explain_lines(sizing)))
     print(f"size: {arguments.out / 'sizing.json'} in {time.monotonic() - started:.1f} s")
+    pending = arguments.pending or arguments.spec.resolve().parent.parent / "signoff" / "pending"
+    missing = unlisted(sizing, read_pending(pending))
     sys.stdout.flush()
+    if missing:
+        raise SystemExit(f"gonsa size: predicted to fail and not listed in {pending}: " + ", ".join(missing))
     return 0

@@ -119,12 +119,17 @@ def read_limits(path):
         raise SpecError(f"{path} lacks the rows {', '.join(missing)}")
 
     corners = []
-    for entry in data.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                  entry.get("res", "nominal"), entry.get("cap", "nominal")))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SpecError(f"{path}: a corner lacks or garbles {error}") from None
+    for index, entry in enumerate(data.get("corner", [])):
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in entry:
+                raise SpecError(f"{path}: corner {index + 1} lacks the key {key}")
+        for key in ("vdd", "temp"):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise SpecError(f"{path}: the key {key} of corner {entry['name']} is {entry[key]!r}, not a number")
+        if entry["name"] in {corner.name for corner in corners}:
+            raise SpecError(f"{path}: two corners are named {entry['name']}")
+        corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
+                              entry.get("res", "nominal"), entry.get("cap", "nominal")))
     if not corners:
         raise SpecError(f"{path} names no corner")
     return rows, corners
@@ -149,10 +154,17 @@ def read_spec(path):
                 if (table, name) not in KEYS:
                     raise SpecError(f"{path} has an unknown key {table}.{name}")
 
-    for name in ("vdd", "vdd_low", "cd", "balance", "cf", "rf", "peaking", "cl", "ibias", "current", "step_rise",
-                 "tail_low_supply"):
+    for (table, name), unit in KEYS.items():
+        if name in ("enc",):
+            continue
         if values[name] <= 0:
-            raise SpecError(f"{path}: {name} must be positive")
+            raise SpecError(f"{path}: {table}.{name} must be positive")
+    if values["vdd_low"] > values["vdd"]:
+        raise SpecError(f"{path}: supply.vdd_low must not lie above supply.vdd")
+
+    # the sizing takes both inputs alike, so a balance capacitor unlike the detector would be predicted wrong
+    if abs(values["balance"] - values["cd"]) > 1e-6 * values["cd"]:
+        raise SpecError(f"{path}: detector.balance must equal detector.cd, since the sizing takes both halves alike")
     if not 0 < values["vocm_min"] <= values["vocm_max"] < values["vdd_low"]:
         raise SpecError(f"{path}: bias.vocm_min and bias.vocm_max must rise and lie between 0 and supply.vdd_low")
     if not 0 < values["ratio"] < 1:
@@ -163,8 +175,9 @@ def read_spec(path):
     limits = data.get("limits")
     if not isinstance(limits, str):
         raise SpecError(f"{path} lacks the key limits, the path of the limits file")
+    # a relative path is the project's, whose root holds the specs folder
     limits_path = Path(limits)
-    if not limits_path.is_absolute() and not limits_path.is_file():
+    if not limits_path.is_absolute():
         limits_path = path.resolve().parent.parent / limits
     rows, corners = read_limits(limits_path)
     if values["current"] > rows["supply_current"] * 1e-3:

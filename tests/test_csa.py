@@ -8,7 +8,9 @@ import pytest
 from cases.mismatch import RESISTOR_PERCENT_UM, THRESHOLD_MV_UM, FixedMismatch
 from gonsa import csa
 from gonsa.lookup import BOLTZMANN
-from gonsa.network import ELECTRON, Network, frequency_grid
+from gonsa.network import ELECTRON, enc_electrons, frequency_grid
+from gonsa.rawfile import read_raw
+from gonsa.tables import instance_parameters, run_ngspice, unit_geometry
 from gonsa.passives import values
 from gonsa.spec import read_spec
 
@@ -163,8 +165,8 @@ def test_gate_resistance_by_hand(sizing, typical, spec):
     capacitance = spec.cd + bench.capacitance(d.capacitors["CF1"]) + gate
     hand = math.sqrt(math.e ** 2 / 8 * 2 * kt4 * csa.gate_resistance(pair) * capacitance ** 2 / spec.peaking)
     difference = math.sqrt(figures["enc_e"] ** 2 - figures["enc_extracted_e"] ** 2) * ELECTRON
-    assert difference == pytest.approx(hand, rel=0.1)
-    assert figures["enc_shares_e"]["gate resistance"] * ELECTRON == pytest.approx(hand, rel=0.1)
+    assert difference == pytest.approx(hand, rel=0.1, abs=0)
+    assert figures["enc_shares_e"]["gate resistance"] * ELECTRON == pytest.approx(hand, rel=0.1, abs=0)
 
 
 def test_offset_by_hand(sizing, typical):
@@ -260,3 +262,103 @@ def test_a_budget_one_percent_below_the_need_fails(spec, passives):
         csa.size(below, passives, FixedMismatch(), TABLES)
     above = replace(spec, values=dict(spec.values, current=1.01 * need))
     assert csa.size(above, passives, FixedMismatch(), TABLES).design.currents["supply"] <= 1.01 * need
+
+
+def test_named_poles_by_hand(sizing, typical):
+    bench, op, figures = typical
+    d = sizing.design
+    poles = figures["poles_hz"]
+    assert poles["fold"] == pytest.approx(fold_conductance(d, op) / (2 * math.pi * fold_capacitance(d, op)), rel=0.15)
+
+    # the CMFB node is the diode M25 loaded by the gates of M25 and M5
+    cmfb = total(d, op, "M25", "gm") / (2 * math.pi * (total(d, op, "M25", "cgg") + total(d, op, "M5", "cgg")))
+    assert poles["cmfb"] == pytest.approx(cmfb, rel=0.25)
+    assert poles["output"] < poles["fold"] < poles["tail"]
+    assert figures["fault_poles_hz"]["cmfb"] < poles["cmfb"]
+    assert figures["fault_pm_deg"] >= sizing.spec.rows["phase_margin"]
+
+
+def test_the_drain_match_is_judged_at_every_case(sizing):
+    judged = {row["case"]: row for row in sizing.rows if row["row"] == "drain_match"}
+    assert set(judged) == {case.name for case in sizing.cases}
+    for name, row in judged.items():
+        assert row["passed"] == (abs(sizing.figures[name]["drain_mismatch_v"]) <= 0.1)
+
+
+def test_the_split_search_ends_at_a_least_enc(sizing):
+    tried = [enc for _, enc, _, error in sizing.candidates if enc is not None]
+    chosen = min(tried)
+    assert any("lowers the ENC no more" in choice for choice in sizing.choices)
+    assert f"{chosen:.0f} e" in " ".join(sizing.choices)
+
+
+@pytest.mark.parametrize("listed, fails", [(True, False), (False, True)])
+def test_an_unlisted_predicted_failure_stops_gonsa_size(tmp_path, listed, fails):
+    from gonsa import size
+
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    if not listed:
+        lines = [line for line in lines if not line.startswith("csa:spec:cm_error ")]
+    pending = tmp_path / "pending"
+    pending.write_text("\n".join(lines) + "\n")
+    arguments = [str(SPEC), "--out", str(tmp_path / "out"), "--pending", str(pending)]
+    if fails:
+        with pytest.raises(SystemExit, match=r"not listed in .*cm_error at sf \(csa:spec:cm_error\)"):
+            size.main(arguments)
+    else:
+        assert size.main(arguments) == 0
+    assert (tmp_path / "out" / "sizing.json").is_file()
+
+
+def test_a_missing_pending_list_fails(tmp_path):
+    from gonsa import size
+
+    with pytest.raises(SystemExit, match="no pending list"):
+        size.main([str(SPEC), "--out", str(tmp_path / "out"), "--pending", str(tmp_path / "none")])
+
+
+def test_follower_noise_with_its_filtered_bias_against_ngspice(sizing, typical, spec, tmp_path):
+    bench, op, figures = typical
+    d, n = sizing.design, op["nodes"]
+    frequencies = frequency_grid()
+    loop = csa.loop_gain(d, op, bench, "diff", "n", frequencies)
+    shares, charge_gain, decay = csa.noise_shares(d, op, bench, frequencies, loop)
+    predicted = enc_electrons(frequencies, shares["followers"] + shares["follower bias lines"], charge_gain,
+                              spec.peaking, decay)
+
+    # both followers, the reference diodes, the filters and every gate on the two bias lines, each drain held
+    def units(name, drain, gate, source, body):
+        device = d.transistors[name]
+        model = csa.kit.device(device.device).model
+        return [f"x{name.lower()}_{index} {drain} {gate} {source} {body} {model} "
+                f"{instance_parameters(device.length, unit_geometry())}" for index in range(device.units)]
+
+    lines = ["* followers with their filtered bias lines", f'.lib "{csa.kit.library()}" tt', ".temp 27",
+             f"vdd vdd 0 {n['VDD']:.4f}", f"vop vop1 0 {n['VOP1']:.5f} ac 1", f"von von1 0 {n['VON1']:.5f}",
+             "iref vdd vbn 20u", f"vc1 c1 0 {n['C1']:.5f}", f"vc2 c2 0 {n['C2']:.5f}", f"vcp cp 0 {n['VCP']:.5f}",
+             f"vx x 0 {n['X1']:.5f}", f"vbns bns 0 {n['VBNS']:.5f}", f"vcn cn 0 {n['VCN']:.5f}"]
+    lines += units("MFN", "vdd", "vop1", "outp", "0") + units("MSN", "outp", "vbnf", "0", "0")
+    lines += units("MFP", "0", "von1", "outn", "outn") + units("MLP", "outn", "vbpf", "vdd", "vdd")
+    lines += units("MB1", "vbn", "vbn", "0", "0") + units("MB2", "vbp", "vbn", "0", "0")
+    lines += units("MB3", "vbp", "vbp", "vdd", "vdd")
+    for name, drain in (("M26A", "c1"), ("M26B", "c2"), ("M27A", "c2"), ("M27B", "c1"), ("MB8", "cp")):
+        lines += units(name, drain, "vbn", "0", "0")
+    for name, drain in (("M8", "x"), ("M9", "x"), ("MB4", "bns"), ("MB6", "cn")):
+        lines += units(name, drain, "vbp", "vdd", "vdd")
+    held = bench.capacitance(d.capacitors["CFN1"]) * csa.FILTER_COUNT
+    lines += [f"rfn vbn vbnf {op['resistors']['RFN']:.6g}", f"cfn vbnf 0 {held:.6g}",
+              f"rfp vbp vbpf {op['resistors']['RFP']:.6g}", f"cfp vbpf vdd {held:.6g}",
+              ".control", "set filetype=binary", "set sqrnoise", "noise v(outp,outn) vop dec 40 1e2 1e11",
+              "setplot noise1", "write noise.raw onoise_spectrum", ".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", tmp_path, "followers")
+    plot = read_raw(tmp_path / "noise.raw")[-1]
+
+    # both figures are referred to VOP1 - VON1 through the followers' mean gain from their own table values
+    gains = []
+    for follower, load, body in (("MFN", "MSN", True), ("MFP", "MLP", False)):
+        gm = total(d, op, follower, "gm")
+        gains.append(gm / (gm + (total(d, op, follower, "gmb") if body else 0.0) + total(d, op, follower, "gds")
+                           + total(d, op, load, "gds")))
+    simulated = enc_electrons(np.real(plot["frequency"]), np.real(plot["onoise_spectrum"]) / (sum(gains) / 2) ** 2,
+                              charge_gain, spec.peaking, decay)
+    assert predicted == pytest.approx(simulated, rel=0.1)

@@ -328,7 +328,7 @@ def test_other_key_is_measured_again(tmp_path, fake_path, tables):
     lines = []
     with pytest.raises(PelgromError, match=r"ngspice exited with 1, see .*/runs/\S+/pelgrom\.log"):
         pelgrom.build(tmp_path / "out", jobs=2, tables=tables, report=lines.append)
-    assert lines == [f"pelgrom: 42 runs to make in {tmp_path / 'out'}"]
+    assert lines == [f"pelgrom: 43 runs to make in {tmp_path / 'out'}"]
     assert json.loads((tmp_path / "out" / "coefficients.json").read_text())["key"] == "other"
 
 

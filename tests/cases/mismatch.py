@@ -10,4 +10,5 @@ class FixedMismatch:
         return {"avt_mv_um": THRESHOLD_MV_UM[device], "abeta_pct_um": 0.0}
 
     def resistor(self, resistor):
-        return RESISTOR_PERCENT_UM * 1e-2 / math.sqrt(5.73 * resistor.length)
+        width = 5.73 if resistor.kind.endswith("5p73") else 0.35
+        return RESISTOR_PERCENT_UM * 1e-2 / math.sqrt(width * resistor.length)

@@ -90,11 +90,12 @@ def write_coefficients(root, key=None):
         "key": key,
         "devices": {name: {pelgrom.length_key(length): good_record(length) for length in device.lengths}
                     for name, device in kit.DEVICES.items()},
-        "resistor": {pelgrom.RESISTOR.removeprefix(kit.PREFIX): {
-            "a_r": 2.5, "areas": [pelgrom.RESISTOR_WIDTH * length for length in plan.resistor_lengths],
-            "sigma": [2.5 / (pelgrom.RESISTOR_WIDTH * length) ** 0.5 for length in plan.resistor_lengths],
+        "resistor": {model.removeprefix(kit.PREFIX): {
+            "a_r": 2.5, "lengths": list(plan.resistor_lengths),
+            "areas": [width * length for length in plan.resistor_lengths],
+            "sigma": [2.5 / (width * length) ** 0.5 for length in plan.resistor_lengths],
             "instances": 400,
-        }},
+        } for model, width in pelgrom.RESISTORS.items()},
     }
     path = Path(root) / pelgrom.COEFFICIENTS
     path.parent.mkdir(parents=True, exist_ok=True)
