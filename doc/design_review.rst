@@ -1,12 +1,12 @@
 Design review
 =============
 
-This document holds the design review of gonsa. It gives the findings R1 to R7 of Design review of the plan, each with the fix that the gonsa architecture adopted and the test or run that covers it. It then gives the six cases of the second review, with the short check that was run here for each and the rule that the part must follow. Last come the findings of the reviews of the drawn input-pair array and of the gm/ID tables. A finding or case counts as covered only by a test or run that exists in this repository. Every item that is not covered yet is listed in signoff/pending.
+This document holds the design review of gonsa. It gives the findings R1 to R7 of Design review of the plan, each with the fix that the gonsa architecture adopted and the test or run that covers it. It then gives the six cases of the second review, with the short check that was run here for each and the rule that the part must follow. Last come the findings of the reviews of the drawn input-pair array, of the gm/ID tables and of the sizing. A finding or case counts as covered only by a test or run that exists in this repository. Every item that is not covered yet is listed in signoff/pending.
 
 Findings of the first review
 ----------------------------
 
-The first review worked from the plan, from calculations and from ngspice runs of single SKY130 devices. The last column names the stage of the flow table (the gonsa architecture, section Flow) that will carry each test. Of these stages, only the tables, the schematic and layout of the input-pair array and its check are built.
+The first review worked from the plan, from calculations and from ngspice runs of single SKY130 devices. The last column names the stage of the flow table (the gonsa architecture, section Flow) that will carry each test. Of these stages, the tables, the sizing, the schematic and layout of the input-pair array and its check are built.
 
 .. list-table::
    :header-rows: 1
@@ -21,27 +21,27 @@ The first review worked from the plan, from calculations and from ngspice runs o
      - With an input pair of standard pfet_01v8 and 0.8 V at its gates, the tail node sits within 0.1 V of VDD. At ss, -20 C and 1.71 V the tail device M5 falls into triode, the M25:M5 ratio rises to 0.85 and the output common mode settles up to 49 mV low.
      - blocker
      - The input pair is pfet_01v8_lvt at L = 0.35 um. gonsa chooses VOCM between 0.85 and 0.95 V from the headroom of M5 at that crossing.
-     - Not covered yet. Signoff stage: the headroom and cm benches at the five corners and at ss, -20 C, 1.71 V.
+     - In part. The sizing chooses VOCM from M5's room at that crossing and stops on a VOCM range that leaves M5 short, and tests/test_csa.py holds a range just past the bound and just inside it (The csa sizing, section How the sizing chooses). Signoff stage: the headroom and cm benches at the five corners and at ss, -20 C, 1.71 V.
    * - R2
      - The kit's nfet_01v8 gives the sinks a white drain noise of 2 to 3 times 4kTgm. Undegenerated sinks put the ENC between 1530 and 2220 e against 1500 e, and a single gamma would predict it about 2 times low.
      - blocker
      - Poly resistors of about 250 Ohm in the sources of M3 and M4. ENC is predicted from each device's own .noise columns in the tables.
-     - In part. The tables hold white and flicker drain noise for every device at every corner, and the tests of the tables, which run in CI, hold a lookup within 10% of a direct .noise for each device and compare the ratio to 4kTgm with the review's figures (the gm/ID tables, section Accuracy). The rest is not covered yet. Signoff stage: the noise bench at tt and ss_hot with each device's share, and the prediction within 10% of .noise at every corner.
+     - In part. The tables hold white and flicker drain noise for every device at every corner, and the tests of the tables, which run in CI, hold a lookup within 10% of a direct .noise for each device and compare the ratio to 4kTgm with the review's figures (the gm/ID tables, section Accuracy). The sizing predicts the ENC from each device's own noise with each share apart, and tests/test_csa.py holds it against the plan's formula (The csa sizing, section How the figures are predicted). Signoff stage: the noise bench at tt and ss_hot with each device's share, and the prediction within 10% of .noise at every corner.
    * - R3
      - Undegenerated CMFB pairs at 0.25 mA a device put the common-mode crossover between 290 and 500 MHz, above the fold pole, which leaves 2 to 17 degrees of margin.
      - blocker
      - Each CMFB tail is split into two sinks with a resistor between the sources of the pair, for a crossover near 60 MHz. Every pole of the loop is budgeted. M25 and M5 have equal length and drain voltages matched within 0.1 V.
-     - Not covered yet. Signoff stage: the loop bench at CMFB/TAILG at every corner, the headroom bench for the CMFB sinks at ss, -20 C, 1.71 V, and the cm bench.
+     - In part. The sizing solves the degeneration for 65 degrees of common-mode margin at every corner, with every pole of the loop in its network. It predicts the cm error to fail its row at sf and fs, finding S1 of the review of the sizing. Signoff stage: the loop bench at CMFB/TAILG at every corner, the headroom bench for the CMFB sinks at ss, -20 C, 1.71 V, and the cm bench.
    * - R4
      - The tables held only standard devices, although the input pair, the CMFB pairs and the followers are lvt devices. pfet_01v8_lvt has no model below L = 0.35 um and no bin for one instance of 1400 um, and OUTP came out between 0.19 and 0.25 V instead of 0.35 V.
      - major
      - Tables for nfet_01v8_lvt and pfet_01v8_lvt inside their bins. Every device is netlisted and drawn as repeated unit instances. A device or length without a table stops the sizing with a message that names it. Node voltages are predicted and compared with .op.
-     - In part. The tests of the input pair's schematic, which run in CI, check that the pair is netlisted as units of pfet_01v8_lvt at L = 0.35 um and that the netlist finds its model bins in ngspice. The tables hold nfet_01v8_lvt and pfet_01v8_lvt, and a test that runs in CI holds that a lookup of pfet_01v8_lvt at L = 0.25 um stops with a message that names the device and the length. The rest is not covered yet. Signoff stage: the follower levels and the VGS of M21 against .op within 20 mV.
+     - In part. The tests of the input pair's schematic, which run in CI, check that the pair is netlisted as units of pfet_01v8_lvt at L = 0.35 um and that the netlist finds its model bins in ngspice. The tables hold nfet_01v8_lvt and pfet_01v8_lvt, and a test that runs in CI holds that a lookup of pfet_01v8_lvt at L = 0.25 um stops with a message that names the device and the length, as the sizing does (tests/test_csa.py). The sizing predicts every node voltage and saturation margin at every case. The rest is not covered yet. Signoff stage: the follower levels and the VGS of M21 against .op within 20 mV.
    * - R5
      - The planted fault with Ids25/Ids5 cut to 0.1 could keep 57 degrees of common-mode margin and pass the row meant to catch it.
      - major
      - The fault makes M25 and both CMFB tails five times smaller and leaves M5 and the degeneration resistors alone. gonsa predicts pm_cm for the clean design and the copy, and a copy that still passes is listed as a miss.
-     - Not covered yet. Size stage for both predictions. Signoff stage: the fault run on the loop bench.
+     - In part. The sizing predicts pm_cm of the copy at every corner, between -0.4 and 12.5 degrees at the five corners, and tests/test_csa.py holds that it fails the row at each. Signoff stage: the fault run on the loop bench.
    * - R6
      - At 700 fC, VOP1 must rise 0.35 V in 5 ns. Cf and the load then need 87 uA while M9 gives 80 uA, so M7 turns off during the edge.
      - minor (stretch row)
@@ -51,7 +51,7 @@ The first review worked from the plan, from calculations and from ngspice runs o
      - Magic leaves out the gate resistance under the channel, which may reach 5% of the pair's noise power, so the extracted ENC and the prediction read about 1% low.
      - minor
      - gonsa sizes against the limit less the unextracted part and reports both figures side by side.
-     - Not covered yet. Signoff stage: a characterisation run with the distributed gate resistance added at each gate of a copy of the extracted netlist, whose ENC difference must equal gonsa's added term.
+     - In part. The sizing reports the ENC with and without the distributed part, and tests/test_csa.py holds the difference against its formula. Signoff stage: a characterisation run with the distributed gate resistance added at each gate of a copy of the extracted netlist, whose ENC difference must equal gonsa's added term.
 
 Cases of the second review
 --------------------------
@@ -426,6 +426,131 @@ A reviewer with no part in the tables got the requirements of the tables stage a
      - The lookup stops and names each VGS where the target is met.
      - tests/test_tables.py on the reviewer's point, and tests/test_lookup.py on a table with two peaks.
 
+Review of the sizing
+--------------------
+
+The sizing's first version predicted a failure of its own, S1, which the study studies/cm_error/run.py followed. A reviewer with no part in the sizing then got the plan, its first review and the requirements of the sizing stage, ran gonsa size, read its code and tests, and compared its predictions with ngspice runs of single devices and small parts of the circuit at tt. The table gives the findings and what became of them.
+
+The reviewer found these predictions in agreement with ngspice at tt: the degenerated sink's output noise from 10 kHz to 10 MHz within 3%, its current within 0.01%, the fold-node pole at 275 MHz against 286 MHz, the M25 to M5 ratio at tt, sf, fs and ss, -20 C, 1.71 V to four digits, and the followers' own noise within 1 e. The noise shares of both halves, the shaper's closed forms, the decay through Rf, the offset terms, the supply sum and the common-mode half-circuit were found sound by calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The common-mode error is predicted at -139 mV at sf and +122 mV at fs against 30 mV. M25's drain sits at VSG5 and M5's at VDD - VOCM - VSG1, which move apart in opposite senses with the PMOS threshold, so the mirror ratio reads 0.55 and 0.44. The CMFB's degenerated transconductance, which the common-mode margin holds near 0.2 mS, turns that into the output shift.
+     - blocker for the cm_error row
+     - Not fixed. Neither a longer tail mirror nor less common-mode margin brings the error within its row, as the table below gives. A fix changes the architecture, for example a tail that keeps its ratio with VDS or a CMFB whose diode's drain follows the tail node, within the 0.2 V that M5 keeps at ss, -20 C, 1.71 V.
+     - signoff/pending lists csa:spec:cm_error and gonsa:size:drain_match with the figures.
+   * - Z1
+     - MSN hangs on VBN and MLP on VBP, each on one output, so the reference diodes' and MB2's noise is differential at the outputs. The sizing left it out: ngspice gave 401 e for the followers with their lines against 262 e predicted at tt.
+     - major
+     - Each of the two gates takes its line through 2 MOhm with 4.8 pF to its rail, and the ENC holds the lines' noise with that filter, 16 e at tt.
+     - tests/test_csa.py holds the followers with their filtered lines within 10% of an ngspice .noise. The reviewer's case, written for the unfiltered lines, is listed in tests/misses.md.
+   * - Z2
+     - Binding rows predicted to fail at corners of the specification left gonsa size at exit 0, and the plan's 0.1 V match of the drains of M25 and M5 was computed but not judged.
+     - major
+     - The drain match is judged at every case. gonsa size stops on a predicted failure that signoff/pending does not list, rather than on every one as the case asks, so that a listed row lets the flow go on as signoff's own rows do.
+     - tests/test_csa.py, with cm_error listed and unlisted. The reviewer's case is listed in tests/misses.md.
+   * - Z3
+     - No pole was reported, and the copy with the ratio cut to 0.1 had its common-mode margin only.
+     - major
+     - The output, fold-node, tail-node and CMFB-node poles come from the networks' eigenvalues, for the design and the copy, with the copy's differential margin. The CMFB node is at 267 MHz at tt, against the plan's 0.5 GHz.
+     - tests/test_csa.py holds the fold-node and CMFB-node poles against hand calculations.
+   * - Z4
+     - The common-mode error over mismatch left out MB2 to MB5, which scale all sinks or all loads, and RB5 had no measured coefficient.
+     - major
+     - The bias chain is a term of its own, and gonsa pelgrom measures res_high_po_0p35 as well. The figure rose from 29.8 mV to 78.8 mV of 3 sigma at tt.
+     - signoff/pending keeps gonsa:csa:cm_mismatch with the figure. The reviewer's case, which now counts the chain twice, is listed in tests/misses.md.
+   * - Z5
+     - A balance capacitor unlike the detector gave a wrong ENC without a message.
+     - minor
+     - The specification file refuses one, and the noise prediction stops on one.
+     - tests/test_spec.py. The reviewer's case is listed in tests/misses.md.
+   * - Z6
+     - The followers' noise was not referred back through their gain of 0.86 and 0.95.
+     - minor
+     - The follower noise is divided by the square of their mean gain.
+     - the reviewer's case in tests/test_sizing_review.py
+   * - Z7
+     - Two comparisons of the gate-resistance test were of charges near 1e-17 C under pytest's absolute tolerance of 1e-12, so they could not fail.
+     - minor
+     - Both carry abs=0.
+     - the reviewer's case
+   * - Z8
+     - Two corners of one name, a negative headroom or phase margin, and a low supply above the nominal one were taken. A corner's garbled vdd was named by its value only, and the search held VDS at 1.8 V without a message.
+     - minor
+     - Each stops with a message that names the key. Biases beyond the tables are held at their edge only while a solve searches, and the final point of every device stops there.
+     - the reviewer's cases
+   * - Z9
+     - Below 5 um the finger rule returned widths that do not divide the 10 um unit, and it took a gamma of 0.6 for the pair.
+     - minor
+     - The finger is the tables' 5 um, a narrower bound stops the sizing, and the pair's gamma comes from the tables.
+     - the reviewer's cases
+   * - Z10
+     - passed in sizing.json was true in some checks and 1.0 in others.
+     - minor
+     - Booleans are written as booleans.
+     - the reviewer's case
+   * - Z11
+     - The split of the budget between the pair, the cascodes and the followers was not searched.
+     - minor
+     - Rounds of 20 uA more in the cascodes or the followers are tried while the ENC falls. At 2.6 mA the followers take 20 uA that the pair's current step left unspent.
+     - tests/test_csa.py holds that the search ends at the least ENC it tried.
+   * - Z12
+     - The ENC corner and the crossings were found by corner name, and a limits file in the working folder won over the project's.
+     - minor
+     - The hottest ss corner and the coldest ff corner are found by temperature, and the limits path is the project's.
+     - tests/test_csa.py and tests/test_spec.py
+   * - Z13
+     - The shaper's docstring called its centre gain one, and the explain line called a rounded VOCM the midpoint.
+     - minor
+     - Both say what they compute.
+     - none needed
+
+The study of S1 sizes the csa at each length of the tail mirror and each common-mode margin, with the degeneration solved for that margin at every corner. The table gives what it printed on the commit that added it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L of M5 and M25 (um)
+     - Margin over 55 deg (deg)
+     - RC (Ohm)
+     - cm_error at sf, fs (mV)
+     - Ids25/Ids5 at sf, fs
+     - Least pm_cm (deg)
+   * - 0.5
+     - 10
+     - 4110
+     - -139.4, +121.8
+     - 0.550, 0.444
+     - 65.0
+   * - 0.75
+     - 10
+     - 7065
+     - -147.7, +124.8
+     - 0.532, 0.463
+     - 64.4
+   * - 1.0
+     - 10
+     - 10919
+     - -143.7, +111.6
+     - 0.520, 0.475
+     - 63.8
+   * - 0.5
+     - 5
+     - 3429
+     - -127.6, +109.4
+     - 0.554, 0.442
+     - 60.0
+
+At L = 0.35 um the sizing stopped, because M5 fell into deep triode at sf during the search for the balance. A longer mirror moves the ratio less, but its larger gates lower the CMFB-node pole, so the margin asks for more degeneration and the error stays. At the longer mirrors the degeneration, solved on the operating points before the resistor's own shift of the pairs' sources, leaves up to 1.2 degrees less than the margin it was solved for.
+
 Running the studies
 -------------------
 
@@ -452,3 +577,9 @@ The studies of the tables need the tables that `make tables` builds. The benchma
 
    .venv/bin/python studies/table_benchmark/run.py
    .venv/bin/python studies/table_accuracy/run.py
+
+The study of the common-mode error needs the tables, the passive values and the Pelgrom coefficients that `make size` builds, and sizes the csa five times in about a minute.
+
+.. code-block:: sh
+
+   .venv/bin/python studies/cm_error/run.py

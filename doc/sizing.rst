@@ -6,7 +6,7 @@ The csa sizing
 The circuit
 -----------
 
-The sizing follows the plan's circuit. Every transistor is a whole number of units, each of two fingers of 5 um with the source strip in the middle, as the tables hold them. Mirrors are made of units that carry the same current, so every mirror ratio is a ratio of unit counts. The table gives the devices as `make size` sized them on the commit that added this document.
+The sizing follows the plan's circuit. Every transistor is a whole number of units, each of two fingers of 5 um with the source strip in the middle, as the tables hold them. Mirrors are made of units that carry the same current, so every mirror ratio is a ratio of unit counts. The table gives the devices as `make size` sized them on the commit that added this table.
 
 .. list-table::
    :header-rows: 1
@@ -59,13 +59,13 @@ The sizing follows the plan's circuit. Every transistor is a whole number of uni
    * - MFN, MSN (NMOS follower and its sink)
      - nfet_01v8_lvt, nfet_01v8
      - 0.5, 2
-     - 3, 10
-     - 0.1 mA
+     - 4, 12
+     - 0.12 mA, the sink's gate on the filtered NMOS bias line
    * - MFP, MLP (PMOS follower and its load)
      - pfet_01v8_lvt, pfet_01v8
      - 0.35, 2
-     - 16, 10
-     - 0.1 mA, the follower's n-well on its source
+     - 19, 12
+     - 0.12 mA, the follower's n-well on its source, the load's gate on the filtered PMOS bias line
    * - MB1 to MB9 (bias)
      - both
      - as their families
@@ -78,34 +78,37 @@ The 20 uA reference enters the diode MB1, which sets the NMOS bias line. MB2 fee
 * MB6 feeds MB7, one unit of the NMOS cascodes above a resistor that drops the fold-node voltage. The fold node then sits at the sinks' drop, their Vdsat and 120 mV more.
 * MB8 draws MB9, one unit of the PMOS cascodes under a resistor from VDD that drops the loads' Vdsat and 150 mV more.
 
-All three bias resistors are res_high_po_0p35, the same kind as the sinks' res_high_po_5p73, so that the fold-node voltage follows the sinks' drop over the resistor corners. The feedback networks are 1 pF of cap_mim_m3_1, 22.21 um square, and 300 kOhm of res_xhigh_po_0p35, 40.7 um long.
+All three bias resistors are res_high_po_0p35, the same kind as the sinks' res_high_po_5p73, so that the fold-node voltage follows the sinks' drop over the resistor corners.
+
+MSN hangs on the NMOS line and MLP on the PMOS line, each on one output only, so the noise of MB1, MB2 and MB3 reaches the outputs as a difference (Design review, section Review of the sizing, finding Z1). Each of the two gates therefore takes its line through 2 MOhm of res_xhigh_po_0p35, 271 um long, with three squares of 1.6 pF of cap_mim_m3_1 to its rail, which leaves 16 e of ENC at tt from the lines. The feedback networks are 1 pF of cap_mim_m3_1, 22.21 um square, and 300 kOhm of res_xhigh_po_0p35, 40.7 um long.
 
 How the sizing chooses
 ----------------------
 
 The sizing works at tt, 27 C and the nominal supply, and takes its steps in this order. `gonsa size --explain` prints each choice with its numbers.
 
-1. The cascode branches and the followers carry 1.4 times the current that slewing the largest charge of the max_charge row in the rise time of the published step needs. The sized outputs carry 0.564 pF besides Cf, so the cascodes need 109 uA of their 140 uA.
+1. The cascode branches and the followers start at 1.4 times the current that slewing the largest charge of the max_charge row in the rise time of the published step needs. The sized outputs carry 0.591 pF besides Cf, so the cascodes need 111 uA of their 140 uA.
 2. VOCM lies midway between two bounds, on a 5 mV step and inside the specification's range. The upper bound leaves M5 the larger of its Vdsat with the headroom margin and the 0.2 V of the plan at ss, -20 C and 1.71 V. The lower bound keeps the NMOS cascodes saturated at the lowest output, 0.35 V below VOCM at 700 fC. A range above the upper bound stops the sizing with M5's shortfall and the best VOCM.
-3. The current that the budget leaves after the cascodes, the followers and the bias goes to the tail. The pair's gm/ID is the one of 13, 15, 17, 19 and 21 that gives the least ENC at ss, 85 C, taken as the worst of the four resistor and capacitor corners there. If that ENC is more than the enc margin of the specification under the row's limit, the sizing stops with the best ENC and the corner where it falls.
-4. The finger width is the widest of 3 to 8 um, in steps of 0.5 um and not above the 5 um of the tables' unit, whose distributed gate resistance R_sh W_f / (3 L N_f) stays within 5% of the pair's channel noise.
-5. The resistor between each CMFB pair's sources is the least that keeps the common-mode phase margin at least the phase margin of the specification above the row's limit, at each of its five corners. The least resistor gives the CMFB the largest loop transconductance.
+3. The current that the budget leaves after the cascodes, the followers and the bias goes to the tail, on the 20 uA step a side that keeps every mirror whole. The pair's gm/ID is the one of 13, 15, 17, 19 and 21 that gives the least ENC at the hottest ss corner, taken as the worst of its four resistor and capacitor corners. If that ENC is more than the enc margin of the specification under the row's limit, the sizing stops with the best ENC and the corner where it falls.
+4. The split of the budget is then searched. Each round tries 20 uA more in each cascode branch or in each follower, with the pair's current from what the budget leaves, and keeps the one that lowers the ENC most, for at most three rounds. At 2.6 mA the followers take 20 uA more, which the pair's current step left unspent, and the ENC falls from 1264 e to 1253 e.
+5. The finger width is the 5 um of the tables' unit, provided that its distributed gate resistance R_sh W_f / (3 L N_f) stays within 5% of the pair's channel noise, with the pair's own gamma from the tables. The rule allows 12.1 um. A narrower bound stops the sizing, since a narrower finger would not divide the unit into whole fingers of the tables.
+6. The resistor between each CMFB pair's sources is the least that keeps the common-mode phase margin at least the phase margin of the specification above the row's limit, at each of its five corners. The least resistor gives the CMFB the largest loop transconductance.
 
 How the figures are predicted
 -----------------------------
 
 At each case the sizing solves the DC operating point from the reference current, with the widths fixed. Each device is looked up by its current density at its own VDS and VSB, so mirror ratios move with channel-length modulation. The output common mode is the level at which the CMFB pairs' currents balance M25, whose current follows M5 through the mirror, and the error against VOCM is the cm_error figure.
 
-Both loops are solved as small-signal networks of one half of the circuit, with every device's gm, gmb, gds and capacitances from the tables. The differential loop is broken at the gate of M1, whose capacitances move to the detector side. The common-mode loop is broken at the gate of M5, whose capacitances move to the CMFB node. The networks hold the fold nodes, the output, the tail node, the CMFB pair's sources, the CMFB node and the follower. The phase margin is the least over the loop gain's 0 dB crossings, and a loop that never crosses fails.
+Both loops are solved as small-signal networks of one half of the circuit, with every device's gm, gmb, gds and capacitances from the tables. The differential loop is broken at the gate of M1, whose capacitances move to the detector side. The common-mode loop is broken at the gate of M5, whose capacitances move to the CMFB node. The networks hold the fold nodes, the output, the tail node, the CMFB pair's sources, the CMFB node and the follower. The phase margin is the least over the loop gain's 0 dB crossings, and a loop that never crosses fails. The poles of each network come from its generalized eigenvalues, and the report names the output, fold-node, tail-node and CMFB-node poles after the node that takes the largest share of each mode. A pole in the right half-plane stops the sizing.
 
-The ENC integrates the output noise of each contributor through an ideal CR-RC shaper of the specification's peaking time and divides by the shaped peak of a unit charge, whose step decays with Rf Cf. The pair, the degenerated sinks, the loads and the cascodes are referred to the input by gm1 and reach the output through the noise gain of the detector and the balance capacitor, rolled off by the loop gain above its crossover. Rf adds its current noise at each input. The followers add their own noise at the outputs. The distributed gate resistance adds 4 k T R_g at each input, and the report gives the ENC with it and without it.
+The ENC integrates the output noise of each contributor through an ideal CR-RC shaper of the specification's peaking time and divides by the shaped peak of a unit charge, whose step decays with Rf Cf. The pair, the degenerated sinks, the loads and the cascodes are referred to the input by gm1 and reach the output through the noise gain of the detector and the balance capacitor, rolled off by the loop gain above its crossover. Rf adds its current noise at each input. The followers add their own noise and that of their filtered bias lines at the outputs, which is referred back to VOP1 - VON1 through the followers' mean gain. The distributed gate resistance adds 4 k T R_g at each input, and the report gives the ENC with it and without it. The prediction holds for a balance capacitor equal to the detector, which the specification file enforces.
 
-The offset is the root sum of squares of the pair's threshold mismatch and the sinks', resistors' and loads' current mismatch referred to the input, doubled in power for the two halves. The common-mode error over mismatch adds the tail mirror, the sensing pairs, the CMFB tails and the sinks and loads, each through the CMFB's transconductance. The area is an estimate that scales the drawn input pair's area per unit site with each device's length and counts twice the drawn area of each resistor and capacitor.
+The offset is the root sum of squares of the pair's threshold mismatch and the sinks', resistors' and loads' current mismatch referred to the input, doubled in power for the two halves. The offset adds the threshold and current-factor terms of each device in quadrature. The kit's models move the two together in pfet_01v8_lvt, so the pair's term reads about 10% high. The resistor's coefficient is interpolated over the lengths that gonsa pelgrom measured, since the head's mismatch keeps sigma times the root of the area from being constant. The common-mode error over mismatch adds the tail mirror, the sensing pairs, the CMFB tails, the sinks and loads, and the bias chain (MB2 to MB5 and RB5), which scales all sinks or all loads together, each through the CMFB's transconductance. The area is an estimate that scales the drawn input pair's area per unit site with each device's length and counts twice the drawn area of each resistor and capacitor.
 
 Cases
 -----
 
-The five corners of the specification are judged against the rows. The other cases are crossings outside CI.
+The five corners of the specification are judged against the rows. The other cases are crossings outside CI, found from the corners by their process and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -122,14 +125,14 @@ The five corners of the specification are judged against the rows. The other cas
    * - ss_hot_r_high_c_low, ss_hot_r_low_c_high, ss_hot_r_low_c_low
      - ss, 85 C, 1.8 V
      - the other three corners of ss_hot
-   * - ff_cold_rc_high
+   * - ff_cold_opposite
      - ff, -20 C, 1.8 V
      - high, the opposite of ff_cold
 
 Predicted figures
 -----------------
 
-The table gives the figures at the five corners as `make size` printed them on the commit that added this document, with real Pelgrom coefficients from `gonsa pelgrom`. Margins are to the rows of the specification.
+The table gives the figures at the five corners as `make size` printed them on the commit that added this table, with the Pelgrom coefficients that `gonsa pelgrom` measured. Margins are to the rows of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -152,31 +155,63 @@ The table gives the figures at the five corners as `make size` printed them on t
      - 5.1
    * - Phase margin (deg)
      - >= 55
-     - 74.1
      - 74.0
+     - 73.9
      - 74.1
-     - 73.4
-     - 74.9
-     - 18.4
+     - 73.3
+     - 74.8
+     - 18.3
    * - Common-mode phase margin (deg)
      - >= 55
      - 69.4
      - 72.1
-     - 65.4
+     - 65.3
      - 73.0
      - 65.0
      - 10.0
    * - Same, copy with Ids25/Ids5 cut to 0.1 (deg)
      - -
-     - 5.6
-     - 8.8
-     - 0.9
-     - 12.6
-     - -0.2
+     - 5.4
+     - 8.7
+     - 0.7
+     - 12.5
+     - -0.4
+     - -
+   * - Fold-node pole (MHz)
+     - -
+     - 275
+     - 247
+     - 298
+     - 271
+     - 281
+     - -
+   * - Tail-node pole (MHz)
+     - -
+     - 1286
+     - 1041
+     - 1551
+     - 1292
+     - 1305
+     - -
+   * - CMFB-node pole (MHz)
+     - -
+     - 267
+     - 233
+     - 301
+     - 311
+     - 219
+     - -
+   * - Same, copy with Ids25/Ids5 cut to 0.1 (MHz)
+     - -
+     - 76
+     - 67
+     - 85
+     - 92
+     - 62
      - -
    * - ENC (e)
      - <= 1500
-     - 1032
+     - 1031
      - 1195
      - 914
      - 1007
@@ -184,7 +219,7 @@ The table gives the figures at the five corners as `make size` printed them on t
      - 305
    * - ENC without the distributed R_g (e)
      - -
-     - 1030
+     - 1029
      - 1193
      - 912
      - 1005
@@ -200,12 +235,12 @@ The table gives the figures at the five corners as `make size` printed them on t
      - 2.84
    * - Supply current (mA)
      - <= 3
-     - 2.472
+     - 2.511
+     - 2.530
      - 2.491
-     - 2.452
-     - 2.466
-     - 2.475
-     - 0.509
+     - 2.505
+     - 2.514
+     - 0.470
    * - Common-mode error (mV)
      - within +/- 30
      - -6.7
@@ -216,11 +251,11 @@ The table gives the figures at the five corners as `make size` printed them on t
      - -109.4
    * - Common-mode error over mismatch, 3 sigma (mV)
      - -
-     - 29.8
-     - 32.1
-     - 27.2
-     - 33.8
-     - 25.8
+     - 78.8
+     - 85.6
+     - 70.6
+     - 88.2
+     - 69.8
      - -
    * - Ids25/Ids5
      - -
@@ -235,7 +270,7 @@ The table gives the figures at the five corners as `make size` printed them on t
      - 116
      - 135
      - 95
-     - 90
+     - 96
      - 117
      - -
    * - Largest charge, cascodes saturated (fC)
@@ -247,21 +282,25 @@ The table gives the figures at the five corners as `make size` printed them on t
      - 550
      - -249
 
-The area estimate is 29866 um2 against the stretch row's 100000 um2. The least budget at which the sizing still holds its ENC target at ss, 85 C is 2.23 mA, where the worst ENC there is 1331 e.
+The area estimate is 41112 um2 against the stretch row's 100000 um2, of which the six filter capacitors take about 9500 um2. The least budget at which the sizing still holds its ENC target is 2.23 mA, where the worst ENC at ss, 85 C is 1341 e; tests/test_csa.py sizes the csa 1% below and 1% above it.
 
 Predicted failures
 ------------------
 
-The common-mode error is predicted to fail its row at sf and fs, by several times its limit. The tail mirror M25 to M5 sets the current that the CMFB pairs must balance. M25 is a diode, so its drain sits at VSG5, while M5's drain sits at VDD - VOCM - VSG1. The two move apart in opposite senses when the PMOS threshold moves, by 0.18 V at sf and 0.21 V at fs, and channel-length modulation then moves the mirror ratio from 0.5 to 0.55 and 0.44. The CMFB pairs turn that current into an output shift through their degenerated transconductance, which the common-mode margin holds low. At DC the input common mode follows the output through Rf and the tail node follows the input, so M5's own output conductance takes part in the balance and the common-mode loop gain at low frequency is only about 2. A longer mirror at L = 1 um brings the ratio within 0.475 to 0.52 but needs three times the degeneration for the same margin, and predicts -145 mV and +113 mV. Both loops and every other binding row hold at all five corners. The row stays in signoff/pending. A fix changes the architecture, for example a tail that keeps its ratio with VDS or a CMFB whose diode's drain follows the tail node, and needs its own design review.
+The common-mode error is predicted to fail its row at sf and fs, by several times its limit. The tail mirror M25 to M5 sets the current that the CMFB pairs must balance. M25 is a diode, so its drain sits at VSG5, while M5's drain sits at VDD - VOCM - VSG1. The two move apart in opposite senses when the PMOS threshold moves, by 0.15 V at sf and 0.18 V at fs, and channel-length modulation then moves the mirror ratio from 0.5 to 0.55 and 0.44. The CMFB pairs turn that current into an output shift through their degenerated transconductance, which the common-mode margin holds low. At DC the input common mode follows the output through Rf and the tail node follows the input, so the common-mode loop gain at low frequency is only about 2. The plan's rule that the two drains match within 0.1 V fails at the same corners. Both loops and every other binding row hold at all five corners. The rows stay in signoff/pending, and Design review, section Review of the sizing, finding S1, gives the study of the tail mirror's length and the common-mode margin that did not bring the error within its row.
+
+The common-mode error over 30 mismatch samples, which the second review proposes as a row, is predicted at 78.8 mV of 3 sigma at tt. The bias chain MB2 to MB5 and RB5 takes most of it, since its single units scale all sinks or all loads together and the CMFB turns the tail current that follows into an output shift through the same low transconductance.
 
 The largest charge within the cascodes' saturation, a stretch row, falls below 700 fC at ss_hot, sf and fs and at most crossings, because the fold node carries 120 mV of room above the sinks' Vdsat so that the sinks keep their margin at the low resistor corner. At ss, -20 C and 1.71 V the common-mode error pulls the outputs down so far that the follower sink MSN leaves saturation. The APD-like peaking time needs a transient and is not predicted.
 
 Errors
 ------
 
-A missing key, a value without its unit or with another unit, an unknown key and a garbled file stop `gonsa size` with a message that names the key or the file. So do a limits file that lacks a row or a corner, a budget above the supply_current row, a VOCM range that does not rise, and a device or length without a table. A missing or stale table, passive value or Pelgrom coefficient stops it with the command that rebuilds it. An infeasible specification stops with the constraint that cannot be met and the best figure reached.
+A missing key, a value without its unit or with another unit, a value at or below zero, an unknown key and a garbled file stop `gonsa size` with a message that names the key or the file. So do a limits file that lacks a row, a corner with a missing or garbled key, two corners of one name, a low supply above the nominal one, a balance capacitor unlike the detector, a budget above the supply_current row, a VOCM range that does not rise, and a device or length without a table. A missing or stale table, passive value or Pelgrom coefficient stops it with the command that rebuilds it. An infeasible specification stops with the constraint that cannot be met and the best figure reached.
+
+`gonsa size` writes its figures and then stops with an error when a failure that it predicts is not listed in signoff/pending: a binding row at a corner of the specification under csa:spec:ROW, one of its own checks under gonsa:size:CHECK, and a failure at a crossing under gonsa:crossings. Stretch rows gate nothing. The run also stops without a pending list to hold the failures to.
 
 Tests
 -----
 
-tests/test_csa.py sizes the csa once with fixed Pelgrom coefficients and holds each kind of figure at tt against a hand calculation from the devices' own table values: the pair's gm against gm/ID times its current, the open-loop gain against the folded cascode's output resistance and the followers' gains, the fold-node pole against the network's own fold-node impedance, the phase margin against the one-pole loop with the fold pole, the ENC against the plan's formula for white noise, the gate resistance and its ENC term against their formulas, and the offset against the root sum of squares. They also hold a VOCM range just past M5's bound and just inside it, an ENC margin out of reach, and a budget 1% below and 1% above the least budget at which the sizing meets its ENC target. tests/test_network.py holds the network's phase margin against a two-pole calculation, the least margin over two crossings in both orders, and the ENC of white voltage, white current and flicker noise against their closed forms. tests/test_spec.py holds the specification file's errors.
+tests/test_csa.py sizes the csa once with fixed Pelgrom coefficients and holds each kind of figure at tt against a hand calculation from the devices' own table values: the pair's gm against gm/ID times its current, the open-loop gain against the folded cascode's output resistance and the followers' gains, the fold-node pole of the network's own impedance and of its eigenvalues against the fold node's conductance over its capacitance, the CMFB-node pole against M25's gm over the gates it drives, the phase margin against the one-pole loop with the fold pole, the ENC against the plan's formula for white noise, the gate resistance and its ENC term against their formulas, and the offset against the root sum of squares. An ngspice .noise of both followers with the reference diodes, the filters and every gate on the two bias lines holds their share of the ENC within 10%. The tests also hold a VOCM range just past M5's bound and just inside it, an ENC margin out of reach, a budget 1% below and 1% above the least budget at which the sizing holds its ENC target, the drain match at every case, the end of the split search, and gonsa size with and without cm_error in its pending list. tests/test_network.py holds the network's phase margin against a two-pole calculation, the least margin over two crossings in both orders, and the ENC of white voltage, white current and flicker noise against their closed forms. tests/test_spec.py holds the specification file's errors, and tests/test_sizing_review.py the reviewer's cases, four of which tests/misses.md lists.

@@ -1255,11 +1255,9 @@ def choose_pair(spec, passives, tables, vocm, cascode, follower, lengths, jobs, 
     return best, results
 
 
-def size(spec, passives, coefficients, tables, jobs=None):
-    """Size the csa for the specification and predict its figures at every corner and crossing."""
-    design_case = replace(DESIGN_CORNER, vdd=spec.vdd)
-    bench = bench_for(design_case, passives, tables)
-    lengths = family_lengths(spec, bench)
+def plan_currents(spec, passives, tables, bench, lengths, jobs=None):
+    """VOCM, the pair's gm/ID and the split of the budget, each chosen for the least ENC at the hottest ss
+    corner, with the notes that explain them; a budget that cannot hold the ENC target stops."""
     cascode, follower = branch_minimums(spec)
     choices = [f"cascode branches {cascode * 1e6:.0f} uA and followers {follower * 1e6:.0f} uA: {SLEW_FACTOR:g} "
                f"times what slewing {spec.rows['max_charge']:g} fC in {spec.step_rise * 1e9:g} ns needs"]
@@ -1272,13 +1270,7 @@ def size(spec, passives, coefficients, tables, jobs=None):
 
     # pair gm/ID for the least ENC at ss, 85 C over the resistor and capacitor corners
     (gm_id, enc, where, _), candidates = choose_pair(spec, passives, tables, vocm, cascode, follower, lengths, jobs)
-    target = enc_target(spec)
-    if enc > target:
-        raise SizingError(f"ENC at ss, 85 C cannot be held to {target:.0f} e ({spec.enc:.0%} under the row's "
-                          f"{spec.rows['enc']:g} e) within {spec.current * 1e3:g} mA: the best is {enc:.0f} e at "
-                          f"{where}, with the pair at gm/ID {gm_id:g}")
-    choices.append(f"pair gm/ID {gm_id:g} gives the least ENC at ss, 85 C, {enc:.0f} e at {where}, against "
-                   f"{target:.0f} e")
+    choices.append(f"pair gm/ID {gm_id:g} gives the least ENC at ss, 85 C, {enc:.0f} e at {where}")
 
     # the split: more current in the cascodes or the followers than slewing needs is tried against the pair
     step = 2 * quantum(spec)
@@ -1286,9 +1278,8 @@ def size(spec, passives, coefficients, tables, jobs=None):
         splits = [(cascode + step, follower), (cascode, follower + step)]
         tasks = [(spec, passives, tables, vocm, more_cascode, more_follower, gm_id, lengths, None)
                  for more_cascode, more_follower in splits]
-        results = run_all(candidate_enc, tasks, jobs)
         best = None
-        for (more_cascode, more_follower), (_, other, _, error) in zip(splits, results):
+        for (more_cascode, more_follower), (_, other, _, error) in zip(splits, run_all(candidate_enc, tasks, jobs)):
             candidates.append((gm_id, other, None, error))
             if other is not None and other < enc and (best is None or other < best[2]):
                 best = (more_cascode, more_follower, other)
@@ -1298,6 +1289,23 @@ def size(spec, passives, coefficients, tables, jobs=None):
         choices.append(f"{cascode * 1e6:.0f} uA in each cascode and {follower * 1e6:.0f} uA in each follower "
                        f"lowers the ENC to {enc:.0f} e")
     choices.append(f"a further {step * 1e6:.0f} uA in the cascodes or the followers lowers the ENC no more")
+
+    target = enc_target(spec)
+    if enc > target:
+        raise SizingError(f"ENC at ss, 85 C cannot be held to {target:.0f} e ({spec.enc:.0%} under the row's "
+                          f"{spec.rows['enc']:g} e) within {spec.current * 1e3:g} mA: the best is {enc:.0f} e at "
+                          f"{where}, with the pair at gm/ID {gm_id:g}")
+    choices.append(f"the ENC target at ss, 85 C is {target:.0f} e")
+    return vocm, gm_id, cascode, follower, enc, candidates, choices
+
+
+def size(spec, passives, coefficients, tables, jobs=None):
+    """Size the csa for the specification and predict its figures at every corner and crossing."""
+    design_case = replace(DESIGN_CORNER, vdd=spec.vdd)
+    bench = bench_for(design_case, passives, tables)
+    lengths = family_lengths(spec, bench)
+    vocm, gm_id, cascode, follower, _, candidates, choices = plan_currents(spec, passives, tables, bench, lengths,
+                                                                           jobs)
     design = build(spec, passives, bench, vocm, cascode, follower, gm_id, lengths)
 
     # CMFB degeneration for the common-mode margin at every corner of the specification
@@ -1467,27 +1475,33 @@ class Mismatch:
         return math.exp(float(np.interp(place, lengths, sigmas))) * 1e-2
 
 
-def needed_budget(spec, passives, tables, jobs=None):
-    """The least current budget, on the pair's current step, at which the ENC at ss, 85 C meets its target,
-    with VOCM and the pair's gm/ID chosen at each step as the sizing chooses them."""
+def needed_budget(spec, passives, tables, jobs=None, resolution=5e-6):
+    """The least current budget at which the sizing still holds its ENC target, with every choice made as
+    the sizing makes it, found by halving between a budget that fails and the specification's; returns the
+    supply current that the design draws there and its ENC."""
     bench = bench_for(replace(DESIGN_CORNER, vdd=spec.vdd), passives, tables)
     lengths = family_lengths(spec, bench)
-    cascode, follower = branch_minimums(spec)
-    bias = bias_current(spec)
-    step = quantum(spec) / spec.ratio
-    pair = budget_split(spec, cascode, follower, bias)
-    target = enc_target(spec)
-    middle = PAIR_GM_IDS[len(PAIR_GM_IDS) // 2]
-    found = None
-    while pair > 0:
-        first = build(spec, passives, bench, (spec.vocm_min + spec.vocm_max) / 2, cascode, follower, middle,
-                      lengths, pair)
-        vocm, _ = choose_vocm(spec, passives, tables, first)
-        (gm_id, enc, where, _), _ = choose_pair(spec, passives, tables, vocm, cascode, follower, lengths, jobs, pair)
-        if enc > target:
-            break
-        found = (2 * pair * (1 + 2 * spec.ratio) + 2 * cascode + 2 * follower + bias, enc, gm_id)
-        pair -= step
+
+    def attempt(budget):
+        trial = replace(spec, values=dict(spec.values, current=budget))
+        try:
+            _, _, cascode, follower, enc, _, _ = plan_currents(trial, passives, tables, bench, lengths, jobs)
+        except SizingError:
+            return None
+        pair = budget_split(trial, cascode, follower, bias_current(trial))
+        return 2 * pair * (1 + 2 * spec.ratio) + 2 * cascode + 2 * follower + bias_current(trial), enc
+
+    found = attempt(spec.current)
     if found is None:
-        raise SizingError(f"ENC at ss, 85 C misses {target:.0f} e even at the budget of {spec.current * 1e3:g} mA")
+        raise SizingError(f"the sizing cannot hold its ENC target at the budget of {spec.current * 1e3:g} mA")
+    low, high = 0.5 * spec.current, spec.current
+    if attempt(low) is not None:
+        raise SizingError(f"the sizing holds its ENC target even at {low * 1e3:g} mA")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        result = attempt(middle)
+        if result is None:
+            low = middle
+        else:
+            high, found = middle, result
     return found

@@ -8,7 +8,6 @@ import re
 import shutil
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,7 +15,7 @@ import numpy as np
 
 from gonsa import kit
 from gonsa.rawfile import RawFileError, read_raw
-from gonsa.tables import TableBuildError, run_ngspice
+from gonsa.tables import TableBuildError, finished_runs, run_ngspice
 
 FORMAT = 1
 PASSIVES = Path("build/passives")
@@ -518,21 +517,12 @@ def build_passives(root=PASSIVES, kit_name=kit.KIT, pdk_root=None, jobs=None, re
     library = str(kit.library(kit_name, pdk_root))
     points = [(section, temp) for section in CORNERS.values() for temp in TEMPS]
     report(f"passives: {len(points)} runs to measure in {root}")
-    jobs = jobs or len(os.sched_getaffinity(0))
     runs = {}
-    with ProcessPoolExecutor(max_workers=min(jobs, len(points))) as pool:
-        futures = {pool.submit(measure, section, temp, str(root), library): (section, temp) for section, temp in points}
-        pending = set(futures)
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                section, temp = futures[future]
-                error = future.exception()
-                if error is not None:
-                    pool.shutdown(wait=True, cancel_futures=True)
-                    raise PassivesError(f"{section} at {temp:g} C: {error}")
-                runs[section, temp], seconds = future.result()
-                report(f"[{len(runs)}/{len(points)}] {section} {temp:g} C: {seconds:.1f} s")
+    tasks = [((section, temp), f"{section} at {temp:g} C", (section, temp, str(root), library))
+             for section, temp in points]
+    for (section, temp), (result, seconds) in finished_runs(measure, tasks, jobs, PassivesError):
+        runs[section, temp] = result
+        report(f"[{len(runs)}/{len(points)}] {section} {temp:g} C: {seconds:.1f} s")
 
     resistors, capacitor = fit_all(runs, kit_limits(kit_name, pdk_root))
     data = {"key": key, "format": FORMAT, "kit": kit_name, "temps": list(TEMPS), "corners": CORNERS,

@@ -6,7 +6,6 @@ import os
 import shutil
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 
 from gonsa import kit
 from gonsa.rawfile import RawFileError, read_raw
-from gonsa.tables import TABLES, TableBuildError, instance_parameters, run_ngspice, unit_geometry
+from gonsa.tables import TABLES, finished_runs, instance_parameters, run_ngspice, unit_geometry
 
 FORMAT = 1
 PELGROM = Path("build/pelgrom")
@@ -356,30 +355,18 @@ def build(root=PELGROM, plan=PLAN, kit_name=kit.KIT, pdk_root=None, jobs=None, t
     wanted = tasks(plan, tables)
     root.mkdir(parents=True, exist_ok=True)
     report(f"pelgrom: {len(wanted)} runs to make in {root}")
-    jobs = jobs or len(os.sched_getaffinity(0))
     devices = {}
     resistors = {}
     finished = 0
-    with ProcessPoolExecutor(max_workers=min(jobs, len(wanted))) as pool:
-        futures = {pool.submit(measure_one, task, plan, str(root), library): task for task in wanted}
-        pending = set(futures)
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                task = futures[future]
-                error = future.exception()
-                if error is not None:
-                    pool.shutdown(wait=True, cancel_futures=True)
-                    if isinstance(error, (PelgromError, TableBuildError)):
-                        raise PelgromError(f"{label(task)}: {error}") from None
-                    raise error
-                record, seconds = future.result()
-                if task["kind"] == "fet":
-                    devices.setdefault(task["device"], {})[length_key(task["length"])] = record
-                else:
-                    resistors[task["run"]] = record
-                finished += 1
-                report(f"[{finished}/{len(wanted)}] {label(task)}: {seconds:.1f} s")
+    runs = [(index, label(task), (task, plan, str(root), library)) for index, task in enumerate(wanted)]
+    for index, (record, seconds) in finished_runs(measure_one, runs, jobs, PelgromError):
+        task = wanted[index]
+        if task["kind"] == "fet":
+            devices.setdefault(task["device"], {})[length_key(task["length"])] = record
+        else:
+            resistors[task["run"]] = record
+        finished += 1
+        report(f"[{finished}/{len(wanted)}] {label(task)}: {seconds:.1f} s")
 
     data = {
         "format": FORMAT,

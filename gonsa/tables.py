@@ -415,24 +415,32 @@ def build_tables(root=TABLES, devices=None, corners=None, grid=GRID, kit_name=ki
         return kept
 
     library = kit.library(kit_name, pdk_root)
-    jobs = jobs or len(os.sched_getaffinity(0))
     built = []
-    with ProcessPoolExecutor(max_workers=min(jobs, len(wanted))) as pool:
-        futures = {pool.submit(build_one, device, corner, grid, str(root), library, key): (device, corner)
-                   for device, corner, key in wanted}
+    runs = [((device, corner), f"{device} at {corner}", (device, corner, grid, str(root), library, key))
+            for device, corner, key in wanted]
+    for (device, corner), (path, seconds) in finished_runs(build_one, runs, jobs, TableBuildError):
+        built.append(path)
+        report(f"[{len(built)}/{len(wanted)}] {device} {corner}: {seconds:.1f} s")
+    return kept + built
+
+
+def finished_runs(function, runs, jobs, failure):
+    """Each run's key and result as the run ends, the runs spread over a pool of at most jobs processes
+    (default: the cores this process may use). The first run that fails stops the others and raises failure,
+    named by the run's description. runs holds (key, description, arguments) for each run."""
+    jobs = jobs or len(os.sched_getaffinity(0))
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
+        futures = {pool.submit(function, *arguments): (key, description) for key, description, arguments in runs}
         pending = set(futures)
         while pending:
             done, pending = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
-                device, corner = futures[future]
+                key, description = futures[future]
                 error = future.exception()
                 if error is not None:
                     pool.shutdown(wait=True, cancel_futures=True)
-                    raise TableBuildError(f"{device} at {corner}: {error}")
-                path, seconds = future.result()
-                built.append(path)
-                report(f"[{len(built)}/{len(wanted)}] {device} {corner}: {seconds:.1f} s")
-    return kept + built
+                    raise failure(f"{description}: {error}") from None
+                yield key, future.result()
 
 
 def main(argv=None):

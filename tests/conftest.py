@@ -1,6 +1,9 @@
 import os
+from pathlib import Path
 
 import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def put_on_path(monkeypatch, directory):
@@ -18,3 +21,26 @@ def fake_path(tmp_path, monkeypatch):
         path.chmod(0o755)
         put_on_path(monkeypatch, directory)
     return install
+
+
+# the sizing of the project's specification, made once for every test file that holds its figures
+@pytest.fixture(scope="session")
+def spec():
+    from gonsa.spec import read_spec
+
+    return read_spec(ROOT / "specs" / "csa.toml")
+
+
+@pytest.fixture(scope="session")
+def passives():
+    from gonsa.passives import values
+
+    return values(ROOT / "build" / "passives")
+
+
+@pytest.fixture(scope="session")
+def sizing(spec, passives):
+    from cases.mismatch import FixedMismatch
+    from gonsa import csa
+
+    return csa.size(spec, passives, FixedMismatch(), ROOT / "build" / "tables")

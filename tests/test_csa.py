@@ -11,28 +11,10 @@ from gonsa.lookup import BOLTZMANN
 from gonsa.network import ELECTRON, enc_electrons, frequency_grid
 from gonsa.rawfile import read_raw
 from gonsa.tables import instance_parameters, run_ngspice, unit_geometry
-from gonsa.passives import values
-from gonsa.spec import read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "csa.toml"
 TABLES = ROOT / "build" / "tables"
-PASSIVES = ROOT / "build" / "passives"
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return read_spec(SPEC)
-
-
-@pytest.fixture(scope="module")
-def passives():
-    return values(PASSIVES)
-
-
-@pytest.fixture(scope="module")
-def sizing(spec, passives):
-    return csa.size(spec, passives, FixedMismatch(), TABLES)
 
 
 @pytest.fixture(scope="module")
@@ -255,7 +237,7 @@ def test_an_enc_margin_out_of_reach_stops_with_the_best_figure(spec, passives):
 
 
 def test_a_budget_one_percent_below_the_need_fails(spec, passives):
-    need, enc, _ = csa.needed_budget(spec, passives, TABLES)
+    need, enc = csa.needed_budget(spec, passives, TABLES)
     assert enc <= csa.enc_target(spec)
     below = replace(spec, values=dict(spec.values, current=0.99 * need))
     with pytest.raises(csa.SizingError, match="ENC at ss, 85 C cannot be held"):

@@ -9,7 +9,6 @@ import pytest
 from cases.mismatch import THRESHOLD_MV_UM, FixedMismatch
 from gonsa import csa, kit, size
 from gonsa.network import enc_electrons, frequency_grid
-from gonsa.passives import values
 from gonsa.rawfile import read_raw
 from gonsa.spec import SpecError, read_spec
 from gonsa.tables import instance_parameters, run_ngspice, unit_geometry
@@ -18,22 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "csa.toml"
 LIMITS = ROOT / "signoff" / "csa.limits.toml"
 TABLES = ROOT / "build" / "tables"
-PASSIVES = ROOT / "build" / "passives"
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return read_spec(SPEC)
-
-
-@pytest.fixture(scope="module")
-def passives():
-    return values(PASSIVES)
-
-
-@pytest.fixture(scope="module")
-def sizing(spec, passives):
-    return csa.size(spec, passives, FixedMismatch(), TABLES)
 
 
 def at_case(sizing, passives, case):
