@@ -346,7 +346,7 @@ def test_run_without_raw_file_stops(tmp_path, fake_path, tables):
 
 
 @pytest.mark.parametrize("mode, message", [
-    ("equal", r"the sigma of (the threshold of \S+ at W = 2 um, L = [\d.]+ um|\S+res_high_po_5p73 at L = 4 um) is 0;"),
+    ("equal", r"the sigma of (the threshold of \S+ at W = 2 um, L = [\d.]+ um|\S+res_high_po_(5p73|0p35) at L = 4 um) is 0;"),
     ("nan", r"pelgrom\.raw holds currents at zero or values that are not finite; see "),
     ("short", r"pelgrom\.raw holds values of (399 of 400|1599 of 1600) instances; see "),
 ])
