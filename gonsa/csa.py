@@ -1068,6 +1068,7 @@ def predict(design, bench, spec, coefficients, frequencies):
         "nodes": dict(sorted(op["nodes"].items())),
         "currents_ua": {name: value * 1e6 for name, value in sorted(op["currents"].items())},
         "gm_ms": {name: t[name].units * p[name]["gm"] * 1e3 for name in t},
+        "gm_id": {name: p[name]["gm"] / p[name]["id"] for name in t},
         "margin_mv": {name: (p[name]["vds"] - p[name]["vdsat"]) * 1e3 for name in SATURATED},
         "resistors_ohm": dict(op["resistors"]),
     }

@@ -64,7 +64,8 @@ def as_json(sizing):
         "vocm": design.vocm,
         "currents": design.currents,
         "targets": design.targets,
-        "transistors": [dict(asdict(device), width=device.width) for device in design.transistors.values()],
+        "transistors": [dict(asdict(device), width=device.width, **at_typical(sizing, device.name))
+                        for device in design.transistors.values()],
         "resistors": [asdict(resistor) for resistor in design.resistors.values()],
         "capacitors": [asdict(capacitor) for capacitor in design.capacitors.values()],
         "area_um2": csa.area_estimate(design),
@@ -81,6 +82,14 @@ def as_json(sizing):
 
 # the sizing's own checks, which signoff/pending lists under gonsa:size
 OWN_CHECKS = ("headroom", "drain_match", "fault_cmfb_ratio", "enc_margin")
+
+
+def at_typical(sizing, name):
+    """A device's current and gm/ID at the first corner of the specification, its typical one."""
+    figures = sizing.figures.get(sizing.spec.corners[0].name)
+    if figures is None:
+        return {}
+    return {"current_ua": figures["currents_ua"][name], "gm_id": figures["gm_id"][name]}
 
 
 def failing(sizing):
@@ -123,10 +132,14 @@ def report_lines(sizing):
     design = sizing.design
     lines = ["# csa sizing", "", f"VOCM {design.vocm:.3f} V, supply current at the design point "
              f"{design.currents['supply'] * 1e3:.3f} mA of a budget of {sizing.spec.current * 1e3:g} mA.", "",
-             "| device | kind | L (um) | W (um) | units | finger (um) | role |", "|---|---|---|---|---|---|---|"]
+             "| device | kind | L (um) | W (um) | units | finger (um) | current (uA) | gm/ID | role |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for device in design.transistors.values():
+        typical = at_typical(sizing, device.name)
+        current = f"{typical['current_ua']:.1f}" if typical else "-"
+        gm_id = f"{typical['gm_id']:.1f}" if typical else "-"
         lines.append(f"| {device.name} | {device.device} | {device.length:g} | {device.width:g} | {device.units} | "
-                     f"{device.finger_width:g} | {device.role} |")
+                     f"{device.finger_width:g} | {current} | {gm_id} | {device.role} |")
     lines += ["", "| element | kind | value | size (um) | role |", "|---|---|---|---|---|"]
     for resistor in design.resistors.values():
         lines.append(f"| {resistor.name} | {resistor.kind} | {resistor.ohms:.0f} Ohm | L {resistor.length:g} | "

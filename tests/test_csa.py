@@ -344,3 +344,13 @@ def test_follower_noise_with_its_filtered_bias_against_ngspice(sizing, typical, 
     simulated = enc_electrons(np.real(plot["frequency"]), np.real(plot["onoise_spectrum"]) / (sum(gains) / 2) ** 2,
                               charge_gain, spec.peaking, decay)
     assert predicted == pytest.approx(simulated, rel=0.1)
+
+
+def test_every_device_has_its_current_and_gm_id_in_the_output(sizing):
+    from gonsa import size
+
+    written = size.as_json(sizing)["transistors"]
+    assert {device["name"] for device in written} == set(sizing.design.transistors)
+    pair = next(device for device in written if device["name"] == "M1")
+    assert pair["current_ua"] == pytest.approx(sizing.figures["tt"]["currents_ua"]["M1"], rel=1e-12, abs=0)
+    assert pair["gm_id"] == pytest.approx(sizing.design.targets["pair_gm_id"], rel=0.1)
