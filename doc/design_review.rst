@@ -532,24 +532,24 @@ The study of S1 sizes the csa at each length of the tail mirror and each common-
      - 65.0
    * - 0.75
      - 10
-     - 7065
-     - -147.7, +124.8
+     - 7166
+     - -148.7, +125.8
      - 0.532, 0.463
-     - 64.4
+     - 64.8
    * - 1.0
      - 10
-     - 10919
-     - -143.7, +111.6
+     - 11086
+     - -144.8, +112.6
      - 0.520, 0.475
-     - 63.8
+     - 64.2
    * - 0.5
      - 5
-     - 3429
-     - -127.6, +109.4
-     - 0.554, 0.442
-     - 60.0
+     - 3405
+     - -127.2, +108.9
+     - 0.554, 0.441
+     - 59.8
 
-At L = 0.35 um the sizing stopped, because M5 fell into deep triode at sf during the search for the balance. A longer mirror moves the ratio less, but its larger gates lower the CMFB-node pole, so the margin asks for more degeneration and the error stays. At the longer mirrors the degeneration, solved on the operating points before the resistor's own shift of the pairs' sources, leaves up to 1.2 degrees less than the margin it was solved for.
+At L = 0.35 um the sizing stopped, because M5 fell into deep triode at sf during the search for the balance. A longer mirror moves the ratio less, but its larger gates lower the CMFB-node pole, so the margin asks for more degeneration and the error stays. At the longer mirrors the degeneration, solved on the operating points of its first estimate, leaves up to 0.8 degrees less than the margin it was solved for, since the resistor shifts the pairs' sources a little.
 
 Running the studies
 -------------------

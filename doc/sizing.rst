@@ -92,7 +92,7 @@ The sizing works at tt, 27 C and the nominal supply, and takes its steps in this
 3. The current that the budget leaves after the cascodes, the followers and the bias goes to the tail, on the 20 uA step a side that keeps every mirror whole. The pair's gm/ID is the one of 13, 15, 17, 19 and 21 that gives the least ENC at the hottest ss corner, taken as the worst of its four resistor and capacitor corners. If that ENC is more than the enc margin of the specification under the row's limit, the sizing stops with the best ENC and the corner where it falls.
 4. The split of the budget is then searched. Each round tries 20 uA more in each cascode branch or in each follower, with the pair's current from what the budget leaves, and keeps the one that lowers the ENC most, for at most three rounds. At 2.6 mA the followers take 20 uA more, which the pair's current step left unspent, and the ENC falls from 1264 e to 1253 e.
 5. The finger width is the 5 um of the tables' unit, provided that its distributed gate resistance R_sh W_f / (3 L N_f) stays within 5% of the pair's channel noise, with the pair's own gamma from the tables. The rule allows 12.1 um. A narrower bound stops the sizing, since a narrower finger would not divide the unit into whole fingers of the tables.
-6. The resistor between each CMFB pair's sources is the least that keeps the common-mode phase margin at least the phase margin of the specification above the row's limit, at each of its five corners. The least resistor gives the CMFB the largest loop transconductance.
+6. The resistor between each CMFB pair's sources is the least that keeps the common-mode phase margin at least the phase margin of the specification above the row's limit, at each of its five corners. The least resistor gives the CMFB the largest loop transconductance. The search runs on the operating points of a first estimate of the resistor, whose own small shift of the pairs' sources the predictions then include.
 
 How the figures are predicted
 -----------------------------
@@ -243,7 +243,7 @@ The table gives the figures at the five corners as `make size` printed them on t
      - 0.470
    * - Common-mode error (mV)
      - within +/- 30
-     - -6.7
+     - -6.8
      - -14.5
      - 12.6
      - -139.4
@@ -275,7 +275,7 @@ The table gives the figures at the five corners as `make size` printed them on t
      - -
    * - Largest charge, cascodes saturated (fC)
      - >= 700
-     - 715
+     - 714
      - 551
      - 807
      - 451

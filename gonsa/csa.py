@@ -652,10 +652,17 @@ def operating_point(design, bench):
         currents["M22"] = sense
         return nodes["C1"] + point["vgs"]
 
-    try:
-        vo = brentq(lambda value: output(value) - value, design.vocm - 0.45, design.vocm + 0.45, xtol=1e-6)
-    except ValueError:
-        raise SizingError(f"the output common mode finds no balance within 0.45 V of VOCM at {bench.case.name}") from None
+    # the balance is searched near VOCM first, and over 0.45 V either side only if it lies beyond
+    def residual(value):
+        return output(value) - value
+    vo = None
+    for reach in (0.06, 0.45):
+        low, high = design.vocm - reach, design.vocm + reach
+        if residual(low) * residual(high) <= 0:
+            vo = brentq(residual, low, high, xtol=1e-5)
+            break
+    if vo is None:
+        raise SizingError(f"the output common mode finds no balance within 0.45 V of VOCM at {bench.case.name}")
     output(vo)
     for name in ("VON1", "VOP1", "INP", "INN", "FBP", "FBN"):
         nodes[name] = vo
@@ -1225,6 +1232,16 @@ def case_figures(arguments):
         return case.name, None, str(error)
 
 
+def read_tables(spec, tables):
+    """Read every table that the cases need here, before the pools fork, so that no worker reads one again."""
+    for corner in {table_corner(case) for case in crossing_cases(spec)}:
+        for device in kit.DEVICES:
+            try:
+                load(device, corner, root=str(tables))
+            except (TableError, kit.KitError) as error:
+                raise SizingError(str(error)) from None
+
+
 def run_all(function, tasks, jobs):
     workers = max(1, min(jobs or len(os.sched_getaffinity(0)), len(tasks)))
     if workers == 1:
@@ -1305,24 +1322,25 @@ def size(spec, passives, coefficients, tables, jobs=None):
     design_case = replace(DESIGN_CORNER, vdd=spec.vdd)
     bench = bench_for(design_case, passives, tables)
     lengths = family_lengths(spec, bench)
+    read_tables(spec, tables)
     vocm, gm_id, cascode, follower, _, candidates, choices = plan_currents(spec, passives, tables, bench, lengths,
                                                                            jobs)
     design = build(spec, passives, bench, vocm, cascode, follower, gm_id, lengths)
 
     # CMFB degeneration for the common-mode margin at every corner of the specification
     frequencies = frequency_grid()
-    # the resistor moves the pairs' sources a little, so the operating points are found again once
+    # the operating points are those of the first estimate of the resistor, whose own small shift of the
+    # pairs' sources the predictions then include
     benches = [bench_for(case, passives, tables) for case in spec.corners]
     wanted = spec.rows["cm_phase_margin"] + spec.phase
-    for _ in range(2):
-        ops = run_all(corner_op, [(design, case, passives, tables) for case in spec.corners], jobs)
-        ohms = solve_degeneration(design, ops, benches, wanted, frequencies)
-        length = passives.length_for(RESISTOR_KINDS["cmfb"], ohms)
-        rule = (f"{ohms:.0f} Ohm between each pair's sources is the least that keeps {wanted:g} deg of "
-                f"common-mode margin at every corner")
-        for name, plus, minus in (("RC1", "C1", "C2"), ("RC2", "C3", "C4")):
-            design.resistors[name] = Resistor(name, RESISTOR_KINDS["cmfb"], ohms, length, plus, minus,
-                                              "CMFB degeneration", rule)
+    ops = run_all(corner_op, [(design, case, passives, tables) for case in spec.corners], jobs)
+    ohms = solve_degeneration(design, ops, benches, wanted, frequencies)
+    length = passives.length_for(RESISTOR_KINDS["cmfb"], ohms)
+    rule = (f"{ohms:.0f} Ohm between each pair's sources is the least that keeps {wanted:g} deg of common-mode "
+            f"margin at every corner, on the operating points of the first estimate")
+    for name, plus, minus in (("RC1", "C1", "C2"), ("RC2", "C3", "C4")):
+        design.resistors[name] = Resistor(name, RESISTOR_KINDS["cmfb"], ohms, length, plus, minus,
+                                          "CMFB degeneration", rule)
     choices.append(rule)
 
     # slewing against the sized output capacitance
