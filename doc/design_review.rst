@@ -41,7 +41,7 @@ The first review worked from the plan, from calculations and from ngspice runs o
      - The planted fault with Ids25/Ids5 cut to 0.1 could keep 57 degrees of common-mode margin and pass the row meant to catch it.
      - major
      - The fault makes M25 and both CMFB tails five times smaller and leaves M5 and the degeneration resistors alone. gonsa predicts pm_cm for the clean design and the copy, and a copy that still passes is listed as a miss.
-     - In part. The sizing predicts pm_cm of the copy at every corner, between -0.4 and 12.5 degrees at the five corners, and tests/test_csa.py holds that it fails the row at each. Signoff stage: the fault run on the loop bench.
+     - In part. The sizing predicts pm_cm of the copy at every corner, between 0.5 and 13.3 degrees at the five corners, and tests/test_csa.py holds that it fails the row at each. Signoff stage: the fault run on the loop bench.
    * - R6
      - At 700 fC, VOP1 must rise 0.35 V in 5 ns. Cf and the load then need 87 uA while M9 gives 80 uA, so M7 turns off during the edge.
      - minor (stretch row)
@@ -429,7 +429,7 @@ A reviewer with no part in the tables got the requirements of the tables stage a
 Review of the sizing
 --------------------
 
-The sizing's first version predicted a failure of its own, S1, which the study studies/cm_error/run.py followed. A reviewer with no part in the sizing then got the plan, its first review and the requirements of the sizing stage, ran gonsa size, read its code and tests, and compared its predictions with ngspice runs of single devices and small parts of the circuit at tt. The table gives the findings and what became of them.
+The sizing's first version predicted a failure of its own, S1, which the study studies/cm_error/run.py followed, and a second reading of the code found S2. A reviewer with no part in the sizing then got the plan, its first review and the requirements of the sizing stage, ran gonsa size, read its code and tests, and compared its predictions with ngspice runs of single devices and small parts of the circuit at tt. The table gives the findings and what became of them.
 
 The reviewer found these predictions in agreement with ngspice at tt: the degenerated sink's output noise from 10 kHz to 10 MHz within 3%, its current within 0.01%, the fold-node pole at 275 MHz against 286 MHz, the M25 to M5 ratio at tt, sf, fs and ss, -20 C, 1.71 V to four digits, and the followers' own noise within 1 e. The noise shares of both halves, the shaper's closed forms, the decay through Rf, the offset terms, the supply sum and the common-mode half-circuit were found sound by calculation.
 
@@ -443,14 +443,19 @@ The reviewer found these predictions in agreement with ngspice at tt: the degene
      - Fix
      - Covered by
    * - S1
-     - The common-mode error is predicted at -139 mV at sf and +122 mV at fs against 30 mV. M25's drain sits at VSG5 and M5's at VDD - VOCM - VSG1, which move apart in opposite senses with the PMOS threshold, so the mirror ratio reads 0.55 and 0.44. The CMFB's degenerated transconductance, which the common-mode margin holds near 0.2 mS, turns that into the output shift.
+     - The common-mode error is predicted at -137 mV at sf and +118 mV at fs against 30 mV. M25's drain sits at VSG5 and M5's at VDD - VOCM - VSG1, which move apart in opposite senses with the PMOS threshold, so the mirror ratio reads 0.55 and 0.44. The CMFB's degenerated transconductance, which the common-mode margin holds near 0.2 mS, turns that into the output shift.
      - blocker for the cm_error row
      - Not fixed. Neither a longer tail mirror nor less common-mode margin brings the error within its row, as the table below gives. A fix changes the architecture, for example a tail that keeps its ratio with VDS or a CMFB whose diode's drain follows the tail node, within the 0.2 V that M5 keeps at ss, -20 C, 1.71 V.
      - signoff/pending lists csa:spec:cm_error and gonsa:size:drain_match with the figures.
+   * - S2
+     - A second reading of the sizing found the cascodes' current taken from an estimate of 0.25 pF on each output besides Cf, where the sized design carries 0.59 pF. Its 140 uA was 1.26 times what slewing takes, against the 1.4 times of its own rule, and the comment that the design was checked against its own figure held only for a note.
+     - minor
+     - The cascodes' current comes from the capacitance of a first design, 160 uA, and the sizing judges it against the sized design's own figure as the check slewing, which gonsa size holds to signoff/pending like its other checks.
+     - the slewing row of sizing.json, 160 uA against 156 uA
    * - Z1
      - MSN hangs on VBN and MLP on VBP, each on one output, so the reference diodes' and MB2's noise is differential at the outputs. The sizing left it out: ngspice gave 401 e for the followers with their lines against 262 e predicted at tt.
      - major
-     - Each of the two gates takes its line through 2 MOhm with 4.8 pF to its rail, and the ENC holds the lines' noise with that filter, 16 e at tt.
+     - Each of the two gates takes its line through 2 MOhm with 4.8 pF to its rail, and the ENC holds the lines' noise with that filter, 17 e at tt.
      - tests/test_csa.py holds the followers with their filtered lines within 10% of an ngspice .noise. The reviewer's case, written for the unfiltered lines, is listed in tests/misses.md.
    * - Z2
      - Binding rows predicted to fail at corners of the specification left gonsa size at exit 0, and the plan's 0.1 V match of the drains of M25 and M5 was computed but not judged.
@@ -465,7 +470,7 @@ The reviewer found these predictions in agreement with ngspice at tt: the degene
    * - Z4
      - The common-mode error over mismatch left out MB2 to MB5, which scale all sinks or all loads, and RB5 had no measured coefficient.
      - major
-     - The bias chain is a term of its own, and gonsa pelgrom measures res_high_po_0p35 as well. The figure rose from 29.8 mV to 78.8 mV of 3 sigma at tt.
+     - The bias chain is a term of its own, and gonsa pelgrom measures res_high_po_0p35 as well. The figure more than doubled, to 76.5 mV of 3 sigma at tt in the sizing that The csa sizing gives.
      - signoff/pending keeps gonsa:csa:cm_mismatch with the figure. The reviewer's case, which now counts the chain twice, is listed in tests/misses.md.
    * - Z5
      - A balance capacitor unlike the detector gave a wrong ENC without a message.
@@ -500,7 +505,7 @@ The reviewer found these predictions in agreement with ngspice at tt: the degene
    * - Z11
      - The split of the budget between the pair, the cascodes and the followers was not searched.
      - minor
-     - Rounds of 20 uA more in the cascodes or the followers are tried while the ENC falls. At 2.6 mA the followers take 20 uA that the pair's current step left unspent.
+     - Rounds of 20 uA more in the cascodes or the followers are tried while the ENC falls. At 2.6 mA, with the cascodes sized as S2 gives, no step lowers it.
      - tests/test_csa.py holds that the search ends at the least ENC it tried.
    * - Z12
      - The ENC corner and the crossings were found by corner name, and a limits file in the working folder won over the project's.
@@ -526,27 +531,27 @@ The study of S1 sizes the csa at each length of the tail mirror and each common-
      - Least pm_cm (deg)
    * - 0.5
      - 10
-     - 4110
-     - -139.4, +121.8
-     - 0.550, 0.444
+     - 3915
+     - -136.6, +117.9
+     - 0.551, 0.444
      - 65.0
    * - 0.75
      - 10
-     - 7166
-     - -148.7, +125.8
-     - 0.532, 0.463
-     - 64.8
+     - 6931
+     - -147.1, +122.7
+     - 0.532, 0.462
+     - 64.9
    * - 1.0
      - 10
-     - 11086
-     - -144.8, +112.6
+     - 10798
+     - -144.0, +109.8
      - 0.520, 0.475
      - 64.2
    * - 0.5
      - 5
-     - 3405
-     - -127.2, +108.9
-     - 0.554, 0.441
+     - 3230
+     - -124.3, +105.1
+     - 0.555, 0.441
      - 59.8
 
 At L = 0.35 um the sizing stopped, because M5 fell into deep triode at sf during the search for the balance. A longer mirror moves the ratio less, but its larger gates lower the CMFB-node pole, so the margin asks for more degeneration and the error stays. At the longer mirrors the degeneration, solved on the operating points of its first estimate, leaves up to 0.8 degrees less than the margin it was solved for, since the resistor shifts the pairs' sources a little.

@@ -29,28 +29,28 @@ The sizing follows the plan's circuit. Every transistor is a whole number of uni
    * - M3, M4 (sinks)
      - nfet_01v8
      - 2
-     - 32
+     - 33
      - gm/ID near 11 at 20 uA a unit, above 313 Ohm of res_high_po_5p73 that drops 0.2 V
    * - M6, M7 (NMOS cascodes)
      - nfet_01v8
      - 1
-     - 14
+     - 16
      - one unit for each 10 uA
    * - M8, M9 (PMOS loads)
      - pfet_01v8
      - 2
-     - 14
+     - 16
      - gm/ID near 8 at 10 uA a unit, since their noise adds to the input's
    * - M10, M11 (PMOS cascodes)
      - pfet_01v8
      - 0.35
-     - 14
+     - 16
      - gm/ID near 14, so that their gate bias leaves room under it
    * - M21 to M24 (CMFB pairs)
      - nfet_01v8_lvt
      - 0.5
      - 9
-     - gm/ID 16 at 0.25 mA, with 4110 Ohm between the sources of each pair
+     - gm/ID 16 at 0.25 mA, with 3915 Ohm between the sources of each pair
    * - M26A, M26B, M27A, M27B (CMFB tails)
      - nfet_01v8
      - 2
@@ -59,13 +59,13 @@ The sizing follows the plan's circuit. Every transistor is a whole number of uni
    * - MFN, MSN (NMOS follower and its sink)
      - nfet_01v8_lvt, nfet_01v8
      - 0.5, 2
-     - 4, 12
-     - 0.12 mA, the sink's gate on the filtered NMOS bias line
+     - 3, 10
+     - 0.1 mA, the sink's gate on the filtered NMOS bias line
    * - MFP, MLP (PMOS follower and its load)
      - pfet_01v8_lvt, pfet_01v8
      - 0.35, 2
-     - 19, 12
-     - 0.12 mA, the follower's n-well on its source, the load's gate on the filtered PMOS bias line
+     - 16, 10
+     - 0.1 mA, the follower's n-well on its source, the load's gate on the filtered PMOS bias line
    * - MB1 to MB9 (bias)
      - both
      - as their families
@@ -74,23 +74,23 @@ The sizing follows the plan's circuit. Every transistor is a whole number of uni
 
 The 20 uA reference enters the diode MB1, which sets the NMOS bias line. MB2 feeds the PMOS diode MB3, which sets the loads' gate line. Three wide-swing branches make the other bias voltages, each from a unit replica of the device it biases.
 
-* MB4 feeds MB5, one unit of the sinks above 32 times their resistor, so that the sinks carry 32 times its current.
+* MB4 feeds MB5, one unit of the sinks above 33 times their resistor, so that the sinks carry 33 times its current.
 * MB6 feeds MB7, one unit of the NMOS cascodes above a resistor that drops the fold-node voltage. The fold node then sits at the sinks' drop, their Vdsat and 120 mV more.
 * MB8 draws MB9, one unit of the PMOS cascodes under a resistor from VDD that drops the loads' Vdsat and 150 mV more.
 
 All three bias resistors are res_high_po_0p35, the same kind as the sinks' res_high_po_5p73, so that the fold-node voltage follows the sinks' drop over the resistor corners.
 
-MSN hangs on the NMOS line and MLP on the PMOS line, each on one output only, so the noise of MB1, MB2 and MB3 reaches the outputs as a difference (Design review, section Review of the sizing, finding Z1). Each of the two gates therefore takes its line through 2 MOhm of res_xhigh_po_0p35, 271 um long, with three squares of 1.6 pF of cap_mim_m3_1 to its rail, which leaves 16 e of ENC at tt from the lines. The feedback networks are 1 pF of cap_mim_m3_1, 22.21 um square, and 300 kOhm of res_xhigh_po_0p35, 40.7 um long.
+MSN hangs on the NMOS line and MLP on the PMOS line, each on one output only, so the noise of MB1, MB2 and MB3 reaches the outputs as a difference (Design review, section Review of the sizing, finding Z1). Each of the two gates therefore takes its line through 2 MOhm of res_xhigh_po_0p35, 271 um long, with three squares of 1.6 pF of cap_mim_m3_1 to its rail, which leaves 17 e of ENC at tt from the lines. The feedback networks are 1 pF of cap_mim_m3_1, 22.21 um square, and 300 kOhm of res_xhigh_po_0p35, 40.7 um long.
 
 How the sizing chooses
 ----------------------
 
 The sizing works at tt, 27 C and the nominal supply, and takes its steps in this order. `gonsa size --explain` prints each choice with its numbers.
 
-1. The cascode branches and the followers start at 1.4 times the current that slewing the largest charge of the max_charge row in the rise time of the published step needs. The sized outputs carry 0.591 pF besides Cf, so the cascodes need 111 uA of their 140 uA.
+1. The cascode branches and the followers start at 1.4 times the current that slewing the largest charge of the max_charge row in the rise time of the published step needs. The cascodes' share is taken with the capacitance that a first design, in the middle of the VOCM range and of the pair's gm/ID, puts on each output besides Cf, 0.565 pF, which gives 160 uA. The sized design carries 0.587 pF, for which 1.4 times the slewing current is 156 uA, and the sizing judges the cascodes' current against that figure.
 2. VOCM lies midway between two bounds, on a 5 mV step and inside the specification's range. The upper bound leaves M5 the larger of its Vdsat with the headroom margin and the 0.2 V of the plan at ss, -20 C and 1.71 V. The lower bound keeps the NMOS cascodes saturated at the lowest output, 0.35 V below VOCM at 700 fC. A range above the upper bound stops the sizing with M5's shortfall and the best VOCM.
 3. The current that the budget leaves after the cascodes, the followers and the bias goes to the tail, on the 20 uA step a side that keeps every mirror whole. The pair's gm/ID is the one of 13, 15, 17, 19 and 21 that gives the least ENC at the hottest ss corner, taken as the worst of its four resistor and capacitor corners. If that ENC is more than the enc margin of the specification under the row's limit, the sizing stops with the best ENC and the corner where it falls.
-4. The split of the budget is then searched. Each round tries 20 uA more in each cascode branch or in each follower, with the pair's current from what the budget leaves, and keeps the one that lowers the ENC most, for at most three rounds. At 2.6 mA the followers take 20 uA more, which the pair's current step left unspent, and the ENC falls from 1264 e to 1253 e.
+4. The split of the budget is then searched. Each round tries 20 uA more in each cascode branch or in each follower, with the pair's current from what the budget leaves, and keeps the one that lowers the ENC most, for at most three rounds. At 2.6 mA no step lowers it, and the ENC there is 1276 e, with low resistors and high capacitors.
 5. The finger width is the 5 um of the tables' unit, provided that its distributed gate resistance R_sh W_f / (3 L N_f) stays within 5% of the pair's channel noise, with the pair's own gamma from the tables. The rule allows 12.1 um. A narrower bound stops the sizing, since a narrower finger would not divide the unit into whole fingers of the tables.
 6. The resistor between each CMFB pair's sources is the least that keeps the common-mode phase margin at least the phase margin of the specification above the row's limit, at each of its five corners. The least resistor gives the CMFB the largest loop transconductance. The search runs on the operating points of a first estimate of the resistor, whose own small shift of the pairs' sources the predictions then include.
 
@@ -147,58 +147,58 @@ The table gives the figures at the five corners as `make size` printed them on t
      - Least margin
    * - Open-loop gain (dB)
      - >= 60
-     - 67.8
-     - 65.1
-     - 69.1
+     - 67.7
+     - 65.0
+     - 69.0
      - 66.0
-     - 68.3
-     - 5.1
+     - 68.2
+     - 5.0
    * - Phase margin (deg)
      - >= 55
-     - 74.0
-     - 73.9
-     - 74.1
-     - 73.3
-     - 74.8
-     - 18.3
+     - 74.9
+     - 74.7
+     - 74.9
+     - 74.2
+     - 75.6
+     - 19.2
    * - Common-mode phase margin (deg)
      - >= 55
      - 69.4
-     - 72.1
-     - 65.3
-     - 73.0
+     - 72.0
+     - 65.4
+     - 73.1
      - 65.0
      - 10.0
    * - Same, copy with Ids25/Ids5 cut to 0.1 (deg)
      - -
-     - 5.4
-     - 8.7
-     - 0.7
-     - 12.5
-     - -0.4
+     - 6.3
+     - 9.5
+     - 1.7
+     - 13.3
+     - 0.5
      - -
    * - Fold-node pole (MHz)
      - -
-     - 275
-     - 247
+     - 293
+     - 263
+     - 316
+     - 289
      - 298
-     - 271
-     - 281
      - -
    * - Tail-node pole (MHz)
      - -
-     - 1286
-     - 1041
-     - 1551
-     - 1292
+     - 1283
+     - 1038
+     - 1548
+     - 1290
      - 1305
      - -
    * - CMFB-node pole (MHz)
      - -
-     - 267
-     - 233
-     - 301
-     - 311
+     - 270
+     - 236
+     - 304
+     - 312
      - 219
      - -
    * - Same, copy with Ids25/Ids5 cut to 0.1 (MHz)
@@ -211,58 +211,58 @@ The table gives the figures at the five corners as `make size` printed them on t
      - -
    * - ENC (e)
      - <= 1500
-     - 1031
-     - 1195
-     - 914
-     - 1007
-     - 1062
-     - 305
+     - 1050
+     - 1217
+     - 929
+     - 1025
+     - 1081
+     - 283
    * - ENC without the distributed R_g (e)
      - -
-     - 1029
-     - 1193
-     - 912
-     - 1005
-     - 1060
+     - 1048
+     - 1215
+     - 927
+     - 1023
+     - 1079
      - -
    * - Offset, 3 sigma (mV)
      - <= 5
-     - 2.16
+     - 2.22
      - -
      - -
      - -
      - -
-     - 2.84
+     - 2.78
    * - Supply current (mA)
      - <= 3
      - 2.511
-     - 2.530
+     - 2.531
      - 2.491
-     - 2.505
+     - 2.506
      - 2.514
-     - 0.470
+     - 0.469
    * - Common-mode error (mV)
      - within +/- 30
-     - -6.8
-     - -14.5
-     - 12.6
-     - -139.4
-     - 121.8
-     - -109.4
+     - -7.2
+     - -15.2
+     - 12.0
+     - -136.6
+     - 117.9
+     - -106.6
    * - Common-mode error over mismatch, 3 sigma (mV)
      - -
-     - 78.8
-     - 85.6
-     - 70.6
-     - 88.2
-     - 69.8
+     - 76.5
+     - 83.1
+     - 68.4
+     - 85.8
+     - 67.6
      - -
    * - Ids25/Ids5
      - -
      - 0.497
      - 0.494
      - 0.493
-     - 0.550
+     - 0.551
      - 0.444
      - -
    * - Least VDS - Vdsat (mV)
@@ -270,26 +270,26 @@ The table gives the figures at the five corners as `make size` printed them on t
      - 116
      - 135
      - 95
-     - 96
+     - 92
      - 117
      - -
    * - Largest charge, cascodes saturated (fC)
      - >= 700
      - 714
-     - 551
-     - 807
-     - 451
-     - 550
-     - -249
+     - 549
+     - 808
+     - 456
+     - 558
+     - -244
 
-The area estimate is 41112 um2 against the stretch row's 100000 um2, of which the six filter capacitors take about 9500 um2. The least budget at which the sizing still holds its ENC target is 2.23 mA, where the worst ENC at ss, 85 C is 1341 e; tests/test_csa.py sizes the csa 1% below and 1% above it.
+The area estimate is 41322 um2 against the stretch row's 100000 um2, of which the six filter capacitors take about 9500 um2. The least budget at which the sizing still holds its ENC target is 2.31 mA, where the worst ENC at ss, 85 C is 1345 e; tests/test_csa.py sizes the csa 1% below and 1% above it.
 
 Predicted failures
 ------------------
 
-The common-mode error is predicted to fail its row at sf and fs, by several times its limit. The tail mirror M25 to M5 sets the current that the CMFB pairs must balance. M25 is a diode, so its drain sits at VSG5, while M5's drain sits at VDD - VOCM - VSG1. The two move apart in opposite senses when the PMOS threshold moves, by 0.15 V at sf and 0.18 V at fs, and channel-length modulation then moves the mirror ratio from 0.5 to 0.55 and 0.44. The CMFB pairs turn that current into an output shift through their degenerated transconductance, which the common-mode margin holds low. At DC the input common mode follows the output through Rf and the tail node follows the input, so the common-mode loop gain at low frequency is only about 2. The plan's rule that the two drains match within 0.1 V fails at the same corners. Both loops and every other binding row hold at all five corners. The rows stay in signoff/pending, and Design review, section Review of the sizing, finding S1, gives the study of the tail mirror's length and the common-mode margin that did not bring the error within its row.
+The common-mode error is predicted to fail its row at sf and fs, by several times its limit. The tail mirror M25 to M5 sets the current that the CMFB pairs must balance. M25 is a diode, so its drain sits at VSG5, while M5's drain sits at VDD - VOCM - VSG1. The two move apart in opposite senses when the PMOS threshold moves, by 0.15 V at sf and 0.19 V at fs, and channel-length modulation then moves the mirror ratio from 0.5 to 0.55 and 0.44. The CMFB pairs turn that current into an output shift through their degenerated transconductance, which the common-mode margin holds low. At DC the input common mode follows the output through Rf and the tail node follows the input, so the common-mode loop gain at low frequency is only about 2. The plan's rule that the two drains match within 0.1 V fails at the same corners. Both loops and every other binding row hold at all five corners. The rows stay in signoff/pending, and Design review, section Review of the sizing, finding S1, gives the study of the tail mirror's length and the common-mode margin that did not bring the error within its row.
 
-The common-mode error over 30 mismatch samples, which the second review proposes as a row, is predicted at 78.8 mV of 3 sigma at tt. The bias chain MB2 to MB5 and RB5 takes most of it, since its single units scale all sinks or all loads together and the CMFB turns the tail current that follows into an output shift through the same low transconductance.
+The common-mode error over 30 mismatch samples, which the second review proposes as a row, is predicted at 76.5 mV of 3 sigma at tt. The bias chain MB2 to MB5 and RB5 takes most of it, since its single units scale all sinks or all loads together and the CMFB turns the tail current that follows into an output shift through the same low transconductance.
 
 The largest charge within the cascodes' saturation, a stretch row, falls below 700 fC at ss_hot, sf and fs and at most crossings, because the fold node carries 120 mV of room above the sinks' Vdsat so that the sinks keep their margin at the low resistor corner. At ss, -20 C and 1.71 V the common-mode error pulls the outputs down so far that the follower sink MSN leaves saturation. The APD-like peaking time needs a transient and is not predicted.
 

@@ -8,25 +8,23 @@ from scipy.optimize import brentq
 
 from gonsa import kit
 from gonsa.lookup import BOLTZMANN, TableError, load
+from gonsa.passives import RESISTORS
 from gonsa.network import (Network, NetworkError, crossings, enc_electrons, frequency_grid, phase_margin,
                            poles as network_poles)
 from gonsa.spec import Corner
+from gonsa.tables import FINGER_WIDTH, FINGERS
 
-UNIT_WIDTH = 10.0
-FINGER_WIDTH = 5.0
-FINGERS = 2
+# every device is made of the tables' unit
+UNIT_WIDTH = FINGER_WIDTH * FINGERS
 POLY_SHEET = 48.2
 GATE_NOISE_SHARE = 0.05
 
 # the bias branches carry half the reference each, and every mirror family is made of units that
-# carry one branch current, so that all mirror ratios are whole numbers of units
-BRANCHES = 4
-
-# the sinks' family carries two branch currents a unit, since at one its replica would be too narrow
+# carry one branch current, so that all mirror ratios are whole numbers of units; the sinks' family carries two branch currents a unit, since at one its replica would be too narrow
 SINK_UNIT_BRANCHES = 2
 
-# design choices of the plan's circuit, as (device, gm/ID target) for each family whose length is
-# chosen from the tables at its unit current
+# design choices of the plan's circuit, as (device, gm/ID target, reason) for each mirror family, whose
+# length is chosen from the tables at its unit current; the NMOS cascodes have a fixed length instead
 PAIR_DEVICE = "pfet_01v8_lvt"
 PAIR_LENGTH = 0.35
 MIRROR_DEVICE = "pfet_01v8_lvt"
@@ -35,7 +33,7 @@ FAMILIES = {
     "nbias": ("nfet_01v8", 14.0, "CMFB tails, follower sink and the NMOS bias mirrors: long for matching"),
     "pbias": ("pfet_01v8", 8.0, "PMOS loads and bias mirrors: low gm/ID, since the loads' noise adds to the input"),
     "sink": ("nfet_01v8", 11.0, "degenerated sinks: low gm/ID for low noise with saturation above the resistor"),
-    "ncascode": ("nfet_01v8", 15.0, "NMOS cascodes: low Vdsat for the output swing"),
+    "ncascode": ("nfet_01v8", None, "NMOS cascodes: low Vdsat for the output swing"),
     "pcascode": ("pfet_01v8", 14.0, "PMOS cascodes: high gm/ID, so that their gate bias leaves room under it"),
 }
 CASCODE_N_LENGTH = 1.0
@@ -151,7 +149,7 @@ def table_corner(case):
 
 
 class Bench:
-    """The tables, passives and mismatch coefficients at one case, with the few solves the sizing needs."""
+    """The tables and passives at one case, with the few solves the sizing needs."""
 
     def __init__(self, case, passives, tables):
         self.case = case
@@ -277,15 +275,17 @@ def bias_current(spec):
     return spec.ibias + unit + SINK_UNIT_BRANCHES * unit + unit + unit
 
 
+def unit_current(spec, family):
+    return (SINK_UNIT_BRANCHES if family == "sink" else 1) * quantum(spec)
+
+
 def family_lengths(spec, bench):
-    unit = quantum(spec)
     lengths = {}
     for family, (device, target, reason) in FAMILIES.items():
-        if family == "ncascode":
+        if target is None:
             lengths[family] = (CASCODE_N_LENGTH, None)
-            continue
-        share = SINK_UNIT_BRANCHES if family == "sink" else 1
-        lengths[family] = family_length(bench, device, target, share * unit)
+        else:
+            lengths[family] = family_length(bench, device, target, unit_current(spec, family))
     return lengths
 
 
@@ -304,7 +304,7 @@ def build(spec, passives, bench, vocm, cascode, follower, pair_gm_id, lengths, p
     cmfb_sink = spec.ratio * pair_current
     design = Design(vdd, vocm, {
         "pair": pair_current, "tail": tail, "sink": sink, "cascode": cascode, "follower": follower,
-        "cmfb_sink": cmfb_sink, "m25": spec.ratio * tail, "bias": bias, "unit": unit,
+        "cmfb_sink": cmfb_sink, "m25": spec.ratio * tail, "bias": bias, "unit": unit, "reference": spec.ibias,
         "supply": tail * (1 + 2 * spec.ratio) + 2 * cascode + 2 * follower + bias,
     })
     design.targets.update(pair_gm_id=pair_gm_id, detector=spec.cd, balance=spec.balance, load=spec.cl)
@@ -313,10 +313,10 @@ def build(spec, passives, bench, vocm, cascode, follower, pair_gm_id, lengths, p
     def family_rule(family, extra=""):
         device, target, reason = FAMILIES[family]
         length, reached = lengths[family]
-        share = SINK_UNIT_BRANCHES if family == "sink" else 1
         text = f"{reason}; "
         if reached is not None:
-            text += f"L = {length:g} um gives gm/ID {reached:.1f} against {target:g} at {share * unit * 1e6:g} uA a unit"
+            text += (f"L = {length:g} um gives gm/ID {reached:.1f} against {target:g} at "
+                     f"{unit_current(spec, family) * 1e6:g} uA a unit")
         else:
             text += f"L = {length:g} um for gm ro"
         return text + extra
@@ -384,7 +384,6 @@ def build(spec, passives, bench, vocm, cascode, follower, pair_gm_id, lengths, p
     design.targets["load_drop"] = load_drop
 
     # input pair
-    pair_probe = Transistor("M1", PAIR_DEVICE, PAIR_LENGTH, 1, "F1", "INP", "TAIL", "VDD", "input pair")
     source_gate = 0.4
     for _ in range(6):
         tail_node = vocm + source_gate
@@ -401,7 +400,6 @@ def build(spec, passives, bench, vocm, cascode, follower, pair_gm_id, lengths, p
                        f"chosen for the least ENC at ss_hot gives {pair_width:.0f} um, {pair_units} units; the gate "
                        f"rule allows fingers up to {bound:.2f} um", finger_width=fingers_width))
     design.targets["tail_node"] = vocm + source_gate
-    del pair_probe
 
     # tail mirror: M5's drain voltage is matched to the diode M25's
     tail_vsd = vdd - design.targets["tail_node"]
@@ -528,12 +526,11 @@ def operating_point(design, bench):
     vdd = bench.case.vdd
     t = design.transistors
     r = {name: bench.resistance(resistor) for name, resistor in design.resistors.items()}
-    unit = design.currents["unit"]
     nodes = {"VDD": vdd, "VSS": 0.0, "VOCM": design.vocm}
     points = {}
     currents = {}
 
-    def diode(name, current, source=0.0, body=0.0, above=False):
+    def diode(name, current, source=0.0, body=0.0):
         device = t[name]
         vsb = abs(source - body)
         point = bench.diode(device, current, vsb)
@@ -548,7 +545,7 @@ def operating_point(design, bench):
         return current
 
     # reference and PMOS reference
-    nodes["VBN"] = diode("MB1", bench_reference(design))
+    nodes["VBN"] = diode("MB1", design.currents["reference"])
     nodes["VBP"] = vdd - 1.2
 
     def pmos_reference(vbp):
@@ -704,14 +701,10 @@ def operating_point(design, bench):
         points[name] = bench.point(device.device, device.length, vds, vsb, noise=True, strict=True,
                                    id_w=currents[name] / device.width)
     supply = (currents["M5"] + 2 * currents["M8"] + currents["M25"] + 2 * currents["M21"] + currents["MFN"]
-              + currents["MLP"] + bench_reference(design) + currents["MB2"] + currents["MB4"] + currents["MB6"]
+              + currents["MLP"] + design.currents["reference"] + currents["MB2"] + currents["MB4"] + currents["MB6"]
               + currents["MB8"])
     return {"nodes": nodes, "devices": points, "currents": currents, "terminals": terminals, "supply": supply,
             "resistors": r}
-
-
-def bench_reference(design):
-    return 2 * design.currents["unit"]
 
 
 def half_network(design, op, bench, mode, side, rcm=None, open_loop=False):
@@ -737,13 +730,9 @@ def half_network(design, op, bench, mode, side, rcm=None, open_loop=False):
     net.transistor("O", "0", "XL", "0", p["M10"], t["M10"].units)
     net.transistor("XL", "0", "0", "0", p["M8"], t["M8"].units)
     if not open_loop:
-        net.capacitance("O", "X", bench.passives.capacitance(design.capacitors["CF1"].side,
-                                                             design.capacitors["CF1"].side,
-                                                             bench.case.cap, bench.case.temp))
+        net.capacitance("O", "X", bench.capacitance(design.capacitors["CF1"]))
         net.resistor("O", "X", r["RF1"])
-        net.capacitance("X", "0", design.targets["detector"])
-    else:
-        net.capacitance("X", "0", design.targets["detector"])
+    net.capacitance("X", "0", design.targets["detector"])
 
     # sensing pair of this side, its drain to M25 in the common-mode loop
     sense_drain = "C" if mode == "cm" else "0"
@@ -914,15 +903,16 @@ def noise_shares(design, op, bench, frequencies, loop):
     # MSN hangs on VBN and MLP on VBP, each on one side only, so the noise of the reference diodes, of MB2
     # and of the filters reaches the outputs as a difference; the loads' and sinks' share of the lines is
     # common mode
+    def gates(net):
+        return sum(device.units * p[name]["cgg"] for name, device in t.items() if device.gate == net)
+
     def line(net, diode):
-        gates = sum(device.units * p[name]["cgg"] for name, device in t.items() if device.gate == net)
-        return total(diode, "gm") + total(diode, "gds") + 1j * omega * gates
+        return total(diode, "gm") + total(diode, "gds") + 1j * omega * gates(net)
 
     def smoothing(net, resistor):
-        gates = sum(device.units * p[name]["cgg"] for name, device in t.items() if device.gate == net)
         held = sum(bench.capacitance(capacitor) for capacitor in design.capacitors.values()
                    if capacitor.top == net)
-        return 1 / (1 + 1j * omega * r[resistor] * (gates + held))
+        return 1 / (1 + 1j * omega * r[resistor] * (gates(net) + held))
 
     line_n, line_p = line("VBN", "MB1"), line("VBP", "MB3")
     to_outp = total("MSN", "gm") * smoothing("VBNF", "RFN") / conductance["MFN"]
@@ -947,7 +937,7 @@ def enc_figures(design, op, bench, spec, frequencies, loop):
     return {"enc_e": total, "enc_extracted_e": extracted, "enc_shares_e": parts}
 
 
-def mismatch_sigma(coefficients, transistor, point):
+def mismatch_sigma(coefficients, transistor):
     """The sigma of a device's threshold and of its current factor, from the measured coefficients."""
     area = transistor.width * transistor.length
     entry = coefficients.lookup(transistor.device, transistor.length)
@@ -962,7 +952,7 @@ def offset_figures(design, op, coefficients):
     c = op["currents"]
 
     def sigma(name):
-        return mismatch_sigma(coefficients, t[name], p[name])
+        return mismatch_sigma(coefficients, t[name])
 
     def current_sigma(name):
         vt, beta = sigma(name)
@@ -1082,7 +1072,8 @@ def predict(design, bench, spec, coefficients, frequencies):
     figures["poles_hz"] = named_poles(design, op, bench)
     figures["least_margin_mv"] = min(figures["margin_mv"].values())
     figures["least_margin_device"] = min(figures["margin_mv"], key=figures["margin_mv"].get)
-    figures["drain_mismatch_v"] = (op["nodes"]["VDD"] - op["nodes"]["TAIL"]) - (op["nodes"]["VDD"] - op["nodes"]["CMFB"])
+    # VSD5 less VSD25, the diode's drain being its gate
+    figures["drain_mismatch_v"] = op["nodes"]["CMFB"] - op["nodes"]["TAIL"]
     loop = loop_gain(design, op, bench, "diff", "n", frequencies)
     figures.update(enc_figures(design, op, bench, spec, frequencies, loop))
     figures.update(offset_figures(design, op, coefficients))
@@ -1095,8 +1086,7 @@ def predict(design, bench, spec, coefficients, frequencies):
     figures["qmax_fc"] = 2 * cf * min(down, up) * 1e15
 
     # the planted fault of the plan: M25 and the CMFB tails five times smaller
-    copy = Design(design.vdd, design.vocm, dict(design.currents), dict(design.transistors),
-                  dict(design.resistors), dict(design.capacitors), [], dict(design.targets))
+    copy = replace(design, transistors=dict(design.transistors), notes=[])
     for name in ("M25", "M26A", "M26B", "M27A", "M27B"):
         copy.transistors[name] = replace(design.transistors[name], units=design.transistors[name].units / 5)
     try:
@@ -1113,8 +1103,8 @@ def predict(design, bench, spec, coefficients, frequencies):
     return figures
 
 
-# the capacitance at each output that slewing must charge besides Cf, before the sizing knows its devices;
-# the sized design is checked against its own figure
+# the capacitance at each output that slewing must charge besides Cf, before a first design gives its own;
+# the sized design is judged against its own figure
 OUTPUT_ESTIMATE = 0.25e-12
 PAIR_GM_IDS = (13.0, 15.0, 17.0, 19.0, 21.0)
 
@@ -1134,22 +1124,17 @@ def area_estimate(design):
     for device in design.transistors.values():
         total += device.units * SITE_AREA * (device.length + SITE_PITCH) / (SITE_LENGTH + SITE_PITCH)
     for resistor in design.resistors.values():
-        width = 5.73 if resistor.kind.endswith("5p73") else 0.35
-        total += PASSIVE_SPACING * (width + 1.0) * (resistor.length + 2.0)
+        total += PASSIVE_SPACING * (RESISTORS[resistor.kind].width + 1.0) * (resistor.length + 2.0)
     for capacitor in design.capacitors.values():
         total += PASSIVE_SPACING * capacitor.side ** 2
     return total
-
-
-def bench_for(case, passives, tables):
-    return Bench(case, passives, tables)
 
 
 def enc_at(design, spec, passives, tables, frequencies):
     """The worst ENC over the resistor and capacitor corners at ss, 85 C, and where it falls."""
     found = {}
     for case in enc_cases(spec):
-        bench = bench_for(case, passives, tables)
+        bench = Bench(case, passives, tables)
         op = operating_point(design, bench)
         loop = loop_gain(design, op, bench, "diff", "n", frequencies)
         found[case.name] = enc_figures(design, op, bench, spec, frequencies, loop)
@@ -1157,9 +1142,9 @@ def enc_at(design, spec, passives, tables, frequencies):
     return value, name, found
 
 
-def branch_minimums(spec):
+def branch_minimums(spec, output):
     unit = quantum(spec)
-    cascode, follower = slew_currents(spec, OUTPUT_ESTIMATE)
+    cascode, follower = slew_currents(spec, output)
     return round_up(cascode, 2 * unit), round_up(follower, unit)
 
 
@@ -1171,7 +1156,7 @@ def choose_vocm(spec, passives, tables, design):
     """VOCM between the specification's bounds, from M5's room at the slow, cold, low-supply crossing and
     the NMOS cascodes' room at the lowest output."""
     crossing = Corner("ss_cold_low", "ss", spec.vdd_low, extreme(spec, "ff", min).temp)
-    bench = bench_for(crossing, passives, tables)
+    bench = Bench(crossing, passives, tables)
     t = design.transistors
     pair = design.currents["pair"]
     tail_point = bench.at_current(t["M5"], design.currents["tail"], 0.25, 0.0)
@@ -1182,17 +1167,18 @@ def choose_vocm(spec, passives, tables, design):
     vsg = bench.at_current(t["M1"], pair, tail - design.targets["fold"], spec.vdd_low - tail)["vgs"]
     upper = tail - vsg
     swing = spec.rows["max_charge"] * 1e-15 / (2 * spec.cf)
-    design_bench = bench_for(replace(DESIGN_CORNER, vdd=spec.vdd), passives, tables)
+    design_bench = Bench(replace(DESIGN_CORNER, vdd=spec.vdd), passives, tables)
     cascode = design_bench.at_current(t["M6"], design.currents["cascode"], 0.3, design.targets["fold"])
     lower = design.targets["fold"] + cascode["vdsat"] + swing
-    notes = [f"M5 keeps {need * 1e3:.0f} mV at ss, -20 C, {spec.vdd_low:g} V up to VOCM = {upper:.3f} V "
+    place = f"ss, {crossing.temp:g} C, {spec.vdd_low:g} V"
+    notes = [f"M5 keeps {need * 1e3:.0f} mV at {place} up to VOCM = {upper:.3f} V "
              f"(VSG1 {vsg:.3f} V, Vdsat5 {tail_point['vdsat']:.3f} V)",
              f"the NMOS cascodes stay saturated at the lowest output of {swing:.3f} V below VOCM from "
              f"VOCM = {lower:.3f} V"]
     if upper < spec.vocm_min:
         raise SizingError(f"the VOCM range {spec.vocm_min:g} to {spec.vocm_max:g} V leaves M5 "
                           f"{(upper - spec.vocm_min) * 1e3:.0f} mV short of the {need * 1e3:.0f} mV it needs at "
-                          f"ss, -20 C, {spec.vdd_low:g} V; the best VOCM for M5 would be {upper:.3f} V")
+                          f"{place}; the best VOCM for M5 would be {upper:.3f} V")
     high = min(upper, spec.vocm_max)
     low = max(lower, spec.vocm_min)
     if low > high:
@@ -1209,7 +1195,7 @@ def choose_vocm(spec, passives, tables, design):
 
 def candidate_enc(arguments):
     spec, passives, tables, vocm, cascode, follower, gm_id, lengths, pair_current = arguments
-    bench = bench_for(replace(DESIGN_CORNER, vdd=spec.vdd), passives, tables)
+    bench = Bench(replace(DESIGN_CORNER, vdd=spec.vdd), passives, tables)
     try:
         design = build(spec, passives, bench, vocm, cascode, follower, gm_id, lengths, pair_current)
         value, name, _ = enc_at(design, spec, passives, tables, frequency_grid())
@@ -1220,26 +1206,24 @@ def candidate_enc(arguments):
 
 def corner_op(arguments):
     design, case, passives, tables = arguments
-    return operating_point(design, bench_for(case, passives, tables))
+    return operating_point(design, Bench(case, passives, tables))
 
 
 def case_figures(arguments):
     design, case, spec, passives, coefficients, tables = arguments
-    bench = bench_for(case, passives, tables)
+    bench = Bench(case, passives, tables)
     try:
         return case.name, predict(design, bench, spec, coefficients, frequency_grid()), None
     except (SizingError, NetworkError) as error:
         return case.name, None, str(error)
 
 
-def read_tables(spec, tables):
+def read_tables(spec, passives, tables):
     """Read every table that the cases need here, before the pools fork, so that no worker reads one again."""
-    for corner in {table_corner(case) for case in crossing_cases(spec)}:
+    for case in crossing_cases(spec):
+        bench = Bench(case, passives, tables)
         for device in kit.DEVICES:
-            try:
-                load(device, corner, root=str(tables))
-            except (TableError, kit.KitError) as error:
-                raise SizingError(str(error)) from None
+            bench.table(device)
 
 
 def run_all(function, tasks, jobs):
@@ -1276,13 +1260,18 @@ def choose_pair(spec, passives, tables, vocm, cascode, follower, lengths, jobs, 
 def plan_currents(spec, passives, tables, bench, lengths, jobs=None):
     """VOCM, the pair's gm/ID and the split of the budget, each chosen for the least ENC at the hottest ss
     corner, with the notes that explain them; a budget that cannot hold the ENC target stops."""
-    cascode, follower = branch_minimums(spec)
-    choices = [f"cascode branches {cascode * 1e6:.0f} uA and followers {follower * 1e6:.0f} uA: {SLEW_FACTOR:g} "
-               f"times what slewing {spec.rows['max_charge']:g} fC in {spec.step_rise * 1e9:g} ns needs"]
-
-    # VOCM from a first design in the middle of the range
+    # the branch currents from the capacitance that a first design puts on each output, and VOCM from a
+    # second one with those currents, both in the middle of the VOCM range and of the pair's gm/ID
     middle = PAIR_GM_IDS[len(PAIR_GM_IDS) // 2]
-    first = build(spec, passives, bench, (spec.vocm_min + spec.vocm_max) / 2, cascode, follower, middle, lengths)
+    centre = (spec.vocm_min + spec.vocm_max) / 2
+    cascode, follower = branch_minimums(spec, OUTPUT_ESTIMATE)
+    first = build(spec, passives, bench, centre, cascode, follower, middle, lengths)
+    output = output_capacitance(first, operating_point(first, bench))
+    cascode, follower = branch_minimums(spec, output)
+    choices = [f"cascode branches {cascode * 1e6:.0f} uA and followers {follower * 1e6:.0f} uA: {SLEW_FACTOR:g} "
+               f"times what slewing {spec.rows['max_charge']:g} fC in {spec.step_rise * 1e9:g} ns needs with the "
+               f"{output * 1e12:.3f} pF that a first design puts on each output besides Cf"]
+    first = build(spec, passives, bench, centre, cascode, follower, middle, lengths)
     vocm, notes = choose_vocm(spec, passives, tables, first)
     choices += notes
 
@@ -1320,9 +1309,9 @@ def plan_currents(spec, passives, tables, bench, lengths, jobs=None):
 def size(spec, passives, coefficients, tables, jobs=None):
     """Size the csa for the specification and predict its figures at every corner and crossing."""
     design_case = replace(DESIGN_CORNER, vdd=spec.vdd)
-    bench = bench_for(design_case, passives, tables)
+    bench = Bench(design_case, passives, tables)
     lengths = family_lengths(spec, bench)
-    read_tables(spec, tables)
+    read_tables(spec, passives, tables)
     vocm, gm_id, cascode, follower, _, candidates, choices = plan_currents(spec, passives, tables, bench, lengths,
                                                                            jobs)
     design = build(spec, passives, bench, vocm, cascode, follower, gm_id, lengths)
@@ -1331,7 +1320,7 @@ def size(spec, passives, coefficients, tables, jobs=None):
     frequencies = frequency_grid()
     # the operating points are those of the first estimate of the resistor, whose own small shift of the
     # pairs' sources the predictions then include
-    benches = [bench_for(case, passives, tables) for case in spec.corners]
+    benches = [Bench(case, passives, tables) for case in spec.corners]
     wanted = spec.rows["cm_phase_margin"] + spec.phase
     ops = run_all(corner_op, [(design, case, passives, tables) for case in spec.corners], jobs)
     ohms = solve_degeneration(design, ops, benches, wanted, frequencies)
@@ -1343,12 +1332,13 @@ def size(spec, passives, coefficients, tables, jobs=None):
                                           "CMFB degeneration", rule)
     choices.append(rule)
 
-    # slewing against the sized output capacitance
+    # slewing against the sized output capacitance, which judge holds to the rule
     op = operating_point(design, bench)
     output = output_capacitance(design, op)
     needed, _ = slew_currents(spec, output)
-    choices.append(f"the sized outputs carry {output * 1e12:.3f} pF besides Cf, so slewing needs "
-                   f"{needed / SLEW_FACTOR * 1e6:.0f} uA of the {design.currents['cascode'] * 1e6:.0f} uA")
+    choices.append(f"the sized outputs carry {output * 1e12:.3f} pF besides Cf, so the cascodes need "
+                   f"{needed * 1e6:.0f} uA, {SLEW_FACTOR:g} times what slewing takes, of their "
+                   f"{design.currents['cascode'] * 1e6:.0f} uA")
     design.targets["output_capacitance"] = output
     design.notes = choices
 
@@ -1387,6 +1377,11 @@ STRETCH = ("max_charge", "area", "apd_peaking")
 DRAIN_MATCH = 0.1
 
 
+def typical_corner(spec):
+    """The name of the specification's corner at typical process, where offset is taken over mismatch."""
+    return next((corner.name for corner in spec.corners if corner.process == "tt"), None)
+
+
 def margin_of(value, limit, sense):
     if sense == "min":
         return value - limit
@@ -1399,7 +1394,7 @@ def judge(sizing):
     """Every row at every case against its limit, with the margin, and the sizing's own checks."""
     spec = sizing.spec
     locked = {corner.name for corner in spec.corners}
-    typical = next((corner.name for corner in spec.corners if corner.process == "tt"), None)
+    typical = typical_corner(spec)
     rows = []
     for case in sizing.cases:
         in_ci = case.name in locked
@@ -1425,6 +1420,12 @@ def judge(sizing):
                  "note": "not predicted: the peaking time of the APD-like pulse needs a transient run"})
 
     # the sizing's own checks
+    needed, _ = slew_currents(spec, sizing.design.targets["output_capacitance"])
+    cascode = sizing.design.currents["cascode"]
+    rows.append({"row": "slewing", "case": "design", "in_ci": True, "stretch": False, "limit": needed * 1e6,
+                 "sense": "min", "value": cascode * 1e6, "margin": (cascode - needed) * 1e6,
+                 "passed": cascode >= needed,
+                 "note": f"each cascode branch against {SLEW_FACTOR:g} times what slewing its output takes, in uA"})
     for case in sizing.cases:
         figures = sizing.figures.get(case.name)
         if figures is None:
@@ -1498,7 +1499,7 @@ def needed_budget(spec, passives, tables, jobs=None, resolution=5e-6):
     """The least current budget at which the sizing still holds its ENC target, with every choice made as
     the sizing makes it, found by halving between a budget that fails and the specification's; returns the
     supply current that the design draws there and its ENC."""
-    bench = bench_for(replace(DESIGN_CORNER, vdd=spec.vdd), passives, tables)
+    bench = Bench(replace(DESIGN_CORNER, vdd=spec.vdd), passives, tables)
     lengths = family_lengths(spec, bench)
 
     def attempt(budget):

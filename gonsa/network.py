@@ -10,6 +10,17 @@ class NetworkError(Exception):
     pass
 
 
+def stamp(matrix, rows, columns, value):
+    """Add value between a pair of rows and a pair of columns, the second of each with the sign turned;
+    ground, as None, takes no place."""
+    for row, sign_row in zip(rows, (1, -1)):
+        if row is None:
+            continue
+        for column, sign_column in zip(columns, (1, -1)):
+            if column is not None:
+                matrix[row, column] += sign_row * sign_column * value
+
+
 class Network:
     """A linear small-signal network of conductances, capacitances and transconductances, solved by nodes."""
 
@@ -61,19 +72,9 @@ class Network:
         capacitance = np.zeros((size, size))
         for matrix, elements in ((conductance, self.conductances), (capacitance, self.capacitances)):
             for a, b, value in elements:
-                for row, sign_row in ((a, 1), (b, -1)):
-                    if row is None:
-                        continue
-                    for column, sign_column in ((a, 1), (b, -1)):
-                        if column is not None:
-                            matrix[row, column] += sign_row * sign_column * value
+                stamp(matrix, (a, b), (a, b), value)
         for out_from, out_to, plus, minus, value in self.sources:
-            for row, sign_row in ((out_from, 1), (out_to, -1)):
-                if row is None:
-                    continue
-                for column, sign_column in ((plus, 1), (minus, -1)):
-                    if column is not None:
-                        conductance[row, column] += sign_row * sign_column * value
+            stamp(conductance, (out_from, out_to), (plus, minus), value)
         return conductance, capacitance
 
     def solve(self, frequencies, drive=None, inject=None):
@@ -181,7 +182,8 @@ def shaped_peak(peaking, decay=math.inf, points=20001):
     # the partial fractions of s / (peaking (s + rate) (s + shaper)^2) need distinct poles
     if abs(rate - shaper) < 1e-6 * shaper:
         rate = shaper * (1 - 1e-6)
-    time = np.linspace(0, 10 * max(peaking, min(decay, 10 * peaking)), points)
+    # the output peaks within a few peaking times, whatever the decay
+    time = np.linspace(0, 20 * peaking, points)
     single = -rate / (shaper - rate) ** 2
     double = shaper / (shaper - rate)
     output = (single * (np.exp(-rate * time) - np.exp(-shaper * time))

@@ -81,12 +81,12 @@ def as_json(sizing):
 
 
 # the sizing's own checks, which signoff/pending lists under gonsa:size
-OWN_CHECKS = ("headroom", "drain_match", "fault_cmfb_ratio", "enc_margin")
+OWN_CHECKS = ("headroom", "drain_match", "fault_cmfb_ratio", "enc_margin", "slewing")
 
 
 def at_typical(sizing, name):
-    """A device's current and gm/ID at the first corner of the specification, its typical one."""
-    figures = sizing.figures.get(sizing.spec.corners[0].name)
+    """A device's current and gm/ID at the specification's typical corner."""
+    figures = sizing.figures.get(csa.typical_corner(sizing.spec))
     if figures is None:
         return {}
     return {"current_ua": figures["currents_ua"][name], "gm_id": figures["gm_id"][name]}

@@ -154,10 +154,8 @@ def read_spec(path):
                 if (table, name) not in KEYS:
                     raise SpecError(f"{path} has an unknown key {table}.{name}")
 
-    for (table, name), unit in KEYS.items():
-        if name in ("enc",):
-            continue
-        if values[name] <= 0:
+    for table, name in KEYS:
+        if name != "enc" and values[name] <= 0:
             raise SpecError(f"{path}: {table}.{name} must be positive")
     if values["vdd_low"] > values["vdd"]:
         raise SpecError(f"{path}: supply.vdd_low must not lie above supply.vdd")

@@ -95,7 +95,8 @@ def test_tail_mirror_ratio_against_ngspice(sizing, passives, name, tmp_path):
     assert c["M25"] / c["M5"] == pytest.approx(c["M25"] / tail, rel=0.01)
 
 
-# findings: these state what the product should do, and fail on the code as reviewed
+# findings: each states what the product should do; all failed on the code as reviewed, and the four marked
+# as expected failures still do
 
 @pytest.mark.xfail(strict=True, reason="gonsa size exits 0 when every predicted failure is listed in signoff/pending, as cm_error is; tests/misses.md")
 def test_a_binding_row_failing_at_a_ci_corner_stops_the_sizing(tmp_path):

@@ -6,7 +6,7 @@ A test case that fails is kept and listed here with its reason, and does not fai
 | --- | --- | --- |
 | tests/test_tables.py::test_white_noise_of_nfet_in_strong_inversion[0.5] | gamma 1.898 against 2 to 3 | The review (Design review of the plan, finding R2) measured the white drain noise of nfet_01v8 in strong inversion at 2 to 3 times 4kT gm. At L = 0.5 um, gm/ID = 5 and VDS = 0.3 V at tt the table gives 1.898 and a direct .noise of the same device at the same point 1.916, so the difference lies in the review's range rather than in the table. At L = 1 um the same case gives 2.053 and passes. |
 | tests/test_tables.py::test_white_noise_in_weak_inversion, the pfet_01v8 sf and nfet_01v8 ss_cold cases | white noise 15% and 39% above a direct .noise | Below about 1 nA in a unit of 10 um, the white part that the tables take as the total less the flicker part at 10 MHz is a small difference of two large numbers. It changes by up to a factor of 200 within one 50 mV step of the noise grid, which the interpolation on that grid does not follow. These biases lie far below any that the csa or the integrator uses. |
-| tests/test_sizing_review.py::test_a_binding_row_failing_at_a_ci_corner_stops_the_sizing | gonsa size exits 0 with cm_error at -139 mV at sf | The case asks gonsa size to stop on every binding row predicted to fail. gonsa size stops on a predicted failure that signoff/pending does not list, and cm_error is listed there with its figure, so `make size` goes on and CI prints the row. tests/test_csa.py holds both sides of that rule. |
-| tests/test_sizing_review.py::test_follower_bias_lines_count_in_the_enc_against_ngspice | 259 e predicted against 376 e simulated | The case was written before the follower bias lines were filtered. Its deck joins MSN and MLP to the unfiltered lines, and it holds the followers' own share alone to a simulation of both. tests/test_csa.py::test_follower_noise_with_its_filtered_bias_against_ngspice simulates the filtered design and holds both shares to it. |
+| tests/test_sizing_review.py::test_a_binding_row_failing_at_a_ci_corner_stops_the_sizing | gonsa size exits 0 with cm_error at -137 mV at sf | The case asks gonsa size to stop on every binding row predicted to fail. gonsa size stops on a predicted failure that signoff/pending does not list, and cm_error is listed there with its figure, so `make size` goes on and CI prints the row. tests/test_csa.py holds both sides of that rule. |
+| tests/test_sizing_review.py::test_follower_bias_lines_count_in_the_enc_against_ngspice | 289 e predicted against 391 e simulated | The case was written before the follower bias lines were filtered. Its deck joins MSN and MLP to the unfiltered lines, and it holds the followers' own share alone to a simulation of both. tests/test_csa.py::test_follower_noise_with_its_filtered_bias_against_ngspice simulates the filtered design and holds both shares to it. |
 | tests/test_sizing_review.py::test_a_balance_capacitor_unlike_the_detector_leaves_the_amplifier_noise | no figure | The sizing takes both halves alike. The specification file refuses a balance capacitor unlike the detector, and the noise prediction stops on one, so the case's 5 pF balance has no prediction to hold. |
-| tests/test_sizing_review.py::test_cm_error_over_mismatch_holds_the_bias_chain | 28.9 mV against 38.1 mV | The case adds its own bias-chain term to the terms of the figure, which now hold the bias chain as a term of their own, so the chain is counted twice. The figure's bias-chain term is 27.3 mV against the case's 24.9 mV, the difference being RB5's mismatch, which the case leaves out. |
+| tests/test_sizing_review.py::test_cm_error_over_mismatch_holds_the_bias_chain | 28.0 mV against 36.8 mV | The case adds its own bias-chain term to the terms of the figure, which now hold the bias chain as a term of their own, so the chain is counted twice. The figure's bias-chain term is 26.4 mV against the case's 24.0 mV, the difference being RB5's mismatch, which the case leaves out. |
