@@ -7,9 +7,9 @@ INSTALLED := $(VENV)/.installed
 LAYOUT := build/layout/input_pair.gds
 SCHEMATIC := build/schematic/input_pair.spice
 
-.PHONY: all venv tables passives pelgrom size schematic layout check signoff test clean
+.PHONY: all venv tables passives pelgrom size schematic csa benches compare crossings layout check signoff test clean
 
-all: tables size layout schematic
+all: tables size layout schematic benches
 
 venv: $(INSTALLED)
 
@@ -32,7 +32,20 @@ pelgrom: tables
 size: tables passives pelgrom
 	$(GONSA) size specs/csa.toml --out build/csa
 
-schematic: $(SCHEMATIC)
+schematic: $(SCHEMATIC) csa
+
+# the csa's schematic and benches follow the sizing, which make size rewrites each time
+csa: | $(INSTALLED)
+	$(GONSA) schematic --cell csa --out build/schematic
+
+benches: csa
+	$(GONSA) benches
+
+compare: benches
+	$(GONSA) compare
+
+crossings: benches
+	$(GONSA) compare --crossings
 
 $(SCHEMATIC): gonsa/schematic.py gonsa/pair.py | $(INSTALLED)
 	$(GONSA) schematic --cell input_pair --out build/schematic

@@ -38,6 +38,9 @@ STAGES = {
     "schematic": ("gonsa.schematic", "write the xschem schematic of a cell and netlist it"),
     "passives": ("gonsa.passives", "measure the kit's resistors and MIM capacitor at every corner"),
     "size": ("gonsa.size", "size the csa and predict its figures at every corner"),
+    "benches": ("gonsa.benches", "write the csa's benches as xschem schematics and netlist them"),
+    "post": ("gonsa.post", "print a bench's figures from the raw files of its run"),
+    "compare": ("gonsa.compare", "hold the csa's predicted figures to ngspice at every corner"),
 }
 
 

@@ -88,14 +88,19 @@ def library(kit=KIT, pdk_root=None):
 INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
 
 
+def section_start(path, process):
+    """The lines of the model library and the index of its section for the process."""
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        return lines, next(index for index, line in enumerate(lines) if line.split()[:2] == [".lib", process])
+    except StopIteration:
+        raise KitError(f"{path} has no section {process}") from None
+
+
 def section_files(kit=KIT, process="tt", pdk_root=None):
     """The model library and every file that its section for the process includes, in reading order."""
     path = library(kit, pdk_root)
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".lib", process])
-    except StopIteration:
-        raise KitError(f"{path} has no section {process}") from None
+    lines, start = section_start(path, process)
     files = [path]
     pending = []
     for line in lines[start + 1:]:
@@ -129,3 +134,35 @@ def models_hash(kit=KIT, process="tt", pdk_root=None):
         digest.update(path.name.encode())
         digest.update(path.read_bytes())
     return digest.hexdigest()
+
+
+RESCAP_NAMES = {"nominal": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+
+
+def corner_lines(process, res="nominal", cap="nominal", kit=KIT, pdk_root=None):
+    """The model section of a process with the resistor and capacitor corners put in, as lines with full paths."""
+    if res not in RESCAP_NAMES or cap not in RESCAP_NAMES:
+        raise KitError(f"no resistor and capacitor corner {res}, {cap}")
+    if (res == "nominal") != (cap == "nominal"):
+        raise KitError(f"the kit has no models for resistors {res} with capacitors {cap}")
+    path = library(kit, pdk_root)
+    lines, start = section_start(path, process)
+    (res_parameters, res_file), (cap_parameters, cap_file) = RESCAP_NAMES[res], RESCAP_NAMES[cap]
+    found = []
+    for line in lines[start + 1:]:
+        if line.split()[:1] == [".endl"]:
+            return found
+        match = INCLUDE.match(line)
+        if not match:
+            if line.strip() and not line.startswith("*"):
+                found.append(line)
+            continue
+        name = match.group(1)
+        name = name.replace("parameters_res_nom", f"parameters_res_{res_parameters}")
+        name = name.replace("parameters_cap_nom", f"parameters_cap_{cap_parameters}")
+        name = name.replace("res_typical__cap_typical", f"res_{res_file}__cap_{cap_file}")
+        included = path.parent / name
+        if not included.is_file():
+            raise KitError(f"the kit has no {included}")
+        found.append(f'.include "{included}"')
+    raise KitError(f"{path} section {process} has no .endl")

@@ -97,18 +97,21 @@ def schematic_text(array=ARRAY):
     return "".join(lines)
 
 
-def symbol_text():
-    inputs = [port for port, kind in PORTS if kind == "ipin"]
-    outputs = [port for port, kind in PORTS if kind == "opin"]
-    supplies = [port for port, kind in PORTS if kind == "iopin"]
+def symbol_text(ports=PORTS):
+    inputs = [port for port, kind in ports if kind == "ipin"]
+    outputs = [port for port, kind in ports if kind == "opin"]
+    supplies = [port for port, kind in ports if kind == "iopin"]
+    side = max(len(inputs), len(outputs))
+    height = max(40, 10 * (side - 1) + 20)
+    tops = len(supplies) - 1
     places = {}
     for index, port in enumerate(inputs):
-        places[port] = (-80, 20 * index - 10, "in")
+        places[port] = (-80, 20 * index - 10 * (len(inputs) - 1), "in")
     for index, port in enumerate(outputs):
-        places[port] = (80, 20 * index - 10, "out")
+        places[port] = (80, 20 * index - 10 * (len(outputs) - 1), "out")
     for index, port in enumerate(supplies[:-1]):
-        places[port] = (40 * index - 20, -60, "inout")
-    places[supplies[-1]] = (0, 60, "inout")
+        places[port] = (40 * index - 20 * (tops - 1), -height - 20, "inout")
+    places[supplies[-1]] = (0, height + 20, "inout")
 
     lines = [
         HEADER,
@@ -117,18 +120,18 @@ def symbol_text():
         "V {}\n",
         "S {}\n",
         "E {}\n",
-        "L 4 -60 -40 60 -40 {}\n",
-        "L 4 60 -40 60 40 {}\n",
-        "L 4 60 40 -60 40 {}\n",
-        "L 4 -60 40 -60 -40 {}\n",
+        f"L 4 -60 {-height} 60 {-height} {{}}\n",
+        f"L 4 60 {-height} 60 {height} {{}}\n",
+        f"L 4 60 {height} -60 {height} {{}}\n",
+        f"L 4 -60 {height} -60 {-height} {{}}\n",
     ]
 
     # pins, in subcircuit order, each with a stub to the body
-    for port, _ in PORTS:
+    for port, _ in ports:
         x, y, direction = places[port]
         lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction}}}\n")
         if direction == "inout":
-            edge = -40 if y < 0 else 40
+            edge = -height if y < 0 else height
             lines.append(f"L 7 {x} {y} {x} {edge} {{}}\n")
             lines.append(f"T {{{port}}} {x + 2} {edge + (2 if y < 0 else -12)} 0 0 0.2 0.2 {{}}\n")
         else:
@@ -157,7 +160,7 @@ def log_lines(log):
     return log.read_text(errors="replace").splitlines()
 
 
-def netlist(schematic):
+def netlist(schematic, subckt=True):
     rcfile = kit_rcfile()
     if shutil.which("xschem") is None:
         raise SchematicError("xschem is not on PATH")
@@ -176,7 +179,7 @@ def netlist(schematic):
         command = [
             "xschem", "-n", "-s", "-q", "-x",
             "--rcfile", str(rcfile),
-            "--tcl", "set top_subckt 1; set lvs_netlist 1; set undo_type memory",
+            "--tcl", f"set top_subckt {int(subckt)}; set lvs_netlist {int(subckt)}; set undo_type memory",
             "-l", str(log),
             "-o", str(out_dir),
             "-N", spice.name,
@@ -198,8 +201,12 @@ def parse_card(card):
     if len(tokens) < 6 or not tokens[0].upper().startswith("X"):
         raise SchematicError(f"unparsed netlist line: {card}")
     name, nets, model = tokens[0], tuple(tokens[1:5]), tokens[5]
+    return name, nets, model, card_parameters(name, tokens[6:])
+
+
+def card_parameters(name, tokens):
     parameters = {}
-    for token in tokens[6:]:
+    for token in tokens:
         key, equals, value = token.partition("=")
         if not equals or not value:
             raise SchematicError(f"unparsed parameter {token!r} on {name}")
@@ -207,14 +214,14 @@ def parse_card(card):
             parameters[key.lower()] = float(value)
         except ValueError:
             raise SchematicError(f"unparsed parameter {token!r} on {name}") from None
-    return name, nets, model, parameters
+    return parameters
 
 
-def subckt_cards(text):
-    ports = tuple(port for port, _ in PORTS)
-    header = " ".join((".subckt", CELL) + ports)
+def subckt_cards(text, cell=CELL, ports=None):
+    ports = tuple(port for port, _ in PORTS) if ports is None else tuple(ports)
+    header = " ".join((".subckt", cell) + ports)
     lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", CELL]]
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
     if len(starts) != 1 or lines[starts[0]].split() != header.split():
         raise SchematicError(f"the netlist has no line '{header}'")
     cards = []
@@ -280,10 +287,20 @@ def build(out_dir, array=ARRAY):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gonsa schematic", description="write the xschem schematic of a cell and netlist it")
-    parser.add_argument("--cell", required=True, choices=[CELL])
+    parser.add_argument("--cell", required=True, choices=[CELL, "csa"])
     parser.add_argument("--out", type=Path, default=Path("build/schematic"))
     parser.add_argument("--finger-width", type=float, default=ARRAY.finger_width, help="W_f in um, as for gonsa layout")
+    parser.add_argument("--sizing", type=Path, default=Path("build/csa/sizing.json"), help="the csa's sizing")
     arguments = parser.parse_args(argv)
+    if arguments.cell == "csa":
+        from gonsa import csa_schematic
+
+        try:
+            spice, counts = csa_schematic.build(arguments.sizing, arguments.out)
+        except SchematicError as error:
+            raise SystemExit(f"gonsa schematic: {error}") from None
+        print(f"csa: {sum(counts.values())} instances of {len(counts)} devices in {spice}")
+        return 0
     array = replace(ARRAY, finger_width=arguments.finger_width)
     try:
         spice, counts = build(arguments.out, array)

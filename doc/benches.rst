@@ -1,0 +1,308 @@
+The csa schematic and benches
+=============================
+
+`gonsa schematic --cell csa` writes the xschem schematic and symbol of the charge-sensitive amplifier from build/csa/sizing.json (The csa sizing), and xschem in batch netlists it to build/schematic/csa.spice. That netlist is the schematic that signoff compares with the layout and that the benches simulate while the csa has no layout. `gonsa benches` then writes every bench of the plan (the gonsa architecture, section Benches) as an xschem schematic that instantiates the block's symbol, and netlists each to a deck under build/benches. `make benches` runs both, and .ci/run runs them from source before `signoff run`.
+
+The schematic
+-------------
+
+Every transistor of the sizing is drawn as its number of units, each one instance of the kit's symbol with two fingers of 5 um and no multiplier. Unit k of device M1 is the instance M1_k. Resistors and capacitors are one instance each of res_high_po_5p73, res_high_po_0p35, res_xhigh_po_0p35 and cap_mim_m3_1, with the MIM capacitor's top plate on its first pin and every resistor body on VSS. The sizing calls the reference diode's node VBN, and in the block that node is the IBIAS port. After netlisting, gonsa reads the netlist back and stops unless every unit appears once, on the sizing's nets, with its model, length, width and fingers, and with no multiplier other than 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - INP, INN
+     - input
+     - gates of the input pair
+   * - FBP, FBN
+     - inout
+     - detector ends of the feedback networks
+   * - OUTP, OUTN
+     - output
+     - source-follower outputs
+   * - CMFB
+     - output
+     - gate and drain of M25
+   * - TAILG
+     - input
+     - gate of M5
+   * - VOCM
+     - input
+     - output common-mode reference
+   * - IBIAS
+     - input
+     - 20 uA reference, sunk by the diode MB1
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+VOP1, VON1 and TAIL are labelled, so a bench reads them as v(xdut.vop1), v(xdut.von1) and v(xdut.tail).
+
+The benches
+-----------
+
+Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks 20 uA from VDD into IBIAS, holds VOCM at the sizing's 0.94 V, and loads each output with 1 pF. The detector is 10 pF on the INP side and the balance capacitor 10 pF on the INN side. Except where the table says otherwise, FBP is joined to INP, FBN to INN and TAILG to CMFB. The stimuli are those of the published work (Charge-sensitive amplifier for a 511 keV PET detector, section IV): a step of 5 ns rise through 0.7 pF into INP, and an APD-like current pulse of 5 ns rise and 40 ns decay. The shaper, the sources and the probes are bench elements, and the block holds none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - openloop
+     - .ac from 1 Hz to 10 GHz, each input driven through 1 F and joined to its FB pin by 1 GH
+     - gain_db at 10 Hz, gbw_hz
+   * - loop
+     - .ac with Tian's probes at INP/FBP and INN/FBN driven in opposite senses, then at CMFB/TAILG
+     - pm_deg, fc_hz, pm_cm_deg, fc_cm_hz
+   * - noise
+     - .noise at the output of an ideal CR-RC shaper of 25 ns on OUTP - OUTN, then .tran of a 7 fC step through the same shaper
+     - enc_e, charge_gain_v_per_fc, share_DEVICE_e
+   * - offset
+     - .op, one mismatch sample a run
+     - vos_mv
+   * - supply
+     - .op
+     - idd_ma
+   * - cm
+     - .op
+     - error_mv
+   * - headroom
+     - .op
+     - margin_mv, margin_DEVICE_mv, ratio
+   * - pulse
+     - .tran of a 7 fC step
+     - gain_mv_per_fc, rise_ns
+   * - linearity
+     - .tran of steps from 0.1 to 1 V through 0.7 pF
+     - qmax_fc, gain_mv_per_fc, least_cascode_ua
+   * - apd
+     - .tran of a 100 fC APD-like pulse
+     - peaking_ns
+
+Each bench is a [[bench]] of signoff/csa.toml. The openloop, loop, noise, headroom, pulse, linearity and apd decks write raw files into their run folder, and `gonsa post BENCH` reads them there and prints the figures. The offset, supply and cm decks print their figure themselves.
+
+How the figures are made
+------------------------
+
+The open-loop gain is (OUTP - OUTN)/(INP - INN) at 10 Hz. The inductor keeps the DC path from each FB pin to its input, so the bias is the closed loop's, and at 10 Hz it leaves Rf and the detector floating, so the gain is the unloaded one that the sizing predicts. Above the kilohertz range Cf and the detector load the outputs as they do in operation. gbw_hz is where the gain falls through 0 dB.
+
+The loop bench runs four AC analyses. In the differential voltage run the probe voltage sources at INP/FBP and INN/FBN carry +1 and -1, and in the differential current run the probe current sources into INP and INN carry +1 and -1. The common-mode runs do the same with the single probe at CMFB/TAILG. gonsa forms the differential half circuit's voltage and current as half the difference of the two sides and takes the loop gain from Tian's formula, T = Q/(1 - Q) with Q = 2(i1 v2 - v1 i2) + v1 + i2. The phase margin is the least over every 0 dB crossing, and a loop gain that never crosses fails.
+
+The noise bench integrates the output noise of the shaper from 1 kHz to 10 GHz, and ngspice integrates each device's share too. The charge gain is the largest excursion of the shaper's output for a 7 fC step, and the ENC is the rms noise over the charge gain in electrons. Each share groups a device's units. The kit's res_xhigh_po body is a behavioural source in ngspice-45 and gives no thermal noise, so the bench first measures each Rf with a 100 nA test current and then puts the thermal noise of a resistor of that value into FBP and FBN. The resistor sits between the pin and a voltage copy of the pin, so it carries no signal and loads nothing. Its share is printed as rnoisep and rnoisen.
+
+The offset is v(INP) - v(INN) in the closed loop, which Rf holds at unity gain at DC. The headroom margin is |VDS| - |Vdsat| of one unit of each device, and margin_mv is the least of them. The ratio is Ids25/Ids5. The pulse gain is the peak of OUTP - OUTN over the step's charge, and the rise time runs from 10% to 90% of that peak. The linearity bench draws a line through the peak of the 0.1 V step and reports the largest charge up to which every peak lies within 1% of that line. The 6 mV peak of a smaller step is read only to about 1% through the simulator's tolerances. The APD peaking time runs from the start of the pulse to the peak of OUTP - OUTN.
+
+Running
+-------
+
+`make benches` writes the schematic and the decks. `make signoff` runs every bench at every corner of signoff/csa.limits.toml, and the offset and cm_error_mismatch rows over 30 mismatch samples at tt. `signoff sim signoff/csa.toml BENCH --corner CORNER` runs one bench while working, with the project's virtual environment first on PATH, since the post-processing calls python.
+
+`make compare` runs `gonsa compare`, which runs the operating-point, openloop, loop and noise decks with ngspice at the five corners and holds the sizing's prediction to them: gm within 5%, gain within 2 dB, node voltages within 20 mV, ENC within 10% and both phase margins within 5 degrees. It prints the gain, the margins and the ENC at every corner, and every gm and node voltage that misses. A miss must be listed in signoff/pending as gonsa:compare:KIND, or the command fails. `make crossings` runs the headroom, cm, loop and noise benches at the crossings outside CI.
+
+Results on the schematic
+------------------------
+
+The table gives each row's worst figure over the five corners from `signoff run signoff/csa.toml` on the commit that added this document, with the csa held to its schematic because it has no layout yet. The offset and the common-mode error over mismatch are abs(mean) + 3 sigma over 30 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - gain
+     - at least 60 dB
+     - 65.9 dB
+     - sf
+     - met
+   * - phase_margin
+     - at least 55 deg
+     - 75.6 deg
+     - sf
+     - met
+   * - cm_phase_margin
+     - at least 55 deg
+     - 79.6 deg
+     - sf
+     - met
+   * - enc
+     - at most 1500 e
+     - 1955 e
+     - sf
+     - missed at four corners (B3)
+   * - offset
+     - within 5 mV
+     - 2.08 mV
+     - tt
+     - met
+   * - supply_current
+     - at most 3 mA
+     - 2.52 mA
+     - ff_cold
+     - met
+   * - cm_error
+     - within 30 mV
+     - -126 mV
+     - sf
+     - missed at sf and fs
+   * - cm_error_mismatch
+     - within 30 mV
+     - 59.2 mV
+     - tt
+     - missed
+   * - max_charge (stretch)
+     - at least 700 fC
+     - 140 fC
+     - sf
+     - missed at three corners
+   * - apd_peaking (stretch)
+     - at most 103 ns
+     - 107 ns
+     - ss_hot
+     - missed at ss_hot
+
+The cm_error row fails where the sizing predicted it would (The csa sizing, section Predicted failures), at -126 mV at sf and +123 mV at fs. Every failing row is listed in signoff/pending with its figure.
+
+Agreement with the prediction
+-----------------------------
+
+`gonsa compare` on the same commit gave the figures below. The open-loop gain and the differential margin agree at every corner, and so do 53 to 67 of the 67 gm and node figures at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, predicted and ngspice (dB)
+     - Phase margin (deg)
+     - Common-mode phase margin (deg)
+     - ENC (e)
+   * - tt
+     - 67.7, 67.2
+     - 74.9, 76.0
+     - 69.4, 85.7
+     - 1050, 1617
+   * - ss_hot
+     - 65.0, 66.0
+     - 74.7, 76.1
+     - 72.0, 85.4
+     - 1217, 1936
+   * - ff_cold
+     - 69.0, 67.9
+     - 74.9, 75.6
+     - 65.4, 86.3
+     - 929, 1344
+   * - sf
+     - 66.0, 65.9
+     - 74.3, 75.6
+     - 73.1, 79.6
+     - 1025, 1955
+   * - fs
+     - 68.2, 67.5
+     - 75.6, 76.5
+     - 65.0, 81.8
+     - 1081, 1541
+
+The ENC misses by 43 to 91% and the common-mode margin by 6.6 to 20.9 degrees at every corner. At ss_hot the gm of M5 misses by 5.1%, and the input and output common mode sit 36 mV above the prediction, which moves eleven node voltages past 20 mV. At ff_cold C1, C4 and OUTP sit 20 to 21 mV below it. Each kind of miss is listed in signoff/pending as gonsa:compare:KIND, and the tolerances stay as the plan states them.
+
+Faults
+------
+
+Two faults of the plan (the gonsa architecture, section Verification) are patches under tests/faults that draw the schematic wrong in a copy, and signoff runs the row named to catch each. On the commit that added this document both were caught on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Figure in the copy
+   * - narrow_m1: M1 has a fifth fewer units than M2
+     - offset
+     - -15.9 mV of abs(mean) + 3 sigma at tt
+   * - cmfb_ratio: M25 and the four CMFB tails get a fifth of their units
+     - cm_phase_margin
+     - 10.7 to 24.7 deg at the five corners
+
+Crossings
+---------
+
+`make crossings` ran once on the same commit, outside CI. The crossings are those of the sizing's cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least margin (mV), device
+     - Ids25/Ids5
+     - cm error (mV)
+     - Phase margins (deg)
+     - ENC (e)
+   * - ss, -20 C, 1.71 V
+     - 5.0, MSN
+     - 0.592
+     - -172
+     - 75.6, 289
+     - 64
+   * - ff, 85 C, 1.71 V
+     - 105, M3
+     - 0.437
+     - +125
+     - 76.6, 83.3
+     - 1686
+   * - ss, 85 C, res high, cap low
+     - 121, M4
+     - 0.497
+     - +20.6
+     - 76.4, 84.4
+     - 1736
+   * - ss, 85 C, res low, cap high
+     - 45, M4
+     - 0.496
+     - +25.7
+     - 73.3, 87.4
+     - 1807
+   * - ss, 85 C, res low, cap low
+     - 45, M4
+     - 0.496
+     - +25.7
+     - 73.7, 87.1
+     - 1657
+   * - ff, -20 C, res high, cap high
+     - 133, MB8
+     - 0.486
+     - -17.5
+     - 77.2, 86.4
+     - 1709
+
+At ss, -20 C, 1.71 V the output common mode sits 172 mV low and MSN keeps 5 mV. The common-mode loop gain there turns its phase upward, so its curve reads 289 degrees, and the charge gain is 30 times the nominal one, so the 64 e of ENC there is no figure of a working amplifier. The csa does not work at that crossing, which the sizing predicted (The csa sizing, section Predicted failures). gonsa:crossings in signoff/pending holds it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Finding
+     - What became of it
+   * - B1
+     - The plan opens the loop for the openloop bench with an inductor in series with Rf. Cf then still closes the loop above a few hundred kilohertz with a feedback factor near 0.08, so only the gain below that frequency would be open-loop, and gbw_hz would be a closed-loop figure.
+     - The bench opens the loop at INP/FBP and INN/FBN instead, with the inductor between each FB pin and its input and the input driven through 1 F. Rf and Cf load the outputs through the detector as in operation.
+   * - B2
+     - The kit's res_xhigh_po body is a behavioural source in ngspice-45, whose value depends on v(r0, r1), and it gives no thermal noise. Only its heads do. A .noise run of the csa leaves out most of the noise of Rf, about 300 e.
+     - The noise bench measures each Rf at its corner and puts a noise-only copy of it at FBP and FBN. The bias-filter resistors RFN and RFP, inside the block, stay without body noise, and the sizing gives them 17 e at tt.
+   * - B3
+     - The ENC through OUTP - OUTN is 1617 e at tt and 1955 e at sf, against the row's 1500 e. The largest shares come from MB1 and MB2 (773 e and 564 e at tt), whose noise reaches both outputs alike. The NMOS and PMOS followers pass that common mode with unequal gains, so part of it appears in OUTP - OUTN. studies/enc_followers/run.py runs the noise bench with the shaper on VOP1 - VON1 instead, and reads 1175 e at tt and 1182 e at sf, with MB1 no longer among the four largest shares. The sizing predicts the bias chain's noise only on the followers' own bias lines.
+     - A change of the design, such as filtered bias lines to the loads, sinks and CMFB tails, or followers of equal gain, belongs to the next issue of the csa and gets its own review. csa:spec:enc and gonsa:compare:enc in signoff/pending hold it.
+   * - B4
+     - The loop bench reads the common-mode margin 6.6 to 20.9 degrees above the prediction, with the crossover near 23 MHz at tt against the predicted 44 MHz. The differential margin agrees within 1.4 degrees. Tian's formula was checked against loops broken by hand only for loops that pass the signal one way (tests/test_loopgain.py), and the break at CMFB/TAILG passes it both ways through the gate-drain capacitance of M5.
+     - gonsa:compare:pm in signoff/pending holds the miss. The next step is a hand-broken copy of the csa's common-mode loop, which decides between the prediction's half circuit and the probe.
+   * - B5
+     - A transient keeps a device's current, such as @m...[id] of M6, only when the netlist asks for it with .save. A save command in the control block gave the operating-point value at the first point and zero after it.
+     - The linearity bench writes a .save line.

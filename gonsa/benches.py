@@ -1,0 +1,390 @@
+import argparse
+import math
+import shutil
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from gonsa import csa_schematic
+from gonsa.schematic import HEADER, SchematicError, netlist
+
+DETECTOR = "10p"
+LOAD = "1p"
+INJECTION = 0.7e-12
+STEP_RISE = 5e-9
+STEP_DELAY = 10e-9
+PULSE_STEP = 0.01
+NOISE_STEP = 0.01
+# the line is drawn through the smallest step, so that step is 0.1 V: the 6 mV peak of a 0.01 V step is read
+# only to about 1% through the simulator's tolerances
+LINEARITY_STEPS = (0.1, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+APD_CHARGE = 100e-15
+APD_RISE = 5e-9
+APD_DECAY = 40e-9
+SHAPER_TAU = 25e-9
+INDUCTOR = "1G"
+COUPLING = "1"
+
+# the kit's res_xhigh_po body is a behavioural source in ngspice-45, so it gives no thermal noise; the noise
+# bench measures each Rf and puts a copy's noise current into its FBP or FBN with no signal through it
+NOISE_COPY = """\
+alter itestp dc = 1e-7
+alter itestn dc = -1e-7
+op
+let rfp = (v(inp) - v(xdut.von1)) / 1e-7
+let rfn = (v(xdut.vop1) - v(inn)) / 1e-7
+alter rnoisep = $&rfp
+alter rnoisen = $&rfn
+alter itestp dc = 0
+alter itestn dc = 0
+"""
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    about: str
+    post: bool
+
+
+BENCHES = (
+    Bench("openloop", "open-loop gain with the loop opened at INP/FBP and INN/FBN, bias kept", True),
+    Bench("loop", "Tian's probes at INP/FBP and INN/FBN, then at CMFB/TAILG", True),
+    Bench("noise", "noise through an ideal CR-RC shaper, and a known charge through it", True),
+    Bench("offset", "differential input offset, one mismatch sample a run", False),
+    Bench("supply", "current from VDD, the bias reference included", False),
+    Bench("cm", "output common mode of VOP1 and VON1 against VOCM", False),
+    Bench("headroom", "VDS less Vdsat of every device, and Ids25/Ids5", True),
+    Bench("pulse", "a 5 ns step through 0.7 pF", True),
+    Bench("linearity", "steps of up to 1 V through 0.7 pF", True),
+    Bench("apd", "an APD-like pulse of 5 ns rise and 40 ns decay", True),
+)
+NAMES = tuple(bench.name for bench in BENCHES)
+
+
+class Sheet:
+    def __init__(self, symbol_dir):
+        self.symbol_dir = Path(symbol_dir)
+        self.lines = [HEADER, "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
+        self.count = 0
+        self.labels = 0
+
+    def place(self, symbol, properties, nets):
+        """An instance whose pins, named as in its symbol, go to the given nets."""
+        pins = symbol_pins(self.symbol_path(symbol))
+        if sorted(name for name, _ in pins) != sorted(nets):
+            raise SchematicError(f"the symbol {symbol} has pins {' '.join(name for name, _ in pins)}")
+        row, column = divmod(self.count, 8)
+        x, y = 400 * column, 300 * row
+        self.count += 1
+        # xschem looks for symbols only on its library path, so the block's symbol is named by its full path
+        reference = symbol if symbol.startswith("devices/") else self.symbol_path(symbol).resolve()
+        self.lines.append(f"C {{{reference}}} {x} {y} 0 0 {{{properties}}}\n")
+        for name, (dx, dy) in pins:
+            self.labels += 1
+            self.lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {1 if dx > 0 else 0} "
+                              f"{{name=l{self.labels} sig_type=std_logic lab={nets[name]}}}\n")
+
+    def symbol_path(self, symbol):
+        if symbol.startswith("devices/"):
+            return xschem_devices() / symbol.removeprefix("devices/")
+        return self.symbol_dir / symbol
+
+    def element(self, kind, name, value, plus, minus):
+        self.place(f"devices/{kind}.sym", f'name={name} value="{escape(value)}"', {"p": plus, "m": minus}
+                   if kind != "res" else {"P": plus, "M": minus})
+
+    def controlled(self, kind, name, value, plus, minus, control_plus, control_minus):
+        self.place(f"devices/{kind}.sym", f'name={name} value="{escape(value)}"',
+                   {"p": plus, "m": minus, "cp": control_plus, "cm": control_minus})
+
+    def code(self, name, text):
+        self.count += 1
+        self.lines.append(f"C {{devices/code_shown.sym}} -800 {300 * self.count} 0 0 "
+                          f'{{name={name} only_toplevel=false value="{escape(text)}"}}\n')
+
+    def text(self):
+        return "".join(self.lines)
+
+
+def escape(text):
+    return text.replace("\\", "\\\\").replace('"', '\\\\"').replace("{", "\\{").replace("}", "\\}")
+
+
+@lru_cache(maxsize=None)
+def xschem_devices():
+    program = shutil.which("xschem")
+    if program is None:
+        raise SchematicError("xschem is not on PATH")
+    devices = Path(program).resolve().parent.parent / "share" / "xschem" / "xschem_library" / "devices"
+    if not devices.is_dir():
+        raise SchematicError(f"xschem has no symbol library at {devices}")
+    return devices
+
+
+def symbol_pins(path):
+    return csa_schematic.symbol_pins_at(path)
+
+
+def dut(sheet, joins):
+    nets = {port: port for port, _ in csa_schematic.PORTS}
+    nets.update(joins)
+    nets["VSS"] = "0"
+    sheet.place("csa.sym", "name=xdut", nets)
+
+
+def supplies(sheet, sizing, detector_net="INP", balance_net="INN"):
+    sheet.element("vsource", "Vdd", "{vdd}", "VDD", "0")
+    sheet.element("isource", "Ibias", f"{sizing['currents']['reference']:.6g}", "VDD", "IBIAS")
+    sheet.element("vsource", "Vocm", f"{sizing['vocm']:.6g}", "VOCM", "0")
+    sheet.element("capa", "Cdetector", DETECTOR, detector_net, "0")
+    sheet.element("capa", "Cbalance", DETECTOR, balance_net, "0")
+    sheet.element("capa", "Cloadp", LOAD, "OUTP", "0")
+    sheet.element("capa", "Cloadn", LOAD, "OUTN", "0")
+
+
+def closed(sheet, sizing):
+    dut(sheet, {"FBP": "INP", "FBN": "INN", "TAILG": "CMFB"})
+    supplies(sheet, sizing)
+
+
+def step_source(sheet, name, height):
+    delay, rise = STEP_DELAY, STEP_RISE
+    sheet.element("vsource", name, f"dc 0 ac 1 pwl(0 0 {delay:g} 0 {delay + rise:g} {height})", "QIN", "0")
+    sheet.element("capa", "Cinjection", f"{INJECTION:g}", "QIN", "INP")
+
+
+def openloop(sheet, sizing):
+    dut(sheet, {"TAILG": "CMFB"})
+    supplies(sheet, sizing, "FBP", "FBN")
+    for side, sign in (("P", 0.5), ("N", -0.5)):
+        sheet.element("ind", f"Lopen{side.lower()}", INDUCTOR, f"FB{side}", f"IN{side}")
+        sheet.element("capa", f"Cdrive{side.lower()}", COUPLING, f"DRIVE{side}", f"IN{side}")
+        sheet.element("vsource", f"Vdrive{side.lower()}", f"dc 0 ac {sign}", f"DRIVE{side}", "0")
+    return """\
+.control
+set filetype=binary
+op
+ac dec 20 1 10g
+write openloop.raw v(outp) v(outn) v(inp) v(inn)
+.endc
+"""
+
+
+def loop(sheet, sizing):
+    dut(sheet, {})
+    supplies(sheet, sizing, "FBP", "FBN")
+    for probe, amplifier, feedback in (("p", "INP", "FBP"), ("n", "INN", "FBN"), ("c", "TAILG", "CMFB")):
+        sheet.element("vsource", f"Vprobe{probe}", "dc 0 ac 0", amplifier, feedback)
+        sheet.element("isource", f"Iprobe{probe}", "dc 0 ac 0", "0", amplifier)
+    runs = []
+    for voltages, currents in (((1, -1, 0), (0, 0, 0)), ((0, 0, 0), (1, -1, 0)),
+                               ((0, 0, 1), (0, 0, 0)), ((0, 0, 0), (0, 0, 1))):
+        lines = [f"alter @vprobe{probe}[acmag] = {value}" for probe, value in zip("pnc", voltages)]
+        lines += [f"alter @iprobe{probe}[acmag] = {value}" for probe, value in zip("pnc", currents)]
+        vectors = ("v(inp) v(inn) i(vprobep) i(vproben)" if voltages[2] == currents[2] == 0
+                   else "v(tailg) i(vprobec)")
+        runs.append("\n".join(lines) + f"\nac dec 20 100 10g\nwrite loop.raw {vectors}\n")
+    return ".control\nset filetype=binary\nset appendwrite\nop\n" + "".join(runs) + ".endc\n"
+
+
+def shaper(sheet):
+    tau = SHAPER_TAU
+    resistance = tau / 1e-12
+    sheet.controlled("vcvs", "Eshaper1", "1", "SHAPER1", "0", "OUTP", "OUTN")
+    sheet.element("capa", "Cshaper1", "1p", "SHAPER1", "SHAPER2")
+    sheet.element("res", "Rshaper1", f"{resistance:g} noisy=0", "SHAPER2", "0")
+    sheet.controlled("vcvs", "Eshaper2", "1", "SHAPER3", "0", "SHAPER2", "0")
+    sheet.element("res", "Rshaper2", f"{resistance:g} noisy=0", "SHAPER3", "SHAPER4")
+    sheet.element("capa", "Cshaper2", "1p", "SHAPER4", "0")
+    sheet.controlled("vcvs", "Eshaper3", "1", "SHAPED", "0", "SHAPER4", "0")
+
+
+def noise(sheet, sizing):
+    closed(sheet, sizing)
+    shaper(sheet)
+    step_source(sheet, "Vq", NOISE_STEP)
+    for side in ("p", "n"):
+        net = "INP" if side == "p" else "INN"
+        sheet.element("isource", f"Itest{side}", "dc 0", "0", net)
+        sheet.element("res", f"Rnoise{side}", "1e6", net, f"COPY{side.upper()}")
+        sheet.controlled("vcvs", f"Ecopy{side}", "1", f"COPY{side.upper()}", "0", net, "0")
+
+    # after noise the current plot is the integrated one, which ngspice numbers on from the plots before it
+    return f"""\
+.control
+set filetype=binary
+op
+{NOISE_COPY}op
+noise v(shaped) vq dec 20 1k 10g 1
+write noise.raw all
+tran 0.1n 200n
+let charge = {INJECTION * NOISE_STEP:.6g}
+write charge.raw v(shaped) charge
+.endc
+"""
+
+
+def operating_point(figure, expression):
+    """A closed-loop bench that prints one figure of its operating point."""
+    def write(sheet, sizing):
+        closed(sheet, sizing)
+        return f".control\nop\nlet {figure} = {expression}\nprint {figure}\n.endc\n"
+    return write
+
+
+offset = operating_point("vos_mv", "1000 * (v(inp) - v(inn))")
+supply = operating_point("idd_ma", "-1000 * i(vdd)")
+cm = operating_point("error_mv", "1000 * ((v(xdut.vop1) + v(xdut.von1)) / 2 - v(vocm))")
+
+
+def device_vector(device, quantity):
+    return f"@m.xdut.x{device['name'].lower()}_1.msky130_fd_pr__{device['device']}[{quantity}]"
+
+
+def headroom(sheet, sizing):
+    closed(sheet, sizing)
+    lines = [".control", "set filetype=binary", "op"]
+    names = []
+    for device in sizing["transistors"]:
+        name = f"margin_{device['name'].lower()}"
+        lines.append(f"let {name} = abs({device_vector(device, 'vds')}) - abs({device_vector(device, 'vdsat')})")
+        names.append(name)
+    units = {device["name"]: device["units"] for device in sizing["transistors"]}
+    by_name = {device["name"]: device for device in sizing["transistors"]}
+    lines.append(f"let ratio = ({units['M25']} * abs({device_vector(by_name['M25'], 'id')})) / "
+                 f"({units['M5']} * abs({device_vector(by_name['M5'], 'id')}))")
+    lines.append(f"write headroom.raw ratio {' '.join(names)}")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def pulse(sheet, sizing):
+    closed(sheet, sizing)
+    step_source(sheet, "Vq", PULSE_STEP)
+    return """\
+.control
+set filetype=binary
+tran 0.1n 150n
+write pulse.raw v(outp) v(outn)
+.endc
+"""
+
+
+def linearity(sheet, sizing):
+    closed(sheet, sizing)
+    sheet.code("height", f".param height={LINEARITY_STEPS[0]}")
+    step_source(sheet, "Vq", "{height}")
+    by_name = {device["name"]: device for device in sizing["transistors"]}
+    cascodes = " ".join(device_vector(by_name[name], "id") for name in ("M6", "M7"))
+    runs = []
+    for height in LINEARITY_STEPS:
+        runs.append(f"alterparam height = {height}\nreset\ntran 0.1n 150n\nwrite linearity.raw v(outp) v(outn) "
+                    f"{cascodes}\n")
+
+    # device currents are kept in a transient only when the netlist asks for them
+    sheet.code("save", f".save v(outp) v(outn) {cascodes}")
+    return ".control\nset filetype=binary\nset appendwrite\n" + "".join(runs) + ".endc\n"
+
+
+def apd_points():
+    """The APD-like current as PWL points: a linear 5 ns rise, then a 40 ns exponential decay, 1 ns apart."""
+    peak = APD_CHARGE / (APD_RISE / 2 + APD_DECAY)
+    points = [(0.0, 0.0), (STEP_DELAY, 0.0)]
+    for step in range(1, 401):
+        time = step * 1e-9
+        if time <= APD_RISE:
+            value = peak * time / APD_RISE
+        else:
+            value = peak * math.exp(-(time - APD_RISE) / APD_DECAY)
+        points.append((STEP_DELAY + time, value))
+    return points
+
+
+def apd(sheet, sizing):
+    closed(sheet, sizing)
+    points = " ".join(f"{time:.4g} {value:.6g}" for time, value in apd_points())
+    sheet.element("isource", "Iapd", f"dc 0 pwl({points})", "0", "INP")
+    return """\
+.control
+set filetype=binary
+tran 0.1n 300n
+write apd.raw v(outp) v(outn)
+.endc
+"""
+
+
+def node_vector(node):
+    """A node of the csa as the closed-loop benches reach it: ports by the bench's net, inner nodes inside xdut."""
+    ports = {port for port, _ in csa_schematic.PORTS}
+    joined = {"FBP": "INP", "FBN": "INN", "TAILG": "CMFB", "VSS": "0"}
+    node = csa_schematic.NET_NAMES.get(node, node)
+    if node in ports:
+        return f"v({joined.get(node, node).lower()})"
+    return f"v(xdut.{node.lower()})"
+
+
+def operating(sheet, sizing):
+    closed(sheet, sizing)
+    nodes = sorted(sizing["figures"]["tt"]["nodes"])
+    lines = [".control", "set filetype=binary", "op"]
+    names = []
+    for node in nodes:
+        if node == "VSS":
+            continue
+        lines.append(f"let node_{node.lower()} = {node_vector(node)}")
+        names.append(f"node_{node.lower()}")
+    for device in sizing["transistors"]:
+        lines.append(f"let gm_{device['name'].lower()} = {device['units']} * {device_vector(device, 'gm')}")
+        names.append(f"gm_{device['name'].lower()}")
+    lines.append(f"write operating.raw {' '.join(names)}")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {"openloop": openloop, "loop": loop, "noise": noise, "offset": offset, "supply": supply, "cm": cm,
+           "headroom": headroom, "pulse": pulse, "linearity": linearity, "apd": apd, "operating": operating}
+COMPARED = ("operating", "openloop", "loop", "noise")
+
+
+def bench_text(name, sizing, symbol_dir):
+    sheet = Sheet(symbol_dir)
+    control = WRITERS[name](sheet, sizing)
+    sheet.code("control", control)
+    return sheet.text()
+
+
+def write_benches(sizing, schematic_dir, out_dir, names=NAMES):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    symbol = Path(schematic_dir) / f"{csa_schematic.CELL}.sym"
+    if not symbol.is_file():
+        raise SchematicError(f"no symbol {symbol}; run gonsa schematic --cell csa first")
+    shutil.copyfile(symbol, out_dir / symbol.name)
+    shutil.copyfile(Path(schematic_dir) / f"{csa_schematic.CELL}.sch", out_dir / f"{csa_schematic.CELL}.sch")
+    decks = []
+    for name in names:
+        schematic = out_dir / f"{name}.sch"
+        schematic.write_text(bench_text(name, sizing, out_dir))
+        decks.append(netlist(schematic, subckt=False))
+    return decks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gonsa benches", description="write the csa's benches and their decks")
+    parser.add_argument("--sizing", type=Path, default=Path("build/csa/sizing.json"))
+    parser.add_argument("--schematic", type=Path, default=Path("build/schematic"))
+    parser.add_argument("--out", type=Path, default=Path("build/benches"))
+    arguments = parser.parse_args(argv)
+    try:
+        sizing = csa_schematic.read_sizing(arguments.sizing)
+        decks = write_benches(sizing, arguments.schematic, arguments.out, NAMES + ("operating",))
+    except SchematicError as error:
+        raise SystemExit(f"gonsa benches: {error}") from None
+    for deck in decks:
+        print(deck)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,228 @@
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from gonsa import benches, post, spice
+from gonsa.csa_schematic import CELL, read_sizing
+from gonsa.rawfile import RawFileError, read_raw
+
+GM_TOLERANCE = 0.05
+GAIN_TOLERANCE_DB = 2.0
+NODE_TOLERANCE_V = 0.020
+ENC_TOLERANCE = 0.10
+PHASE_TOLERANCE_DEG = 5.0
+CROSSING_BENCHES = ("headroom", "cm", "loop", "noise")
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Item:
+    case: str
+    kind: str
+    name: str
+    predicted: float
+    measured: float
+    unit: str
+    tolerance: float
+    relative: bool
+
+    @property
+    def error(self):
+        if self.relative:
+            return (self.measured - self.predicted) / abs(self.predicted) if self.predicted else math.inf
+        return self.measured - self.predicted
+
+    @property
+    def missed(self):
+        return not abs(self.error) <= self.tolerance
+
+    def line(self):
+        error = f"{100 * self.error:+.1f}%" if self.relative else f"{self.error:+.3g} {self.unit}"
+        verdict = "MISS" if self.missed else "ok"
+        return (f"  {verdict:4} {self.kind:5} {self.name:8} predicted {self.predicted:.4g} {self.unit}, "
+                f"ngspice {self.measured:.4g} {self.unit}, {error}")
+
+
+def operating_figures(folder):
+    path = Path(folder) / "operating.raw"
+    try:
+        plot = read_raw(path)[0]
+    except RawFileError as error:
+        raise CompareError(str(error)) from None
+    nodes, gm = {}, {}
+    for name, values in plot.vectors.items():
+        # ngspice writes a let vector that holds a voltage as v(name)
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if not name.startswith(("node_", "gm_")):
+            continue
+        if values.size != 1 or not math.isfinite(float(values[0].real)):
+            raise CompareError(f"{path}: {name} is not one finite value")
+        if name.startswith("node_"):
+            nodes[name.removeprefix("node_").upper()] = float(values[0].real)
+        elif name.startswith("gm_"):
+            gm[name.removeprefix("gm_").upper()] = float(values[0].real)
+    if not nodes or not gm:
+        raise CompareError(f"{path} holds no node voltages or no gm")
+    return nodes, gm
+
+
+def items(case, predicted, measured):
+    """Every compared figure of one case, from the prediction and from ngspice."""
+    found = []
+    nodes, gm = measured["operating"]
+    for name in sorted(predicted["gm_ms"]):
+        if name not in gm:
+            raise CompareError(f"ngspice gave no gm of {name} at {case}")
+        found.append(Item(case, "gm", name, predicted["gm_ms"][name], 1000 * gm[name], "mS", GM_TOLERANCE, True))
+    for name in sorted(predicted["nodes"]):
+        if name == "VSS":
+            continue
+        if name not in nodes:
+            raise CompareError(f"ngspice gave no voltage of {name} at {case}")
+        found.append(Item(case, "node", name, predicted["nodes"][name], nodes[name], "V", NODE_TOLERANCE_V, False))
+    found.append(Item(case, "gain", "openloop", predicted["gain_db"], measured["openloop"]["gain_db"], "dB",
+                      GAIN_TOLERANCE_DB, False))
+    found.append(Item(case, "pm", "diff", predicted["pm_deg"], measured["loop"]["pm_deg"], "deg",
+                      PHASE_TOLERANCE_DEG, False))
+    found.append(Item(case, "pm", "cm", predicted["pm_cm_deg"], measured["loop"]["pm_cm_deg"], "deg",
+                      PHASE_TOLERANCE_DEG, False))
+    found.append(Item(case, "enc", "noise", predicted["enc_e"], measured["noise"]["enc_e"], "e",
+                      ENC_TOLERANCE, True))
+    return found
+
+
+def run_bench(job):
+    name, case, folder, bench_dir, netlist, sizing_path = job
+    sizing = read_sizing(sizing_path)
+    spice.run(Path(bench_dir) / f"{name}.spice", CELL, netlist, case, folder)
+    if name == "operating":
+        return operating_figures(folder)
+    if name in ("cm",):
+        return None
+    return post.figures(name, folder, sizing)
+
+
+def case_of(sizing, name):
+    for case in sizing["cases"]:
+        if case["name"] == name:
+            return case
+    raise CompareError(f"the sizing has no case {name}")
+
+
+def run_all(jobs, workers):
+    results = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {(job[0], job[1]["name"]): pool.submit(run_bench, job) for job in jobs}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except Exception as error:
+                results[key] = CompareError(f"{key[0]} at {key[1]}: {error}")
+    return results
+
+
+def pending_keys(path):
+    if not path.is_file():
+        raise SystemExit(f"gonsa compare: no pending list {path}, so misses cannot be judged")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gonsa compare", description="hold the csa's predicted figures to "
+                                                                       "ngspice at every corner")
+    parser.add_argument("--sizing", type=Path, default=Path("build/csa/sizing.json"))
+    parser.add_argument("--benches", type=Path, default=Path("build/benches"))
+    parser.add_argument("--netlist", type=Path, default=Path("build/schematic/csa.spice"))
+    parser.add_argument("--out", type=Path, default=Path("build/compare"))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    parser.add_argument("--crossings", action="store_true",
+                        help="run the headroom, cm and loop benches at the crossings instead, outside CI")
+    arguments = parser.parse_args(argv)
+    sizing = read_sizing(arguments.sizing)
+    names = [case["name"] for case in sizing["cases"]]
+    corners = [name for name in names if any(check["in_ci"] and check["case"] == name for check in sizing["checks"])]
+    if arguments.crossings:
+        return crossings(arguments, sizing, corners)
+
+    jobs = [(name, case_of(sizing, corner), arguments.out / corner / name, arguments.benches, arguments.netlist,
+             arguments.sizing) for corner in corners for name in benches.COMPARED]
+    results = run_all(jobs, arguments.jobs)
+
+    misses, failures = [], []
+    for corner in corners:
+        print(f"{corner}:")
+        measured = {}
+        for name in benches.COMPARED:
+            result = results[(name, corner)]
+            if isinstance(result, Exception):
+                failures.append(str(result))
+                print(f"  FAIL  {result}")
+            else:
+                measured[name] = result
+        if len(measured) != len(benches.COMPARED):
+            continue
+        try:
+            found = items(corner, sizing["figures"][corner], measured)
+        except (CompareError, KeyError) as error:
+            failures.append(f"{corner}: {error}")
+            print(f"  FAIL  {error}")
+            continue
+        for item in found:
+            if item.missed or item.kind in ("gain", "pm", "enc"):
+                print(item.line())
+        shown = sum(1 for item in found if item.kind in ("gm", "node") and not item.missed)
+        print(f"  ok    {shown} gm and node figures within their tolerances")
+        misses += [item for item in found if item.missed]
+
+    keys = pending_keys(arguments.pending)
+    unlisted = sorted({f"gonsa:compare:{item.kind}" for item in misses} - keys)
+    print(f"compare: {len(misses)} misses over {len(corners)} corners, {len(failures)} runs failed")
+    sys.stdout.flush()
+    if failures:
+        raise SystemExit("gonsa compare: runs failed: " + "; ".join(failures))
+    if unlisted:
+        raise SystemExit(f"gonsa compare: misses not listed in {arguments.pending}: " + ", ".join(unlisted))
+    return 0
+
+
+def crossings(arguments, sizing, corners):
+    cases = [case for case in sizing["cases"] if case["name"] not in corners]
+    jobs = [(name, case, arguments.out / "crossings" / case["name"] / name, arguments.benches, arguments.netlist,
+             arguments.sizing) for case in cases for name in CROSSING_BENCHES]
+    results = run_all(jobs, arguments.jobs)
+    failed = False
+    for case in cases:
+        print(f"{case['name']}: {case['process']}, {case['vdd']:g} V, {case['temp']:g} C, res {case['res']}, "
+              f"cap {case['cap']}")
+        for name in CROSSING_BENCHES:
+            result = results[(name, case["name"])]
+            if isinstance(result, Exception):
+                failed = True
+                print(f"  FAIL  {result}")
+                continue
+            log = arguments.out / "crossings" / case["name"] / name / "run.log"
+            printed = spice.printed_figures(log.read_text(errors="replace")) if result is None else result
+            shown = {key: value for key, value in printed.items() if key == "margin_mv" or not key.startswith("margin_")}
+            if name == "noise":
+                shares = sorted((value, key) for key, value in shown.items() if key.startswith("share_"))[-3:]
+                shown = {"enc_e": shown["enc_e"], "charge_gain_v_per_fc": shown["charge_gain_v_per_fc"]}
+                shown.update({key: value for value, key in reversed(shares)})
+            if name == "headroom":
+                shown["least"] = min((value, key) for key, value in printed.items()
+                                     if key.startswith("margin_") and key != "margin_mv")[1]
+            print("  " + name + ": " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                                                 for key, value in shown.items()))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,226 @@
+import argparse
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from gonsa import benches
+from gonsa.rawfile import RawFileError, read_raw
+
+LINEARITY_TOLERANCE = 0.01
+GAIN_FREQUENCY = 10.0
+
+
+class PostError(Exception):
+    pass
+
+
+def plots(path, count=None, kind=None):
+    try:
+        found = read_raw(path)
+    except RawFileError as error:
+        raise PostError(str(error)) from None
+    if count is not None and len(found) != count:
+        raise PostError(f"{path} holds {len(found)} plots, not {count}")
+    for plot in found:
+        if kind and not plot.name.startswith(kind):
+            raise PostError(f"{path} holds a '{plot.name}' plot, not a {kind}")
+    return found
+
+
+def vector(plot, name, path):
+    try:
+        values = plot[name]
+    except RawFileError as error:
+        raise PostError(f"{path}: {error}") from None
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise PostError(f"{path}: {name} is empty or not finite")
+    return values
+
+
+def differential(plot, path):
+    return vector(plot, "v(outp)", path) - vector(plot, "v(outn)", path)
+
+
+def openloop_figures(folder):
+    path = Path(folder) / "openloop.raw"
+    plot = plots(path, 1, "AC Analysis")[0]
+    frequency = vector(plot, "frequency", path).real
+    gain = differential(plot, path) / (vector(plot, "v(inp)", path) - vector(plot, "v(inn)", path))
+    magnitude = 20 * np.log10(np.abs(gain))
+    if not frequency[0] <= GAIN_FREQUENCY <= frequency[-1]:
+        raise PostError(f"{path}: the sweep does not hold {GAIN_FREQUENCY:g} Hz")
+    gain_db = float(np.interp(math.log10(GAIN_FREQUENCY), np.log10(frequency), magnitude))
+    below = np.nonzero(magnitude < 0)[0]
+    if magnitude[0] <= 0 or below.size == 0:
+        raise PostError(f"{path}: the open-loop gain does not fall through 0 dB in the sweep")
+    index = below[0]
+    fraction = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+    logs = np.log10(frequency[index - 1:index + 1])
+    gbw_hz = float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
+    return {"gain_db": gain_db, "gbw_hz": gbw_hz}
+
+
+def headroom_figures(folder):
+    path = Path(folder) / "headroom.raw"
+    plot = plots(path, 1)[0]
+    margins = {name.removeprefix("margin_").upper(): float(vector(plot, name, path)[0])
+               for name in plot.vectors if name.startswith("margin_")}
+    if not margins:
+        raise PostError(f"{path} holds no margin")
+    least = min(margins, key=lambda name: (margins[name], name))
+    figures = {"margin_mv": 1000 * margins[least], "ratio": float(vector(plot, "ratio", path)[0])}
+    figures.update({f"margin_{name.lower()}_mv": 1000 * value for name, value in margins.items()})
+    return figures, least
+
+
+def step_response(time, output, start, path):
+    """The baseline before the step, and the excursion from it, of a transient output."""
+    before = np.nonzero(time <= start)[0]
+    if before.size == 0 or time[-1] <= start:
+        raise PostError(f"{path}: the transient does not span the step at {start:g} s")
+    baseline = output[before[-1]]
+    excursion = output - baseline
+    after = time > start
+    index = np.argmax(np.abs(np.where(after, excursion, 0)))
+    peak = excursion[index]
+    if peak == 0:
+        raise PostError(f"{path}: the output does not move after the step")
+    return excursion, index, peak
+
+
+def crossing_time(time, excursion, level, start, index, path):
+    """The first time after the start, before the peak, at which the excursion reaches the level."""
+    for point in range(1, index + 1):
+        if time[point] <= start:
+            continue
+        low, high = excursion[point - 1], excursion[point]
+        if (low - level) * (high - level) <= 0 and high != low:
+            return time[point - 1] + (level - low) / (high - low) * (time[point] - time[point - 1])
+    raise PostError(f"{path}: the output never reaches {level:g} V before its peak")
+
+
+def pulse_figures(folder):
+    path = Path(folder) / "pulse.raw"
+    plot = plots(path, 1, "Transient")[0]
+    time = vector(plot, "time", path)
+    excursion, index, peak = step_response(time, differential(plot, path), benches.STEP_DELAY, path)
+    charge_fc = benches.INJECTION * benches.PULSE_STEP / 1e-15
+    rise = (crossing_time(time, excursion, 0.9 * peak, benches.STEP_DELAY, index, path)
+            - crossing_time(time, excursion, 0.1 * peak, benches.STEP_DELAY, index, path))
+    return {"gain_mv_per_fc": 1000 * abs(peak) / charge_fc, "rise_ns": rise / 1e-9}
+
+
+def largest_linear(charges, peaks, tolerance=LINEARITY_TOLERANCE):
+    """The largest charge up to which every output peak lies within the tolerance of the line through the
+    smallest charge's peak, and the gain of that line."""
+    charges = np.asarray(charges, dtype=float)
+    peaks = np.abs(np.asarray(peaks, dtype=float))
+    if charges.size < 2 or np.any(np.diff(charges) <= 0) or charges[0] <= 0:
+        raise PostError("the linearity steps must rise from a positive charge")
+    gain = peaks[0] / charges[0]
+    if not gain > 0:
+        raise PostError("the smallest step gives no output")
+    largest = charges[0]
+    for charge, peak in zip(charges[1:], peaks[1:]):
+        if abs(peak - gain * charge) > tolerance * gain * charge:
+            break
+        largest = charge
+    return largest, gain
+
+
+def linearity_figures(folder, sizing):
+    path = Path(folder) / "linearity.raw"
+    found = plots(path, len(benches.LINEARITY_STEPS), "Transient")
+    units = {device["name"]: device["units"] for device in sizing["transistors"]}
+    by_name = {device["name"]: device for device in sizing["transistors"]}
+    peaks = []
+    least_current = math.inf
+    for plot in found:
+        time = vector(plot, "time", path)
+        _, _, peak = step_response(time, differential(plot, path), benches.STEP_DELAY, path)
+        peaks.append(peak)
+        for name in ("M6", "M7"):
+            current = vector(plot, benches.device_vector(by_name[name], "id").lower(), path)
+            least_current = min(least_current, float(np.min(current)) * units[name])
+    charges = [benches.INJECTION * height for height in benches.LINEARITY_STEPS]
+    largest, gain = largest_linear(charges, peaks)
+    return {"qmax_fc": largest / 1e-15, "gain_mv_per_fc": 1000 * gain * 1e-15,
+            "least_cascode_ua": least_current / 1e-6}
+
+
+def apd_figures(folder):
+    path = Path(folder) / "apd.raw"
+    plot = plots(path, 1, "Transient")[0]
+    time = vector(plot, "time", path)
+    _, index, _ = step_response(time, differential(plot, path), benches.STEP_DELAY, path)
+    if index == time.size - 1:
+        raise PostError(f"{path}: the output still rises at the end of the run")
+    return {"peaking_ns": (time[index] - benches.STEP_DELAY) / 1e-9}
+
+
+def loop_figures(folder):
+    from gonsa.loopgain import LoopGainError, loop_figures as figures
+
+    try:
+        return figures(Path(folder) / "loop.raw")
+    except LoopGainError as error:
+        raise PostError(str(error)) from None
+
+
+def noise_figures(folder):
+    from gonsa.encbench import EncBenchError, enc_figures
+
+    try:
+        figures, shares = enc_figures(Path(folder) / "noise.raw", Path(folder) / "charge.raw")
+    except EncBenchError as error:
+        raise PostError(str(error)) from None
+    figures = dict(figures)
+    figures.update({f"share_{name.lower()}_e": value for name, value in shares.items()})
+    return figures
+
+
+def figures(name, folder, sizing=None):
+    if name == "openloop":
+        return openloop_figures(folder)
+    if name == "loop":
+        return loop_figures(folder)
+    if name == "noise":
+        return noise_figures(folder)
+    if name == "headroom":
+        return headroom_figures(folder)[0]
+    if name == "pulse":
+        return pulse_figures(folder)
+    if name == "linearity":
+        return linearity_figures(folder, sizing)
+    if name == "apd":
+        return apd_figures(folder)
+    raise PostError(f"the bench {name} has no figures of gonsa's")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gonsa post", description="print a bench's figures from its raw files")
+    parser.add_argument("bench", choices=[bench.name for bench in benches.BENCHES if bench.post])
+    parser.add_argument("--folder", type=Path, help="the run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--sizing", type=Path, default=Path("build/csa/sizing.json"))
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("gonsa post: no run folder; give --folder or set SIGNOFF_DIR")
+    try:
+        sizing = None
+        if arguments.bench == "linearity":
+            from gonsa.csa_schematic import read_sizing
+
+            sizing = read_sizing(arguments.sizing)
+        found = figures(arguments.bench, folder, sizing)
+    except Exception as error:
+        raise SystemExit(f"gonsa post {arguments.bench}: {error}") from None
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

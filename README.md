@@ -40,12 +40,15 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 | passives | gonsa passives | build/passives/values.json, the kit's resistors and MIM capacitor at every corner |
 | pelgrom | gonsa pelgrom | build/pelgrom/coefficients.json, Pelgrom coefficients from the kit's mismatch models |
 | size | gonsa size specs/csa.toml | build/csa/sizing.json and report.md, the sized csa and its predicted figures; --explain prints each choice |
-| schematic | gonsa schematic --cell input_pair | build/schematic/input_pair.sch and its netlist |
+| schematic | gonsa schematic --cell input_pair, gonsa schematic --cell csa | build/schematic/input_pair.sch, csa.sch and csa.sym, and their netlists |
+| benches | gonsa benches | build/benches/BENCH.sch and the deck BENCH.spice of every bench of the csa |
+| post | gonsa post BENCH | the figures of a bench run, from the raw files in $SIGNOFF_DIR or --folder |
+| compare | gonsa compare | the prediction held to ngspice at every corner, each miss printed; --crossings runs the crossings |
 | layout | gonsa layout | build/layout/input_pair.gds |
 | check | gonsa check-layout build/layout/input_pair.gds | centroid, point symmetry, guard ring and dummy figures |
 | signoff | signoff run signoff/csa.toml | build/signoff/csa/report.json |
 
-`make` runs the tables, size, layout and schematic stages, `make size` builds the passive values and the Pelgrom coefficients first, `make check` runs the layout check and `make signoff` the sign-off.
+`make` runs the tables, size, layout, schematic and benches stages, `make size` builds the passive values and the Pelgrom coefficients first, `make check` runs the layout check, `make compare` the comparison with ngspice, `make crossings` the benches at the crossings outside CI, and `make signoff` the sign-off. The csa schematic and benches describes the benches and the comparison.
 
 ## Input-pair array
 
