@@ -301,8 +301,8 @@ Findings
      - The ENC through OUTP - OUTN is 1617 e at tt and 1955 e at sf, against the row's 1500 e. The largest shares come from MB1 and MB2 (773 e and 564 e at tt), whose noise reaches both outputs alike. The NMOS and PMOS followers pass that common mode with unequal gains, so part of it appears in OUTP - OUTN. studies/enc_followers/run.py runs the noise bench with the shaper on VOP1 - VON1 instead, and reads 1175 e at tt and 1182 e at sf, with MB1 no longer among the four largest shares. The sizing predicts the bias chain's noise only on the followers' own bias lines.
      - A change of the design, such as filtered bias lines to the loads, sinks and CMFB tails, or followers of equal gain, belongs to the next issue of the csa and gets its own review. csa:spec:enc and gonsa:compare:enc in signoff/pending hold it.
    * - B4
-     - The loop bench reads the common-mode margin 6.6 to 20.9 degrees above the prediction, with the crossover near 23 MHz at tt against the predicted 44 MHz. The differential margin agrees within 1.4 degrees. Tian's formula was checked against loops broken by hand only for loops that pass the signal one way (tests/test_loopgain.py), and the break at CMFB/TAILG passes it both ways through the gate-drain capacitance of M5.
-     - gonsa:compare:pm in signoff/pending holds the miss. The next step is a hand-broken copy of the csa's common-mode loop, which decides between the prediction's half circuit and the probe.
+     - The loop bench reads the common-mode margin 6.6 to 20.9 degrees above the prediction, with the crossover at 23.0 MHz at tt against the predicted 43.7 MHz. tests/test_loop_csa.py cuts both loops of the csa by hand in copies of the benches at tt, with the input driven through 1 F, its DC taken through 1 GH from the other side of the cut, and the other side loaded by the gate that it drove. The cuts give 75.7 degrees at 77.3 MHz for the differential loop and 85.8 degrees at 23.0 MHz for the common-mode loop, against 76.0 degrees at 76.2 MHz and 85.7 degrees at 23.0 MHz through the probes. The probes are right, and the sizing's common-mode half circuit puts about twice the loop gain near the crossover. The common-mode loop gain is only 1.56 at 100 Hz there.
+     - gonsa:compare:pm in signoff/pending holds the miss. The sizing's common-mode half circuit needs mending, with the cut as its check. The measured margin is the larger one, so the rows are not at risk from it.
    * - B5
      - A transient keeps a device's current, such as @m...[id] of M6, only when the netlist asks for it with .save. A save command in the control block gave the operating-point value at the first point and zero after it.
      - The linearity bench writes a .save line.

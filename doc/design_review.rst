@@ -592,4 +592,4 @@ The study of the common-mode error needs the tables, the passive values and the 
 Findings of the benches
 -----------------------
 
-The first runs of the csa's benches on its schematic gave the findings B1 to B5, which The csa schematic and benches (section Findings) gives with what became of each. B1, B2 and B5 changed only the benches. B3 and B4 are open: B3 needs a change of the design, which gets its own review, and B4 a hand-broken copy of the common-mode loop. Nobody with no part in the benches has read them yet.
+The first runs of the csa's benches on its schematic gave the findings B1 to B5, which The csa schematic and benches (section Findings) gives with what became of each. B1, B2 and B5 changed only the benches. B3 and B4 are open: B3 needs a change of the design, which gets its own review, and B4 a mended common-mode half circuit in the sizing. Nobody with no part in the benches has read them yet.

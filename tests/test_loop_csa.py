@@ -1,0 +1,125 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gonsa import benches, csa_schematic, spice
+from gonsa.loopgain import differential_half, loop_figures, tian
+from gonsa.network import phase_margin
+from gonsa.rawfile import read_raw
+
+SIZING = Path("build/csa/sizing.json")
+TYPICAL = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0}
+
+# the openloop deck with each FB pin loaded by the input pair's gate, which the loop saw there before the cut
+TERMINATION = """\
+Ctermp FBP 0 1p
+Ctermn FBN 0 1p
+.control
+set filetype=binary
+op
+let gate = {units} * @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+alter ctermp = $&gate
+alter ctermn = $&gate
+ac dec 20 100 10g
+write broken.raw v(inp) v(inn) v(fbp) v(fbn)
+.endc
+"""
+
+
+# the loop deck with the common-mode probe replaced by a cut, CMFB loaded by the gate of M5 that it drove
+COMMON_CUT = """\
+Lcut CMFB TAILG 1G
+Cdrivec DRIVEC TAILG 1
+Vdrivec DRIVEC 0 dc 0 ac 1
+Cterm CMFB 0 1p
+"""
+COMMON_CONTROL = """\
+.control
+set filetype=binary
+op
+let gate = {units} * @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+alter cterm = $&gate
+ac dec 20 100 10g
+write cut.raw v(cmfb) v(tailg)
+.endc
+"""
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The csa's loop bench and its differential loop cut by hand, both at tt."""
+    if not SIZING.is_file():
+        pytest.fail(f"no sizing {SIZING}; run make size first")
+    folder = tmp_path_factory.mktemp("loop_csa")
+    sizing = csa_schematic.read_sizing(SIZING)
+    netlist, _ = csa_schematic.build(SIZING, folder / "schematic")
+    decks = benches.write_benches(sizing, folder / "schematic", folder / "benches", ("loop", "openloop"))
+    spice.run(decks[0], "csa", netlist, TYPICAL, folder / "tian")
+
+    units = next(device["units"] for device in sizing["transistors"] if device["name"] == "M1")
+    text = decks[1].read_text()
+    text = re.sub(r"\.control.*?\.endc\n", TERMINATION.format(units=units), text, flags=re.DOTALL)
+    broken = folder / "benches" / "broken.spice"
+    broken.write_text(text)
+    spice.run(broken, "csa", netlist, TYPICAL, folder / "broken")
+
+    tail_units = next(device["units"] for device in sizing["transistors"] if device["name"] == "M5")
+    text = decks[0].read_text()
+    for probe in ("Vprobec TAILG CMFB dc 0 ac 0\n", "Iprobec 0 TAILG dc 0 ac 0\n"):
+        if probe not in text:
+            pytest.fail(f"the loop deck has no line {probe.strip()}")
+    text = text.replace("Vprobec TAILG CMFB dc 0 ac 0\n", COMMON_CUT).replace("Iprobec 0 TAILG dc 0 ac 0\n", "")
+    text = re.sub(r"\.control.*?\.endc\n", COMMON_CONTROL.format(units=tail_units), text, flags=re.DOTALL)
+    common = folder / "benches" / "common.spice"
+    common.write_text(text)
+    spice.run(common, "csa", netlist, TYPICAL, folder / "common")
+    return folder
+
+
+def test_tian_matches_the_differential_loop_cut_by_hand(runs):
+    plots = read_raw(runs / "tian" / "loop.raw")
+    frequency = plots[0]["frequency"].real
+    through_probe = tian(*differential_half(plots[0]), *differential_half(plots[1]))
+
+    cut = read_raw(runs / "broken" / "broken.raw")[0]
+    assert np.allclose(cut["frequency"].real, frequency, rtol=1e-9)
+    by_hand = -(cut["v(fbp)"] - cut["v(fbn)"]) / (cut["v(inp)"] - cut["v(inn)"])
+
+    # above the kilohertz range, where the cut leaves Rf's DC path in place
+    band = (frequency >= 1e5) & (frequency <= 1e9)
+    ratio = through_probe[band] / by_hand[band]
+    assert np.max(np.abs(np.abs(ratio) - 1)) < 0.05
+    assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 2.0
+
+    margin_probe, crossover_probe = phase_margin(frequency[band], through_probe[band])
+    margin_hand, crossover_hand = phase_margin(frequency[band], by_hand[band])
+    assert margin_probe == pytest.approx(margin_hand, abs=1.5)
+    assert crossover_probe == pytest.approx(crossover_hand, rel=0.05)
+
+
+def test_tian_matches_the_common_mode_loop_cut_by_hand(runs):
+    plots = read_raw(runs / "tian" / "loop.raw")
+    frequency = plots[2]["frequency"].real
+    through_probe = tian(plots[2]["v(tailg)"], plots[2]["i(vprobec)"], plots[3]["v(tailg)"], plots[3]["i(vprobec)"])
+
+    cut = read_raw(runs / "common" / "cut.raw")[0]
+    by_hand = -cut["v(cmfb)"] / cut["v(tailg)"]
+    band = (frequency >= 1e4) & (frequency <= 1e9)
+    ratio = through_probe[band] / by_hand[band]
+    assert np.max(np.abs(np.abs(ratio) - 1)) < 0.05
+    assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 2.0
+
+    margin_probe, crossover_probe = phase_margin(frequency[band], through_probe[band])
+    margin_hand, crossover_hand = phase_margin(frequency[band], by_hand[band])
+    assert margin_probe == pytest.approx(margin_hand, abs=1.5)
+    assert crossover_probe == pytest.approx(crossover_hand, rel=0.05)
+
+
+def test_loop_figures_of_the_csa_are_a_working_loop(runs):
+    figures = loop_figures(runs / "tian" / "loop.raw")
+    assert 55 < figures["pm_deg"] < 90
+    assert 1e7 < figures["fc_hz"] < 3e8
+    assert not math.isnan(figures["pm_cm_deg"])
