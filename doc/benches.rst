@@ -59,7 +59,7 @@ Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks
      - .ac with Tian's probes at INP/FBP and INN/FBN driven in opposite senses, then at CMFB/TAILG
      - pm_deg, fc_hz, pm_cm_deg, fc_cm_hz
    * - noise
-     - .noise at the output of an ideal CR-RC shaper of 25 ns on OUTP - OUTN, then .tran of a 7 fC step through the same shaper
+     - .noise at the output of an ideal CR-RC shaper of 25 ns on OUTP - OUTN, then .tran of a 7 fC current pulse of 5 ns into INP through the same shaper
      - enc_e, charge_gain_v_per_fc, share_DEVICE_e
    * - offset
      - .op, one mismatch sample a run
@@ -77,7 +77,7 @@ Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks
      - .tran of a 7 fC step
      - gain_mv_per_fc, rise_ns
    * - linearity
-     - .tran of steps from 0.1 to 1 V through 0.7 pF
+     - .tran of steps from 0.1 to 1 V, 0.1 V apart, through 0.7 pF
      - qmax_fc, gain_mv_per_fc, least_cascode_ua
    * - apd
      - .tran of a 100 fC APD-like pulse
@@ -92,9 +92,9 @@ The open-loop gain is (OUTP - OUTN)/(INP - INN) at 10 Hz. The inductor keeps the
 
 The loop bench runs four AC analyses. In the differential voltage run the probe voltage sources at INP/FBP and INN/FBN carry +1 and -1, and in the differential current run the probe current sources into INP and INN carry +1 and -1. The common-mode runs do the same with the single probe at CMFB/TAILG. gonsa forms the differential half circuit's voltage and current as half the difference of the two sides and takes the loop gain from Tian's formula, T = Q/(1 - Q) with Q = 2(i1 v2 - v1 i2) + v1 + i2. The phase margin is the least over every 0 dB crossing, and a loop gain that never crosses fails.
 
-The noise bench integrates the output noise of the shaper from 1 kHz to 10 GHz, and ngspice integrates each device's share too. The charge gain is the largest excursion of the shaper's output for a 7 fC step, and the ENC is the rms noise over the charge gain in electrons. Each share groups a device's units. The kit's res_xhigh_po body is a behavioural source in ngspice-45 and gives no thermal noise, so the bench first measures each Rf with a 100 nA test current and then puts the thermal noise of a resistor of that value into FBP and FBN. The resistor sits between the pin and a voltage copy of the pin, so it carries no signal and loads nothing. Its share is printed as rnoisep and rnoisen.
+The noise bench integrates the output noise of the shaper from 1 kHz to 10 GHz, and ngspice integrates each device's share too. The charge gain is the largest excursion of the shaper's output for a current pulse of 7 fC, and the ENC is the rms noise over the charge gain in electrons. The charge enters as a current so that both inputs keep their 10 pF during .noise (review of the benches, V1). Each share groups a device's units. The kit's res_xhigh_po body is a behavioural source in ngspice-45 and gives no thermal noise, so the bench first measures each Rf with a 100 nA test current and then puts the thermal noise of a resistor of that value into FBP and FBN. The resistor sits between the pin and a voltage copy of the pin, so it carries no signal and loads nothing. Its share is printed as rnoisep and rnoisen. Should the netlist's own Rf share ever exceed a tenth of the copy's in power, `gonsa post noise` fails, since the copy would then count the noise twice.
 
-The offset is v(INP) - v(INN) in the closed loop, which Rf holds at unity gain at DC. The headroom margin is |VDS| - |Vdsat| of one unit of each device, and margin_mv is the least of them. The ratio is Ids25/Ids5. The pulse gain is the peak of OUTP - OUTN over the step's charge, and the rise time runs from 10% to 90% of that peak. The linearity bench draws a line through the peak of the 0.1 V step and reports the largest charge up to which every peak lies within 1% of that line. The 6 mV peak of a smaller step is read only to about 1% through the simulator's tolerances. The APD peaking time runs from the start of the pulse to the peak of OUTP - OUTN.
+The offset is v(INP) - v(INN) in the closed loop, which Rf holds at unity gain at DC. The headroom margin is |VDS| - |Vdsat| of one unit of each device, and margin_mv is the least of them. The ratio is Ids25/Ids5. The pulse gain is the peak of OUTP - OUTN over the step's charge, and the rise time runs from 10% to 90% of that peak. The linearity bench draws a line through the peak of the 0.1 V step and reports the largest charge up to which every peak lies within 1% of that line. The 6 mV peak of a smaller step is read only to about 1% through the simulator's tolerances. The pulse and linearity benches book 0.7 pF times the step as the charge, as the published work does, although about 2.6% less enters INP (V5). The APD peaking time runs from the start of the pulse to the peak of OUTP - OUTN.
 
 Running
 -------
@@ -133,9 +133,9 @@ The table gives each row's worst figure over the five corners from `signoff run 
      - met
    * - enc
      - at most 1500 e
-     - 1955 e
-     - sf
-     - missed at four corners (B3)
+     - 1577 e
+     - ss_hot
+     - missed at ss_hot and sf (B3)
    * - offset
      - within 5 mV
      - 2.08 mV
@@ -160,7 +160,7 @@ The table gives each row's worst figure over the five corners from `signoff run 
      - at least 700 fC
      - 140 fC
      - sf
-     - missed at three corners
+     - missed at tt, ff_cold and sf
    * - apd_peaking (stretch)
      - at most 103 ns
      - 107 ns
@@ -186,29 +186,29 @@ Agreement with the prediction
      - 67.7, 67.2
      - 74.9, 76.0
      - 69.4, 85.7
-     - 1050, 1617
+     - 1050, 1325
    * - ss_hot
      - 65.0, 66.0
      - 74.7, 76.1
      - 72.0, 85.4
-     - 1217, 1936
+     - 1217, 1577
    * - ff_cold
      - 69.0, 67.9
      - 74.9, 75.6
      - 65.4, 86.3
-     - 929, 1344
+     - 929, 1119
    * - sf
      - 66.0, 65.9
      - 74.3, 75.6
      - 73.1, 79.6
-     - 1025, 1955
+     - 1025, 1537
    * - fs
      - 68.2, 67.5
      - 75.6, 76.5
      - 65.0, 81.8
-     - 1081, 1541
+     - 1081, 1291
 
-The ENC misses by 43 to 91% and the common-mode margin by 6.6 to 20.9 degrees at every corner. At ss_hot the gm of M5 misses by 5.1%, and the input and output common mode sit 36 mV above the prediction, which moves eleven node voltages past 20 mV. At ff_cold C1, C4 and OUTP sit 20 to 21 mV below it. Each kind of miss is listed in signoff/pending as gonsa:compare:KIND, and the tolerances stay as the plan states them.
+The ENC misses by 20 to 50% and the common-mode margin by 6.6 to 20.9 degrees at every corner. At ss_hot the gm of M5 misses by 5.1%, and the input and output common mode sit 36 mV above the prediction, which moves eleven node voltages past 20 mV. At ff_cold C1, C4 and OUTP sit 20 to 21 mV below it. Each kind of miss is listed in signoff/pending as gonsa:compare:KIND, and the tolerances stay as the plan states them.
 
 Faults
 ------
@@ -246,40 +246,40 @@ Crossings
      - 5.0, MSN
      - 0.592
      - -172
-     - 75.6, 289
-     - 64
+     - 75.6, 71.1
+     - 57
    * - ff, 85 C, 1.71 V
      - 105, M3
      - 0.437
      - +125
      - 76.6, 83.3
-     - 1686
+     - 1437
    * - ss, 85 C, res high, cap low
      - 121, M4
      - 0.497
      - +20.6
      - 76.4, 84.4
-     - 1736
+     - 1455
    * - ss, 85 C, res low, cap high
      - 45, M4
      - 0.496
      - +25.7
      - 73.3, 87.4
-     - 1807
+     - 1535
    * - ss, 85 C, res low, cap low
      - 45, M4
      - 0.496
      - +25.7
      - 73.7, 87.1
-     - 1657
+     - 1443
    * - ff, -20 C, res high, cap high
      - 133, MB8
      - 0.486
      - -17.5
      - 77.2, 86.4
-     - 1709
+     - 1310
 
-At ss, -20 C, 1.71 V the output common mode sits 172 mV low and MSN keeps 5 mV. The common-mode loop gain there turns its phase upward, so its curve reads 289 degrees, and the charge gain is 30 times the nominal one, so the 64 e of ENC there is no figure of a working amplifier. The csa does not work at that crossing, which the sizing predicted (The csa sizing, section Predicted failures). gonsa:crossings in signoff/pending holds it.
+At ss, -20 C, 1.71 V the output common mode sits 172 mV low and MSN keeps 5 mV. The charge gain there is 30 times the nominal one, so the 57 e of ENC is no figure of a working amplifier. At ss, 85 C with resistors low and capacitors high the ENC is 1535 e, above the row's 1500 e. The csa does not work at that crossing, which the sizing predicted (The csa sizing, section Predicted failures). gonsa:crossings in signoff/pending holds it.
 
 Findings
 --------
@@ -298,11 +298,11 @@ Findings
      - The kit's res_xhigh_po body is a behavioural source in ngspice-45, whose value depends on v(r0, r1), and it gives no thermal noise. Only its heads do. A .noise run of the csa leaves out most of the noise of Rf, about 300 e.
      - The noise bench measures each Rf at its corner and puts a noise-only copy of it at FBP and FBN. The bias-filter resistors RFN and RFP, inside the block, stay without body noise, and the sizing gives them 17 e at tt.
    * - B3
-     - The ENC through OUTP - OUTN is 1617 e at tt and 1955 e at sf, against the row's 1500 e. The largest shares come from MB1 and MB2 (773 e and 564 e at tt), whose noise reaches both outputs alike. The NMOS and PMOS followers pass that common mode with unequal gains, so part of it appears in OUTP - OUTN. studies/enc_followers/run.py runs the noise bench with the shaper on VOP1 - VON1 instead, and reads 1175 e at tt and 1182 e at sf, with MB1 no longer among the four largest shares. The sizing predicts the bias chain's noise only on the followers' own bias lines.
+     - The ENC through OUTP - OUTN is 1325 e at tt, 1577 e at ss_hot and 1537 e at sf, against the row's 1500 e and the prediction's 1050 e, 1217 e and 1025 e. The largest shares after the pair come from MB1 and MB2 (508 e and 373 e at tt), whose noise reaches both outputs alike. The NMOS and PMOS followers pass that common mode with unequal gains, so part of it appears in OUTP - OUTN. studies/enc_followers/run.py runs the noise bench with the shaper on VOP1 - VON1 instead and reads 1061 e at tt and 1034 e at sf, within 1% of the prediction at tt, with MB1 no longer among the four largest shares. The sizing predicts the bias chain's noise only on the followers' own bias lines.
      - A change of the design, such as filtered bias lines to the loads, sinks and CMFB tails, or followers of equal gain, belongs to the next issue of the csa and gets its own review. csa:spec:enc and gonsa:compare:enc in signoff/pending hold it.
    * - B4
-     - The loop bench reads the common-mode margin 6.6 to 20.9 degrees above the prediction, with the crossover at 23.0 MHz at tt against the predicted 43.7 MHz. tests/test_loop_csa.py cuts both loops of the csa by hand in copies of the benches at tt, with the input driven through 1 F, its DC taken through 1 GH from the other side of the cut, and the other side loaded by the gate that it drove. The cuts give 75.7 degrees at 77.3 MHz for the differential loop and 85.8 degrees at 23.0 MHz for the common-mode loop, against 76.0 degrees at 76.2 MHz and 85.7 degrees at 23.0 MHz through the probes. The probes are right, and the sizing's common-mode half circuit puts about twice the loop gain near the crossover. The common-mode loop gain is only 1.56 at 100 Hz there.
-     - gonsa:compare:pm in signoff/pending holds the miss. The sizing's common-mode half circuit needs mending, with the cut as its check. The measured margin is the larger one, so the rows are not at risk from it.
+     - The loop bench reads the common-mode margin 6.6 to 20.9 degrees above the prediction, with the crossover at 23.0 MHz at tt against the predicted 43.7 MHz. tests/test_loop_csa.py cuts both loops of the csa by hand in copies of the benches at tt, with the input driven through 1 F, its DC taken through 1 GH from the other side of the cut, and the other side loaded by the gate that it drove. The cuts give 75.7 degrees at 77.3 MHz for the differential loop and 85.8 degrees at 23.0 MHz for the common-mode loop, against 76.0 degrees at 76.2 MHz and 85.7 degrees at 23.0 MHz through the probes. The probes are right, and the sizing's common-mode half circuit puts about twice the loop gain near the crossover. It holds the shared bias lines (VBNS, VCN, VCP, VBP and IBIAS) at AC ground, while in common mode they move through the gates of the large devices on them: with the five lines tied to their rails by 1 F, the cut reads 69.9 degrees at 48.0 MHz against the predicted 69.4 degrees at 43.7 MHz (review of the benches, V2). The common-mode loop gain is only 1.56 at 100 Hz.
+     - gonsa:compare:pm in signoff/pending holds the miss. The sizing's common-mode half circuit needs the bias lines' nodes, with the cut as its check, and RC1 and RC2 were chosen from it. The measured margin is the larger one, so the rows are not at risk from it.
    * - B5
      - A transient keeps a device's current, such as @m...[id] of M6, only when the netlist asks for it with .save. A save command in the control block gave the operating-point value at the first point and zero after it.
      - The linearity bench writes a .save line.

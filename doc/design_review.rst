@@ -589,7 +589,46 @@ The study of the common-mode error needs the tables, the passive values and the 
 
    .venv/bin/python studies/cm_error/run.py
 
-Findings of the benches
------------------------
+Review of the benches
+---------------------
 
-The first runs of the csa's benches on its schematic gave the findings B1 to B5, which The csa schematic and benches (section Findings) gives with what became of each. B1, B2 and B5 changed only the benches. B3 and B4 are open: B3 needs a change of the design, which gets its own review, and B4 a mended common-mode half circuit in the sizing. Nobody with no part in the benches has read them yet.
+The first runs of the csa's benches on its schematic gave the findings B1 to B5, which The csa schematic and benches (section Findings) gives with what became of each. A reviewer with no part in the benches then got the plan, the specification's rows and the benches' code and documents, ran the benches with gonsa's runner at tt and ss_hot, and cut the common-mode loop by hand in a copy. The table gives the reviewer's findings V1 to V9 and what became of them. The figures after each fix are from `gonsa compare`, `make crossings` and `signoff run` on the commit that recorded this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Failing case
+     - What became of it
+   * - V1
+     - During .noise the 0.7 pF injection capacitor sat on INP alone, so the inputs carried 10.7 pF against 10 pF and turned the bias chain's common-mode noise into differential noise. The ENC read 1617 e at tt, and 1360 e with the capacitor set to zero for .noise only.
+     - The noise bench injects its 7 fC as a current pulse. The ENC reads 1325 e at tt, 1577 e at ss_hot and 1537 e at sf. B3 was rewritten on these figures.
+   * - V2
+     - The common-mode cut by hand gives 85.7 degrees at 23.0 MHz, as the probe does. With VBNS, VCN, VCP, VBP and IBIAS tied to their rails it gives 69.9 degrees at 48.0 MHz, near the prediction, so the sizing's half circuit misses the bias lines' common-mode motion.
+     - B4 names the cause. tests/test_loop_csa.py holds the probe to the cut. Mending the half circuit and resizing RC1 and RC2 stay open under gonsa:compare:pm.
+   * - V3
+     - On a netlist whose devices are renamed, as extraction renames them, the headroom and linearity decks stop, and the noise shares lose their device names.
+     - Open under gonsa:bench:extracted_names. It matters once the csa has a layout.
+   * - V4
+     - The headroom ratio multiplied the unit currents by the sizing's counts, so on the cmfb_ratio copy it read 0.493 where the true ratio is 0.10.
+     - The ratio takes its counts from the schematic that gonsa draws.
+   * - V5
+     - A 10 mV step moves INP by 0.26 mV, so 2.6% less charge enters than 0.7 pF times the step.
+     - The noise bench no longer depends on it. The pulse and linearity benches keep the published booking, and the doc says so. Open under gonsa:bench:charge.
+   * - V6
+     - The row asks for a linear fit, and the bench drew its line through one step and skipped 0.3 V.
+     - The steps are 0.1 V apart. The line through the smallest step stays, and a least-squares line is open under gonsa:bench:linear_fit.
+   * - V7
+     - A 0 dB crossing with phase lead read above 180 degrees (289 degrees at ss, -20 C, 1.71 V).
+     - The margin is 180 degrees less the size of the unwrapped phase, with a test in both senses. That crossing now reads 71.1 degrees.
+   * - V8
+     - Nothing kept the bench's copy of Rf's noise from counting it twice once a netlist carries the body's noise.
+     - `gonsa post noise` fails when Rf's own share exceeds a tenth of the copy's in power, with tests just inside and just past.
+   * - V9
+     - The document's B3 and its ENC figures held V1's error, and B4 named no cause.
+     - Both were rewritten.
+
+The reviewer found these sound: Tian's differential formula against a cut at INP and INN (75.4 degrees at 79.4 MHz against 76.0 degrees at 76.2 MHz), the copy of Rf's noise in value and place (224 e against 223 e by calculation at ss_hot), the polarity of every stimulus, the published stimuli, the two faults, and the charge gain of the noise bench within 3% of a calculation. The fault at fs, the mismatch benches and an extracted netlist were not run in the review.
+
+B3 needs a change of the design, which gets its own review.

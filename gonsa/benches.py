@@ -14,10 +14,10 @@ INJECTION = 0.7e-12
 STEP_RISE = 5e-9
 STEP_DELAY = 10e-9
 PULSE_STEP = 0.01
-NOISE_STEP = 0.01
+NOISE_CHARGE = 7e-15
 # the line is drawn through the smallest step, so that step is 0.1 V: the 6 mV peak of a 0.01 V step is read
 # only to about 1% through the simulator's tolerances
-LINEARITY_STEPS = (0.1, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+LINEARITY_STEPS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 APD_CHARGE = 100e-15
 APD_RISE = 5e-9
 APD_DECAY = 40e-9
@@ -203,7 +203,13 @@ def shaper(sheet):
 def noise(sheet, sizing):
     closed(sheet, sizing)
     shaper(sheet)
-    step_source(sheet, "Vq", NOISE_STEP)
+
+    # the known charge enters as a current, because a 0.7 pF injection capacitor on INP alone would unbalance the
+    # inputs during .noise and turn the bias lines' common-mode noise into differential noise
+    level = NOISE_CHARGE / STEP_RISE
+    start, end, edge = STEP_DELAY, STEP_DELAY + STEP_RISE, STEP_RISE / 100
+    pulse = f"{start:g} 0 {start + edge:g} {level:.6g} {end:g} {level:.6g} {end + edge:g} 0"
+    sheet.element("isource", "Iq", f"dc 0 ac 1 pwl(0 0 {pulse})", "0", "INP")
     for side in ("p", "n"):
         net = "INP" if side == "p" else "INN"
         sheet.element("isource", f"Itest{side}", "dc 0", "0", net)
@@ -216,10 +222,10 @@ def noise(sheet, sizing):
 set filetype=binary
 op
 {NOISE_COPY}op
-noise v(shaped) vq dec 20 1k 10g 1
+noise v(shaped) iq dec 20 1k 10g 1
 write noise.raw all
 tran 0.1n 200n
-let charge = {INJECTION * NOISE_STEP:.6g}
+let charge = {NOISE_CHARGE:.6g}
 write charge.raw v(shaped) charge
 .endc
 """
@@ -238,6 +244,16 @@ supply = operating_point("idd_ma", "-1000 * i(vdd)")
 cm = operating_point("error_mv", "1000 * ((v(xdut.vop1) + v(xdut.von1)) / 2 - v(vocm))")
 
 
+def netlist_units(sizing):
+    """The units of each transistor as the csa's schematic draws them, which may differ from the sizing's."""
+    units = {}
+    for part in csa_schematic.parts(sizing):
+        device, _, index = part.name.rpartition("_")
+        if index.isdigit():
+            units[device] = units.get(device, 0) + 1
+    return units
+
+
 def device_vector(device, quantity):
     return f"@m.xdut.x{device['name'].lower()}_1.msky130_fd_pr__{device['device']}[{quantity}]"
 
@@ -250,7 +266,7 @@ def headroom(sheet, sizing):
         name = f"margin_{device['name'].lower()}"
         lines.append(f"let {name} = abs({device_vector(device, 'vds')}) - abs({device_vector(device, 'vdsat')})")
         names.append(name)
-    units = {device["name"]: device["units"] for device in sizing["transistors"]}
+    units = netlist_units(sizing)
     by_name = {device["name"]: device for device in sizing["transistors"]}
     lines.append(f"let ratio = ({units['M25']} * abs({device_vector(by_name['M25'], 'id')})) / "
                  f"({units['M5']} * abs({device_vector(by_name['M5'], 'id')}))")

@@ -149,7 +149,9 @@ def crossings(frequencies, loop_gain):
         logf = math.log10(frequencies[index]) + fraction * (math.log10(frequencies[index + 1])
                                                              - math.log10(frequencies[index]))
         crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-        found.append((10 ** logf, 180.0 + crossing_phase))
+
+        # a phase that leads at the crossing lies as far from -180 degrees as its lead falls short of 180
+        found.append((10 ** logf, 180.0 - abs(crossing_phase)))
     return found
 
 

@@ -10,6 +10,7 @@ from gonsa.rawfile import RawFileError, read_raw
 
 LINEARITY_TOLERANCE = 0.01
 GAIN_FREQUENCY = 10.0
+RF_OWN_SHARE = 0.1
 
 
 class PostError(Exception):
@@ -178,7 +179,19 @@ def noise_figures(folder):
         raise PostError(str(error)) from None
     figures = dict(figures)
     figures.update({f"share_{name.lower()}_e": value for name, value in shares.items()})
+    check_feedback_copies(figures)
     return figures
+
+
+def check_feedback_copies(figures, limit=RF_OWN_SHARE):
+    """The bench adds each Rf's thermal noise because the kit's body gives none in ngspice; should Rf's own share
+    ever come near the copy's, the noise would be counted twice, so the figure is refused."""
+    for own, copy in (("share_rf1_e", "share_rnoisep_e"), ("share_rf2_e", "share_rnoisen_e")):
+        if copy not in figures:
+            raise PostError(f"the noise run holds no share {copy}, the copy of Rf's noise")
+        if figures.get(own, 0.0) ** 2 > limit * figures[copy] ** 2:
+            raise PostError(f"{own} is {figures[own]:.3g} e against {figures[copy]:.3g} e of its copy: "
+                            f"Rf's body noise is in the netlist, and the bench's copy would count it twice")
 
 
 def figures(name, folder, sizing=None):

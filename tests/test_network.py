@@ -75,6 +75,15 @@ def test_least_margin_over_two_crossings_in_both_orders(order, crossover):
     assert frequency == pytest.approx(crossover, rel=0.02)
 
 
+@pytest.mark.parametrize("phase, margin", [(109.0, 71.0), (-109.0, 71.0), (-200.0, -20.0)])
+def test_margin_is_the_distance_from_minus_180_degrees(phase, margin):
+    magnitude_db = np.where(FREQUENCIES < 1e6, 20.0, -20.0)
+    loop_phase = np.interp(np.log10(FREQUENCIES), [2.0, 6.0], [0.0, phase])
+    loop = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(loop_phase))
+    found, _ = phase_margin(FREQUENCIES, loop)
+    assert found == pytest.approx(margin, abs=0.5)
+
+
 def test_a_loop_that_never_crosses_fails():
     with pytest.raises(NetworkError, match="never crosses"):
         phase_margin(FREQUENCIES, np.full(FREQUENCIES.size, 10.0 + 0j))

@@ -235,7 +235,7 @@ def test_linearity_qmax_gain_and_least_cascode_current(tmp_path, m6_least, m7_le
 def test_linearity_with_a_run_too_few_fails(tmp_path):
     peaks = [-1e-3 * 700 * height for height in benches.LINEARITY_STEPS]
     write_raw(tmp_path / "linearity.raw", *linearity_plots(peaks, 5e-6, 15e-6)[:-1])
-    with pytest.raises(PostError, match=rf"holds 8 plots, not {len(benches.LINEARITY_STEPS)}"):
+    with pytest.raises(PostError, match=rf"holds {len(benches.LINEARITY_STEPS) - 1} plots, not {len(benches.LINEARITY_STEPS)}"):
         post.linearity_figures(tmp_path, LINEARITY_SIZING)
 
 
@@ -311,3 +311,20 @@ def test_truncated_raw_file_fails(tmp_path):
 def test_a_bench_without_figures_fails(tmp_path):
     with pytest.raises(PostError, match=r"the bench offset has no figures"):
         post.figures("offset", tmp_path)
+
+
+# the copy of Rf's noise
+
+@pytest.mark.parametrize("own, passes", [(60.0, True), (70.0, False)])
+def test_rf_own_share_just_inside_and_past_a_tenth_of_its_copy(own, passes):
+    figures = {"share_rnoisep_e": 200.0, "share_rnoisen_e": 200.0, "share_rf1_e": 5.0, "share_rf2_e": own}
+    if passes:
+        post.check_feedback_copies(figures)
+    else:
+        with pytest.raises(PostError, match="counted twice|count it twice"):
+            post.check_feedback_copies(figures)
+
+
+def test_a_noise_run_without_the_copy_fails():
+    with pytest.raises(PostError, match="copy of Rf"):
+        post.check_feedback_copies({"share_rnoisep_e": 200.0})

@@ -1,0 +1,47 @@
+import re
+
+import pytest
+
+from gonsa import benches, csa_schematic
+from gonsa.schematic import symbol_text
+
+SMALL = {
+    "vocm": 0.94,
+    "currents": {"reference": 2e-05},
+    "transistors": [
+        {"name": "M5", "device": "pfet_01v8_lvt", "length": 0.5, "units": 4, "finger_width": 5.0,
+         "drain": "TAIL", "gate": "TAILG", "source": "VDD", "body": "VDD"},
+        {"name": "M25", "device": "pfet_01v8_lvt", "length": 0.5, "units": 2, "finger_width": 5.0,
+         "drain": "CMFB", "gate": "CMFB", "source": "VDD", "body": "VDD"},
+    ],
+    "resistors": [],
+    "capacitors": [],
+}
+
+
+def ratio_line(sizing, folder):
+    (folder / "csa.sym").write_text(symbol_text(csa_schematic.PORTS))
+    text = benches.headroom(benches.Sheet(folder), sizing)
+    return next(line for line in text.splitlines() if line.startswith("let ratio"))
+
+
+def test_headroom_ratio_counts_the_units_of_the_sizing(tmp_path):
+    assert re.match(r"let ratio = \(2 \* .*xm25_1.*\) / \(4 \* .*xm5_1", ratio_line(SMALL, tmp_path))
+
+
+def test_headroom_ratio_counts_the_units_that_the_schematic_draws(monkeypatch, tmp_path):
+    drawn = csa_schematic.transistor_parts
+
+    # a schematic that draws M25 with one unit, as a fault copy might
+    def fewer(device):
+        parts = list(drawn(device))
+        return parts[:1] if device["name"] == "M25" else parts
+
+    monkeypatch.setattr(csa_schematic, "transistor_parts", fewer)
+    assert benches.netlist_units(SMALL) == {"M5": 4, "M25": 1}
+    assert re.match(r"let ratio = \(1 \* .*xm25_1.*\) / \(4 \* .*xm5_1", ratio_line(SMALL, tmp_path))
+
+
+@pytest.mark.parametrize("name", benches.NAMES)
+def test_every_bench_has_a_writer(name):
+    assert name in benches.WRITERS

@@ -10,7 +10,7 @@ A test case that fails is kept and listed here with its reason, and does not fai
 | tests/test_sizing_review.py::test_follower_bias_lines_count_in_the_enc_against_ngspice | 289 e predicted against 391 e simulated | The case was written before the follower bias lines were filtered. Its deck joins MSN and MLP to the unfiltered lines, and it holds the followers' own share alone to a simulation of both. tests/test_csa.py::test_follower_noise_with_its_filtered_bias_against_ngspice simulates the filtered design and holds both shares to it. |
 | tests/test_sizing_review.py::test_a_balance_capacitor_unlike_the_detector_leaves_the_amplifier_noise | no figure | The sizing takes both halves alike. The specification file refuses a balance capacitor unlike the detector, and the noise prediction stops on one, so the case's 5 pF balance has no prediction to hold. |
 | tests/test_sizing_review.py::test_cm_error_over_mismatch_holds_the_bias_chain | 28.0 mV against 36.8 mV | The case adds its own bias-chain term to the terms of the figure, which now hold the bias chain as a term of their own, so the chain is counted twice. The figure's bias-chain term is 26.4 mV against the case's 24.0 mV, the difference being RB5's mismatch, which the case leaves out. |
-| `make compare` (gonsa compare), ENC at every corner | 1617 e against 1050 e predicted at tt, 1955 e against 1025 e at sf | The ENC through the followers holds the bias chain's common-mode noise, which the prediction leaves out (The csa schematic and benches, section Findings, B3). Listed as gonsa:compare:enc. |
+| `make compare` (gonsa compare), ENC at every corner | 1325 e against 1050 e predicted at tt, 1537 e against 1025 e at sf | The ENC through the followers holds the bias chain's common-mode noise, which the prediction leaves out (The csa schematic and benches, section Findings, B3). Listed as gonsa:compare:enc. |
 | `make compare`, common-mode phase margin at every corner | 85.7 deg against 69.4 deg predicted at tt, 86.3 deg against 65.4 deg at ff_cold | The probe's crossover lies at half the predicted one (B4). Listed as gonsa:compare:pm. |
 | `make compare`, gm of M5 at ss_hot | 10.93 mS against 11.52 mS, -5.1% | Listed as gonsa:compare:gm. |
 | `make compare`, node voltages at ss_hot and ff_cold | 0.961 V against 0.925 V for the common mode at ss_hot; C1, C4 and OUTP 20 to 21 mV low at ff_cold | Listed as gonsa:compare:node. |
