@@ -592,7 +592,7 @@ The study of the common-mode error needs the tables, the passive values and the 
 Review of the benches
 ---------------------
 
-The first runs of the csa's benches on its schematic gave the findings B1 to B5, which The csa schematic and benches (section Findings) gives with what became of each. A reviewer with no part in the benches then got the plan, the specification's rows and the benches' code and documents, ran the benches with gonsa's runner at tt and ss_hot, and cut the common-mode loop by hand in a copy. The table gives the reviewer's findings V1 to V9 and what became of them. The figures after each fix are from `gonsa compare`, `make crossings` and `signoff run` on the commit that recorded this section.
+The first runs of the csa's benches on its schematic gave the findings B1 to B5, which The csa schematic and benches (section Findings) gives with what became of each. A reviewer with no part in the benches then got the plan, the specification's rows and the benches' code and documents, ran the benches with gonsa's runner at tt and ss_hot, and cut the common-mode loop in a copy of the netlist. The table gives the reviewer's findings V1 to V9 and what became of them. The figures after each fix are from `gonsa compare`, `make crossings` and `signoff run` on the commit that recorded this section.
 
 .. list-table::
    :header-rows: 1
@@ -605,7 +605,7 @@ The first runs of the csa's benches on its schematic gave the findings B1 to B5,
      - During .noise the 0.7 pF injection capacitor sat on INP alone, so the inputs carried 10.7 pF against 10 pF and turned the bias chain's common-mode noise into differential noise. The ENC read 1617 e at tt, and 1360 e with the capacitor set to zero for .noise only.
      - The noise bench injects its 7 fC as a current pulse. The ENC reads 1325 e at tt, 1577 e at ss_hot and 1537 e at sf. B3 was rewritten on these figures.
    * - V2
-     - The common-mode cut by hand gives 85.7 degrees at 23.0 MHz, as the probe does. With VBNS, VCN, VCP, VBP and IBIAS tied to their rails it gives 69.9 degrees at 48.0 MHz, near the prediction, so the sizing's half circuit misses the bias lines' common-mode motion.
+     - The common-mode loop cut in a copy gives 85.7 degrees at 23.0 MHz, as the probe does. With VBNS, VCN, VCP, VBP and IBIAS tied to their rails it gives 69.9 degrees at 48.0 MHz, near the prediction, so the sizing's half circuit misses the bias lines' common-mode motion.
      - B4 names the cause. tests/test_loop_csa.py holds the probe to the cut. Mending the half circuit and resizing RC1 and RC2 stay open under gonsa:compare:pm.
    * - V3
      - On a netlist whose devices are renamed, as extraction renames them, the headroom and linearity decks stop, and the noise shares lose their device names.

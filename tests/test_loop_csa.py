@@ -50,7 +50,7 @@ write cut.raw v(cmfb) v(tailg)
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """The csa's loop bench and its differential loop cut by hand, both at tt."""
+    """The csa's loop bench and both of its loops cut in copies, all at tt."""
     if not SIZING.is_file():
         pytest.fail(f"no sizing {SIZING}; run make size first")
     folder = tmp_path_factory.mktemp("loop_csa")
@@ -79,43 +79,43 @@ def runs(tmp_path_factory):
     return folder
 
 
-def test_tian_matches_the_differential_loop_cut_by_hand(runs):
+def test_tian_matches_the_differential_loop_cut_in_a_copy(runs):
     plots = read_raw(runs / "tian" / "loop.raw")
     frequency = plots[0]["frequency"].real
     through_probe = tian(*differential_half(plots[0]), *differential_half(plots[1]))
 
     cut = read_raw(runs / "broken" / "broken.raw")[0]
     assert np.allclose(cut["frequency"].real, frequency, rtol=1e-9)
-    by_hand = -(cut["v(fbp)"] - cut["v(fbn)"]) / (cut["v(inp)"] - cut["v(inn)"])
+    through_cut = -(cut["v(fbp)"] - cut["v(fbn)"]) / (cut["v(inp)"] - cut["v(inn)"])
 
     # above the kilohertz range, where the cut leaves Rf's DC path in place
     band = (frequency >= 1e5) & (frequency <= 1e9)
-    ratio = through_probe[band] / by_hand[band]
+    ratio = through_probe[band] / through_cut[band]
     assert np.max(np.abs(np.abs(ratio) - 1)) < 0.05
     assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 2.0
 
     margin_probe, crossover_probe = phase_margin(frequency[band], through_probe[band])
-    margin_hand, crossover_hand = phase_margin(frequency[band], by_hand[band])
-    assert margin_probe == pytest.approx(margin_hand, abs=1.5)
-    assert crossover_probe == pytest.approx(crossover_hand, rel=0.05)
+    margin_cut, crossover_cut = phase_margin(frequency[band], through_cut[band])
+    assert margin_probe == pytest.approx(margin_cut, abs=1.5)
+    assert crossover_probe == pytest.approx(crossover_cut, rel=0.05)
 
 
-def test_tian_matches_the_common_mode_loop_cut_by_hand(runs):
+def test_tian_matches_the_common_mode_loop_cut_in_a_copy(runs):
     plots = read_raw(runs / "tian" / "loop.raw")
     frequency = plots[2]["frequency"].real
     through_probe = tian(plots[2]["v(tailg)"], plots[2]["i(vprobec)"], plots[3]["v(tailg)"], plots[3]["i(vprobec)"])
 
     cut = read_raw(runs / "common" / "cut.raw")[0]
-    by_hand = -cut["v(cmfb)"] / cut["v(tailg)"]
+    through_cut = -cut["v(cmfb)"] / cut["v(tailg)"]
     band = (frequency >= 1e4) & (frequency <= 1e9)
-    ratio = through_probe[band] / by_hand[band]
+    ratio = through_probe[band] / through_cut[band]
     assert np.max(np.abs(np.abs(ratio) - 1)) < 0.05
     assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 2.0
 
     margin_probe, crossover_probe = phase_margin(frequency[band], through_probe[band])
-    margin_hand, crossover_hand = phase_margin(frequency[band], by_hand[band])
-    assert margin_probe == pytest.approx(margin_hand, abs=1.5)
-    assert crossover_probe == pytest.approx(crossover_hand, rel=0.05)
+    margin_cut, crossover_cut = phase_margin(frequency[band], through_cut[band])
+    assert margin_probe == pytest.approx(margin_cut, abs=1.5)
+    assert crossover_probe == pytest.approx(crossover_cut, rel=0.05)
 
 
 def test_loop_figures_of_the_csa_are_a_working_loop(runs):
