@@ -1,7 +1,6 @@
 import argparse
 import math
 import shutil
-from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
@@ -40,26 +39,10 @@ alter itestn dc = 0
 """
 
 
-@dataclass(frozen=True)
-class Bench:
-    name: str
-    about: str
-    post: bool
+NAMES = ("openloop", "loop", "noise", "offset", "supply", "cm", "headroom", "pulse", "linearity", "apd")
 
-
-BENCHES = (
-    Bench("openloop", "open-loop gain with the loop opened at INP/FBP and INN/FBN, bias kept", True),
-    Bench("loop", "Tian's probes at INP/FBP and INN/FBN, then at CMFB/TAILG", True),
-    Bench("noise", "noise through an ideal CR-RC shaper, and a known charge through it", True),
-    Bench("offset", "differential input offset, one mismatch sample a run", False),
-    Bench("supply", "current from VDD, the bias reference included", False),
-    Bench("cm", "output common mode of VOP1 and VON1 against VOCM", False),
-    Bench("headroom", "VDS less Vdsat of every device, and Ids25/Ids5", True),
-    Bench("pulse", "a 5 ns step through 0.7 pF", True),
-    Bench("linearity", "steps of up to 1 V through 0.7 pF", True),
-    Bench("apd", "an APD-like pulse of 5 ns rise and 40 ns decay", True),
-)
-NAMES = tuple(bench.name for bench in BENCHES)
+# the benches whose figures gonsa post computes from their raw files; the others print their own
+POSTED = ("openloop", "loop", "noise", "headroom", "pulse", "linearity", "apd")
 
 
 class Sheet:
@@ -71,7 +54,7 @@ class Sheet:
 
     def place(self, symbol, properties, nets):
         """An instance whose pins, named as in its symbol, go to the given nets."""
-        pins = symbol_pins(self.symbol_path(symbol))
+        pins = csa_schematic.symbol_pins_at(self.symbol_path(symbol))
         if sorted(name for name, _ in pins) != sorted(nets):
             raise SchematicError(f"the symbol {symbol} has pins {' '.join(name for name, _ in pins)}")
         row, column = divmod(self.count, 8)
@@ -120,10 +103,6 @@ def xschem_devices():
     if not devices.is_dir():
         raise SchematicError(f"xschem has no symbol library at {devices}")
     return devices
-
-
-def symbol_pins(path):
-    return csa_schematic.symbol_pins_at(path)
 
 
 def dut(sheet, joins):
@@ -248,9 +227,7 @@ def netlist_units(sizing):
     """The units of each transistor as the csa's schematic draws them, which may differ from the sizing's."""
     units = {}
     for part in csa_schematic.parts(sizing):
-        device, _, index = part.name.rpartition("_")
-        if index.isdigit():
-            units[device] = units.get(device, 0) + 1
+        units[part.device] = units.get(part.device, 0) + 1
     return units
 
 
@@ -258,21 +235,24 @@ def device_vector(device, quantity):
     return f"@m.xdut.x{device['name'].lower()}_1.msky130_fd_pr__{device['device']}[{quantity}]"
 
 
+def operating_raw(raw, vectors):
+    """A control block that solves the operating point and writes the given vectors, each from its expression."""
+    lines = [".control", "set filetype=binary", "op"]
+    lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
+    lines += [f"write {raw} {' '.join(vectors)}", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
 def headroom(sheet, sizing):
     closed(sheet, sizing)
-    lines = [".control", "set filetype=binary", "op"]
-    names = []
-    for device in sizing["transistors"]:
-        name = f"margin_{device['name'].lower()}"
-        lines.append(f"let {name} = abs({device_vector(device, 'vds')}) - abs({device_vector(device, 'vdsat')})")
-        names.append(name)
     units = netlist_units(sizing)
     by_name = {device["name"]: device for device in sizing["transistors"]}
-    lines.append(f"let ratio = ({units['M25']} * abs({device_vector(by_name['M25'], 'id')})) / "
-                 f"({units['M5']} * abs({device_vector(by_name['M5'], 'id')}))")
-    lines.append(f"write headroom.raw ratio {' '.join(names)}")
-    lines.append(".endc")
-    return "\n".join(lines) + "\n"
+    vectors = {"ratio": f"({units['M25']} * abs({device_vector(by_name['M25'], 'id')})) / "
+                        f"({units['M5']} * abs({device_vector(by_name['M5'], 'id')}))"}
+    for device in sizing["transistors"]:
+        vectors[f"margin_{device['name'].lower()}"] = (f"abs({device_vector(device, 'vds')}) - "
+                                                       f"abs({device_vector(device, 'vdsat')})")
+    return operating_raw("headroom.raw", vectors)
 
 
 def pulse(sheet, sizing):
@@ -342,20 +322,12 @@ def node_vector(node):
 
 def operating(sheet, sizing):
     closed(sheet, sizing)
-    nodes = sorted(sizing["figures"]["tt"]["nodes"])
-    lines = [".control", "set filetype=binary", "op"]
-    names = []
-    for node in nodes:
-        if node == "VSS":
-            continue
-        lines.append(f"let node_{node.lower()} = {node_vector(node)}")
-        names.append(f"node_{node.lower()}")
+    units = netlist_units(sizing)
+    vectors = {f"node_{node.lower()}": node_vector(node) for node in sorted(sizing["figures"]["tt"]["nodes"])
+               if node != "VSS"}
     for device in sizing["transistors"]:
-        lines.append(f"let gm_{device['name'].lower()} = {device['units']} * {device_vector(device, 'gm')}")
-        names.append(f"gm_{device['name'].lower()}")
-    lines.append(f"write operating.raw {' '.join(names)}")
-    lines.append(".endc")
-    return "\n".join(lines) + "\n"
+        vectors[f"gm_{device['name'].lower()}"] = f"{units[device['name']]} * {device_vector(device, 'gm')}"
+    return operating_raw("operating.raw", vectors)
 
 
 WRITERS = {"openloop": openloop, "loop": loop, "noise": noise, "offset": offset, "supply": supply, "cm": cm,

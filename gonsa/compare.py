@@ -102,11 +102,11 @@ def items(case, predicted, measured):
 def run_bench(job):
     name, case, folder, bench_dir, netlist, sizing_path = job
     sizing = read_sizing(sizing_path)
-    spice.run(Path(bench_dir) / f"{name}.spice", CELL, netlist, case, folder)
+    printed = spice.run(Path(bench_dir) / f"{name}.spice", CELL, netlist, case, folder)
     if name == "operating":
         return operating_figures(folder)
-    if name in ("cm",):
-        return None
+    if name not in benches.POSTED:
+        return printed
     return post.figures(name, folder, sizing)
 
 
@@ -145,7 +145,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--crossings", action="store_true",
-                        help="run the headroom, cm and loop benches at the crossings instead, outside CI")
+                        help="run the headroom, cm, loop and noise benches at the crossings instead, outside CI")
     arguments = parser.parse_args(argv)
     sizing = read_sizing(arguments.sizing)
     names = [case["name"] for case in sizing["cases"]]
@@ -209,15 +209,13 @@ def crossings(arguments, sizing, corners):
                 failed = True
                 print(f"  FAIL  {result}")
                 continue
-            log = arguments.out / "crossings" / case["name"] / name / "run.log"
-            printed = spice.printed_figures(log.read_text(errors="replace")) if result is None else result
-            shown = {key: value for key, value in printed.items() if key == "margin_mv" or not key.startswith("margin_")}
+            shown = {key: value for key, value in result.items() if key == "margin_mv" or not key.startswith("margin_")}
             if name == "noise":
                 shares = sorted((value, key) for key, value in shown.items() if key.startswith("share_"))[-3:]
                 shown = {"enc_e": shown["enc_e"], "charge_gain_v_per_fc": shown["charge_gain_v_per_fc"]}
                 shown.update({key: value for value, key in reversed(shares)})
             if name == "headroom":
-                shown["least"] = min((value, key) for key, value in printed.items()
+                shown["least"] = min((value, key) for key, value in result.items()
                                      if key.startswith("margin_") and key != "margin_mv")[1]
             print("  " + name + ": " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                                                  for key, value in shown.items()))

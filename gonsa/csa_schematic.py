@@ -38,9 +38,20 @@ COLUMNS = 40
 @dataclass(frozen=True)
 class Part:
     name: str
-    symbol: str
-    properties: str
+    device: str
+    model: str
+    sizes: tuple
+    multiplier: str
     pins: tuple
+
+    @property
+    def symbol(self):
+        return f"sky130_fd_pr/{self.model}.sym"
+
+    @property
+    def properties(self):
+        sizes = " ".join(f"{key}={number(value)}" for key, value in self.sizes)
+        return f"{sizes} {self.multiplier}=1 model={self.model} spiceprefix=X"
 
     @property
     def nets(self):
@@ -69,13 +80,14 @@ def symbol_pins_at(path):
     return tuple(pins)
 
 
-def placed(symbol, name, properties, nets):
+def placed(name, device, model, sizes, multiplier, nets):
     """A part whose pins, named as in the kit symbol, go to the given nets."""
+    symbol = f"sky130_fd_pr/{model}.sym"
     order = [pin for pin, _ in symbol_pins(symbol)]
     nets = {pin: NET_NAMES.get(net, net) for pin, net in nets.items()}
     if sorted(order) != sorted(nets):
         raise SchematicError(f"{name}: the kit symbol {symbol} has pins {' '.join(order)}")
-    return Part(name, symbol, properties, tuple((pin, nets[pin]) for pin in order))
+    return Part(name, device, model, sizes, multiplier, tuple((pin, nets[pin]) for pin in order))
 
 
 def read_sizing(path):
@@ -108,25 +120,24 @@ def transistor_parts(device):
         raise SchematicError(f"{device['name']} is a {model}, which the kit's tables do not hold")
     if units < 1:
         raise SchematicError(f"{device['name']} has {units} units")
-    properties = f"L={number(length)} W={number(width)} nf={FINGERS} mult=1 model={model} spiceprefix=X"
+    sizes = (("L", length), ("W", width), ("nf", FINGERS))
     for index in range(1, units + 1):
-        yield placed(f"sky130_fd_pr/{model}.sym", unit_name(device["name"], index), properties, nets)
+        yield placed(unit_name(device["name"], index), device["name"], model, sizes, "mult", nets)
 
 
 def resistor_part(resistor):
     kind = resistor["kind"]
     if kind not in RESISTOR_WIDTHS:
         raise SchematicError(f"{resistor['name']} is a res_{kind}, which gonsa does not draw")
-    properties = f"L={number(resistor['length'])} mult=1 model=res_{kind} spiceprefix=X"
     nets = {"P": resistor["plus"], "M": resistor["minus"], "B": "VSS"}
-    return placed(f"sky130_fd_pr/res_{kind}.sym", resistor["name"], properties, nets)
+    return placed(resistor["name"], resistor["name"], f"res_{kind}", (("L", float(resistor["length"])),), "mult",
+                  nets)
 
 
 def capacitor_part(capacitor):
-    side = number(capacitor["side"])
-    properties = f"W={side} L={side} MF=1 model={CAPACITOR_MODEL} spiceprefix=X"
+    side = float(capacitor["side"])
     nets = {"c0": capacitor["top"], "c1": capacitor["bottom"]}
-    return placed(f"sky130_fd_pr/{CAPACITOR_MODEL}.sym", capacitor["name"], properties, nets)
+    return placed(capacitor["name"], capacitor["name"], CAPACITOR_MODEL, (("W", side), ("L", side)), "MF", nets)
 
 
 def parts(sizing):
@@ -174,13 +185,9 @@ def write_schematic(sizing, out_dir):
 
 def expected_cards(sizing):
     """Each instance's nets, model and parameters as the netlist must hold them."""
-    expected = {}
-    for part in parts(sizing):
-        model = re.search(r"model=(\S+)", part.properties).group(1)
-        values = {key.lower(): float(value) for key, value in re.findall(r"\b(L|W|nf|MF)=([0-9.eE+-]+)",
-                                                                           part.properties)}
-        expected["X" + part.name] = (part.nets, kit.PREFIX + model, values)
-    return expected
+    return {"X" + part.name: (part.nets, kit.PREFIX + part.model, part.device,
+                              {key.lower(): float(value) for key, value in part.sizes})
+            for part in parts(sizing)}
 
 
 def check_netlist(text, sizing):
@@ -196,7 +203,7 @@ def check_netlist(text, sizing):
         if name in seen:
             raise SchematicError(f"the netlist has {name} twice")
         seen.add(name)
-        nets, model, values = expected[name]
+        nets, model, device, values = expected[name]
         if len(tokens) < 2 + len(nets):
             raise SchematicError(f"unparsed netlist line: {card}")
         found_nets, found_model = tuple(tokens[1:1 + len(nets)]), tokens[1 + len(nets)]
@@ -209,14 +216,11 @@ def check_netlist(text, sizing):
             if parameters.get(key, 1.0) != 1.0:
                 raise SchematicError(f"{name} has {key}={number(parameters[key])}, units are never multiplied")
         for key, value in values.items():
-            if key == "mf":
-                continue
             found = parameters.get(key)
             if found is None:
                 raise SchematicError(f"{name} has no {key}")
             if abs(found - value) > 1e-9 * abs(value):
                 raise SchematicError(f"{name} has {key}={number(found)}, expected {number(value)}")
-        device = name[1:].rsplit("_", 1)[0] if re.search(r"_\d+$", name) else name[1:]
         counts[device] = counts.get(device, 0) + 1
     missing = sorted(set(expected) - seen)
     if missing:

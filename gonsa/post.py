@@ -5,7 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from gonsa import benches
+from gonsa import benches, loopgain
+from gonsa.csa_schematic import read_sizing
+from gonsa.encbench import EncBenchError, enc_figures
+from gonsa.schematic import SchematicError
 from gonsa.rawfile import RawFileError, read_raw
 
 LINEARITY_TOLERANCE = 0.01
@@ -134,7 +137,7 @@ def largest_linear(charges, peaks, tolerance=LINEARITY_TOLERANCE):
 def linearity_figures(folder, sizing):
     path = Path(folder) / "linearity.raw"
     found = plots(path, len(benches.LINEARITY_STEPS), "Transient")
-    units = {device["name"]: device["units"] for device in sizing["transistors"]}
+    units = benches.netlist_units(sizing)
     by_name = {device["name"]: device for device in sizing["transistors"]}
     peaks = []
     least_current = math.inf
@@ -162,17 +165,13 @@ def apd_figures(folder):
 
 
 def loop_figures(folder):
-    from gonsa.loopgain import LoopGainError, loop_figures as figures
-
     try:
-        return figures(Path(folder) / "loop.raw")
-    except LoopGainError as error:
+        return loopgain.loop_figures(Path(folder) / "loop.raw")
+    except loopgain.LoopGainError as error:
         raise PostError(str(error)) from None
 
 
 def noise_figures(folder):
-    from gonsa.encbench import EncBenchError, enc_figures
-
     try:
         figures, shares = enc_figures(Path(folder) / "noise.raw", Path(folder) / "charge.raw")
     except EncBenchError as error:
@@ -214,7 +213,7 @@ def figures(name, folder, sizing=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gonsa post", description="print a bench's figures from its raw files")
-    parser.add_argument("bench", choices=[bench.name for bench in benches.BENCHES if bench.post])
+    parser.add_argument("bench", choices=benches.POSTED)
     parser.add_argument("--folder", type=Path, help="the run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--sizing", type=Path, default=Path("build/csa/sizing.json"))
     arguments = parser.parse_args(argv)
@@ -222,13 +221,9 @@ def main(argv=None):
     if not folder:
         raise SystemExit("gonsa post: no run folder; give --folder or set SIGNOFF_DIR")
     try:
-        sizing = None
-        if arguments.bench == "linearity":
-            from gonsa.csa_schematic import read_sizing
-
-            sizing = read_sizing(arguments.sizing)
+        sizing = read_sizing(arguments.sizing) if arguments.bench == "linearity" else None
         found = figures(arguments.bench, folder, sizing)
-    except Exception as error:
+    except (PostError, SchematicError) as error:
         raise SystemExit(f"gonsa post {arguments.bench}: {error}") from None
     for key, value in found.items():
         print(f"{key} = {value:.6g}")

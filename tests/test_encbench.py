@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases.benches import raw
 from gonsa import kit
 from gonsa.encbench import EncBenchError, enc_figures, print_figures
 from gonsa.network import ELECTRON, enc_electrons, frequency_grid
@@ -91,16 +92,7 @@ def test_kit_devices_grouped_by_name(kit_bench):
 
 
 def write_raw(path, plotname, vectors):
-    """A binary raw file of one plot as ngspice writes it, with real values, point by point."""
-    names = list(vectors)
-    columns = [np.atleast_1d(np.asarray(vectors[name], dtype=float)) for name in names]
-    lines = ["Title: encbench test", "Date: none", f"Plotname: {plotname}", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {columns[0].size}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Binary:")
-    data = np.array(columns, dtype="<f8").T
-    path.write_bytes(("\n".join(lines) + "\n").encode() + data.tobytes())
-    return path
+    return raw.write_raw(path, raw.plot_bytes(plotname, vectors))
 
 
 MOS_ONE = "onoise_total.m.xdut.xm1_12.msky130_fd_pr__pfet_01v8_lvt"

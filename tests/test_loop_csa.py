@@ -79,6 +79,17 @@ def runs(tmp_path_factory):
     return folder
 
 
+def assert_agree(frequency, through_probe, through_cut):
+    ratio = through_probe / through_cut
+    assert np.max(np.abs(np.abs(ratio) - 1)) < 0.05
+    assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 2.0
+
+    margin_probe, crossover_probe = phase_margin(frequency, through_probe)
+    margin_cut, crossover_cut = phase_margin(frequency, through_cut)
+    assert margin_probe == pytest.approx(margin_cut, abs=1.5)
+    assert crossover_probe == pytest.approx(crossover_cut, rel=0.05)
+
+
 def test_tian_matches_the_differential_loop_cut_in_a_copy(runs):
     plots = read_raw(runs / "tian" / "loop.raw")
     frequency = plots[0]["frequency"].real
@@ -90,14 +101,7 @@ def test_tian_matches_the_differential_loop_cut_in_a_copy(runs):
 
     # above the kilohertz range, where the cut leaves Rf's DC path in place
     band = (frequency >= 1e5) & (frequency <= 1e9)
-    ratio = through_probe[band] / through_cut[band]
-    assert np.max(np.abs(np.abs(ratio) - 1)) < 0.05
-    assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 2.0
-
-    margin_probe, crossover_probe = phase_margin(frequency[band], through_probe[band])
-    margin_cut, crossover_cut = phase_margin(frequency[band], through_cut[band])
-    assert margin_probe == pytest.approx(margin_cut, abs=1.5)
-    assert crossover_probe == pytest.approx(crossover_cut, rel=0.05)
+    assert_agree(frequency[band], through_probe[band], through_cut[band])
 
 
 def test_tian_matches_the_common_mode_loop_cut_in_a_copy(runs):
@@ -106,16 +110,10 @@ def test_tian_matches_the_common_mode_loop_cut_in_a_copy(runs):
     through_probe = tian(plots[2]["v(tailg)"], plots[2]["i(vprobec)"], plots[3]["v(tailg)"], plots[3]["i(vprobec)"])
 
     cut = read_raw(runs / "common" / "cut.raw")[0]
+    assert np.allclose(cut["frequency"].real, frequency, rtol=1e-9)
     through_cut = -cut["v(cmfb)"] / cut["v(tailg)"]
     band = (frequency >= 1e4) & (frequency <= 1e9)
-    ratio = through_probe[band] / through_cut[band]
-    assert np.max(np.abs(np.abs(ratio) - 1)) < 0.05
-    assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 2.0
-
-    margin_probe, crossover_probe = phase_margin(frequency[band], through_probe[band])
-    margin_cut, crossover_cut = phase_margin(frequency[band], through_cut[band])
-    assert margin_probe == pytest.approx(margin_cut, abs=1.5)
-    assert crossover_probe == pytest.approx(crossover_cut, rel=0.05)
+    assert_agree(frequency[band], through_probe[band], through_cut[band])
 
 
 def test_loop_figures_of_the_csa_are_a_working_loop(runs):

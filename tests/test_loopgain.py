@@ -4,6 +4,8 @@ import re
 import numpy as np
 import pytest
 
+from cases.benches.raw import plot_bytes
+from cases.loops import two_crossings
 from gonsa.loopgain import LoopGainError, differential_half, loop_figures, print_figures, tian
 from gonsa.network import frequency_grid, phase_margin
 from gonsa.rawfile import read_raw
@@ -99,7 +101,7 @@ write loop.raw frequency v(tailg) i(vprobec)
 
 # each loop cut at the probe, the amplifier's side driven and the feedback side ended in a copy of what it
 # saw there; the second run drives the two sides alike
-BROKEN = f"""* toy loops broken by hand
+BROKEN = f"""* toy loops cut at the probe point, each cut end loaded as the loop loaded it
 {DIFFERENTIAL_LOOP}
 {SINGLE_LOOP}
 vdp inp 0 dc 0 ac 1
@@ -246,21 +248,6 @@ def probe_runs(loop_gain):
     return (1 / total, -1 / total), (1 / total, (1 + 2 * loop_gain) / total)
 
 
-def ac_plot(vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: fake loop bench", "Date: none", "Plotname: AC Analysis", "Flags: complex",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    lines.append("Binary:")
-    values = np.empty((points, len(names), 2))
-    for index, name in enumerate(names):
-        column = np.asarray(vectors[name], dtype=complex)
-        values[:, index, 0] = column.real
-        values[:, index, 1] = column.imag
-    return ("\n".join(lines) + "\n").encode() + values.astype("<f8").tobytes()
-
-
 def bench_plots(differential, common, frequencies=FREQUENCIES):
     """The four plots of the loop bench for the given loop gains, the differential sides offset alike."""
     plots = []
@@ -273,17 +260,8 @@ def bench_plots(differential, common, frequencies=FREQUENCIES):
 
 
 def write_bench(path, plots):
-    path.write_bytes(b"".join(ac_plot(plot) for plot in plots))
+    path.write_bytes(b"".join(plot_bytes("AC Analysis", plot, complex_values=True) for plot in plots))
     return path
-
-
-def two_crossings(order):
-    """A loop gain that falls through 0 dB at 100 kHz, rises back at 1 MHz and falls again at 10 MHz, with
-    the margins of the two regions in the given order."""
-    magnitude_db = np.select([FREQUENCIES < 1e5, FREQUENCIES < 1e6, FREQUENCIES < 1e7], [20.0, -5.0, 5.0], -20.0)
-    phase = np.where(FREQUENCIES < 5e5, order[0] - 180.0, order[1] - 180.0)
-    phase[FREQUENCIES < 1e3] = 0.0
-    return 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
 
 
 def single_pole(gain, pole=1e4):
@@ -294,7 +272,8 @@ def single_pole(gain, pole=1e4):
 def test_least_margin_of_a_fake_bench_in_both_orders(tmp_path, order, crossover):
     reverse = (order[1], order[0])
     other = 1e5 if crossover == 1e6 else 1e6
-    path = write_bench(tmp_path / "loop.raw", bench_plots(two_crossings(order), two_crossings(reverse)))
+    plots = bench_plots(two_crossings(FREQUENCIES, order), two_crossings(FREQUENCIES, reverse))
+    path = write_bench(tmp_path / "loop.raw", plots)
     figures = loop_figures(path)
     assert figures["pm_deg"] == pytest.approx(40.0, abs=1e-6)
     assert figures["fc_hz"] == pytest.approx(crossover, rel=0.03)

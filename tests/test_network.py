@@ -5,6 +5,7 @@ import pytest
 from scipy.optimize import brentq
 from scipy.signal import fftconvolve
 
+from cases.loops import two_crossings
 from gonsa.network import (ELECTRON, Network, NetworkError, cr_rc, crossings, enc_electrons, frequency_grid,
                            phase_margin, shaped_peak)
 
@@ -56,18 +57,9 @@ def test_transistor_gain_follows_its_sign():
     assert volts["D"][0].real == pytest.approx(-10.0, rel=1e-9, abs=0)
 
 
-def shaped_curve(order):
-    """A loop gain that falls through 0 dB at 100 kHz, rises back at 1 MHz and falls again at 10 MHz, with
-    the margins of the two regions in the given order."""
-    magnitude_db = np.select([FREQUENCIES < 1e5, FREQUENCIES < 1e6, FREQUENCIES < 1e7], [20.0, -5.0, 5.0], -20.0)
-    phase = np.where(FREQUENCIES < 5e5, order[0] - 180.0, order[1] - 180.0)
-    phase[FREQUENCIES < 1e3] = 0.0
-    return 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
-
-
 @pytest.mark.parametrize("order, crossover", [((40.0, 70.0), 1e5), ((70.0, 40.0), 1e6)])
 def test_least_margin_over_two_crossings_in_both_orders(order, crossover):
-    loop = shaped_curve(order)
+    loop = two_crossings(FREQUENCIES, order)
     found = crossings(FREQUENCIES, loop)
     assert len(found) == 3
     margin, frequency = phase_margin(FREQUENCIES, loop)

@@ -199,8 +199,12 @@ def test_largest_linear_of_bad_steps_fails(charges, peaks, message):
         post.largest_linear(charges, peaks)
 
 
-LINEARITY_SIZING = {"transistors": [{"name": "M6", "device": "nfet_01v8", "units": 4},
-                                    {"name": "M7", "device": "nfet_01v8", "units": 2}]}
+LINEARITY_SIZING = {"transistors": [
+    {"name": "M6", "device": "nfet_01v8", "units": 4, "length": 1.0, "finger_width": 5.0,
+     "drain": "VON1", "gate": "VCN", "source": "F1", "body": "VSS"},
+    {"name": "M7", "device": "nfet_01v8", "units": 2, "length": 1.0, "finger_width": 5.0,
+     "drain": "VOP1", "gate": "VCN", "source": "F2", "body": "VSS"},
+], "resistors": [], "capacitors": []}
 CASCODES = ("i(@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8[id])", "i(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[id])")
 
 
