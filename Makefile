@@ -47,12 +47,12 @@ compare: benches
 crossings: benches
 	$(GONSA) compare --crossings
 
-$(SCHEMATIC): gonsa/schematic.py gonsa/pair.py | $(INSTALLED)
+$(SCHEMATIC): gonsa/schematic.py gonsa/xschem.py gonsa/pair.py | $(INSTALLED)
 	$(GONSA) schematic --cell input_pair --out build/schematic
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/unit.tcl layout/input_pair.py gonsa/layout.py gonsa/pair.py | $(INSTALLED)
+$(LAYOUT): layout/unit.tcl layout/input_pair.py gonsa/layout/draw.py gonsa/pair.py | $(INSTALLED)
 	$(GONSA) layout --out build/layout
 
 check: $(LAYOUT)

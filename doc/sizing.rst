@@ -80,7 +80,7 @@ The 20 uA reference enters the diode MB1, which sets the NMOS bias line. MB2 fee
 
 All three bias resistors are res_high_po_0p35, the same kind as the sinks' res_high_po_5p73, so that the fold-node voltage follows the sinks' drop over the resistor corners.
 
-MSN hangs on the NMOS line and MLP on the PMOS line, each on one output only, so the noise of MB1, MB2 and MB3 reaches the outputs as a difference (Design review, section Review of the sizing, finding Z1). Each of the two gates therefore takes its line through 2 MOhm of res_xhigh_po_0p35, 271 um long, with three squares of 1.6 pF of cap_mim_m3_1 to its rail, which leaves 17 e of ENC at tt from the lines. The feedback networks are 1 pF of cap_mim_m3_1, 22.21 um square, and 300 kOhm of res_xhigh_po_0p35, 40.7 um long.
+MSN hangs on the NMOS line and MLP on the PMOS line, each on one output only, so the noise of MB1, MB2 and MB3 reaches the outputs as a difference (Design review, section Review of the sizing). Each of the two gates therefore takes its line through 2 MOhm of res_xhigh_po_0p35, 271 um long, with three squares of 1.6 pF of cap_mim_m3_1 to its rail, which leaves 17 e of ENC at tt from the lines. The feedback networks are 1 pF of cap_mim_m3_1, 22.21 um square, and 300 kOhm of res_xhigh_po_0p35, 40.7 um long.
 
 How the sizing chooses
 ----------------------
@@ -287,7 +287,7 @@ The area estimate is 41322 um2 against the stretch row's 100000 um2, of which th
 Predicted failures
 ------------------
 
-The common-mode error is predicted to fail its row at sf and fs, by several times its limit. The tail mirror M25 to M5 sets the current that the CMFB pairs must balance. M25 is a diode, so its drain sits at VSG5, while M5's drain sits at VDD - VOCM - VSG1. The two move apart in opposite senses when the PMOS threshold moves, by 0.15 V at sf and 0.19 V at fs, and channel-length modulation then moves the mirror ratio from 0.5 to 0.55 and 0.44. The CMFB pairs turn that current into an output shift through their degenerated transconductance, which the common-mode margin holds low. At DC the input common mode follows the output through Rf and the tail node follows the input, so the common-mode loop gain at low frequency is only about 2. The plan's rule that the two drains match within 0.1 V fails at the same corners. Both loops and every other binding row hold at all five corners. The rows stay in signoff/pending, and Design review, section Review of the sizing, finding S1, gives the study of the tail mirror's length and the common-mode margin that did not bring the error within its row.
+The common-mode error is predicted to fail its row at sf and fs, by several times its limit. The tail mirror M25 to M5 sets the current that the CMFB pairs must balance. M25 is a diode, so its drain sits at VSG5, while M5's drain sits at VDD - VOCM - VSG1. The two move apart in opposite senses when the PMOS threshold moves, by 0.15 V at sf and 0.19 V at fs, and channel-length modulation then moves the mirror ratio from 0.5 to 0.55 and 0.44. The CMFB pairs turn that current into an output shift through their degenerated transconductance, which the common-mode margin holds low. At DC the input common mode follows the output through Rf and the tail node follows the input, so the common-mode loop gain at low frequency is only about 2. The plan's rule that the two drains match within 0.1 V fails at the same corners. Both loops and every other binding row hold at all five corners. The rows stay in signoff/pending, and Design review, section Review of the sizing, gives the study of the tail mirror's length and the common-mode margin that did not bring the error within its row.
 
 The common-mode error over 30 mismatch samples, which the second review proposes as a row, is predicted at 76.5 mV of 3 sigma at tt. The bias chain MB2 to MB5 and RB5 takes most of it, since its single units scale all sinks or all loads together and the CMFB turns the tail current that follows into an output shift through the same low transconductance.
 
@@ -303,4 +303,46 @@ A missing key, a value without its unit or with another unit, a value at or belo
 Tests
 -----
 
-tests/test_csa.py sizes the csa once with fixed Pelgrom coefficients and holds each kind of figure at tt against a hand calculation from the devices' own table values: the pair's gm against gm/ID times its current, the open-loop gain against the folded cascode's output resistance and the followers' gains, the fold-node pole of the network's own impedance and of its eigenvalues against the fold node's conductance over its capacitance, the CMFB-node pole against M25's gm over the gates it drives, the phase margin against the one-pole loop with the fold pole, the ENC against the plan's formula for white noise, the gate resistance and its ENC term against their formulas, and the offset against the root sum of squares. An ngspice .noise of both followers with the reference diodes, the filters and every gate on the two bias lines holds their share of the ENC within 10%. The tests also hold a VOCM range just past M5's bound and just inside it, an ENC margin out of reach, a budget 1% below and 1% above the least budget at which the sizing holds its ENC target, the drain match at every case, the end of the split search, and gonsa size with and without cm_error in its pending list. tests/test_network.py holds the network's phase margin against a two-pole calculation, the least margin over two crossings in both orders, and the ENC of white voltage, white current and flicker noise against their closed forms. tests/test_spec.py holds the specification file's errors, and tests/test_sizing_review.py the reviewer's cases, four of which tests/misses.md lists.
+Each kind of figure is held at one point against a second calculation, tightly enough to catch a factor of 2. tests/test_csa.py sizes the csa once with fixed Pelgrom coefficients and takes its hand calculations from the devices' own table values at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Held against
+     - Test
+   * - pair gm
+     - gm/ID times its current
+     - test_csa
+   * - open-loop gain
+     - the folded cascode's output resistance and the followers' gains
+     - test_csa
+   * - fold-node pole
+     - the fold node's conductance over its capacitance, from the network's impedance and from its eigenvalues
+     - test_csa
+   * - CMFB-node pole
+     - M25's gm over the gates it drives
+     - test_csa
+   * - phase margin
+     - the one-pole loop with the fold pole
+     - test_csa
+   * - ENC
+     - the formula for white noise
+     - test_csa
+   * - gate resistance and its ENC term
+     - their formulas
+     - test_csa
+   * - offset
+     - the root sum of squares
+     - test_csa
+   * - share of the follower bias lines in the ENC
+     - an ngspice .noise of both followers, within 10%
+     - test_csa
+   * - network phase margin
+     - a two-pole calculation, and the least margin over two crossings in both orders
+     - test_network
+   * - network ENC
+     - the closed forms for white voltage, white current and flicker noise
+     - test_network
+
+test_csa also holds a VOCM range just past M5's bound and just inside it, an ENC margin out of reach, a budget 1% below and 1% above the least budget that holds the ENC target, the drain match at every case, the end of the split search, and gonsa size with and without cm_error in its pending list. tests/test_spec.py holds the specification file's errors, and tests/test_sizing_review.py the cases of the design review, of which tests/misses.md lists those that fail.

@@ -1,7 +1,7 @@
 gm/ID tables
 ============
 
-The sizing of gonsa reads every small-signal figure of a device from tables that ngspice computes from the kit's own models. `gonsa tables` builds one table for each of four devices at each corner of the specification and at the two crossings, and `gonsa lookup` and the Python functions of gonsa.lookup read them by interpolation.
+The sizing of gonsa reads every small-signal figure of a device from tables that ngspice computes from the kit's own models. `gonsa tables` builds one table for each of four devices at each corner of the specification and at the two crossings, and `gonsa lookup` and the Python functions of gonsa.tables.lookup read them by interpolation.
 
 Devices and corners
 -------------------
@@ -134,7 +134,7 @@ In Python:
 
 .. code-block:: python
 
-   from gonsa.lookup import lookup, width
+   from gonsa.tables.lookup import lookup, width
 
    point = lookup("pfet_01v8_lvt", "tt", 0.35, vds=0.9, vsb=0.48, gm_id=15)
    w = width("pfet_01v8_lvt", "tt", 0.35, 0.5e-3, vds=0.9, vsb=0.48, gm_id=15)

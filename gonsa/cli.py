@@ -6,7 +6,7 @@ from pathlib import Path
 
 
 def run_check_layout(arguments):
-    from gonsa.layout_check import check_layout
+    from gonsa.layout.check import check_layout
 
     try:
         report = check_layout(arguments.gds, arguments.cell)
@@ -31,16 +31,16 @@ def add_check_layout(commands):
 
 
 STAGES = {
-    "tables": ("gonsa.tables", "build the gm/ID and noise tables of the kit's devices at every corner"),
+    "tables": ("gonsa.tables.build", "build the gm/ID and noise tables of the kit's devices at every corner"),
     "pelgrom": ("gonsa.pelgrom", "measure Pelgrom coefficients from the kit's mismatch models"),
-    "lookup": ("gonsa.lookup", "read a column or a width from the tables"),
-    "layout": ("gonsa.layout", "draw the device cells with Magic and place the array with KLayout"),
+    "lookup": ("gonsa.tables.lookup", "read a column or a width from the tables"),
+    "layout": ("gonsa.layout.draw", "draw the device cells with Magic and place the array with KLayout"),
     "schematic": ("gonsa.schematic", "write the xschem schematic of a cell and netlist it"),
-    "passives": ("gonsa.passives", "measure the kit's resistors and MIM capacitor at every corner"),
-    "size": ("gonsa.size", "size the csa and predict its figures at every corner"),
-    "benches": ("gonsa.benches", "write the csa's benches as xschem schematics and netlist them"),
-    "post": ("gonsa.post", "print a bench's figures from the raw files of its run"),
-    "compare": ("gonsa.compare", "hold the csa's predicted figures to ngspice at every corner"),
+    "passives": ("gonsa.passives.measure", "measure the kit's resistors and MIM capacitor at every corner"),
+    "size": ("gonsa.csa.report", "size the csa and predict its figures at every corner"),
+    "benches": ("gonsa.csa.benches", "write the csa's benches as xschem schematics and netlist them"),
+    "post": ("gonsa.csa.post", "print a bench's figures from the raw files of its run"),
+    "compare": ("gonsa.csa.compare", "hold the csa's predicted figures to ngspice at every corner"),
 }
 
 

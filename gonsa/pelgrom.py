@@ -12,8 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from gonsa import kit
+from gonsa.ngspice import finished_runs, run_ngspice
 from gonsa.rawfile import RawFileError, read_raw
-from gonsa.tables import TABLES, finished_runs, instance_parameters, run_ngspice, unit_geometry
+from gonsa.tables.grid import TABLES, instance_parameters, unit_geometry
 
 FORMAT = 1
 PELGROM = Path("build/pelgrom")
@@ -296,7 +297,7 @@ def measure_one(task, plan, root, library):
 
 def gate_biases(device, length, plan, tables):
     """VGS in the device's sense at each gm/ID target, read from the tables of the nominal models."""
-    from gonsa.lookup import TableError, lookup
+    from gonsa.tables.lookup import TableError, lookup
 
     biases = []
     for target in plan.gm_id:
@@ -437,6 +438,34 @@ def coefficients(root=PELGROM, kit_name=kit.KIT, pdk_root=None, plan=PLAN):
     """The measured coefficients, checked against the kit's models and the plan."""
     key = measurement_key(plan, kit.models_hash(kit_name, SECTION, pdk_root))
     return read_coefficients(Path(root) / COEFFICIENTS, key)
+
+
+class Mismatch:
+    """The measured coefficients, as the sizing reads them."""
+
+    def __init__(self, data):
+        self.data = data
+
+    def lookup(self, device, length):
+        try:
+            record = self.data["devices"][device][length_key(length)]
+        except KeyError:
+            raise PelgromError(f"no Pelgrom coefficient for {device} at L = {length:g} um") from None
+        return {"avt_mv_um": record["a_vt"], "abeta_pct_um": record["a_beta"]}
+
+    def resistor(self, resistor):
+        """The relative sigma of one resistor, interpolated over the measured lengths, since the head's
+        mismatch keeps the product of sigma and the root of the area from being constant."""
+        record = self.data["resistor"].get(f"res_{resistor.kind}")
+        if record is None:
+            raise PelgromError(f"no Pelgrom coefficient for the resistor {resistor.kind}")
+        lengths = np.log(record["lengths"])
+        sigmas = np.log(record["sigma"])
+        place = math.log(resistor.length)
+        if not lengths[0] - 1e-9 <= place <= lengths[-1] + 1e-9:
+            raise PelgromError(f"the mismatch of {resistor.kind} is measured from {record['lengths'][0]:g} to "
+                               f"{record['lengths'][-1]:g} um, not at {resistor.length:g} um")
+        return math.exp(float(np.interp(place, lengths, sigmas))) * 1e-2
 
 
 def main(argv=None):

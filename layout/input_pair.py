@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from gonsa.layers import LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PSDM, TAP, VIA, VIA2
+from gonsa.layout.layers import LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PSDM, TAP, VIA, VIA2
 from gonsa.pair import ARRAY
 
 LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}

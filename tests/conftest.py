@@ -33,7 +33,7 @@ def spec():
 
 @pytest.fixture(scope="session")
 def passives():
-    from gonsa.passives import values
+    from gonsa.passives.values import values
 
     return values(ROOT / "build" / "passives")
 
@@ -41,6 +41,6 @@ def passives():
 @pytest.fixture(scope="session")
 def sizing(spec, passives):
     from cases.mismatch import FixedMismatch
-    from gonsa import csa
+    from gonsa.csa import search
 
-    return csa.size(spec, passives, FixedMismatch(), ROOT / "build" / "tables")
+    return search.size(spec, passives, FixedMismatch(), ROOT / "build" / "tables")

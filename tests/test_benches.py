@@ -2,8 +2,9 @@ import re
 
 import pytest
 
-from gonsa import benches, csa_schematic
-from gonsa.schematic import symbol_text
+from gonsa.csa import benches
+from gonsa.csa import schematic as csa_schematic
+from gonsa.xschem import symbol_text
 
 SMALL = {
     "vocm": 0.94,

@@ -3,9 +3,9 @@ import math
 import pytest
 
 from cases.benches.raw import plot_bytes, write_raw
-from gonsa import compare
-from gonsa.compare import CompareError, Item
-from gonsa.tables import run_ngspice
+from gonsa.csa import compare
+from gonsa.csa.compare import CompareError, Item
+from gonsa.ngspice import run_ngspice
 
 PREDICTED = {"gm_ms": {"M1": 2.0, "M6": 0.5}, "nodes": {"VON1": 0.9, "IBIAS": 0.6, "VSS": 0.0},
              "gain_db": 60.0, "pm_deg": 60.0, "pm_cm_deg": 70.0, "enc_e": 400.0}

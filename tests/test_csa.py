@@ -6,11 +6,13 @@ import numpy as np
 import pytest
 
 from cases.mismatch import RESISTOR_PERCENT_UM, THRESHOLD_MV_UM, FixedMismatch
-from gonsa import csa
-from gonsa.lookup import BOLTZMANN
+from gonsa import kit
+from gonsa.csa import devices, judge, loops, noise, operating, predict, report, search, sizing as csa_sizing
 from gonsa.network import ELECTRON, enc_electrons, frequency_grid
+from gonsa.ngspice import run_ngspice
 from gonsa.rawfile import read_raw
-from gonsa.tables import instance_parameters, run_ngspice, unit_geometry
+from gonsa.tables.grid import instance_parameters, unit_geometry
+from gonsa.tables.lookup import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "csa.toml"
@@ -21,8 +23,8 @@ TABLES = ROOT / "build" / "tables"
 def typical(sizing, passives):
     case = sizing.spec.corners[0]
     assert case.name == "tt"
-    bench = csa.Bench(case, passives, TABLES)
-    return bench, csa.operating_point(sizing.design, bench), sizing.figures["tt"]
+    tables = devices.CornerTables(case, passives, TABLES)
+    return tables, operating.solve_operating_point(sizing.design, tables), sizing.figures["tt"]
 
 
 def total(design, op, name, column):
@@ -36,7 +38,7 @@ def test_every_device_is_sized_inside_its_tables(sizing):
         assert name in names
     for device in sizing.design.transistors.values():
         assert device.units >= 1 and device.units == int(device.units)
-        assert device.length in csa.kit.device(device.device).lengths
+        assert device.length in kit.device(device.device).lengths
     assert sizing.design.transistors["M25"].units * 2 == sizing.design.transistors["M5"].units
     assert sizing.spec.vocm_min <= sizing.design.vocm <= sizing.spec.vocm_max
     for name in ("R3", "RB5", "RB7", "RB9", "RC1", "RF1"):
@@ -45,13 +47,13 @@ def test_every_device_is_sized_inside_its_tables(sizing):
 
 
 def test_gm_of_the_pair_by_hand(sizing, typical):
-    bench, op, figures = typical
+    tables, op, figures = typical
     expected = sizing.design.targets["pair_gm_id"] * op["currents"]["M1"]
     assert figures["gm_ms"]["M1"] * 1e-3 == pytest.approx(expected, rel=0.1)
 
 
 def test_gain_by_hand(sizing, typical):
-    bench, op, figures = typical
+    tables, op, figures = typical
     d = sizing.design
     r3 = op["resistors"]["R3"]
     sink = total(d, op, "M3", "gds") / (1 + (total(d, op, "M3", "gm") + total(d, op, "M3", "gmb")
@@ -85,12 +87,12 @@ def fold_conductance(d, op):
 
 
 def test_fold_pole_by_hand_and_by_the_network(sizing, typical):
-    bench, op, figures = typical
+    tables, op, figures = typical
     d = sizing.design
     hand = fold_conductance(d, op) / (2 * math.pi * fold_capacitance(d, op))
 
     # the network's fold node, with the output held at ground, is an RC whose corner is the fold pole
-    net = csa.half_network(d, op, bench, "diff", "n")
+    net = loops.half_network(d, op, tables, "diff", "n")
     frequencies = frequency_grid(1e4, 1e11, 400)
     volts = net.solve(frequencies, drive={"G": 0.0, "O": 0.0}, inject={"F": 1.0})
     impedance = np.abs(volts["F"])
@@ -100,10 +102,10 @@ def test_fold_pole_by_hand_and_by_the_network(sizing, typical):
 
 
 def test_phase_margin_by_hand(sizing, typical, spec):
-    bench, op, figures = typical
+    tables, op, figures = typical
     d = sizing.design
     gate = total(d, op, "M1", "cgs") + total(d, op, "M1", "cgd") + total(d, op, "M1", "cgb")
-    cf = bench.capacitance(d.capacitors["CF1"])
+    cf = tables.capacitance(d.capacitors["CF1"])
     beta = cf / (cf + spec.cd + gate)
     output = cf * (1 - beta) + d.targets["output_capacitance"]
     crossover = beta * total(d, op, "M1", "gm") / (2 * math.pi * output)
@@ -114,7 +116,7 @@ def test_phase_margin_by_hand(sizing, typical, spec):
 
 
 def test_enc_by_the_plan_formula(sizing, typical, spec):
-    bench, op, figures = typical
+    tables, op, figures = typical
     d = sizing.design
     p = op["devices"]
     kt4 = 4 * BOLTZMANN * (27 + 273.15)
@@ -124,7 +126,7 @@ def test_enc_by_the_plan_formula(sizing, typical, spec):
     current = d.transistors["M1"].units * p["M1"]["sid_white"] + sink + d.transistors["M8"].units * p["M8"]["sid_white"]
     gm1 = total(d, op, "M1", "gm")
     gate = total(d, op, "M1", "cgs") + total(d, op, "M1", "cgd") + total(d, op, "M1", "cgb")
-    capacitance = spec.cd + bench.capacitance(d.capacitors["CF1"]) + gate
+    capacitance = spec.cd + tables.capacitance(d.capacitors["CF1"]) + gate
     rf = op["resistors"]["RF1"]
     hand = math.sqrt(math.e ** 2 / 8 * (2 * current / gm1 ** 2 * capacitance ** 2 / spec.peaking
                                         + 2 * kt4 / rf * spec.peaking)) / ELECTRON
@@ -136,23 +138,23 @@ def test_enc_by_the_plan_formula(sizing, typical, spec):
 
 
 def test_gate_resistance_by_hand(sizing, typical, spec):
-    bench, op, figures = typical
+    tables, op, figures = typical
     d = sizing.design
     pair = d.transistors["M1"]
     fingers = pair.width / pair.finger_width
-    assert csa.gate_resistance(pair) == pytest.approx(48.2 * pair.finger_width / (3 * pair.length * fingers),
+    assert devices.gate_resistance(pair) == pytest.approx(48.2 * pair.finger_width / (3 * pair.length * fingers),
                                                       rel=1e-12, abs=0)
     kt4 = 4 * BOLTZMANN * (27 + 273.15)
     gate = total(d, op, "M1", "cgs") + total(d, op, "M1", "cgd") + total(d, op, "M1", "cgb")
-    capacitance = spec.cd + bench.capacitance(d.capacitors["CF1"]) + gate
-    hand = math.sqrt(math.e ** 2 / 8 * 2 * kt4 * csa.gate_resistance(pair) * capacitance ** 2 / spec.peaking)
+    capacitance = spec.cd + tables.capacitance(d.capacitors["CF1"]) + gate
+    hand = math.sqrt(math.e ** 2 / 8 * 2 * kt4 * devices.gate_resistance(pair) * capacitance ** 2 / spec.peaking)
     difference = math.sqrt(figures["enc_e"] ** 2 - figures["enc_extracted_e"] ** 2) * ELECTRON
     assert difference == pytest.approx(hand, rel=0.1, abs=0)
     assert figures["enc_shares_e"]["gate resistance"] * ELECTRON == pytest.approx(hand, rel=0.1, abs=0)
 
 
 def test_offset_by_hand(sizing, typical):
-    bench, op, figures = typical
+    tables, op, figures = typical
     d = sizing.design
     gm1 = total(d, op, "M1", "gm")
 
@@ -190,7 +192,7 @@ def test_rows_are_judged_with_their_sense(sizing):
                                                    (-31, "abs", -1)])
 def test_margin_just_either_side_of_a_limit(value, sense, margin):
     limit = {"min": 60, "max": 1500, "abs": 30}[sense]
-    assert csa.margin_of(value, limit, sense) == pytest.approx(margin, rel=1e-12, abs=1e-12)
+    assert judge.margin_of(value, limit, sense) == pytest.approx(margin, rel=1e-12, abs=1e-12)
 
 
 @pytest.mark.parametrize("pick, order, expected", [(min, ("a", "b"), "a"), (min, ("b", "a"), "a"),
@@ -198,12 +200,12 @@ def test_margin_just_either_side_of_a_limit(value, sense, margin):
 def test_worst_case_in_both_orders(pick, order, expected):
     values_by_case = {"a": {"figure": 1.0}, "b": {"figure": 2.0}}
     figures = {name: values_by_case[name] for name in order}
-    assert csa.worst(figures, "figure", pick)[0] == expected
+    assert predict.worst(figures, "figure", pick)[0] == expected
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(csa.SizingError, match="no case"):
-        csa.worst({}, "figure")
+    with pytest.raises(devices.SizingError, match="no case"):
+        predict.worst({}, "figure")
 
 
 def test_the_fault_copy_is_predicted_to_fail_the_cm_margin(sizing, spec):
@@ -215,39 +217,39 @@ def test_the_fault_copy_is_predicted_to_fail_the_cm_margin(sizing, spec):
 
 
 def test_a_device_without_a_table_is_named(passives):
-    bench = csa.Bench(csa.DESIGN_CORNER, passives, TABLES)
-    with pytest.raises(csa.SizingError, match="pfet_01v8_lvt at L = 0.25 um"):
-        bench.point("pfet_01v8_lvt", 0.25, 0.5, 0.0, gm_id=15)
+    tables = devices.CornerTables(devices.DESIGN_CORNER, passives, TABLES)
+    with pytest.raises(devices.SizingError, match="pfet_01v8_lvt at L = 0.25 um"):
+        tables.point("pfet_01v8_lvt", 0.25, 0.5, 0.0, gm_id=15)
 
 
 def test_a_vocm_range_just_past_the_crossing_fails(sizing, spec, passives):
-    _, notes = csa.choose_vocm(spec, passives, TABLES, sizing.design)
+    _, notes = search.choose_vocm(spec, passives, TABLES, sizing.design)
     upper = float(notes[0].split("up to VOCM = ")[1].split(" V")[0])
     inside = replace(spec, values=dict(spec.values, vocm_min=upper - 0.005, vocm_max=upper - 0.005))
-    assert csa.choose_vocm(inside, passives, TABLES, sizing.design)[0] == pytest.approx(upper - 0.005, abs=1e-9)
+    assert search.choose_vocm(inside, passives, TABLES, sizing.design)[0] == pytest.approx(upper - 0.005, abs=1e-9)
     outside = replace(spec, values=dict(spec.values, vocm_min=upper + 0.005, vocm_max=upper + 0.01))
-    with pytest.raises(csa.SizingError, match="leaves M5 .* short"):
-        csa.choose_vocm(outside, passives, TABLES, sizing.design)
+    with pytest.raises(devices.SizingError, match="leaves M5 .* short"):
+        search.choose_vocm(outside, passives, TABLES, sizing.design)
 
 
 def test_an_enc_margin_out_of_reach_stops_with_the_best_figure(spec, passives):
     strict = replace(spec, values=dict(spec.values, enc=0.5))
-    with pytest.raises(csa.SizingError, match=r"cannot be held to 750 e .* the best is \d+ e"):
-        csa.size(strict, passives, FixedMismatch(), TABLES)
+    with pytest.raises(devices.SizingError, match=r"cannot be held to 750 e .* the best is \d+ e"):
+        search.size(strict, passives, FixedMismatch(), TABLES)
 
 
 def test_a_budget_one_percent_below_the_need_fails(spec, passives):
-    need, enc = csa.needed_budget(spec, passives, TABLES)
-    assert enc <= csa.enc_target(spec)
+    need, enc = search.needed_budget(spec, passives, TABLES)
+    assert enc <= predict.enc_target(spec)
     below = replace(spec, values=dict(spec.values, current=0.99 * need))
-    with pytest.raises(csa.SizingError, match="ENC at ss, 85 C cannot be held"):
-        csa.size(below, passives, FixedMismatch(), TABLES)
+    with pytest.raises(devices.SizingError, match="ENC at ss, 85 C cannot be held"):
+        search.size(below, passives, FixedMismatch(), TABLES)
     above = replace(spec, values=dict(spec.values, current=1.01 * need))
-    assert csa.size(above, passives, FixedMismatch(), TABLES).design.currents["supply"] <= 1.01 * need
+    assert search.size(above, passives, FixedMismatch(), TABLES).design.currents["supply"] <= 1.01 * need
 
 
 def test_named_poles_by_hand(sizing, typical):
-    bench, op, figures = typical
+    tables, op, figures = typical
     d = sizing.design
     poles = figures["poles_hz"]
     assert poles["fold"] == pytest.approx(fold_conductance(d, op) / (2 * math.pi * fold_capacitance(d, op)), rel=0.15)
@@ -276,7 +278,6 @@ def test_the_split_search_ends_at_a_least_enc(sizing):
 
 @pytest.mark.parametrize("listed, fails", [(True, False), (False, True)])
 def test_an_unlisted_predicted_failure_stops_gonsa_size(tmp_path, listed, fails):
-    from gonsa import size
 
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()
     if not listed:
@@ -286,36 +287,35 @@ def test_an_unlisted_predicted_failure_stops_gonsa_size(tmp_path, listed, fails)
     arguments = [str(SPEC), "--out", str(tmp_path / "out"), "--pending", str(pending)]
     if fails:
         with pytest.raises(SystemExit, match=r"not listed in .*cm_error at sf \(csa:spec:cm_error\)"):
-            size.main(arguments)
+            report.main(arguments)
     else:
-        assert size.main(arguments) == 0
+        assert report.main(arguments) == 0
     assert (tmp_path / "out" / "sizing.json").is_file()
 
 
 def test_a_missing_pending_list_fails(tmp_path):
-    from gonsa import size
 
     with pytest.raises(SystemExit, match="no pending list"):
-        size.main([str(SPEC), "--out", str(tmp_path / "out"), "--pending", str(tmp_path / "none")])
+        report.main([str(SPEC), "--out", str(tmp_path / "out"), "--pending", str(tmp_path / "none")])
 
 
 def test_follower_noise_with_its_filtered_bias_against_ngspice(sizing, typical, spec, tmp_path):
-    bench, op, figures = typical
+    tables, op, figures = typical
     d, n = sizing.design, op["nodes"]
     frequencies = frequency_grid()
-    loop = csa.loop_gain(d, op, bench, "diff", "n", frequencies)
-    shares, charge_gain, decay = csa.noise_shares(d, op, bench, frequencies, loop)
+    loop = loops.loop_gain(d, op, tables, "diff", "n", frequencies)
+    shares, charge_gain, decay = noise.noise_shares(d, op, tables, frequencies, loop)
     predicted = enc_electrons(frequencies, shares["followers"] + shares["follower bias lines"], charge_gain,
                               spec.peaking, decay)
 
     # both followers, the reference diodes, the filters and every gate on the two bias lines, each drain held
     def units(name, drain, gate, source, body):
         device = d.transistors[name]
-        model = csa.kit.device(device.device).model
+        model = kit.device(device.device).model
         return [f"x{name.lower()}_{index} {drain} {gate} {source} {body} {model} "
                 f"{instance_parameters(device.length, unit_geometry())}" for index in range(device.units)]
 
-    lines = ["* followers with their filtered bias lines", f'.lib "{csa.kit.library()}" tt', ".temp 27",
+    lines = ["* followers with their filtered bias lines", f'.lib "{kit.library()}" tt', ".temp 27",
              f"vdd vdd 0 {n['VDD']:.4f}", f"vop vop1 0 {n['VOP1']:.5f} ac 1", f"von von1 0 {n['VON1']:.5f}",
              "iref vdd vbn 20u", f"vc1 c1 0 {n['C1']:.5f}", f"vc2 c2 0 {n['C2']:.5f}", f"vcp cp 0 {n['VCP']:.5f}",
              f"vx x 0 {n['X1']:.5f}", f"vbns bns 0 {n['VBNS']:.5f}", f"vcn cn 0 {n['VCN']:.5f}"]
@@ -327,7 +327,7 @@ def test_follower_noise_with_its_filtered_bias_against_ngspice(sizing, typical, 
         lines += units(name, drain, "vbn", "0", "0")
     for name, drain in (("M8", "x"), ("M9", "x"), ("MB4", "bns"), ("MB6", "cn")):
         lines += units(name, drain, "vbp", "vdd", "vdd")
-    held = bench.capacitance(d.capacitors["CFN1"]) * csa.FILTER_COUNT
+    held = tables.capacitance(d.capacitors["CFN1"]) * csa_sizing.FILTER_COUNT
     lines += [f"rfn vbn vbnf {op['resistors']['RFN']:.6g}", f"cfn vbnf 0 {held:.6g}",
               f"rfp vbp vbpf {op['resistors']['RFP']:.6g}", f"cfp vbpf vdd {held:.6g}",
               ".control", "set filetype=binary", "set sqrnoise", "noise v(outp,outn) vop dec 40 1e2 1e11",
@@ -347,9 +347,8 @@ def test_follower_noise_with_its_filtered_bias_against_ngspice(sizing, typical, 
 
 
 def test_every_device_has_its_current_and_gm_id_in_the_output(sizing):
-    from gonsa import size
 
-    written = size.as_json(sizing)["transistors"]
+    written = report.as_json(sizing)["transistors"]
     assert {device["name"] for device in written} == set(sizing.design.transistors)
     pair = next(device for device in written if device["name"] == "M1")
     assert pair["current_ua"] == pytest.approx(sizing.figures["tt"]["currents_ua"]["M1"], rel=1e-12, abs=0)

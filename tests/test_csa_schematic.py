@@ -3,8 +3,8 @@ import re
 
 import pytest
 
-from gonsa import csa_schematic
-from gonsa.schematic import SchematicError
+from gonsa.csa import schematic as csa_schematic
+from gonsa.xschem import SchematicError
 
 SMALL = {
     "transistors": [

@@ -8,8 +8,8 @@ from cases.benches import raw
 from gonsa import kit
 from gonsa.encbench import EncBenchError, enc_figures, print_figures
 from gonsa.network import ELECTRON, enc_electrons, frequency_grid
+from gonsa.ngspice import run_ngspice
 from gonsa.rawfile import read_raw
-from gonsa.tables import run_ngspice
 
 CASES = Path(__file__).parent / "cases" / "encbench"
 BOLTZMANN = 1.380649e-23

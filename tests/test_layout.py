@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from gonsa import layout
 from gonsa.cli import main
+from gonsa.layout import draw
 
 ROOT = Path(__file__).resolve().parents[1]
 AREA = re.compile(r"^(A|B) gates \((?:INP|INN)\): (\d+), area ([\d.]+) um2", re.M)
@@ -17,7 +17,7 @@ def at_root(monkeypatch):
 
 @pytest.mark.parametrize("finger_width", [3.0, 8.0])
 def test_other_finger_widths_draw_a_clean_array(at_root, tmp_path, capsys, finger_width):
-    assert layout.main(["--out", str(tmp_path), "--finger-width", str(finger_width)]) == 0
+    assert draw.main(["--out", str(tmp_path), "--finger-width", str(finger_width)]) == 0
     capsys.readouterr()
 
     code = main(["check-layout", str(tmp_path / "input_pair.gds")])
@@ -33,7 +33,7 @@ def test_other_finger_widths_draw_a_clean_array(at_root, tmp_path, capsys, finge
 
 def test_finger_too_narrow_for_the_tracks_stops(at_root, tmp_path):
     with pytest.raises(SystemExit) as stop:
-        layout.main(["--out", str(tmp_path), "--finger-width", "2"])
+        draw.main(["--out", str(tmp_path), "--finger-width", "2"])
     assert "leave no room for four tracks" in str(stop.value)
     assert not (tmp_path / "input_pair.gds").exists()
 
@@ -41,5 +41,5 @@ def test_finger_too_narrow_for_the_tracks_stops(at_root, tmp_path):
 def test_missing_pdk_stops(at_root, tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SystemExit) as stop:
-        layout.main(["--out", str(tmp_path)])
+        draw.main(["--out", str(tmp_path)])
     assert "PDK_ROOT is not set" in str(stop.value)

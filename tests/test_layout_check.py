@@ -8,7 +8,8 @@ import pytest
 
 from cases.layouts import CLEAN, ArrayLayout, write_array, write_empty, write_empty_cell, write_no_gates
 from gonsa.cli import main
-from gonsa.layout_check import Gate, Geometry, LayoutCheck, _check_symmetry
+from gonsa.layout.check import LayoutCheck, check_symmetry
+from gonsa.layout.geometry import Gate, Geometry
 
 ROOT = Path(__file__).resolve().parents[1]
 CENTROID = re.compile(r"^(A|B) gates \((INP|INN)\): (\d+), area ([\d.]+) um2, centroid \(([-\d.]+), ([-\d.]+)\) um$", re.M)
@@ -270,7 +271,7 @@ def test_tie_with_other_kind_counts_against_the_gate(kind, other):
     centres = [(0, 0, kind), (1000, 0, kind), (400, 0, kind), (600, 100, kind), (600, -100, other)]
     gates = [Gate(db.Polygon(db.Box(x - 5, y - 5, x + 5, y + 5)), each) for x, y, each in centres]
     report = LayoutCheck(Path("synthetic.gds"), "input_pair")
-    _check_symmetry(report, Geometry(0.001), gates)
+    check_symmetry(report, Geometry(0.001), gates)
     assert "point symmetry: 3 of 5 pair gates have an image of their own kind" in report.figures
     article = "an" if other == "A" else "a"
     about = "nearest the point image about (0.500, 0.000) um"

@@ -5,8 +5,8 @@ import pytest
 from scipy.optimize import brentq
 
 from cases import tables as synthetic
-from gonsa import lookup
-from gonsa.plots import plot_tables
+from gonsa.tables import lookup
+from gonsa.tables.plots import plot_tables
 
 BOLTZMANN = 1.380649e-23
 

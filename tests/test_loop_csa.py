@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gonsa import benches, csa_schematic, spice
+from gonsa import spice
+from gonsa.csa import benches
+from gonsa.csa import schematic as csa_schematic
 from gonsa.loopgain import differential_half, loop_figures, tian
 from gonsa.network import phase_margin
 from gonsa.rawfile import read_raw

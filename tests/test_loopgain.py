@@ -8,8 +8,8 @@ from cases.benches.raw import plot_bytes
 from cases.loops import two_crossings
 from gonsa.loopgain import LoopGainError, differential_half, loop_figures, print_figures, tian
 from gonsa.network import frequency_grid, phase_margin
+from gonsa.ngspice import run_ngspice
 from gonsa.rawfile import read_raw
-from gonsa.tables import run_ngspice
 
 # three inverting stages a side into 10 kOhm loads; the sides share a resistor and a capacitor at a, which
 # the common mode does not see, and a resistor at the break point; the common mode alone is fed back from

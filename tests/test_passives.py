@@ -5,12 +5,14 @@ from pathlib import Path
 import pytest
 
 from cases import passives as cases
-from gonsa import kit, passives
-from gonsa.passives import PassivesError, Passives, build_passives, values
+from gonsa import kit
+from gonsa.passives import measure
+from gonsa.passives.measure import build_passives
+from gonsa.passives.values import CORNERS, RESISTORS, TEMPS, VALUES, Passives, PassivesError, kit_limits, values
 
 ROOT = Path(__file__).resolve().parents[1]
 PASSIVES = ROOT / "build" / "passives"
-KINDS = list(passives.RESISTORS)
+KINDS = list(RESISTORS)
 
 
 def quiet(line):
@@ -25,7 +27,7 @@ def measured():
 
 
 def copied(tmp_path, text):
-    (tmp_path / passives.VALUES).write_text(text)
+    (tmp_path / VALUES).write_text(text)
     return tmp_path
 
 
@@ -48,7 +50,7 @@ def test_xhigh_and_mim_by_hand_at_tt(measured):
     # current crowding below 0.69 um, and shortens the body by 0.0592 um, so rs L / W on the drawn width falls 22%
     # short; the hand figure takes the model's effective sizes and its two heads of 188.2 / (weff + 1.41) Ohm each.
     # What is left is under 0.1%: the heads' tc between the model's 25 C and 27 C, and the voltage coefficient at
-    # 0.1 V. The body's own tc would take 0.5% more, but ngspice drops it (see gonsa/passives.py).
+    # 0.1 V. The body's own tc would take 0.5% more, but ngspice drops it (see gonsa/passives/values.py).
     sheet = kit_parameter("sw_sky130_fd_pr__res_xhigh_po_rs", "parameters_res_nom.spice")
     assert sheet == 2000.0
     length, width = 10.0, 0.35
@@ -60,7 +62,7 @@ def test_xhigh_and_mim_by_hand_at_tt(measured):
     area = kit_parameter("sw_cap_mim_ca", "parameters_cap_nom.spice")
     widening = kit_parameter("sw_cap_mim_dw", "parameters_cap_nom.spice") * 1e6
     hand = area * (10.0 + widening) * (20.0 + widening)
-    for temp in passives.TEMPS:
+    for temp in TEMPS:
         assert measured.capacitance(10.0, 20.0, "nominal", temp) == pytest.approx(hand, rel=1e-6, abs=0)
 
 
@@ -76,10 +78,10 @@ def test_mim_corners_in_order_at_27_c(measured):
 
 
 def test_measured_temperatures_return_the_measured_values(measured):
-    data = json.loads((PASSIVES / passives.VALUES).read_text())
+    data = json.loads((PASSIVES / VALUES).read_text())
     figures = data["resistors"]["high_po_0p35"]["corners"]["nominal"]
     assert len(set(row[1] for row in figures["measured"])) == 3
-    for index, temp in enumerate(passives.TEMPS):
+    for index, temp in enumerate(TEMPS):
         value = measured.resistance("high_po_0p35", 20.0, "nominal", temp)
         assert value == pytest.approx(figures["measured"][index][1], rel=1e-9, abs=0)
 
@@ -96,7 +98,7 @@ def fake(tmp_path_factory):
 def test_fake_kit_follows_its_quadratic_in_temperature(fake, temp):
     # three unequal values at the measured temperatures, and a quadratic between them
     for kind in KINDS:
-        for corner, section in passives.CORNERS.items():
+        for corner, section in CORNERS.items():
             expected = cases.fake_resistance(kind, 12.0, section, temp)
             assert fake.resistance(kind, 12.0, corner, temp) == pytest.approx(expected, rel=1e-9, abs=0)
 
@@ -112,14 +114,14 @@ def test_swapped_corners_stop(tmp_path, scales):
     pdk_root = cases.fake_kit(tmp_path / "pdk", scales=scales)
     with pytest.raises(PassivesError, match=r"is not above the (nominal|low) corner"):
         build_passives(tmp_path / "out", pdk_root=str(pdk_root), report=quiet)
-    assert not (tmp_path / "out" / passives.VALUES).exists()
+    assert not (tmp_path / "out" / VALUES).exists()
 
 
 def test_negative_resistance_stops(tmp_path):
     pdk_root = cases.fake_kit(tmp_path / "pdk", scales={"tt": 1.0, "hh": -1.1, "ll": 0.9})
     with pytest.raises(PassivesError, match=r"hh at -?\d+ C: sky130_fd_pr__res_\w+ of L = 2 um measures -[\d.]+ Ohm"):
         build_passives(tmp_path / "out", pdk_root=str(pdk_root), report=quiet)
-    assert not (tmp_path / "out" / passives.VALUES).exists()
+    assert not (tmp_path / "out" / VALUES).exists()
 
 
 def test_kit_without_the_capacitor_limits_stops(tmp_path):
@@ -129,9 +131,9 @@ def test_kit_without_the_capacitor_limits_stops(tmp_path):
 
 
 def test_kit_limits_of_the_real_kit():
-    limits = passives.kit_limits()
+    limits = kit_limits()
     assert limits["mim"] == {"wmin": 2.0, "wmax": 30.0, "lmin": 2.0, "lmax": 30.0}
-    for kind, resistor in passives.RESISTORS.items():
+    for kind, resistor in RESISTORS.items():
         assert limits[kind] == {"wmin": resistor.width, "wmax": resistor.width, "lmin": 0.5, "lmax": None}
 
 
@@ -207,19 +209,19 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(measured, tmp_path):
-    text = (PASSIVES / passives.VALUES).read_text()
+    text = (PASSIVES / VALUES).read_text()
     copied(tmp_path, text[:len(text) // 2])
     with pytest.raises(PassivesError, match=r"the passive values .*values.json are garbled"):
         values(tmp_path)
 
 
 def test_file_with_a_damaged_figure_fails(measured, tmp_path):
-    data = json.loads((PASSIVES / passives.VALUES).read_text())
+    data = json.loads((PASSIVES / VALUES).read_text())
     data["resistors"]["high_po_5p73"]["corners"]["low"]["per_length"][1] = "garbage"
     copied(tmp_path, json.dumps(data))
     with pytest.raises(PassivesError, match=r"holds a garbled resistors.high_po_5p73.corners.low.per_length"):
         values(tmp_path)
-    data = json.loads((PASSIVES / passives.VALUES).read_text())
+    data = json.loads((PASSIVES / VALUES).read_text())
     del data["capacitor"]["corners"]["high"]
     copied(tmp_path, json.dumps(data))
     with pytest.raises(PassivesError, match=r"lacks capacitor.corners.high"):
@@ -227,7 +229,7 @@ def test_file_with_a_damaged_figure_fails(measured, tmp_path):
 
 
 def test_file_of_another_key_fails(measured, tmp_path):
-    data = json.loads((PASSIVES / passives.VALUES).read_text())
+    data = json.loads((PASSIVES / VALUES).read_text())
     data["key"] = "0" * 64
     copied(tmp_path, json.dumps(data))
     with pytest.raises(PassivesError, match=r"were measured on other models or geometries"):
@@ -235,7 +237,7 @@ def test_file_of_another_key_fails(measured, tmp_path):
 
 
 def test_file_of_swapped_corners_fails(measured, tmp_path):
-    data = json.loads((PASSIVES / passives.VALUES).read_text())
+    data = json.loads((PASSIVES / VALUES).read_text())
     corners = data["capacitor"]["corners"]
     corners["high"], corners["low"] = corners["low"], corners["high"]
     with pytest.raises(PassivesError, match=r"the MIM capacitor at the high corner \(hh\) is not above"):
@@ -245,8 +247,8 @@ def test_file_of_swapped_corners_fails(measured, tmp_path):
 def test_second_build_simulates_nothing(measured, fake_path):
     fake_path("exit 1\n")
     lines = []
-    assert build_passives(PASSIVES, report=lines.append) == PASSIVES / passives.VALUES
-    assert lines == [f"passives: up to date in {PASSIVES / passives.VALUES}"]
+    assert build_passives(PASSIVES, report=lines.append) == PASSIVES / VALUES
+    assert lines == [f"passives: up to date in {PASSIVES / VALUES}"]
 
 
 def test_failed_run_stops_and_names_its_log(tmp_path, fake_path):
@@ -254,14 +256,14 @@ def test_failed_run_stops_and_names_its_log(tmp_path, fake_path):
     with pytest.raises(PassivesError, match=r"(tt|hh|ll) at -?\d+ C: ngspice exited with 3, see "
                                             r".*runs/(tt|hh|ll)__-?\d+/passives\.log"):
         build_passives(tmp_path, report=quiet)
-    assert not (tmp_path / passives.VALUES).exists()
+    assert not (tmp_path / VALUES).exists()
 
 
 def test_error_in_the_log_stops(tmp_path, fake_path):
     fake_path("echo 'Error: unknown subckt: xr0_0 r0_0 0 0 sky130_fd_pr__res_xhigh_po_0p35'\nexit 0\n")
     with pytest.raises(PassivesError, match=r"ngspice reported 'Error: unknown subckt"):
         build_passives(tmp_path, report=quiet)
-    assert not (tmp_path / passives.VALUES).exists()
+    assert not (tmp_path / VALUES).exists()
 
 
 def test_run_without_raw_file_stops(tmp_path, fake_path):
@@ -280,5 +282,5 @@ def test_unknown_kit_stops(tmp_path):
     with pytest.raises(kit.KitError, match=r"no kit nokit under PDK_ROOT"):
         build_passives(tmp_path, kit_name="nokit", report=quiet)
     with pytest.raises(SystemExit) as stop:
-        passives.main(["--out", str(tmp_path), "--kit", "nokit"])
+        measure.main(["--out", str(tmp_path), "--kit", "nokit"])
     assert str(stop.value).startswith("gonsa passives: no kit nokit under PDK_ROOT")

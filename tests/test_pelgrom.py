@@ -10,9 +10,10 @@ import pytest
 from conftest import put_on_path
 from cases.pelgrom import direct_sweep, equal_current_shifts, fake_ngspice, two_point, write_coefficients
 from gonsa import kit, pelgrom
+from gonsa.ngspice import run_ngspice
 from gonsa.pelgrom import PLAN, PelgromError
 from gonsa.rawfile import read_raw
-from gonsa.tables import build_tables, run_ngspice
+from gonsa.tables.build import build_tables
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"

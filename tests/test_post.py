@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from cases.benches.raw import plot_bytes, write_raw
-from gonsa import benches, post
-from gonsa.post import PostError
+from gonsa.csa import benches, post
+from gonsa.csa.post import PostError
 
 FREQUENCIES = np.logspace(0, 10, 201)
 TIME = np.arange(0, 3001) * 0.1e-9

@@ -7,11 +7,13 @@ import numpy as np
 import pytest
 
 from cases.mismatch import THRESHOLD_MV_UM, FixedMismatch
-from gonsa import csa, kit, size
+from gonsa import kit
+from gonsa.csa import devices, loops, noise, offset, operating, report
 from gonsa.network import enc_electrons, frequency_grid
+from gonsa.ngspice import run_ngspice
 from gonsa.rawfile import read_raw
 from gonsa.spec import SpecError, read_spec
-from gonsa.tables import instance_parameters, run_ngspice, unit_geometry
+from gonsa.tables.grid import instance_parameters, unit_geometry
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "csa.toml"
@@ -20,8 +22,8 @@ TABLES = ROOT / "build" / "tables"
 
 
 def at_case(sizing, passives, case):
-    bench = csa.Bench(case, passives, TABLES)
-    return bench, csa.operating_point(sizing.design, bench)
+    tables = devices.CornerTables(case, passives, TABLES)
+    return tables, operating.solve_operating_point(sizing.design, tables)
 
 
 @pytest.fixture(scope="module")
@@ -60,12 +62,12 @@ def unit_lines(design, name, drain, gate, source, body):
 # checks that hold now: the sizing's figures against ngspice at one corner
 
 def test_degenerated_sink_noise_against_ngspice(sizing, typical, tmp_path):
-    bench, op = typical
+    tables, op = typical
     d, n, r = sizing.design, op["nodes"], op["resistors"]
     sink, units = op["devices"]["M3"], d.transistors["M3"].units
     through = units * (sink["gm"] + sink["gmb"] + sink["gds"])
     frequencies = np.array([1e4, 1e5, 1e6, 1e7])
-    predicted = (csa.drain_noise(sink, units, frequencies) + through ** 2 * r["R3"] * bench.thermal()) / (
+    predicted = (noise.drain_noise(sink, units, frequencies) + through ** 2 * r["R3"] * tables.thermal()) / (
         1 + through * r["R3"]) ** 2
 
     resistor = d.resistors["R3"]
@@ -84,7 +86,7 @@ def test_degenerated_sink_noise_against_ngspice(sizing, typical, tmp_path):
 @pytest.mark.parametrize("name", ["sf", "fs"])
 def test_tail_mirror_ratio_against_ngspice(sizing, passives, name, tmp_path):
     case = next(corner for corner in sizing.spec.corners if corner.name == name)
-    bench, op = at_case(sizing, passives, case)
+    tables, op = at_case(sizing, passives, case)
     d, n, c = sizing.design, op["nodes"], op["currents"]
     lines = ["* review: M25 and M5", f'.lib "{kit.library()}" {case.process}', f".temp {case.temp:g}",
              f"vdd vdd 0 {case.vdd:g}", f"i25 cmfb 0 {c['M25']:.6e}", f"vt vdd tail {case.vdd - n['TAIL']:.5f}"]
@@ -102,7 +104,7 @@ def test_tail_mirror_ratio_against_ngspice(sizing, passives, name, tmp_path):
 def test_a_binding_row_failing_at_a_ci_corner_stops_the_sizing(tmp_path):
     """cm_error is predicted at -139 mV at sf and +122 mV at fs against 30 mV, yet gonsa size exits 0."""
     with pytest.raises(SystemExit) as stopped:
-        size.main([str(SPEC), "--out", str(tmp_path / "out")])
+        report.main([str(SPEC), "--out", str(tmp_path / "out")])
     assert stopped.value.code not in (0, None)
     assert "cm_error" in str(stopped.value.code)
 
@@ -130,11 +132,11 @@ def test_every_pole_of_both_loops_is_reported(sizing):
 @pytest.mark.xfail(strict=True, reason="the deck has no follower bias filters, which the design now has, and the case holds the followers' own share to both; tests/misses.md")
 def test_follower_bias_lines_count_in_the_enc_against_ngspice(sizing, typical, spec, tmp_path):
     """VBN feeds MSN and VBP feeds MLP only on one side each, so their noise is differential at OUTP - OUTN."""
-    bench, op = typical
+    tables, op = typical
     d, n = sizing.design, op["nodes"]
     frequencies = frequency_grid()
-    loop = csa.loop_gain(d, op, bench, "diff", "n", frequencies)
-    shares, charge_gain, decay = csa.noise_shares(d, op, bench, frequencies, loop)
+    loop = loops.loop_gain(d, op, tables, "diff", "n", frequencies)
+    shares, charge_gain, decay = noise.noise_shares(d, op, tables, frequencies, loop)
     predicted = enc_electrons(frequencies, shares["followers"], charge_gain, spec.peaking, decay)
 
     lines = ["* review: both followers with their bias lines", f'.lib "{kit.library()}" tt', ".temp 27",
@@ -163,19 +165,19 @@ def test_follower_bias_lines_count_in_the_enc_against_ngspice(sizing, typical, s
 
 def test_follower_noise_is_referred_through_the_follower_gain(sizing, typical):
     """The charge gain 1/Cf is taken at VOP1 - VON1, so noise added at OUTP - OUTN divides by the followers' gain."""
-    bench, op = typical
+    tables, op = typical
     d = sizing.design
     frequencies = np.array([1e6])
-    loop = csa.loop_gain(d, op, bench, "diff", "n", frequencies)
-    shares, _, _ = csa.noise_shares(d, op, bench, frequencies, loop)
+    loop = loops.loop_gain(d, op, tables, "diff", "n", frequencies)
+    shares, _, _ = noise.noise_shares(d, op, tables, frequencies, loop)
     hand, gains = 0.0, []
     for follower, load, body in (("MFN", "MSN", True), ("MFP", "MLP", False)):
         gm = units_of(d, op, follower, "gm")
         conductance = (gm + (units_of(d, op, follower, "gmb") if body else 0.0) + units_of(d, op, follower, "gds")
                        + units_of(d, op, load, "gds"))
         gains.append(gm / conductance)
-        hand += float((csa.drain_noise(op["devices"][follower], d.transistors[follower].units, frequencies)
-                       + csa.drain_noise(op["devices"][load], d.transistors[load].units, frequencies))[0]
+        hand += float((noise.drain_noise(op["devices"][follower], d.transistors[follower].units, frequencies)
+                       + noise.drain_noise(op["devices"][load], d.transistors[load].units, frequencies))[0]
                       / conductance ** 2)
     hand /= (sum(gains) / 2) ** 2
     assert float(shares["followers"][0]) == pytest.approx(hand, rel=0.02, abs=0)
@@ -185,13 +187,13 @@ def test_follower_noise_is_referred_through_the_follower_gain(sizing, typical):
 def test_a_balance_capacitor_unlike_the_detector_leaves_the_amplifier_noise(sizing, typical, spec):
     """With the common mode held, the pair's noise referred to the detector's charge is e (Cd + Cf + Cin) whatever
     the balance capacitor; the code takes the rms of both sides' noise gains and 1/Cf as the charge gain."""
-    bench, op = typical
+    tables, op = typical
     frequencies = frequency_grid()
-    loop = csa.loop_gain(sizing.design, op, bench, "diff", "n", frequencies)
+    loop = loops.loop_gain(sizing.design, op, tables, "diff", "n", frequencies)
     found = []
     for balance in (spec.cd, spec.cd / 2):
         design = replace(sizing.design, targets=dict(sizing.design.targets, balance=balance))
-        shares, charge_gain, decay = csa.noise_shares(design, op, bench, frequencies, loop)
+        shares, charge_gain, decay = noise.noise_shares(design, op, tables, frequencies, loop)
         found.append(enc_electrons(frequencies, shares["pair"], charge_gain, spec.peaking, decay))
     assert found[1] == pytest.approx(found[0], rel=0.03)
 
@@ -200,9 +202,9 @@ def test_a_balance_capacitor_unlike_the_detector_leaves_the_amplifier_noise(sizi
 def test_cm_error_over_mismatch_holds_the_bias_chain(sizing, typical):
     """MB2, MB3, MB4 and MB5 scale the sinks and loads but not the CMFB tails, so their mismatch moves
     the current M25 must carry; with the test's coefficients they add about as much as the four terms kept."""
-    bench, op = typical
+    tables, op = typical
     d, p, c, r = sizing.design, op["devices"], op["currents"], op["resistors"]
-    figures = csa.offset_figures(d, op, FixedMismatch())
+    figures = offset.offset_figures(d, op, FixedMismatch())
 
     def relative(name):
         device = d.transistors[name]
@@ -238,15 +240,15 @@ def test_a_margin_or_supply_past_its_sense_fails(tmp_path, old, new, key):
 def test_a_finger_width_that_does_not_divide_the_unit_is_refused(gm):
     """The tables hold units of two 5 um fingers; a narrower finger must stop or keep whole fingers a unit."""
     try:
-        width, _ = csa.finger_width(gm, 0.6, 0.35, 2240.0)
-    except csa.SizingError:
+        width, _ = devices.finger_width(gm, 0.6, 0.35, 2240.0)
+    except devices.SizingError:
         return
-    fingers = csa.UNIT_WIDTH / width
+    fingers = devices.UNIT_WIDTH / width
     assert fingers == pytest.approx(round(fingers), abs=1e-9)
 
 
 def test_checks_in_sizing_json_are_booleans(sizing):
-    checks = json.loads(json.dumps(size.as_json(sizing)))["checks"]
+    checks = json.loads(json.dumps(report.as_json(sizing)))["checks"]
     kinds = {type(row["passed"]).__name__ for row in checks}
     assert kinds == {"bool"}
 

@@ -3,9 +3,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gonsa import kit, tables
+from gonsa import kit
+from gonsa.ngspice import run_ngspice
 from gonsa.rawfile import device_name
-from gonsa.tables import Grid, TableBuildError, build_tables
+from gonsa.tables import build
+from gonsa.tables.build import build_tables
+from gonsa.tables.grid import GRID, Grid, TableBuildError, even_runs, instance_parameters, table_key, unit_geometry
 
 ROOT = Path(__file__).resolve().parents[1]
 TINY = Grid(vgs_mv=tuple(range(0, 1801, 300)), vds_mv=(100, 900, 1700), vsb_mv=(0, 600, 1200),
@@ -136,7 +139,7 @@ def build_tiny_raw(root, tmp_path):
     corner = kit.corner("tt")
     run_dir = tmp_path / "real"
     run_dir.mkdir()
-    tables.run_ngspice(tables.dc_deck(device, corner, TINY, kit.library()), run_dir, "dc")
+    run_ngspice(build.dc_deck(device, corner, TINY, kit.library()), run_dir, "dc")
     data = (run_dir / "dc_0_0.raw").read_bytes()
     (tmp_path / "real.raw").write_bytes(data)
     return data
@@ -165,9 +168,9 @@ def test_current_at_zero_stops(tiny, tmp_path, fake_path, vector):
 
 
 def test_sweep_runs_follow_the_steps():
-    assert tables.even_runs((10, 20, 30, 100, 150, 200)) == [(10, 20, 30), (100, 150, 200)]
-    assert tables.even_runs(tables.GRID.vds_mv) == [tuple(range(10, 101, 10)), tuple(range(150, 1801, 50))]
-    assert tables.even_runs((10, 20, 40)) == [(10, 20), (40,)]
+    assert even_runs((10, 20, 30, 100, 150, 200)) == [(10, 20, 30), (100, 150, 200)]
+    assert even_runs(GRID.vds_mv) == [tuple(range(10, 101, 10)), tuple(range(150, 1801, 50))]
+    assert even_runs((10, 20, 40)) == [(10, 20), (40,)]
 
 
 def test_missing_ngspice_stops(tmp_path, monkeypatch):
@@ -183,7 +186,7 @@ def test_unknown_kit_stops(tmp_path):
 
 def test_command_line_names_the_unknown_kit(tmp_path):
     with pytest.raises(SystemExit) as stop:
-        tables.main(["--out", str(tmp_path), "--devices", "nfet_01v8", "--corners", "tt", "--kit", "nokit"])
+        build.main(["--out", str(tmp_path), "--devices", "nfet_01v8", "--corners", "tt", "--kit", "nokit"])
     assert str(stop.value).startswith("gonsa tables: no kit nokit under PDK_ROOT")
 
 
@@ -202,25 +205,25 @@ def test_uneven_or_mismatched_grid_stops(tmp_path, grid, message):
 
 def test_unit_parameters_by_hand():
     # two fingers of 5 um: drain strips of 0.29 um at both ends, one source strip between
-    assert tables.instance_parameters(0.5, tables.unit_geometry()) == \
+    assert instance_parameters(0.5, unit_geometry()) == \
         "w=10 l=0.5 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58"
 
 
 def test_pfet_deck_sweeps_below_ground():
-    deck = tables.dc_deck(kit.device("pfet_01v8"), kit.corner("tt"), TINY, "models.lib")
+    deck = build.dc_deck(kit.device("pfet_01v8"), kit.corner("tt"), TINY, "models.lib")
     assert "dc vg 0.0000 -1.8000 -0.3000 vd -0.1000 -1.7000 -0.8000" in deck
     assert "alter vb dc = 1.2000" in deck
 
 
 def test_key_follows_models_corner_temperature_and_grid():
     device = kit.device("nfet_01v8")
-    base = tables.table_key(device, kit.corner("ss_hot"), TINY, "models")
-    assert tables.table_key(device, kit.corner("ss_hot"), TINY, "models") == base
-    assert tables.table_key(device, kit.corner("ss_cold"), TINY, "models") != base
-    assert tables.table_key(device, kit.corner("ff_hot"), TINY, "models") != base
-    assert tables.table_key(device, kit.corner("ss_hot"), Grid(), "models") != base
-    assert tables.table_key(device, kit.corner("ss_hot"), TINY, "other models") != base
-    assert tables.table_key(kit.device("pfet_01v8"), kit.corner("ss_hot"), TINY, "models") != base
+    base = table_key(device, kit.corner("ss_hot"), TINY, "models")
+    assert table_key(device, kit.corner("ss_hot"), TINY, "models") == base
+    assert table_key(device, kit.corner("ss_cold"), TINY, "models") != base
+    assert table_key(device, kit.corner("ff_hot"), TINY, "models") != base
+    assert table_key(device, kit.corner("ss_hot"), Grid(), "models") != base
+    assert table_key(device, kit.corner("ss_hot"), TINY, "other models") != base
+    assert table_key(kit.device("pfet_01v8"), kit.corner("ss_hot"), TINY, "models") != base
 
 
 def test_models_hash_covers_the_process_section():

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from cases.direct import direct_point
-from gonsa import lookup
-from gonsa.tables import build_tables
+from gonsa.tables import lookup
+from gonsa.tables.build import build_tables
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"

@@ -2,9 +2,9 @@ import argparse
 import sys
 from dataclasses import replace
 
-from gonsa import csa
-from gonsa.passives import values
-from gonsa.pelgrom import coefficients
+from gonsa.csa import devices, search, sizing
+from gonsa.passives.values import values
+from gonsa.pelgrom import Mismatch, coefficients
 from gonsa.spec import read_spec
 
 # the tail mirror's length and the common-mode margin that the degeneration is solved for
@@ -18,15 +18,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     spec = read_spec(arguments.spec)
     passives = values()
-    mismatch = csa.Mismatch(coefficients())
+    mismatch = Mismatch(coefficients())
     names = [corner.name for corner in spec.corners]
     print("L5 (um)  margin (deg)  RC (Ohm)  " + "  ".join(f"{name:>8}" for name in names) + "  least pm_cm")
     for length, margin in VARIANTS:
-        csa.MIRROR_LENGTH = length
+        sizing.MIRROR_LENGTH = length
         variant = replace(spec, values=dict(spec.values, phase=margin))
         try:
-            sizing = csa.size(variant, passives, mismatch, "build/tables", jobs=arguments.jobs)
-        except csa.SizingError as error:
+            sizing = search.size(variant, passives, mismatch, "build/tables", jobs=arguments.jobs)
+        except devices.SizingError as error:
             print(f"{length:7.2f}  {margin:12.1f}  no sizing: {error}")
             continue
         errors = "  ".join(f"{sizing.figures[name]['cm_error_mv']:8.1f}" for name in names)

@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from gonsa import post, spice
-from gonsa.csa_schematic import CELL
+from gonsa import spice
+from gonsa.csa import post
+from gonsa.csa.schematic import CELL
 
 # the noise bench's shaper input, and the inner nodes that stand in for it in the second run
 SHAPER_INPUT = "Eshaper1 SHAPER1 0 OUTP OUTN 1"

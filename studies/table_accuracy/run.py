@@ -8,7 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tests"))
 
 from cases.direct import direct_point
-from gonsa import kit, lookup
+from gonsa import kit
+from gonsa.tables import lookup
 
 ROOT = Path("build/table_accuracy")
 POINTS = 120

@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from gonsa import kit, lookup
-from gonsa.tables import GRID, build_tables, deck_head, instance_parameters, unit_geometry, volts
+from gonsa import kit
+from gonsa.tables import lookup
+from gonsa.tables.build import build_tables, deck_head, volts
+from gonsa.tables.grid import GRID, instance_parameters, unit_geometry
 
 ROOT = Path("build/table_benchmark")
 DEVICE = "pfet_01v8_lvt"

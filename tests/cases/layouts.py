@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from gonsa.layers import DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA2
+from gonsa.layout.layers import DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA2
 
 # all lengths in nm, with a database unit of 1 nm
 COLUMN_PITCH = 2000

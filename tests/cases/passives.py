@@ -1,7 +1,8 @@
 from pathlib import Path
 
 from cases.direct import run_deck
-from gonsa import kit, passives
+from gonsa import kit
+from gonsa.passives.values import CAPACITOR, RESISTORS
 
 DIRECT_VOLTS = 0.05
 DIRECT_FREQUENCY = 1e5
@@ -20,7 +21,7 @@ FAKE_SCALES = {"tt": 1.0, "hh": 1.1, "ll": 0.9}
 
 def direct_run(run_dir, section, temp, kind, length, width, side):
     """One resistor by .op and one MIM capacitor by .ac in a single ngspice run of the kit."""
-    model = passives.RESISTORS[kind].model
+    model = RESISTORS[kind].model
     deck = "\n".join([
         "* direct passives",
         f'.lib "{kit.library()}" {section}',
@@ -28,7 +29,7 @@ def direct_run(run_dir, section, temp, kind, length, width, side):
         f"vr r 0 {DIRECT_VOLTS:g}",
         f"xr r 0 0 {model} l={length:g}",
         "vc c 0 dc 0 ac 1",
-        f"xc c 0 {passives.CAPACITOR} w={width:g} l={side:g}",
+        f"xc c 0 {CAPACITOR} w={width:g} l={side:g}",
         ".control",
         "op",
         f"let ohms = -{DIRECT_VOLTS:g} / i(vr)",
@@ -66,14 +67,14 @@ def fake_kit(pdk_root, scales=FAKE_SCALES, mim_limits="lmin 2.00 wmin 2.00 lmax 
         lines = []
         for kind, per_length in FAKE_PER_LENGTH.items():
             lines += [
-                f".subckt {passives.RESISTORS[kind].model} r0 r1 sub mult=1 l=1",
+                f".subckt {RESISTORS[kind].model} r0 r1 sub mult=1 l=1",
                 f"r0 r0 r1 {{{scale} * ({FAKE_END} + {per_length} * l)}} tc1={FAKE_TC1:g} tc2={FAKE_TC2:g}",
-                f".ends {passives.RESISTORS[kind].model}",
+                f".ends {RESISTORS[kind].model}",
             ]
         lines += [
-            f".subckt {passives.CAPACITOR} c0 c1 mult=1 w=1 l=1",
+            f".subckt {CAPACITOR} c0 c1 mult=1 w=1 l=1",
             f"c1 c0 c1 {{{scale} * ({FAKE_AREA:g} * w * l + {FAKE_EDGE:g} * 2 * (w + l) + {FAKE_CORNER:g})}}",
-            f".ends {passives.CAPACITOR}",
+            f".ends {CAPACITOR}",
         ]
         (combined / f"models_{section}.spice").write_text("\n".join(lines) + "\n")
     (combined / kit.LIBRARY.name).write_text("\n".join(library))
@@ -82,8 +83,8 @@ def fake_kit(pdk_root, scales=FAKE_SCALES, mim_limits="lmin 2.00 wmin 2.00 lmax 
     magic.mkdir(parents=True)
     procs = [GENERATOR.format(model=resistor.model, width=f"{resistor.width:.3f}", kind="resistor",
                               limits=f"wmin {resistor.width:.3f} wmax {resistor.width:.3f} lmin 0.50")
-             for resistor in passives.RESISTORS.values()]
+             for resistor in RESISTORS.values()]
     if mim_limits is not None:
-        procs.append(GENERATOR.format(model=passives.CAPACITOR, width="2.00", kind="capacitor", limits=mim_limits))
+        procs.append(GENERATOR.format(model=CAPACITOR, width="2.00", kind="capacitor", limits=mim_limits))
     (magic / f"{kit.KIT}.tcl").write_text("\n".join(procs))
     return Path(pdk_root)

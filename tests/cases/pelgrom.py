@@ -4,8 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from gonsa import kit, pelgrom, tables
+from gonsa import kit, pelgrom
+from gonsa.ngspice import run_ngspice
 from gonsa.rawfile import read_raw
+from gonsa.tables.grid import instance_parameters, unit_geometry
 
 
 def direct_sweep(run_dir, device_name, length, width, vgs, seed, instances=400, step=0.0005):
@@ -14,7 +16,7 @@ def direct_sweep(run_dir, device_name, length, width, vgs, seed, instances=400, 
     device = kit.device(device_name)
     sign = device.polarity
     model = device.model
-    parameters = tables.instance_parameters(length, tables.unit_geometry(width / 2, 2))
+    parameters = instance_parameters(length, unit_geometry(width / 2, 2))
     lines = [
         "* direct Monte Carlo of one geometry",
         f'.lib "{kit.library()}" tt_mm',
@@ -34,7 +36,7 @@ def direct_sweep(run_dir, device_name, length, width, vgs, seed, instances=400, 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text("set num_threads=1\n")
-    tables.run_ngspice("\n".join(lines) + "\n", run_dir, "direct")
+    run_ngspice("\n".join(lines) + "\n", run_dir, "direct")
 
     plot = read_raw(run_dir / "direct.raw")[-1]
     return {

@@ -1,7 +1,7 @@
 import numpy as np
 
 from gonsa import kit
-from gonsa.tables import DC_COLUMNS, GRID, NOISE_COLUMNS, table_key, table_path
+from gonsa.tables.grid import DC_COLUMNS, GRID, NOISE_COLUMNS, table_key, table_path
 
 KEY = "synthetic"
 WIDTH = 10.0

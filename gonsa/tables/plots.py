@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 from gonsa import kit
-from gonsa.lookup import load
+from gonsa.tables.lookup import load
 
 # the curves are drawn at half the supply across the device and no body bias
 PLOT_VDS = 0.9

@@ -6,8 +6,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from gonsa import benches, post, spice
-from gonsa.csa_schematic import CELL, read_sizing
+from gonsa import spice
+from gonsa.csa import benches, post
+from gonsa.csa.schematic import CELL, read_sizing
 from gonsa.rawfile import RawFileError, read_raw
 
 GM_TOLERANCE = 0.05

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from gonsa import benches, loopgain
-from gonsa.csa_schematic import read_sizing
+from gonsa import loopgain
+from gonsa.csa import benches
+from gonsa.csa.schematic import read_sizing
 from gonsa.encbench import EncBenchError, enc_figures
-from gonsa.schematic import SchematicError
 from gonsa.rawfile import RawFileError, read_raw
+from gonsa.xschem import SchematicError
 
 LINEARITY_TOLERANCE = 0.01
 GAIN_FREQUENCY = 10.0

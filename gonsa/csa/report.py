@@ -8,10 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from gonsa import csa
+from gonsa.csa.devices import SizingError
+from gonsa.csa.judge import ROW_FIGURES, area_estimate, typical_corner
+from gonsa.csa.predict import FAULT_SHRINK
+from gonsa.csa.search import size
 from gonsa.network import NetworkError
+from gonsa.passives.values import PassivesError, values
+from gonsa.pelgrom import Mismatch, PelgromError, coefficients
 from gonsa.spec import SpecError, read_spec
-from gonsa.tables import TABLES
+from gonsa.tables.grid import TABLES
 
 OUT = Path("build/csa")
 
@@ -22,7 +27,7 @@ REPORT = (
     ("fc_hz", "crossover", "MHz", None),
     ("pm_cm_deg", "cm phase margin", "deg", "cm_phase_margin"),
     ("fc_cm_hz", "cm crossover", "MHz", None),
-    ("fault_pm_cm_deg", "cm phase margin, ratio 0.1 copy", "deg", None),
+    ("fault_pm_cm_deg", "cm phase margin, ratio {fault_ratio:g} copy", "deg", None),
     ("enc_e", "ENC", "e", "enc"),
     ("enc_extracted_e", "ENC without distributed R_g", "e", None),
     ("offset_3sigma_mv", "offset, 3 sigma", "mV", "offset"),
@@ -68,7 +73,7 @@ def as_json(sizing):
                         for device in design.transistors.values()],
         "resistors": [asdict(resistor) for resistor in design.resistors.values()],
         "capacitors": [asdict(capacitor) for capacitor in design.capacitors.values()],
-        "area_um2": csa.area_estimate(design),
+        "area_um2": area_estimate(design),
         "choices": sizing.choices,
         "candidates": [{"pair_gm_id": gm_id, "enc_e": enc, "case": case, "error": error}
                        for gm_id, enc, case, error in sizing.candidates],
@@ -86,7 +91,7 @@ OWN_CHECKS = ("headroom", "drain_match", "fault_cmfb_ratio", "enc_margin", "slew
 
 def at_typical(sizing, name):
     """A device's current and gm/ID at the specification's typical corner."""
-    figures = sizing.figures.get(csa.typical_corner(sizing.spec))
+    figures = sizing.figures.get(typical_corner(sizing.spec))
     if figures is None:
         return {}
     return {"current_ua": figures["currents_ua"][name], "gm_id": figures["gm_id"][name]}
@@ -153,15 +158,16 @@ def report_lines(sizing):
     for key, label, unit, row in REPORT:
         limit = ""
         if row is not None:
-            sense = next(sense for name, _, sense in csa.ROW_FIGURES if name == row)
+            sense = next(sense for name, _, sense in ROW_FIGURES if name == row)
             limit = {"min": ">= ", "max": "<= ", "abs": "+/- "}[sense] + f"{sizing.spec.rows[row]:g}"
         cells = []
         for name in names:
             figures = sizing.figures.get(name)
             value = None if figures is None else scaled(key, figures.get(key))
             cells.append("failed" if figures is None else ("-" if value is None else f"{value:.3g}"))
+        label = label.format(fault_ratio=sizing.spec.ratio / FAULT_SHRINK)
         lines.append(f"| {label} | {unit} | {limit} | " + " | ".join(cells) + " |")
-    lines += ["", f"Area estimate {csa.area_estimate(design):.0f} um2 against at most {sizing.spec.rows['area']:g} um2.",
+    lines += ["", f"Area estimate {area_estimate(design):.0f} um2 against at most {sizing.spec.rows['area']:g} um2.",
               "", "Cases whose name is not a corner of the limits file are crossings outside CI."]
     missed = failing(sizing)
     lines += ["", "Predicted to fail: " + (", ".join(missed) if missed else "nothing") + "."]
@@ -194,15 +200,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     started = time.monotonic()
 
-    from gonsa.passives import PassivesError, values
-    from gonsa.pelgrom import PelgromError, coefficients
-
     try:
         spec = read_spec(arguments.spec)
         passives = values(arguments.passives)
-        mismatch = csa.Mismatch(coefficients(arguments.pelgrom))
-        sizing = csa.size(spec, passives, mismatch, arguments.tables, jobs=arguments.jobs)
-    except (SpecError, PassivesError, PelgromError, csa.SizingError, NetworkError) as error:
+        mismatch = Mismatch(coefficients(arguments.pelgrom))
+        sizing = size(spec, passives, mismatch, arguments.tables, jobs=arguments.jobs)
+    except (SpecError, PassivesError, PelgromError, SizingError, NetworkError) as error:
         raise SystemExit(f"gonsa size: {error}") from None
 
     arguments.out.mkdir(parents=True, exist_ok=True)

@@ -1,71 +1,18 @@
 from dataclasses import dataclass, field
-from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 import numpy
 
-from gonsa.layers import DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA2
+from gonsa.layout.geometry import (CONDUCTORS, LABEL_LAYERS, CheckStopped, Gate, Geometry, centroid, extract,
+                                   layer_name, read, region, top_labels)
+from gonsa.layout.layers import DIFF, NSDM, NWELL, PSDM
 
-CONDUCTORS = {
-    "tap": TAP,
-    "poly": POLY,
-    "licon": LICON,
-    "li": LI,
-    "mcon": MCON,
-    "met1": MET1,
-    "via": VIA,
-    "met2": MET2,
-    "via2": VIA2,
-    "met3": MET3,
-}
-CONTACTS = [
-    ("tap", "licon"),
-    ("poly", "licon"),
-    ("licon", "li"),
-    ("li", "mcon"),
-    ("mcon", "met1"),
-    ("met1", "via"),
-    ("via", "met2"),
-    ("met2", "via2"),
-    ("via2", "met3"),
-]
-LABEL_LAYERS = {
-    (67, 5): "li",
-    (68, 5): "met1",
-    (68, 16): "met1",
-    (69, 5): "met2",
-    (69, 16): "met2",
-    (70, 5): "met3",
-    (70, 16): "met3",
-}
 PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VDD", "VSS")
 KINDS = {"INP": "A", "INN": "B", "VDD": "dummy"}
 TOLERANCE_NM = 5
-GDS_HEADER = b"\x00\x06\x00\x02"
 POSITIONS_SHOWN = 4
 IMAGES_SHOWN = 2
-
-
-class CheckStopped(Exception):
-    pass
-
-
-@dataclass
-class Gate:
-    polygon: db.Polygon
-    kind: str
-
-    @property
-    def box(self):
-        return self.polygon.bbox()
-
-
-@dataclass
-class Label:
-    text: str
-    layer: tuple
-    point: db.Point
 
 
 @dataclass
@@ -88,23 +35,6 @@ class LayoutCheck:
         )
 
 
-class Geometry:
-    def __init__(self, dbu):
-        self.dbu = Fraction(dbu).limit_denominator(10**9)
-
-    def um(self, value):
-        return f"{float(value * self.dbu):.3f}"
-
-    def nm(self, value):
-        return value * self.dbu * 1000
-
-    def point(self, point):
-        return f"({self.um(point.x)}, {self.um(point.y)})"
-
-    def centre(self, box):
-        return f"({self.um(Fraction(box.left + box.right, 2))}, {self.um(Fraction(box.bottom + box.top, 2))})"
-
-
 def check_layout(path, cell="input_pair"):
     report = LayoutCheck(Path(path), cell)
     report.figures.append(f"check-layout: {path}, cell {cell}")
@@ -116,127 +46,28 @@ def check_layout(path, cell="input_pair"):
 
 
 def _check(report):
-    layout, top = _read(report.path, report.cell)
+    layout, top = read(report.path, report.cell)
     geometry = Geometry(layout.dbu)
-    labels, ignored = _top_labels(layout, top)
+    labels, ignored = top_labels(layout, top)
     if ignored:
         report.figures.append(f"labels in subcells, ignored: {ignored}")
     top.flatten(-1, True)
 
     for name, layer in (("poly", CONDUCTORS["poly"]), ("diff", DIFF)):
-        if _region(layout, top, layer).is_empty():
-            raise CheckStopped(f"no {name} {_layer_name(layer)} shapes in cell {report.cell}")
+        if region(layout, top, layer).is_empty():
+            raise CheckStopped(f"no {name} {layer_name(layer)} shapes in cell {report.cell}")
 
-    nets = _extract(layout, top)
+    nets = extract(layout, top)
     _check_labels(report, geometry, labels, nets)
     gates = _classify(report, geometry, nets)
     if not gates:
         raise CheckStopped(f"no gates (poly 66/20 AND diff 65/20) on a net in cell {report.cell}")
 
     _check_centroids(report, geometry, gates)
-    _check_symmetry(report, geometry, gates)
+    check_symmetry(report, geometry, gates)
     rings = _check_ring(report, layout, top, nets, gates)
     _check_ptap_ring(report, layout, top, nets, gates, rings)
     _check_dummies(report, geometry, gates)
-
-
-def _read(path, cell):
-    if not path.is_file():
-        raise CheckStopped(f"GDS file {path} does not exist")
-    with open(path, "rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise CheckStopped(f"{path} is not a GDS file (no HEADER record at the start)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckStopped(f"cannot read GDS file {path}: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        names = sorted(each.name for each in layout.each_cell())
-        shown = ", ".join(names[:8]) if names else "none"
-        raise CheckStopped(f"cell {cell} not found in {path} (cells: {shown})")
-    return layout, top
-
-
-def _layer_name(layer):
-    return f"{layer[0]}/{layer[1]}"
-
-
-def _region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
-
-
-def _top_labels(layout, top):
-    labels = []
-    ignored = 0
-    for layer in LABEL_LAYERS:
-        index = layout.find_layer(*layer)
-        if index is None:
-            continue
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            text = shape.text
-            labels.append(Label(text.string, layer, db.Point(text.trans.disp.x, text.trans.disp.y)))
-
-        # subcell labels would name nets after flattening, but ports are labelled in the top cell only
-        for each in layout.each_cell():
-            if each.cell_index() != top.cell_index():
-                shapes = each.shapes(index)
-                ignored += sum(1 for _ in shapes.each(db.Shapes.STexts))
-                shapes.clear()
-    return labels, ignored
-
-
-@dataclass
-class Net:
-    labels: set
-    label_shapes: list
-    gates: list
-    taps: list
-
-
-def _extract(layout, top):
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    regions = {
-        name: l2n.make_layer(layout.layer(*layer), name) for name, layer in CONDUCTORS.items()
-    }
-    diff = l2n.make_layer(layout.layer(*DIFF), "diff")
-    gate = regions["poly"] & diff
-    l2n.register(gate, "gate")
-    texts = {
-        layer: l2n.make_text_layer(layout.layer(*layer), f"label_{layer[0]}_{layer[1]}")
-        for layer in LABEL_LAYERS
-    }
-
-    for region in regions.values():
-        l2n.connect(region)
-    l2n.connect(gate)
-    for lower, upper in CONTACTS:
-        l2n.connect(regions[lower], regions[upper])
-    l2n.connect(gate, regions["poly"])
-    for layer, text in texts.items():
-        l2n.connect(regions[LABEL_LAYERS[layer]], text)
-    l2n.extract_netlist()
-
-    circuit = l2n.netlist().circuit_by_name(top.name)
-    nets = []
-    if circuit is None:
-        return nets
-    for net in circuit.each_net():
-        label_shapes = []
-        for layer, text in texts.items():
-            for shape in l2n.shapes_of_net(net, text, True).each():
-                point = db.Point(shape.trans.disp.x, shape.trans.disp.y)
-                label_shapes.append(Label(shape.string, layer, point))
-        gates = list(l2n.shapes_of_net(net, gate, True).merged().each())
-        taps = list(l2n.shapes_of_net(net, regions["tap"], True).merged().each())
-        if label_shapes or gates or taps:
-            labels = {each.text for each in label_shapes}
-            nets.append(Net(labels, label_shapes, gates, taps))
-    return nets
 
 
 def _check_labels(report, geometry, labels, nets):
@@ -249,7 +80,7 @@ def _check_labels(report, geometry, labels, nets):
         if (label.text, label.layer, label.point.x, label.point.y) not in attached:
             metal = LABEL_LAYERS[label.layer]
             report.failures.append(
-                f"label {label.text} on {_layer_name(label.layer)} at {geometry.point(label.point)} um "
+                f"label {label.text} on {layer_name(label.layer)} at {geometry.point(label.point)} um "
                 f"sits on no {metal} shape"
             )
 
@@ -299,42 +130,6 @@ def _classify(report, geometry, nets):
     return gates
 
 
-def _moments(polygon):
-    area2 = 0
-    moment_x = 0
-    moment_y = 0
-    contours = [list(polygon.each_point_hull())]
-    contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
-    for number, points in enumerate(contours):
-        cross_sum = 0
-        x_sum = 0
-        y_sum = 0
-        for here, there in zip(points, points[1:] + points[:1]):
-            cross = here.x * there.y - there.x * here.y
-            cross_sum += cross
-            x_sum += (here.x + there.x) * cross
-            y_sum += (here.y + there.y) * cross
-
-        # hull counts positive and holes negative whatever the stored orientation
-        sign = 1 if (cross_sum > 0) == (number == 0) else -1
-        area2 += sign * cross_sum
-        moment_x += sign * x_sum
-        moment_y += sign * y_sum
-    return area2, moment_x, moment_y
-
-
-def _centroid(polygons):
-    area2 = 0
-    moment_x = 0
-    moment_y = 0
-    for polygon in polygons:
-        a, x, y = _moments(polygon)
-        area2 += a
-        moment_x += x
-        moment_y += y
-    return Fraction(area2, 2), Fraction(moment_x, 3 * area2), Fraction(moment_y, 3 * area2)
-
-
 def _check_centroids(report, geometry, gates):
     centroids = {}
     areas = {}
@@ -346,7 +141,7 @@ def _check_centroids(report, geometry, gates):
             if kind != "dummy":
                 report.failures.append(f"no {kind} gates: no gate sits on the {net} net")
             continue
-        area, x, y = _centroid(polygons)
+        area, x, y = centroid(polygons)
         area_um2 = float(area * geometry.dbu * geometry.dbu)
         line = f"{title}: {len(polygons)}, area {area_um2:.3f} um2"
         if kind != "dummy":
@@ -372,7 +167,7 @@ def _check_centroids(report, geometry, gates):
         report.failures.append(f"A and B centroids differ by more than {TOLERANCE_NM} nm: {difference}")
 
 
-def _check_symmetry(report, geometry, gates):
+def check_symmetry(report, geometry, gates):
     pair = [gate for gate in gates if gate.kind in ("A", "B")]
     if not pair:
         return
@@ -455,14 +250,14 @@ def _closed_tap_rings(report, layout, top, nets, kind, implant, implant_name, en
     needed = [("tap", CONDUCTORS["tap"]), (implant_name, implant)]
     if kind == "n":
         needed.append(("nwell", NWELL))
-    missing = [f"{name} {_layer_name(layer)}" for name, layer in needed if _region(layout, top, layer).is_empty()]
+    missing = [f"{name} {layer_name(layer)}" for name, layer in needed if region(layout, top, layer).is_empty()]
 
     rings = []
     if missing:
         report.failures.append(f"no {kind}-tap ring: no {' or '.join(missing)} shapes in cell {report.cell}")
     else:
-        nwell = _region(layout, top, NWELL).merged()
-        taps = (_region(layout, top, CONDUCTORS["tap"]) & _region(layout, top, implant)).merged()
+        nwell = region(layout, top, NWELL).merged()
+        taps = (region(layout, top, CONDUCTORS["tap"]) & region(layout, top, implant)).merged()
         taps = taps.inside(nwell) if kind == "n" else taps.outside(nwell)
         rings = _rings_around(taps, enclosed)
 
@@ -471,7 +266,7 @@ def _closed_tap_rings(report, layout, top, nets, kind, implant, implant_name, en
     report.figures.append(f"{title}: {len(rings)}" + (f" (net {tied})" if rings else ""))
     if not rings and not missing:
         report.failures.append(
-            f"no closed {kind}-tap ring (tap 65/44 AND {implant_name} {_layer_name(implant)} {well} nwell 64/20) "
+            f"no closed {kind}-tap ring (tap 65/44 AND {implant_name} {layer_name(implant)} {well} nwell 64/20) "
             f"has a hole that holds {what}"
         )
     if rings and net not in names:

@@ -4,8 +4,8 @@ import shutil
 from functools import lru_cache
 from pathlib import Path
 
-from gonsa import csa_schematic
-from gonsa.schematic import HEADER, SchematicError, netlist
+from gonsa.csa import schematic as csa_schematic
+from gonsa.xschem import HEADER, SchematicError, netlist
 
 DETECTOR = "10p"
 LOAD = "1p"
@@ -210,7 +210,7 @@ write charge.raw v(shaped) charge
 """
 
 
-def operating_point(figure, expression):
+def operating_deck(figure, expression):
     """A closed-loop bench that prints one figure of its operating point."""
     def write(sheet, sizing):
         closed(sheet, sizing)
@@ -218,9 +218,9 @@ def operating_point(figure, expression):
     return write
 
 
-offset = operating_point("vos_mv", "1000 * (v(inp) - v(inn))")
-supply = operating_point("idd_ma", "-1000 * i(vdd)")
-cm = operating_point("error_mv", "1000 * ((v(xdut.vop1) + v(xdut.von1)) / 2 - v(vocm))")
+offset = operating_deck("vos_mv", "1000 * (v(inp) - v(inn))")
+supply = operating_deck("idd_ma", "-1000 * i(vdd)")
+cm = operating_deck("error_mv", "1000 * ((v(xdut.vop1) + v(xdut.von1)) / 2 - v(vocm))")
 
 
 def netlist_units(sizing):

@@ -5,8 +5,8 @@ from functools import lru_cache
 from pathlib import Path
 
 from gonsa import kit
-from gonsa.schematic import (HEADER, SchematicError, card_parameters, kit_rcfile, netlist, number, subckt_cards,
-                             symbol_text)
+from gonsa.xschem import (HEADER, SchematicError, card_parameters, kit_rcfile, netlist, number, subckt_cards,
+                          symbol_text)
 
 CELL = "csa"
 PORTS = (

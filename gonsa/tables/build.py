@@ -1,123 +1,21 @@
 import argparse
-import hashlib
-import json
 import os
-import re
 import shutil
-import subprocess
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
-from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 from gonsa import kit
+from gonsa.ngspice import finished_runs, run_ngspice
 from gonsa.rawfile import RawFileError, read_raw
+from gonsa.tables.grid import (DC_COLUMNS, FLICKER_FREQUENCIES, GRID, NOISE_COLUMNS, TABLES, WHITE_FREQUENCY,
+                               TableBuildError, even_runs, instance_parameters, table_key, table_path,
+                               unit_geometry)
 
-FORMAT = 1
-TABLES = Path("build/tables")
-
-# one unit of two fingers of 5 um with the source strip in the middle, as the input pair draws it
-FINGER_WIDTH = 5.0
-FINGERS = 2
-DIFFUSION = 0.29
-
-DC_COLUMNS = ("id", "gm", "gds", "gmb", "vt", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "cbd", "cbs")
-NOISE_COLUMNS = ("sid_white", "sid_flicker", "flicker_exponent")
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd",
          "capbd", "capbs", "cgso", "cgdo", "cgbo")
-
-# white noise is the total less the flicker part at 10 MHz, and flicker is fitted at two frequencies
-WHITE_FREQUENCY = 1e7
-FLICKER_FREQUENCIES = (1e3, 1e5)
-
-
-class TableBuildError(Exception):
-    pass
-
-
-def even_runs(values):
-    """Split a rising axis into runs of equal steps, one nested DC sweep each."""
-    runs = []
-    start = 0
-    while start < len(values):
-        end = start + 1
-        if end < len(values):
-            step = values[end] - values[start]
-            while end + 1 < len(values) and values[end + 1] - values[end] == step:
-                end += 1
-        runs.append(tuple(values[start:end + 1]))
-        start = end + 1
-    return runs
-
-
-@dataclass(frozen=True)
-class Grid:
-    vgs_mv: tuple = tuple(range(0, 1801, 25))
-
-    # a triode device needs close steps at low VDS, where the current grows as VDS itself
-    vds_mv: tuple = tuple(range(10, 101, 10)) + tuple(range(150, 1801, 50))
-    vsb_mv: tuple = tuple(range(0, 1201, 150))
-    noise_vgs_mv: tuple = tuple(range(0, 1801, 50))
-    noise_vds_mv: tuple = (10, 20, 50, 100, 200, 400, 600, 900, 1200, 1500, 1800)
-    noise_vsb_mv: tuple = (0, 300, 600, 900, 1200)
-
-    def check(self):
-        for axis in ("vgs", "vds", "vsb"):
-            if len(getattr(self, f"{axis}_mv")) < 2 or np.any(np.diff(getattr(self, f"{axis}_mv")) <= 0):
-                raise TableBuildError(f"the {axis} grid must have two or more rising points")
-        if len(even_runs(self.vgs_mv)) != 1:
-            raise TableBuildError("the vgs grid must be evenly spaced")
-        if min(len(run) for run in even_runs(self.vds_mv)) < 2:
-            raise TableBuildError("the vds grid must be made of evenly spaced runs of two or more points")
-        for axis in ("vgs", "vds", "vsb"):
-            missing = sorted(set(getattr(self, f"noise_{axis}_mv")) - set(getattr(self, f"{axis}_mv")))
-            if missing:
-                raise TableBuildError(f"noise {axis} points {missing} mV are not on the {axis} grid")
-
-
-GRID = Grid()
-
-
-def unit_geometry(finger_width=FINGER_WIDTH, fingers=FINGERS):
-    """Instance parameters of one table unit: drains at both ends, sources shared between fingers."""
-    drains = (fingers + 1) // 2 if fingers % 2 else fingers // 2 + 1
-    sources = fingers + 1 - drains
-    return {
-        "w": finger_width * fingers,
-        "nf": fingers,
-        "ad": drains * finger_width * DIFFUSION,
-        "as": sources * finger_width * DIFFUSION,
-        "pd": 2 * drains * (finger_width + DIFFUSION),
-        "ps": 2 * sources * (finger_width + DIFFUSION),
-    }
-
-
-def instance_parameters(length, geometry):
-    values = dict(geometry, l=length)
-    return " ".join(f"{key}={values[key]:.6g}" for key in ("w", "l", "nf", "ad", "as", "pd", "ps"))
-
-
-def table_key(device, corner, grid, models):
-    text = json.dumps({
-        "format": FORMAT,
-        "model": device.model,
-        "lengths": device.lengths,
-        "geometry": unit_geometry(),
-        "process": corner.process,
-        "temp": corner.temp,
-        "grid": asdict(grid),
-        "models": models,
-        "white_frequency": WHITE_FREQUENCY,
-        "flicker_frequencies": FLICKER_FREQUENCIES,
-    }, sort_keys=True)
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def table_path(root, device, corner):
-    return Path(root) / f"{device.name}__{corner.name}.npz"
 
 
 def deck_head(device, corner, library, title):
@@ -195,25 +93,6 @@ def noise_deck(device, corner, grid, library):
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-FAILURE = re.compile(r"^\s*error|\berror\b|aborted|valid modelname|singular matrix|fatal|no such", re.IGNORECASE)
-
-
-def run_ngspice(deck, run_dir, name):
-    deck_path = run_dir / f"{name}.sp"
-    log = run_dir / f"{name}.log"
-    deck_path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, stdout=stream,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-    if result.returncode != 0:
-        raise TableBuildError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        if FAILURE.search(line):
-            raise TableBuildError(f"ngspice reported '{line.strip()}', see {log}")
-    return log
 
 
 def read_sweep(device, grid, run, path, log):
@@ -424,25 +303,6 @@ def build_tables(root=TABLES, devices=None, corners=None, grid=GRID, kit_name=ki
     return kept + built
 
 
-def finished_runs(function, runs, jobs, failure):
-    """Each run's key and result as the run ends, the runs spread over a pool of at most jobs processes
-    (default: the cores this process may use). The first run that fails stops the others and raises failure,
-    named by the run's description. runs holds (key, description, arguments) for each run."""
-    jobs = jobs or len(os.sched_getaffinity(0))
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
-        futures = {pool.submit(function, *arguments): (key, description) for key, description, arguments in runs}
-        pending = set(futures)
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                key, description = futures[future]
-                error = future.exception()
-                if error is not None:
-                    pool.shutdown(wait=True, cancel_futures=True)
-                    raise failure(f"{description}: {error}") from None
-                yield key, future.result()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gonsa tables", description="build the gm/ID and noise tables")
     parser.add_argument("--out", type=Path, default=TABLES)
@@ -460,8 +320,8 @@ def main(argv=None):
         raise SystemExit(f"gonsa tables: {error}") from None
     print(f"tables: {len(paths)} tables ready in {time.monotonic() - started:.1f} s")
     if arguments.plot:
-        from gonsa.lookup import TableError
-        from gonsa.plots import plot_tables
+        from gonsa.tables.lookup import TableError
+        from gonsa.tables.plots import plot_tables
 
         try:
             paths = plot_tables(arguments.out, arguments.devices, arguments.corners, kit_name=arguments.kit)

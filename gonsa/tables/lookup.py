@@ -9,7 +9,7 @@ from scipy.interpolate import CubicSpline, PchipInterpolator, RegularGridInterpo
 from scipy.optimize import brentq
 
 from gonsa import kit
-from gonsa.tables import GRID, TABLES, table_key, table_path
+from gonsa.tables.grid import GRID, TABLES, table_key, table_path
 
 BOLTZMANN = 1.380649e-23
 

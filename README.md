@@ -50,6 +50,24 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 
 `make` runs the tables, size, layout, schematic and benches stages, `make size` builds the passive values and the Pelgrom coefficients first, `make check` runs the layout check, `make compare` the comparison with ngspice, `make crossings` the benches at the crossings outside CI, and `make signoff` the sign-off. The csa schematic and benches describes the benches and the comparison.
 
+## Source
+
+Each stage that any block uses sits at the top of the package or in a small package of its own, and each block has a package of its own.
+
+| Folder or module | Holds |
+| --- | --- |
+| gonsa/kit.py, gonsa/spec.py | the kit's devices and corners, and the specification file |
+| gonsa/tables/ | the table grid, the table build, the lookup and the plots |
+| gonsa/passives/ | the kit's resistor and capacitor values and their measurement |
+| gonsa/pelgrom.py | the Pelgrom coefficients and their measurement |
+| gonsa/ngspice.py, gonsa/spice.py, gonsa/rawfile.py | ngspice runs of the measurements and of the corner decks, and raw files |
+| gonsa/network.py, gonsa/loopgain.py, gonsa/encbench.py | small-signal networks, Tian's loop gain and the ENC of a noise run |
+| gonsa/xschem.py, gonsa/schematic.py, gonsa/pair.py | xschem files and netlisting, the `gonsa schematic` command and the input-pair array |
+| gonsa/layout/ | the input pair's drawing and the layout check |
+| gonsa/csa/ | the csa's sizing, schematic, benches, their figures and the comparison |
+
+The csa's sizing is split by what it does. devices.py holds the device records and the table access at one corner, sizing.py sizes the devices at the design point, operating.py solves the operating point, loops.py, noise.py and offset.py analyse it, predict.py gives the figures of one case, search.py chooses the currents and VOCM, judge.py holds the figures to the rows, and report.py is the `gonsa size` command.
+
 ## Input-pair array
 
 | Parameter | Value |
@@ -59,6 +77,8 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 | active units | 10 rows of 20, 100 for M1 (A) and 100 for M2 (B) |
 | dummies | one unit at both ends of every row, one row above and one below |
 | rings | n-tap guard ring tied to VDD, p-tap ring tied to VSS around it |
+
+The drawn array has 100 units a device, while the sizing asks 224 a device. The csa's layout, which signoff/pending lists as not built yet, is to draw the pair at the sizing's count.
 
 A unit at row r and column c belongs to M1 when r + floor(c/2) is even, which makes each device point-symmetric about the array centre. Gates, drains and the common source run on metal2 tracks of equal length that span the array from ring to ring, and metal3 buses at the sides join them. Odd rows swap the places of the D1 and D2 tracks and of the INP and INN tracks, and the dummy rows carry a TAIL track, so that the tracks of M1 and M2 have the same neighbours. An n-tap strip runs between the rows, because Magic's latch-up rule asks for a tap within 15 um of every p-diffusion.
 
