@@ -101,12 +101,12 @@ Running
 
 `make benches` writes the schematic and the decks. `make signoff` runs every bench at every corner of signoff/csa.limits.toml, and the offset and cm_error_mismatch rows over 30 mismatch samples at tt. `signoff sim signoff/csa.toml BENCH --corner CORNER` runs one bench while working, with the project's virtual environment first on PATH, since the post-processing calls python.
 
-`make compare` runs `gonsa compare`, which runs the operating-point, openloop, loop and noise decks with ngspice at the five corners and holds the sizing's prediction to them: gm within 5%, gain within 2 dB, node voltages within 20 mV, ENC within 10% and both phase margins within 5 degrees. It prints the gain, the margins and the ENC at every corner, and every gm and node voltage that misses. A miss must be listed in signoff/pending as gonsa:compare:KIND, or the command fails. `make crossings` runs the headroom, cm, loop and noise benches at the crossings outside CI.
+`make compare` runs `gonsa compare`, which runs the operating-point, openloop, loop and noise decks with ngspice at the five corners and holds the sizing's prediction to them: gm within 5%, gain within 2 dB, node voltages within 20 mV, ENC within 10%, both phase margins within 5 degrees, the cm error within 10 mV and the common-mode loop gain at 100 Hz within 3 dB. It prints the gain, the margins, the ENC and the two common-mode figures at every corner, and every gm and node voltage that misses. A miss must be listed in signoff/pending as gonsa:compare:KIND, or the command fails. `make crossings` runs the headroom, cm, loop and noise benches at the crossings outside CI.
 
 Results on the schematic
 ------------------------
 
-The table gives each row's worst figure over the five corners from `signoff run signoff/csa.toml` on the commit that added this document, with the csa held to its schematic because it has no layout yet. The offset and the common-mode error over mismatch are abs(mean) + 3 sigma over 30 samples at tt.
+The table gives each row's worst figure over the five corners from `signoff run signoff/csa.toml` on the commit that revised the common-mode loop, with the csa held to its schematic because it has no layout yet. The offset and the common-mode error over mismatch are abs(mean) + 3 sigma over 30 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -118,61 +118,61 @@ The table gives each row's worst figure over the five corners from `signoff run 
      - Status
    * - gain
      - at least 60 dB
-     - 65.9 dB
-     - sf
+     - 65.1 dB
+     - ss_hot
      - met
    * - phase_margin
      - at least 55 deg
-     - 75.6 deg
+     - 75.7 deg
      - sf
      - met
    * - cm_phase_margin
      - at least 55 deg
-     - 79.6 deg
-     - sf
+     - 63.4 deg
+     - ff_cold
      - met
    * - enc
      - at most 1500 e
-     - 1577 e
+     - 1393 e
      - ss_hot
-     - missed at ss_hot and sf (B3)
+     - met
    * - offset
      - within 5 mV
-     - 2.08 mV
+     - 2.11 mV
      - tt
      - met
    * - supply_current
      - at most 3 mA
-     - 2.52 mA
-     - ff_cold
+     - 2.64 mA
+     - ss_hot
      - met
    * - cm_error
      - within 30 mV
-     - -126 mV
-     - sf
-     - missed at sf and fs
+     - -7.5 mV
+     - ss_hot
+     - met
    * - cm_error_mismatch
      - within 30 mV
-     - 59.2 mV
+     - 26.9 mV
      - tt
-     - missed
+     - met
    * - max_charge (stretch)
      - at least 700 fC
-     - 140 fC
-     - sf
-     - missed at tt, ff_cold and sf
+     - 280 fC
+     - fs
+     - missed at tt, ss_hot and fs
    * - apd_peaking (stretch)
      - at most 103 ns
      - 107 ns
      - ss_hot
      - missed at ss_hot
 
-The cm_error row fails where the sizing predicted it would (The csa sizing, section Predicted failures), at -126 mV at sf and +123 mV at fs. Every failing row is listed in signoff/pending with its figure.
+Every binding row is met on the schematic. The cm bench at tt reads +6.6 mV at 1.71 V and -4.2 mV at 1.89 V (`signoff sim signoff/csa.toml cm --corner tt --schematic --at vdd=1.71,1.89`). Every row stays listed in signoff/pending until the csa has a layout.
 
 Agreement with the prediction
 -----------------------------
 
-`gonsa compare` on the same commit gave the figures below. The open-loop gain and the differential margin agree at every corner, and so do 53 to 67 of the 67 gm and node figures at each corner.
+`gonsa compare` on the same commit gave the figures below, with 6 misses over the five corners. The cm error agrees within 0.9 mV, the common-mode loop gain at 100 Hz within 0.5 dB and the common-mode margin within 5 degrees, and 76 or 77 of the 77 gm and node figures agree at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -181,39 +181,51 @@ Agreement with the prediction
      - Gain, predicted and ngspice (dB)
      - Phase margin (deg)
      - Common-mode phase margin (deg)
+     - cm error (mV)
+     - cm loop gain at 100 Hz (dB)
      - ENC (e)
    * - tt
-     - 67.7, 67.2
-     - 74.9, 76.0
-     - 69.4, 85.7
-     - 1050, 1325
+     - 67.6, 67.0
+     - 75.1, 76.4
+     - 61.5, 65.7
+     - 0.8, 1.0
+     - 21.4, 21.1
+     - 1043, 1173
    * - ss_hot
-     - 65.0, 66.0
-     - 74.7, 76.1
-     - 72.0, 85.4
-     - 1217, 1577
+     - 64.9, 65.1
+     - 74.9, 76.1
+     - 63.0, 68.0
+     - -8.4, -7.5
+     - 20.7, 20.6
+     - 1210, 1393
    * - ff_cold
-     - 69.0, 67.9
-     - 74.9, 75.6
-     - 65.4, 86.3
-     - 929, 1119
+     - 68.8, 67.9
+     - 75.3, 76.5
+     - 60.6, 63.4
+     - 7.3, 7.3
+     - 22.0, 21.6
+     - 923, 1017
    * - sf
-     - 66.0, 65.9
-     - 74.3, 75.6
-     - 73.1, 79.6
-     - 1025, 1537
+     - 68.9, 68.2
+     - 74.1, 75.7
+     - 61.3, 65.0
+     - 6.4, 6.5
+     - 19.6, 19.4
+     - 1019, 1138
    * - fs
-     - 68.2, 67.5
-     - 75.6, 76.5
-     - 65.0, 81.8
-     - 1081, 1291
+     - 66.2, 65.7
+     - 76.2, 77.1
+     - 61.9, 66.6
+     - -5.0, -4.7
+     - 22.5, 22.2
+     - 1076, 1218
 
-The ENC misses by 20 to 50% and the common-mode margin by 6.6 to 20.9 degrees at every corner. At ss_hot the gm of M5 misses by 5.1%, and the input and output common mode sit 36 mV above the prediction, which moves eleven node voltages past 20 mV. At ff_cold C1, C4 and OUTP sit 20 to 21 mV below it. Each kind of miss is listed in signoff/pending as gonsa:compare:KIND, and the tolerances stay as the plan states them.
+The ENC misses by 10 to 15% at every corner (B3), and VCN at ff_cold by 20.3 mV (B7). Each kind of miss is listed in signoff/pending as gonsa:compare:KIND, and the tolerances stay as the plan states them.
 
 Faults
 ------
 
-Two faults of the plan (the gonsa architecture, section Verification) are patches under tests/faults that draw the schematic wrong in a copy, and signoff runs the row named to catch each. On the commit that added this document both were caught on the schematic.
+Two faults of the plan (the gonsa architecture, section Verification) are patches under tests/faults that draw the schematic wrong in a copy, and signoff runs the row named to catch each. On the commit that revised the common-mode loop both were caught on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -223,15 +235,15 @@ Two faults of the plan (the gonsa architecture, section Verification) are patche
      - Figure in the copy
    * - narrow_m1: M1 has a fifth fewer units than M2
      - offset
-     - -15.9 mV of abs(mean) + 3 sigma at tt
+     - -16.1 mV of abs(mean) + 3 sigma at tt
    * - cmfb_ratio: M25 and the four CMFB tails get a fifth of their units
      - cm_phase_margin
-     - 10.7 to 24.7 deg at the five corners
+     - -3.9 to 0.4 deg at the five corners
 
 Crossings
 ---------
 
-`make crossings` ran once on the same commit, outside CI. The crossings are those of the sizing's cases.
+`make crossings` ran on the same commit, outside CI. The crossings are those of the sizing's cases.
 
 .. list-table::
    :header-rows: 1
@@ -243,43 +255,43 @@ Crossings
      - Phase margins (deg)
      - ENC (e)
    * - ss, -20 C, 1.71 V
-     - 5.0, MSN
-     - 0.592
-     - -172
-     - 75.6, 71.1
-     - 57
+     - 62.5, MLP
+     - 0.487
+     - +9.5
+     - 75.5, 66.0
+     - 1011
    * - ff, 85 C, 1.71 V
-     - 105, M3
-     - 0.437
-     - +125
-     - 76.6, 83.3
-     - 1437
+     - 117, M4
+     - 0.487
+     - +2.6
+     - 77.5, 65.6
+     - 1382
    * - ss, 85 C, res high, cap low
-     - 121, M4
-     - 0.497
-     - +20.6
-     - 76.4, 84.4
-     - 1455
+     - 120, M3
+     - 0.486
+     - -7.5
+     - 76.5, 65.5
+     - 1315
    * - ss, 85 C, res low, cap high
-     - 45, M4
-     - 0.496
-     - +25.7
-     - 73.3, 87.4
-     - 1535
+     - 47.6, M3
+     - 0.486
+     - -1.0
+     - 73.5, 68.1
+     - 1402
    * - ss, 85 C, res low, cap low
-     - 45, M4
-     - 0.496
-     - +25.7
-     - 73.7, 87.1
-     - 1443
+     - 47.6, M3
+     - 0.486
+     - -1.0
+     - 74.0, 65.4
+     - 1342
    * - ff, -20 C, res high, cap high
      - 133, MB8
-     - 0.486
-     - -17.5
-     - 77.2, 86.4
-     - 1310
+     - 0.488
+     - +3.4
+     - 77.6, 69.4
+     - 1072
 
-At ss, -20 C, 1.71 V the output common mode sits 172 mV low and MSN keeps 5 mV. The charge gain there is 30 times the nominal one, so the 57 e of ENC is no figure of a working amplifier. At ss, 85 C with resistors low and capacitors high the ENC is 1535 e, above the row's 1500 e. The csa does not work at that crossing, which the sizing predicted (The csa sizing, section Predicted failures). gonsa:crossings in signoff/pending holds it.
+At ss, -20 C, 1.71 V the csa works: every device keeps at least 62.5 mV above saturation, the charge gain is 0.3098 mV/fC against 0.3111 mV/fC at tt, and both margins hold. At ss, 85 C with resistors low the sinks keep 47.6 mV, 2.4 mV short of the headroom margin of the sizing, which predicted 61.6 mV there. gonsa:crossings in signoff/pending holds it.
 
 Findings
 --------
@@ -299,10 +311,16 @@ Findings
      - The noise bench measures each Rf at its corner and puts a noise-only copy of it at FBP and FBN. The bias-filter resistors RFN and RFP, inside the block, stay without body noise, and the sizing gives them 17 e at tt.
    * - B3
      - The ENC through OUTP - OUTN is 1325 e at tt, 1577 e at ss_hot and 1537 e at sf, against the row's 1500 e and the prediction's 1050 e, 1217 e and 1025 e. The largest shares after the pair come from MB1 and MB2 (508 e and 373 e at tt), whose noise reaches both outputs alike. The NMOS and PMOS followers pass that common mode with unequal gains, so part of it appears in OUTP - OUTN. studies/enc_followers/run.py runs the noise bench with the shaper on VOP1 - VON1 instead and reads 1061 e at tt and 1034 e at sf, within 1% of the prediction at tt, with MB1 no longer among the four largest shares. The sizing predicts the bias chain's noise only on the followers' own bias lines.
-     - A change of the design, such as filtered bias lines to the loads, sinks and CMFB tails, or followers of equal gain, belongs to the next issue of the csa and gets its own review. csa:spec:enc and gonsa:compare:enc in signoff/pending hold it.
+     - The revised common-mode loop crosses at 38 to 62 MHz instead of 20 to 28 MHz, and holds more of that common mode in the shaper's band, so the ENC is 1393 e at ss_hot and meets the row at every corner. It still reads 10 to 15% above the prediction. Filtered bias lines or followers of equal gain belong to the next issue of the csa. gonsa:compare:enc in signoff/pending holds the miss.
    * - B4
      - The loop bench reads the common-mode margin 6.6 to 20.9 degrees above the prediction, with the crossover at 23.0 MHz at tt against the predicted 43.7 MHz. tests/test_loop_csa.py cuts both loops of the csa in copies of the benches at tt, with the input driven through 1 F, its DC taken through 1 GH from the other side of the cut, and the other side loaded by the gate that it drove. The cuts give 75.7 degrees at 77.3 MHz for the differential loop and 85.8 degrees at 23.0 MHz for the common-mode loop, against 76.0 degrees at 76.2 MHz and 85.7 degrees at 23.0 MHz through the probes. The probes are right, and the sizing's common-mode half circuit puts about twice the loop gain near the crossover. It holds the shared bias lines (VBNS, VCN, VCP, VBP and IBIAS) at AC ground, while in common mode they move through the gates of the large devices on them: with the five lines tied to their rails by 1 F, the cut reads 69.9 degrees at 48.0 MHz against the predicted 69.4 degrees at 43.7 MHz (review of the benches, V2). The common-mode loop gain is only 1.56 at 100 Hz.
-     - gonsa:compare:pm in signoff/pending holds the miss. The sizing's common-mode half circuit needs the bias lines' nodes, with the cut as its check, and RC1 and RC2 were chosen from it. The measured margin is the larger one, so the rows are not at risk from it.
+     - The sizing's common-mode half circuit now carries the five bias lines (The csa sizing, section How the figures are predicted), and the predicted margin agrees with the loop bench within 5 degrees at every corner.
    * - B5
      - A transient keeps a device's current, such as @m...[id] of M6, only when the netlist asks for it with .save. A save command in the control block gave the operating-point value at the first point and zero after it.
      - The linearity bench writes a .save line.
+   * - B6
+     - With the bias lines in the common-mode half circuit, the predicted common-mode margin is no longer monotonic in the CMFB degeneration. It peaks near 3 kOhm. Above it the lines carry a loop of their own, through the gate-drain capacitance of the large devices on them and the CMFB tails into the CMFB node, with a loop gain of 1.7 at 10 MHz at 200 kOhm.
+     - The search for RC1 and RC2 takes the peak on a grid and the least resistor below it that keeps the target (The csa sizing, section How the sizing chooses).
+   * - B7
+     - ngspice with the kit's resistor corners reads res_high_po_0p35 of 9.085 um at 11358 Ohm at ss, 85 C with resistors high and 8659 Ohm at ff, -20 C with resistors low, where gonsa's passive values give 11732 Ohm and 8374 Ohm, 3.2% and 3.4% further from nominal. res_high_po_5p73 agrees within 0.2%. The run was a sink mirror of the first schematic alone, outside the tests.
+     - RB5 is now of the sinks' own kind, so the sink mirror no longer depends on it. RB7 and RB9 still are res_high_po_0p35, which moves VCN 20.3 mV from the prediction at ff_cold. gonsa:compare:node in signoff/pending holds it.

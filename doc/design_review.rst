@@ -632,3 +632,48 @@ The first runs of the csa's benches on its schematic gave the findings B1 to B5,
 The reviewer found these sound: Tian's differential formula against a cut at INP and INN (75.4 degrees at 79.4 MHz against 76.0 degrees at 76.2 MHz), the copy of Rf's noise in value and place (224 e against 223 e by calculation at ss_hot), the polarity of every stimulus, the published stimuli, the two faults, and the charge gain of the noise bench within 3% of a calculation. The fault at fs, the mismatch benches and an extracted netlist were not run in the review.
 
 B3 needs a change of the design, which gets its own review.
+
+Review of the common-mode change
+--------------------------------
+
+The common-mode loop was revised for R8. The tail mirror became standard-threshold, a replica MR of the input device holds M25's drain at M5's drain voltage, and the references MB2 to MB5 grew to four units with RB5 of the sinks' kind. A reviewer with no part in the change got the requirements, the plan, its review and the proposed change. The reviewer sized the open values in a copy of the netlist, ran about 870 short ngspice runs of copies of the benches, and reported D1 to D10. The review ran while the change was being built, so the design that landed differs from the one reviewed. The table gives each finding and what became of it. The figures after each fix are from `signoff run`, `gonsa compare`, `make crossings` and the reviewer's ringing script on the commit that recorded this section, with VOCM at 0.94 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Failing case
+     - What became of it
+   * - D1
+     - The common-mode error over 30 samples at tt read 55.0 mV (mean -16.0 mV, sigma 13.0 mV) against the 30 mV row and the 20 mV target. MB2, MB3, M25 and MB4 gave 5 to 6 mV of sigma each. The restoring conductance fell from 1.18 mS to 0.88 mS, since M5's output conductance no longer helped.
+     - The drains of the bias chain are held by cascodes, RC1 and RC2 fell to 2271 Ohm, and M28 loads the outer drains (D2). The restoring conductance is 1.37 mS at tt, predicted and measured with 10 uA into each output, and the row reads 26.9 mV. The 20 mV target is missed. References of eight units leave at most 58.3 deg of predicted margin, short of the 60 deg target. gonsa:csa:cm_mismatch in signoff/pending holds it.
+   * - D2
+     - The static error read -25.7 mV at ss_hot and -19.6 mV at fs against the 15 mV target. M22 and M23 sat at VDD - VSG25 while M21 and M24 sat at VDD, which offset each pair by 14 to 22 mV.
+     - M28, a twin of M25, loads the drains of M21 and M24. The cm bench reads -7.5 mV at ss_hot to +7.3 mV at ff_cold, and -1.0 to +9.5 mV at the crossings.
+   * - D3
+     - At VOCM 0.85 V the error reached -48.2 mV at ss_hot and the CMFB sinks kept 42 mV, against the 50 mV headroom margin. At 0.90 V it was -33.5 mV.
+     - Not acted on. The sizing sets VOCM at 0.94 V and every bench runs there, and no run at another VOCM was made on the revised csa. gonsa:csa:vocm_range in signoff/pending holds it.
+   * - D4
+     - After 700 fC the output common mode rang by 150 to 240 mV at about 13 MHz for 300 to 450 ns at tt, fs, ss_hot and ss, -20 C, 1.71 V. No row covers it.
+     - The revised csa swings by -140 mV and +95 mV at tt and is within 13 mV of its end value after 170 ns. At ss, -20 C, 1.71 V it swings by -175 mV and +162 mV and takes about 250 ns. The ringing stays lightly damped there. gonsa:csa:cm_ringing in signoff/pending holds it.
+   * - D5
+     - At 700 fC M21 fell to 0 to 4.3 uA a unit and M26A 83 to 105 mV below saturation, and the output common mode dipped by about 190 mV. The largest linear charge fell to 210 fC at fs.
+     - Not solved. The linearity bench reads 630 fC at tt and ss_hot and 280 fC at fs for the stretch row. gonsa:csa:cmfb_range in signoff/pending holds the target.
+   * - D6
+     - The ENC read 1695 e at ss_hot against 1580 e on the first schematic, since the common-mode loop gain in the shaper's band fell.
+     - The common-mode crossover rose to 38 to 62 MHz, and the ENC reads 1173 e at tt and 1393 e at ss_hot, below the first schematic at every corner.
+   * - D7
+     - The common-mode margin fell by 10 to 18 deg, to 64.7 to 72.1 deg, with a resonance of the loop gain at 7 to 9 MHz.
+     - The sizing's half circuit now carries the bias lines, whose poles sit at 4 to 14 MHz, and its margin agrees with the loop bench within 5 deg. The loop bench reads 63.4 to 68.0 deg.
+   * - D8
+     - Supply moved the error by 0.12 V/V through the drains of MB2 and MB4.
+     - MB3C and MB4C hold the reference and feed drains at the loads' level. The error reads +6.6 mV at 1.71 V and -4.2 mV at 1.89 V at tt.
+   * - D9
+     - MR sat 37 to 51 mV above VSG1, which cost 4 to 5 uA a side.
+     - The sizing trims M5 by whole units to the least worst predicted error, +2 units.
+   * - D10
+     - RB5 as one strip does not track R3, whose contacts carry 24% of its resistance.
+     - Not acted on. RB5 is one strip of R3's kind. The cm bench reads -7.5 mV at ss_hot with resistors high and -1.0 mV with resistors low.
+
+The reviewer found these sound: the tracking of the mirror (1.008 to 1.010 a unit), the headroom at ss, -20 C, 1.71 V (M5 129 mV, MR 896 mV, the least MLP at 70 mV), MR's saturation in the 700 fC step, start-up from zero with VDD ramps of 100 ns and 1 us and with VOCM before, with or after VDD, supply steps of 90 mV, the differential loop, gain and offset, the charge gain at ss, -20 C, 1.71 V, and the planted ratio fault. The reviewer did not check layout, the ENC at ff_cold and fs, mismatch away from tt, or the APD and pulse benches. The start-up and supply-step runs were made on the design as reviewed and not repeated on the landed one.

@@ -21,11 +21,16 @@ The sizing follows the plan's circuit. Every transistor is a whole number of uni
      - 0.35
      - 224
      - gm/ID chosen for the least ENC at ss, 85 C
-   * - M5 (tail), M25 (CMFB diode)
-     - pfet_01v8_lvt
+   * - M5 (tail), M25 (CMFB diode), M28 (outer drain diode)
+     - pfet_01v8
      - 0.5
-     - 146, 73
-     - VSG5 equal to VSD5 at tt, so that the drains of M5 and M25 match there; M25 is half of M5
+     - 102, 50, 50
+     - gm/ID 13 at tt; M25 half of M5 before M5's trim by whole units; M28 a twin of M25
+   * - MR (drain replica)
+     - pfet_01v8_lvt
+     - 0.35
+     - 112
+     - half the pair's units, its gate at VOCM, between M25's drain and the CMFB node
    * - M3, M4 (sinks)
      - nfet_01v8
      - 2
@@ -50,7 +55,7 @@ The sizing follows the plan's circuit. Every transistor is a whole number of uni
      - nfet_01v8_lvt
      - 0.5
      - 9
-     - gm/ID 16 at 0.25 mA, with 3915 Ohm between the sources of each pair
+     - gm/ID 16 at 0.25 mA, with 2271 Ohm between the sources of each pair
    * - M26A, M26B, M27A, M27B (CMFB tails)
      - nfet_01v8
      - 2
@@ -69,16 +74,23 @@ The sizing follows the plan's circuit. Every transistor is a whole number of uni
    * - MB1 to MB9 (bias)
      - both
      - as their families
-     - 1 or 2
-     - 10 uA a branch
+     - 1 to 8
+     - 10 uA a unit; MB2 and MB3 of four units, MB4 of eight and MB5 of four
+   * - MB3C, MB4C, MB5C (bias cascodes)
+     - pfet_01v8, nfet_01v8
+     - 0.35, 1
+     - 4, 8, 8
+     - the cascode families at their unit current, on VCP and VCN
 
-The 20 uA reference enters the diode MB1, which sets the NMOS bias line. MB2 feeds the PMOS diode MB3, which sets the loads' gate line. Three wide-swing branches make the other bias voltages, each from a unit replica of the device it biases.
+The 20 uA reference enters the diode MB1, which sets the NMOS bias line. MB2 feeds the PMOS reference MB3, which sets the loads' gate line with its drain held at the loads' level by the cascode MB3C. Three wide-swing branches make the other bias voltages, each from a replica of the device it biases.
 
-* MB4 feeds MB5, one unit of the sinks above 33 times their resistor, so that the sinks carry 33 times its current.
+* MB4, its drain held at the loads' level by MB4C, feeds MB5, four units of the sinks under the cascode MB5C, whose drain then sits at the fold nodes' level. RB5 is 8.25 times the sinks' resistor and of the same kind, so that the sinks carry 8.25 times MB5's current at every resistor corner.
 * MB6 feeds MB7, one unit of the NMOS cascodes above a resistor that drops the fold-node voltage. The fold node then sits at the sinks' drop, their Vdsat and 120 mV more.
 * MB8 draws MB9, one unit of the PMOS cascodes under a resistor from VDD that drops the loads' Vdsat and 150 mV more.
 
-All three bias resistors are res_high_po_0p35, the same kind as the sinks' res_high_po_5p73, so that the fold-node voltage follows the sinks' drop over the resistor corners.
+RB7 and RB9 are res_high_po_0p35. The references MB2 to MB5 are four units each, and RB5 is of the sinks' kind, because their spread over mismatch scales all sinks or all loads together and the common-mode loop turns it into an output shift.
+
+The common-mode loop holds the outputs through M25 and M5. M25's drain sits on the source of MR, a replica of the input device with its gate at VOCM, so that M25 sees M5's drain voltage over process, temperature and supply. MR carries M25's current on half the pair's units, and its source sits 35 to 80 mV above the tail node over the cases. M5, M25 and M28 are standard-threshold devices, whose VSG of about 1.1 V leaves MR saturated between M25's drain and gate at every corner. The drains of M21 and M24 go to M28, a twin of M25, so that the sensing devices on the outputs see the drain voltage of M22 and M23. Design review, section Review of the common-mode correction, gives the review of this change.
 
 MSN hangs on the NMOS line and MLP on the PMOS line, each on one output only, so the noise of MB1, MB2 and MB3 reaches the outputs as a difference (Design review, section Review of the sizing). Each of the two gates therefore takes its line through 2 MOhm of res_xhigh_po_0p35, 271 um long, with three squares of 1.6 pF of cap_mim_m3_1 to its rail, which leaves 17 e of ENC at tt from the lines. The feedback networks are 1 pF of cap_mim_m3_1, 22.21 um square, and 300 kOhm of res_xhigh_po_0p35, 40.7 um long.
 
@@ -87,19 +99,20 @@ How the sizing chooses
 
 The sizing works at tt, 27 C and the nominal supply, and takes its steps in this order. `gonsa size --explain` prints each choice with its numbers.
 
-1. The cascode branches and the followers start at 1.4 times the current that slewing the largest charge of the max_charge row in the rise time of the published step needs. The cascodes' share is taken with the capacitance that a first design, in the middle of the VOCM range and of the pair's gm/ID, puts on each output besides Cf, 0.565 pF, which gives 160 uA. The sized design carries 0.587 pF, for which 1.4 times the slewing current is 156 uA, and the sizing judges the cascodes' current against that figure.
+1. The cascode branches and the followers start at 1.4 times the current that slewing the largest charge of the max_charge row in the rise time of the published step needs. The cascodes' share is taken with the capacitance that a first design, in the middle of the VOCM range and of the pair's gm/ID, puts on each output besides Cf, 0.571 pF, which gives 160 uA. The sized design carries 0.592 pF, for which 1.4 times the slewing current is 156 uA, and the sizing judges the cascodes' current against that figure.
 2. VOCM lies midway between two bounds, on a 5 mV step and inside the specification's range. The upper bound leaves M5 the larger of its Vdsat with the headroom margin and the 0.2 V of the plan at ss, -20 C and 1.71 V. The lower bound keeps the NMOS cascodes saturated at the lowest output, 0.35 V below VOCM at 700 fC. A range above the upper bound stops the sizing with M5's shortfall and the best VOCM.
 3. The current that the budget leaves after the cascodes, the followers and the bias goes to the tail, on the 20 uA step a side that keeps every mirror whole. The pair's gm/ID is the one of 13, 15, 17, 19 and 21 that gives the least ENC at the hottest ss corner, taken as the worst of its four resistor and capacitor corners. If that ENC is more than the enc margin of the specification under the row's limit, the sizing stops with the best ENC and the corner where it falls.
-4. The split of the budget is then searched. Each round tries 20 uA more in each cascode branch or in each follower, with the pair's current from what the budget leaves, and keeps the one that lowers the ENC most, for at most three rounds. At 2.6 mA no step lowers it, and the ENC there is 1276 e, with low resistors and high capacitors.
+4. The split of the budget is then searched. Each round tries 20 uA more in each cascode branch or in each follower, with the pair's current from what the budget leaves, and keeps the one that lowers the ENC most, for at most three rounds. At 2.69 mA no step lowers it, and the ENC there is 1266 e, with low resistors and high capacitors.
 5. The finger width is the 5 um of the tables' unit, provided that its distributed gate resistance R_sh W_f / (3 L N_f) stays within 5% of the pair's channel noise, with the pair's own gamma from the tables. The rule allows 12.1 um. A narrower bound stops the sizing, since a narrower finger would not divide the unit into whole fingers of the tables.
-6. The resistor between each CMFB pair's sources is the least that keeps the common-mode phase margin at least the phase margin of the specification above the row's limit, at each of its five corners. The least resistor gives the CMFB the largest loop transconductance. The search runs on the operating points of a first estimate of the resistor, whose own small shift of the pairs' sources the predictions then include.
+6. The resistor between each CMFB pair's sources is the least that keeps the common-mode phase margin at least the phase margin of the specification above the row's limit, at each of its five corners. The least resistor gives the CMFB the largest loop transconductance. The margin peaks at a middle resistor, since below it the crossover runs into the loop's poles and above it the shared bias lines carry a loop of their own, so the search takes the peak on a grid and then the least resistor below it that keeps the target. It runs on the operating points of the resistor already in the design, whose own small shift of the pairs' sources the predictions then include.
+7. M5 is trimmed by whole units, within 8 of twice M25, to the count whose worst predicted common-mode error over the five corners is least, since the mirrors' small systematic errors add up to an imbalance. The resistor is then solved again on the trimmed tail. The trim is +2 units, and the resistor 2271 Ohm.
 
 How the figures are predicted
 -----------------------------
 
 At each case the sizing solves the DC operating point from the reference current, with the widths fixed. Each device is looked up by its current density at its own VDS and VSB, so mirror ratios move with channel-length modulation. The output common mode is the level at which the CMFB pairs' currents balance M25, whose current follows M5 through the mirror, and the error against VOCM is the cm_error figure.
 
-Both loops are solved as small-signal networks of one half of the circuit, with every device's gm, gmb, gds and capacitances from the tables. The differential loop is broken at the gate of M1, whose capacitances move to the detector side. The common-mode loop is broken at the gate of M5, whose capacitances move to the CMFB node. The networks hold the fold nodes, the output, the tail node, the CMFB pair's sources, the CMFB node and the follower. The phase margin is the least over the loop gain's 0 dB crossings, and a loop that never crosses fails. The poles of each network come from its generalized eigenvalues, and the report names the output, fold-node, tail-node and CMFB-node poles after the node that takes the largest share of each mode. A pole in the right half-plane stops the sizing.
+Both loops are solved as small-signal networks of one half of the circuit, with every device's gm, gmb, gds and capacitances from the tables. The differential loop is broken at the gate of M1, whose capacitances move to the detector side. The common-mode loop is broken at the gate of M5, whose capacitances move to the CMFB node. The networks hold the fold nodes, the output, the tail node, the CMFB pair's sources, the CMFB node, the replica's source and the follower. The common-mode network also holds the shared bias lines VBN, VBP, VBNS, VCN and VCP, each with half of its diode and of the mirrors between lines, since in common mode the large devices' capacitances move them. The filtered follower lines stay at AC ground. The restoring conductance is the current into both outputs over the shift of their common mode, with the loop closed near DC. The phase margin is the least over the loop gain's 0 dB crossings, and a loop that never crosses fails. The poles of each network come from its generalized eigenvalues, and the report names the output, fold-node, tail-node, CMFB-node and replica-source poles after the node that takes the largest share of each mode. A pole in the right half-plane stops the sizing.
 
 The ENC integrates the output noise of each contributor through an ideal CR-RC shaper of the specification's peaking time and divides by the shaped peak of a unit charge, whose step decays with Rf Cf. The pair, the degenerated sinks, the loads and the cascodes are referred to the input by gm1 and reach the output through the noise gain of the detector and the balance capacitor, rolled off by the loop gain above its crossover. Rf adds its current noise at each input. The followers add their own noise and that of their filtered bias lines at the outputs, which is referred back to VOP1 - VON1 through the followers' mean gain. The distributed gate resistance adds 4 k T R_g at each input, and the report gives the ENC with it and without it. The prediction holds for a balance capacitor equal to the detector, which the specification file enforces.
 
@@ -147,151 +160,149 @@ The table gives the figures at the five corners as `make size` printed them on t
      - Least margin
    * - Open-loop gain (dB)
      - >= 60
-     - 67.7
-     - 65.0
-     - 69.0
-     - 66.0
-     - 68.2
-     - 5.0
+     - 67.6
+     - 64.9
+     - 68.8
+     - 68.9
+     - 66.2
+     - 4.9
    * - Phase margin (deg)
      - >= 55
+     - 75.1
      - 74.9
-     - 74.7
-     - 74.9
-     - 74.2
-     - 75.6
-     - 19.2
+     - 75.3
+     - 74.1
+     - 76.2
+     - 19.1
    * - Common-mode phase margin (deg)
      - >= 55
-     - 69.4
-     - 72.0
-     - 65.4
-     - 73.1
-     - 65.0
-     - 10.0
+     - 61.5
+     - 63.0
+     - 60.6
+     - 61.3
+     - 61.9
+     - 5.6
    * - Same, copy with Ids25/Ids5 cut to 0.1 (deg)
      - -
-     - 6.3
-     - 9.5
-     - 1.7
-     - 13.3
-     - 0.5
+     - -2.6
+     - -1.5
+     - -2.4
+     - -2.3
+     - -2.9
      - -
    * - Fold-node pole (MHz)
      - -
-     - 293
-     - 263
-     - 316
-     - 289
      - 298
-     - -
-   * - Tail-node pole (MHz)
-     - -
-     - 1283
-     - 1038
-     - 1548
-     - 1290
-     - 1305
+     - 267
+     - 326
+     - 291
+     - 308
      - -
    * - CMFB-node pole (MHz)
      - -
-     - 270
-     - 236
-     - 304
-     - 312
-     - 219
-     - -
-   * - Same, copy with Ids25/Ids5 cut to 0.1 (MHz)
-     - -
-     - 76
-     - 67
-     - 85
-     - 92
-     - 62
+     - 263
+     - 246
+     - 283
+     - 258
+     - 268
      - -
    * - ENC (e)
      - <= 1500
-     - 1050
-     - 1217
-     - 929
-     - 1025
-     - 1081
-     - 283
+     - 1043
+     - 1210
+     - 923
+     - 1019
+     - 1076
+     - 290
    * - ENC without the distributed R_g (e)
      - -
-     - 1048
-     - 1215
-     - 927
-     - 1023
-     - 1079
+     - 1041
+     - 1208
+     - 921
+     - 1017
+     - 1075
      - -
    * - Offset, 3 sigma (mV)
      - <= 5
-     - 2.22
+     - 2.23
      - -
      - -
      - -
      - -
-     - 2.78
+     - 2.77
    * - Supply current (mA)
      - <= 3
-     - 2.511
-     - 2.531
-     - 2.491
-     - 2.506
-     - 2.514
-     - 0.469
+     - 2.624
+     - 2.642
+     - 2.604
+     - 2.628
+     - 2.618
+     - 0.358
    * - Common-mode error (mV)
      - within +/- 30
-     - -7.2
-     - -15.2
-     - 12.0
-     - -136.6
-     - 117.9
-     - -106.6
+     - 0.8
+     - -8.4
+     - 7.3
+     - 6.4
+     - -5.0
+     - 21.6
    * - Common-mode error over mismatch, 3 sigma (mV)
      - -
-     - 76.5
-     - 83.1
-     - 68.4
-     - 85.8
-     - 67.6
+     - 22.3
+     - 23.1
+     - 21.0
+     - 22.1
+     - 22.4
+     - -
+   * - Common-mode restoring conductance (mS)
+     - -
+     - 1.37
+     - 1.20
+     - 1.59
+     - 1.40
+     - 1.35
+     - -
+   * - Common-mode loop gain at 100 Hz
+     - -
+     - 11.7
+     - 10.9
+     - 12.6
+     - 9.5
+     - 13.4
      - -
    * - Ids25/Ids5
      - -
-     - 0.497
-     - 0.494
-     - 0.493
-     - 0.551
-     - 0.444
+     - 0.487
+     - 0.487
+     - 0.487
+     - 0.487
+     - 0.487
      - -
    * - Least VDS - Vdsat (mV)
      - -
-     - 116
-     - 135
-     - 95
-     - 92
-     - 117
+     - 121
+     - 139
+     - 94
+     - 122
+     - 120
      - -
    * - Largest charge, cascodes saturated (fC)
      - >= 700
-     - 714
-     - 549
-     - 808
-     - 456
-     - 558
-     - -244
+     - 710
+     - 543
+     - 806
+     - 721
+     - 698
+     - -157
 
-The area estimate is 41322 um2 against the stretch row's 100000 um2, of which the six filter capacitors take about 9500 um2. The least budget at which the sizing still holds its ENC target is 2.31 mA, where the worst ENC at ss, 85 C is 1345 e; tests/test_csa.py sizes the csa 1% below and 1% above it.
+The area estimate is 44973 um2 against the stretch row's 100000 um2, of which the six filter capacitors take about 9500 um2. The least budget at which the sizing still holds its ENC target is 2.36 mA, where the worst ENC at ss, 85 C is 1345 e; tests/test_csa.py sizes the csa 1% below and 1% above it.
 
 Predicted failures
 ------------------
 
-The common-mode error is predicted to fail its row at sf and fs, by several times its limit. The tail mirror M25 to M5 sets the current that the CMFB pairs must balance. M25 is a diode, so its drain sits at VSG5, while M5's drain sits at VDD - VOCM - VSG1. The two move apart in opposite senses when the PMOS threshold moves, by 0.15 V at sf and 0.19 V at fs, and channel-length modulation then moves the mirror ratio from 0.5 to 0.55 and 0.44. The CMFB pairs turn that current into an output shift through their degenerated transconductance, which the common-mode margin holds low. At DC the input common mode follows the output through Rf and the tail node follows the input, so the common-mode loop gain at low frequency is only about 2. The plan's rule that the two drains match within 0.1 V fails at the same corners. Both loops and every other binding row hold at all five corners. The rows stay in signoff/pending, and Design review, section Review of the sizing, gives the study of the tail mirror's length and the common-mode margin that did not bring the error within its row.
+No binding row is predicted to fail at the five corners or at the crossings. The copy with Ids25/Ids5 cut to 0.1 loses its common-mode margin at every corner, as the planted fault requires. The common-mode error over 30 mismatch samples, which the second review proposes as a row, is predicted at 22.3 mV of 3 sigma at tt, most of it from the bias chain and the tail mirror.
 
-The common-mode error over 30 mismatch samples, which the second review proposes as a row, is predicted at 76.5 mV of 3 sigma at tt. The bias chain MB2 to MB5 and RB5 takes most of it, since its single units scale all sinks or all loads together and the CMFB turns the tail current that follows into an output shift through the same low transconductance.
-
-The largest charge within the cascodes' saturation, a stretch row, falls below 700 fC at ss_hot, sf and fs and at most crossings, because the fold node carries 120 mV of room above the sinks' Vdsat so that the sinks keep their margin at the low resistor corner. At ss, -20 C and 1.71 V the common-mode error pulls the outputs down so far that the follower sink MSN leaves saturation. The APD-like peaking time needs a transient and is not predicted.
+The largest charge within the cascodes' saturation, a stretch row, falls below 700 fC at ss_hot and fs and at four crossings, because the fold node carries 120 mV of room above the sinks' Vdsat so that the sinks keep their margin at the low resistor corner. The APD-like peaking time needs a transient and is not predicted.
 
 Errors
 ------
@@ -338,6 +349,12 @@ Each kind of figure is held at one point against a second calculation, tightly e
    * - share of the follower bias lines in the ENC
      - an ngspice .noise of both followers, within 10%
      - test_csa
+   * - common-mode restoring conductance
+     - the shift of the outputs in the cm bench with 10 uA injected into each of VON1 and VOP1 at tt, within 20%
+     - test_loop_csa
+   * - M25 to M5 current ratio at sf and fs
+     - an ngspice .op of the two mirrors with their gates and drains at the predicted voltages, within 1%
+     - test_sizing_review
    * - network phase margin
      - a two-pole calculation, and the least margin over two crossings in both orders
      - test_network
@@ -345,4 +362,4 @@ Each kind of figure is held at one point against a second calculation, tightly e
      - the closed forms for white voltage, white current and flicker noise
      - test_network
 
-test_csa also holds a VOCM range just past M5's bound and just inside it, an ENC margin out of reach, a budget 1% below and 1% above the least budget that holds the ENC target, the drain match at every case, the end of the split search, and gonsa size with and without cm_error in its pending list. tests/test_spec.py holds the specification file's errors, and tests/test_sizing_review.py the cases of the design review, of which tests/misses.md lists those that fail.
+test_csa also holds the tail trim's least worst error over two corners in both orders, a trim that finds no operating point, a VOCM range just past M5's bound and just inside it, an ENC margin out of reach, a budget 1% below and 1% above the least budget that holds the ENC target, the drain match at every case, the end of the split search, and gonsa size with and without cm_error in its pending list. tests/test_spec.py holds the specification file's errors, and tests/test_sizing_review.py the cases of the design review, of which tests/misses.md lists those that fail.

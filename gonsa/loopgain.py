@@ -14,6 +14,9 @@ RUNS = (
     ("cm current run", COMMON),
 )
 
+# frequency of the common-mode loop gain that the bench prints, in Hz
+LOW_FREQUENCY = 100.0
+
 # the runs are separate ac analyses of one deck, so their grids agree to the last digit or nearly
 GRID_TOLERANCE = 1e-9
 
@@ -79,6 +82,19 @@ def margin(path, loop, frequencies, loop_gain):
         raise LoopGainError(f"{path}, the {loop} loop: {error}") from None
 
 
+def gain_at(frequencies, loop_gain, frequency):
+    """The loop gain's magnitude at one frequency of the grid's span, interpolated on logarithmic axes."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain))
+    if not frequencies[0] * (1 - GRID_TOLERANCE) <= frequency <= frequencies[-1] * (1 + GRID_TOLERANCE):
+        raise LoopGainError(f"the sweep from {frequencies[0]:g} to {frequencies[-1]:g} Hz does not reach "
+                            f"{frequency:g} Hz")
+    if np.any(magnitude <= 0):
+        raise LoopGainError("the loop gain is zero at some frequency")
+    place = np.clip(np.log(frequency), np.log(frequencies[0]), np.log(frequencies[-1]))
+    return float(np.exp(np.interp(place, np.log(frequencies), np.log(magnitude))))
+
+
 def loop_figures(path):
     """The phase margin and crossover of the differential and the common-mode loop from the bench's loop.raw."""
     path = Path(path)
@@ -92,6 +108,7 @@ def loop_figures(path):
         "fc_hz": float(differential_crossover),
         "pm_cm_deg": float(common_margin),
         "fc_cm_hz": float(common_crossover),
+        "gain_cm_100hz": gain_at(frequencies, common, LOW_FREQUENCY),
     }
 
 

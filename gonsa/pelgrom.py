@@ -52,7 +52,7 @@ class Plan:
 
     # the first bias is in moderate inversion, the second nearer strong inversion
     gm_id: tuple = (13.0, 8.0)
-    resistor_lengths: tuple = (4.0, 8.0, 16.0, 32.0)
+    resistor_lengths: tuple = (4.0, 8.0, 16.0, 32.0, 64.0)
     resistor_instances: int = 400
     resistor_volts: float = 0.9
 

@@ -7,10 +7,11 @@ from gonsa.csa import compare
 from gonsa.csa.compare import CompareError, Item
 from gonsa.ngspice import run_ngspice
 
-PREDICTED = {"gm_ms": {"M1": 2.0, "M6": 0.5}, "nodes": {"VON1": 0.9, "IBIAS": 0.6, "VSS": 0.0},
-             "gain_db": 60.0, "pm_deg": 60.0, "pm_cm_deg": 70.0, "enc_e": 400.0}
-ALL_ITEMS = [("gm", "M1"), ("gm", "M6"), ("node", "IBIAS"), ("node", "VON1"), ("gain", "openloop"),
-             ("pm", "diff"), ("pm", "cm"), ("enc", "noise")]
+PREDICTED = {"gm_ms": {"M1": 2.0, "M6": 0.5}, "nodes": {"VON1": 0.9, "IBIAS": 0.6, "VOCM": 0.9, "VSS": 0.0},
+             "gain_db": 60.0, "pm_deg": 60.0, "pm_cm_deg": 70.0, "enc_e": 400.0, "cm_error_mv": 0.0,
+             "cm_loop_100hz": 10.0}
+ALL_ITEMS = [("gm", "M1"), ("gm", "M6"), ("node", "IBIAS"), ("node", "VOCM"), ("node", "VON1"), ("gain", "openloop"),
+             ("pm", "diff"), ("pm", "cm"), ("enc", "noise"), ("cm", "error"), ("cm", "loop")]
 
 # the operating bench's names: a let vector that holds a voltage, and a plain one
 OPERATING = """* operating bench names
@@ -30,15 +31,16 @@ write operating.raw node_out gm_m1
 
 def measured(**changes):
     """ngspice's figures, equal to the prediction but for the given ones; gm in S as the bench writes them."""
-    nodes = {"VON1": 0.9, "IBIAS": 0.6}
+    nodes = {"VON1": 0.9, "IBIAS": 0.6, "VOCM": 0.9}
     gm = {"M1": 2.0e-3, "M6": 0.5e-3}
-    figures = {"gain_db": 60.0, "pm_deg": 60.0, "pm_cm_deg": 70.0, "enc_e": 400.0}
+    figures = {"gain_db": 60.0, "pm_deg": 60.0, "pm_cm_deg": 70.0, "enc_e": 400.0, "gain_cm_100hz": 10.0}
     for key, value in changes.items():
         for group in (gm, nodes, figures):
             if key in group:
                 group[key] = value
     return {"operating": (nodes, gm), "openloop": {"gain_db": figures["gain_db"]},
-            "loop": {"pm_deg": figures["pm_deg"], "pm_cm_deg": figures["pm_cm_deg"]},
+            "loop": {"pm_deg": figures["pm_deg"], "pm_cm_deg": figures["pm_cm_deg"],
+                     "gain_cm_100hz": figures["gain_cm_100hz"]},
             "noise": {"enc_e": figures["enc_e"]}}
 
 
@@ -64,10 +66,21 @@ def test_items_of_a_prediction_met_exactly():
     ("M1", 2.0e-3 * 0.9499, ("gm", "M1"), True),
     ("M6", 0.5e-3 + 0.03e-3, ("gm", "M6"), True),
     # nodes 20 mV
-    ("VON1", 0.9 + 0.0199, ("node", "VON1"), False),
-    ("VON1", 0.9 + 0.0201, ("node", "VON1"), True),
-    ("VON1", 0.9 - 0.0199, ("node", "VON1"), False),
-    ("VON1", 0.9 - 0.0201, ("node", "VON1"), True),
+    ("IBIAS", 0.6 + 0.0199, ("node", "IBIAS"), False),
+    ("IBIAS", 0.6 + 0.0201, ("node", "IBIAS"), True),
+    ("IBIAS", 0.6 - 0.0199, ("node", "IBIAS"), False),
+    ("IBIAS", 0.6 - 0.0201, ("node", "IBIAS"), True),
+    # cm error 10 mV, as VON1 less VOCM
+    ("VON1", 0.9 + 0.00999, ("cm", "error"), False),
+    ("VON1", 0.9 + 0.01001, ("cm", "error"), True),
+    ("VON1", 0.9 - 0.00999, ("cm", "error"), False),
+    ("VON1", 0.9 - 0.01001, ("cm", "error"), True),
+    # cm loop gain at 100 Hz 3 dB
+    ("gain_cm_100hz", 10.0 * 10 ** (2.99 / 20), ("cm", "loop"), False),
+    ("gain_cm_100hz", 10.0 * 10 ** (3.01 / 20), ("cm", "loop"), True),
+    ("gain_cm_100hz", 10.0 * 10 ** (-2.99 / 20), ("cm", "loop"), False),
+    ("gain_cm_100hz", 10.0 * 10 ** (-3.01 / 20), ("cm", "loop"), True),
+    ("gain_cm_100hz", 0.0, ("cm", "loop"), True),
     # open-loop gain 2 dB
     ("gain_db", 61.99, ("gain", "openloop"), False),
     ("gain_db", 62.01, ("gain", "openloop"), True),
@@ -107,8 +120,9 @@ def test_item_lines():
 
 
 @pytest.mark.parametrize("operating, message", [
-    (({"VON1": 0.9, "IBIAS": 0.6}, {"M1": 2.0e-3}), r"ngspice gave no gm of M6 at tt"),
-    (({"VON1": 0.9}, {"M1": 2.0e-3, "M6": 0.5e-3}), r"ngspice gave no voltage of IBIAS at tt"),
+    (({"VON1": 0.9, "IBIAS": 0.6, "VOCM": 0.9}, {"M1": 2.0e-3}), r"ngspice gave no gm of M6 at tt"),
+    (({"VON1": 0.9, "VOCM": 0.9}, {"M1": 2.0e-3, "M6": 0.5e-3}), r"ngspice gave no voltage of IBIAS at tt"),
+    (({"VON1": 0.9, "IBIAS": 0.6}, {"M1": 2.0e-3, "M6": 0.5e-3}), r"ngspice gave no voltage of VOCM at tt"),
 ])
 def test_items_without_a_predicted_figure_fail(operating, message):
     figures = measured()

@@ -39,7 +39,8 @@ def test_every_device_is_sized_inside_its_tables(sizing):
     for device in sizing.design.transistors.values():
         assert device.units >= 1 and device.units == int(device.units)
         assert device.length in kit.device(device.device).lengths
-    assert sizing.design.transistors["M25"].units * 2 == sizing.design.transistors["M5"].units
+    transistors = sizing.design.transistors
+    assert abs(transistors["M25"].units * 2 - transistors["M5"].units) <= search.TAIL_TRIM
     assert sizing.spec.vocm_min <= sizing.design.vocm <= sizing.spec.vocm_max
     for name in ("R3", "RB5", "RB7", "RB9", "RC1", "RF1"):
         assert sizing.design.resistors[name].length > 0
@@ -278,15 +279,22 @@ def test_the_split_search_ends_at_a_least_enc(sizing):
 
 @pytest.mark.parametrize("listed, fails", [(True, False), (False, True)])
 def test_an_unlisted_predicted_failure_stops_gonsa_size(tmp_path, listed, fails):
-
+    """A copy of the limits with the cm_error row cut to 5 mV, which the sizing predicts to miss at ss_hot."""
+    limits = (ROOT / "signoff" / "csa.limits.toml").read_text()
+    row = 'name = "cm_error"\nfigure = "cm.error_mv"\nmin = -30\nmax = 30\n'
+    assert row in limits
+    (tmp_path / "limits.toml").write_text(limits.replace(row, row.replace("-30", "-5").replace("max = 30", "max = 5")))
+    spec = tmp_path / "csa.toml"
+    spec.write_text(SPEC.read_text().replace('limits = "signoff/csa.limits.toml"',
+                                             f'limits = "{tmp_path / "limits.toml"}"'))
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()
     if not listed:
         lines = [line for line in lines if not line.startswith("csa:spec:cm_error ")]
     pending = tmp_path / "pending"
     pending.write_text("\n".join(lines) + "\n")
-    arguments = [str(SPEC), "--out", str(tmp_path / "out"), "--pending", str(pending)]
+    arguments = [str(spec), "--out", str(tmp_path / "out"), "--pending", str(pending)]
     if fails:
-        with pytest.raises(SystemExit, match=r"not listed in .*cm_error at sf \(csa:spec:cm_error\)"):
+        with pytest.raises(SystemExit, match=r"not listed in .*cm_error at ss_hot \(csa:spec:cm_error\)"):
             report.main(arguments)
     else:
         assert report.main(arguments) == 0
@@ -353,3 +361,35 @@ def test_every_device_has_its_current_and_gm_id_in_the_output(sizing):
     pair = next(device for device in written if device["name"] == "M1")
     assert pair["current_ua"] == pytest.approx(sizing.figures["tt"]["currents_ua"]["M1"], rel=1e-12, abs=0)
     assert pair["gm_id"] == pytest.approx(sizing.design.targets["pair_gm_id"], rel=0.1)
+
+
+# the tail trim
+
+def fake_errors(by_units):
+    """An operating point whose output common mode depends on M5's units and on the corner, as given."""
+    def solve(design, tables):
+        return {"nodes": {"VON1": design.vocm + by_units[design.transistors["M5"].units][tables]}}
+    return solve
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_tail_trim_takes_the_least_worst_error_in_either_order_of_the_corners(sizing, monkeypatch, order):
+    design = replace(sizing.design, transistors=dict(sizing.design.transistors))
+    units = design.transistors["M5"].units
+    by_units = {units + step: {"a": 0.001 * step, "b": -0.004 - 0.001 * step} for step in range(-8, 9)}
+    by_units[units - 8] = {"a": -0.020, "b": 0.0}
+    monkeypatch.setattr(search, "solve_operating_point", fake_errors(by_units))
+    note = search.center_tail(design, list(order))
+    # the worst of the two corners is least at -2 units, 2 mV either way
+    assert design.transistors["M5"].units == units - 2
+    assert "by -2" in note and "2.0 mV" in note
+
+
+def test_the_tail_trim_stops_when_no_trim_solves(sizing, monkeypatch):
+    design = replace(sizing.design, transistors=dict(sizing.design.transistors))
+
+    def fails(design, tables):
+        raise devices.SizingError("no balance")
+    monkeypatch.setattr(search, "solve_operating_point", fails)
+    with pytest.raises(devices.SizingError, match="no trim of M5"):
+        search.center_tail(design, ["a"])

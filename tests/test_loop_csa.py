@@ -42,7 +42,7 @@ COMMON_CONTROL = """\
 .control
 set filetype=binary
 op
-let gate = {units} * @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let gate = {units} * @m.xdut.xm5_1.msky130_fd_pr__{device}[cgg]
 alter cterm = $&gate
 ac dec 20 100 10g
 write cut.raw v(cmfb) v(tailg)
@@ -68,13 +68,13 @@ def runs(tmp_path_factory):
     broken.write_text(text)
     spice.run(broken, "csa", netlist, TYPICAL, folder / "broken")
 
-    tail_units = next(device["units"] for device in sizing["transistors"] if device["name"] == "M5")
+    tail = next(device for device in sizing["transistors"] if device["name"] == "M5")
     text = decks[0].read_text()
     for probe in ("Vprobec TAILG CMFB dc 0 ac 0\n", "Iprobec 0 TAILG dc 0 ac 0\n"):
         if probe not in text:
             pytest.fail(f"the loop deck has no line {probe.strip()}")
     text = text.replace("Vprobec TAILG CMFB dc 0 ac 0\n", COMMON_CUT).replace("Iprobec 0 TAILG dc 0 ac 0\n", "")
-    text = re.sub(r"\.control.*?\.endc\n", COMMON_CONTROL.format(units=tail_units), text, flags=re.DOTALL)
+    text = re.sub(r"\.control.*?\.endc\n", COMMON_CONTROL.format(units=tail["units"], device=tail["device"]), text, flags=re.DOTALL)
     common = folder / "benches" / "common.spice"
     common.write_text(text)
     spice.run(common, "csa", netlist, TYPICAL, folder / "common")
@@ -123,3 +123,28 @@ def test_loop_figures_of_the_csa_are_a_working_loop(runs):
     assert 55 < figures["pm_deg"] < 90
     assert 1e7 < figures["fc_hz"] < 3e8
     assert not math.isnan(figures["pm_cm_deg"])
+
+
+# current sources inside the csa's subcircuit, into both outputs of the input stage
+INJECTION = "Iinjectp 0 VON1 dc {current}\nIinjectn 0 VOP1 dc {current}\n"
+
+
+def test_restoring_conductance_against_a_current_injected_at_tt(tmp_path):
+    """The cm bench run on the csa as drawn and on a copy with 10 uA into each of VON1 and VOP1; the outputs
+    must rise by the injected current over the restoring conductance that gonsa predicts."""
+    if not SIZING.is_file():
+        pytest.fail(f"no sizing {SIZING}; run make size first")
+    sizing = csa_schematic.read_sizing(SIZING)
+    netlist, _ = csa_schematic.build(SIZING, tmp_path / "schematic")
+    decks = benches.write_benches(sizing, tmp_path / "schematic", tmp_path / "benches", ("cm",))
+    text = netlist.read_text()
+    assert text.count(".ends") == 1
+    injected = tmp_path / "injected.spice"
+    current = 10e-6
+    injected.write_text(text.replace(".ends", INJECTION.format(current=current) + ".ends"))
+
+    plain = spice.run(decks[0], "csa", netlist, TYPICAL, tmp_path / "plain")["error_mv"]
+    pushed = spice.run(decks[0], "csa", injected, TYPICAL, tmp_path / "pushed")["error_mv"]
+    measured = 2 * current / ((pushed - plain) * 1e-3)
+    predicted = sizing["figures"]["tt"]["restoring_ms"] * 1e-3
+    assert measured == pytest.approx(predicted, rel=0.2)

@@ -6,7 +6,7 @@ import pytest
 
 from cases.benches.raw import plot_bytes
 from cases.loops import two_crossings
-from gonsa.loopgain import LoopGainError, differential_half, loop_figures, print_figures, tian
+from gonsa.loopgain import LoopGainError, differential_half, gain_at, loop_figures, print_figures, tian
 from gonsa.network import frequency_grid, phase_margin
 from gonsa.ngspice import run_ngspice
 from gonsa.rawfile import read_raw
@@ -232,7 +232,7 @@ def test_figures_of_the_probed_toy_loops(probed, broken, capsys):
     assert abs(figures["pm_deg"] - figures["pm_cm_deg"]) > 10
     print_figures(figures)
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["pm_deg", "fc_hz", "pm_cm_deg", "fc_cm_hz"]
+    assert [line.split(" = ")[0] for line in lines] == ["pm_deg", "fc_hz", "pm_cm_deg", "fc_cm_hz", "gain_cm_100hz"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(figures["pm_deg"], abs=0.01)
 
 
@@ -396,3 +396,24 @@ def test_a_plot_of_another_analysis_fails(tmp_path):
     path.write_bytes(path.read_bytes().replace(b"Plotname: AC Analysis", b"Plotname: Noise Spectral Density", 1))
     with pytest.raises(LoopGainError, match=r"plot 1 \(differential voltage run\) is a 'Noise Spectral Density' plot"):
         loop_figures(path)
+
+
+# the common-mode loop gain at 100 Hz
+
+def test_gain_at_a_point_of_the_grid_and_between_points():
+    frequencies = np.array([100.0, 1e3, 1e4])
+    loop = np.array([20.0, 2.0j, 0.2])
+    assert gain_at(frequencies, loop, 100.0) == pytest.approx(20.0, rel=1e-12)
+    # a decade's half on a slope of -20 dB a decade
+    assert gain_at(frequencies, loop, math.sqrt(1e3 * 1e4)) == pytest.approx(2.0 / math.sqrt(10), rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency", [100.0 * 0.999, 1e4 * 1.001])
+def test_gain_at_just_past_the_sweep_fails(frequency):
+    with pytest.raises(LoopGainError, match="does not reach"):
+        gain_at(np.array([100.0, 1e3, 1e4]), np.array([20.0, 2.0, 0.2]), frequency)
+
+
+def test_gain_at_of_a_zero_loop_fails():
+    with pytest.raises(LoopGainError, match="zero"):
+        gain_at(np.array([100.0, 1e3]), np.array([0.0, 1.0]), 100.0)

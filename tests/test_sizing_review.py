@@ -89,12 +89,14 @@ def test_tail_mirror_ratio_against_ngspice(sizing, passives, name, tmp_path):
     tables, op = at_case(sizing, passives, case)
     d, n, c = sizing.design, op["nodes"], op["currents"]
     lines = ["* review: M25 and M5", f'.lib "{kit.library()}" {case.process}', f".temp {case.temp:g}",
-             f"vdd vdd 0 {case.vdd:g}", f"i25 cmfb 0 {c['M25']:.6e}", f"vt vdd tail {case.vdd - n['TAIL']:.5f}"]
-    lines += unit_lines(d, "M25", "cmfb", "cmfb", "vdd", "vdd") + unit_lines(d, "M5", "tail", "cmfb", "vdd", "vdd")
-    lines += [".control", "set filetype=binary", "op", "write op.raw i(vt)", ".endc", ".end"]
+             f"vdd vdd 0 {case.vdd:g}", f"vg vdd cmfb {case.vdd - n['CMFB']:.5f}",
+             f"vr vdd d25 {case.vdd - n['D25']:.5f}", f"vt vdd tail {case.vdd - n['TAIL']:.5f}"]
+    lines += unit_lines(d, "M25", "d25", "cmfb", "vdd", "vdd") + unit_lines(d, "M5", "tail", "cmfb", "vdd", "vdd")
+    lines += [".control", "set filetype=binary", "op", "write op.raw i(vr) i(vt)", ".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", tmp_path, "mirror")
-    tail = abs(float(np.real(read_raw(tmp_path / "op.raw")[-1]["i(vt)"][0])))
-    assert c["M25"] / c["M5"] == pytest.approx(c["M25"] / tail, rel=0.01)
+    plot = read_raw(tmp_path / "op.raw")[-1]
+    diode, tail = (abs(float(np.real(plot[name][0]))) for name in ("i(vr)", "i(vt)"))
+    assert c["M25"] / c["M5"] == pytest.approx(diode / tail, rel=0.01)
 
 
 # findings: each states what the product should do; all failed on the code as reviewed, and the four marked
@@ -102,7 +104,8 @@ def test_tail_mirror_ratio_against_ngspice(sizing, passives, name, tmp_path):
 
 @pytest.mark.xfail(strict=True, reason="gonsa size exits 0 when every predicted failure is listed in signoff/pending, as cm_error is; tests/misses.md")
 def test_a_binding_row_failing_at_a_ci_corner_stops_the_sizing(tmp_path):
-    """cm_error is predicted at -139 mV at sf and +122 mV at fs against 30 mV, yet gonsa size exits 0."""
+    """A binding row predicted to fail at a CI corner should stop the sizing even when signoff/pending lists it;
+    gonsa size exits 0 whenever every predicted failure is listed."""
     with pytest.raises(SystemExit) as stopped:
         report.main([str(SPEC), "--out", str(tmp_path / "out")])
     assert stopped.value.code not in (0, None)
@@ -229,7 +232,7 @@ def test_two_corners_of_one_name_fail(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, key", [('headroom = "50 mV"', 'headroom = "-50 mV"', "margins.headroom"),
-                                           ('phase = "10 deg"', 'phase = "-10 deg"', "margins.phase"),
+                                           ('phase = "5 deg"', 'phase = "-10 deg"', "margins.phase"),
                                            ('vdd_low = "1.71 V"', 'vdd_low = "1.9 V"', "vdd_low")])
 def test_a_margin_or_supply_past_its_sense_fails(tmp_path, old, new, key):
     with pytest.raises(SpecError, match=key.replace(".", r"\.")):

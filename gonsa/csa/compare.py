@@ -16,6 +16,8 @@ GAIN_TOLERANCE_DB = 2.0
 NODE_TOLERANCE_V = 0.020
 ENC_TOLERANCE = 0.10
 PHASE_TOLERANCE_DEG = 5.0
+CM_ERROR_TOLERANCE_MV = 10.0
+LOOP_GAIN_TOLERANCE_DB = 3.0
 CROSSING_BENCHES = ("headroom", "cm", "loop", "noise")
 
 
@@ -75,6 +77,13 @@ def operating_figures(folder):
     return nodes, gm
 
 
+def decibels(gain):
+    """A magnitude in dB, or nan for one that is not positive and finite, which the comparison then misses."""
+    if not math.isfinite(gain) or gain <= 0:
+        return math.nan
+    return 20 * math.log10(gain)
+
+
 def items(case, predicted, measured):
     """Every compared figure of one case, from the prediction and from ngspice."""
     found = []
@@ -97,6 +106,13 @@ def items(case, predicted, measured):
                       PHASE_TOLERANCE_DEG, False))
     found.append(Item(case, "enc", "noise", predicted["enc_e"], measured["noise"]["enc_e"], "e",
                       ENC_TOLERANCE, True))
+    for name in ("VON1", "VOCM"):
+        if name not in nodes:
+            raise CompareError(f"ngspice gave no voltage of {name} at {case}")
+    found.append(Item(case, "cm", "error", predicted["cm_error_mv"], 1000 * (nodes["VON1"] - nodes["VOCM"]), "mV",
+                      CM_ERROR_TOLERANCE_MV, False))
+    found.append(Item(case, "cm", "loop", decibels(predicted["cm_loop_100hz"]),
+                      decibels(measured["loop"]["gain_cm_100hz"]), "dB", LOOP_GAIN_TOLERANCE_DB, False))
     return found
 
 
@@ -178,7 +194,7 @@ def main(argv=None):
             print(f"  FAIL  {error}")
             continue
         for item in found:
-            if item.missed or item.kind in ("gain", "pm", "enc"):
+            if item.missed or item.kind in ("gain", "pm", "enc", "cm"):
                 print(item.line())
         shown = sum(1 for item in found if item.kind in ("gm", "node") and not item.missed)
         print(f"  ok    {shown} gm and node figures within their tolerances")

@@ -17,11 +17,19 @@ GATE_NOISE_SHARE = 0.05
 # narrow. Every other family carries one, so that all mirror ratios are whole numbers of units.
 SINK_UNIT_BRANCHES = 2
 
-# input pair and tail mirror
+# units of the references that set the sinks' and loads' lines, for their matching
+REFERENCE_UNITS = 4
+
+# input pair
 PAIR_DEVICE = "pfet_01v8_lvt"
 PAIR_LENGTH = 0.35
-MIRROR_DEVICE = "pfet_01v8_lvt"
+
+# The tail mirror is standard-threshold, so that its VSG leaves the drain replica MR saturated between M25's
+# drain and gate at every corner; MR is the pair's device at a share of its units.
+MIRROR_DEVICE = "pfet_01v8"
 MIRROR_LENGTH = 0.5
+MIRROR_GM_ID = 13.0
+REPLICA_SHARE = 0.5
 
 # device, gm/ID target and reason of each mirror family
 FAMILIES = {
@@ -44,7 +52,7 @@ FOLLOWER_P = ("pfet_01v8_lvt", 0.35, 14.0)
 RESISTOR_KINDS = {
     "filter": "xhigh_po_0p35",
     "rs": "high_po_5p73",
-    "replica": "high_po_0p35",
+    "replica": "high_po_5p73",
     "cmfb": "high_po_0p35",
     "fold": "high_po_0p35",
     "load": "high_po_0p35",

@@ -3,10 +3,18 @@ import math
 from gonsa.csa.devices import SizingError
 from gonsa.network import Network, crossings, phase_margin, poles as network_poles
 
+# grid of the CMFB degeneration search, in Ohm
+DEGENERATION_LOW = 50.0
+DEGENERATION_HIGH = 2e5
+DEGENERATION_STEPS = 37
 
-def half_network(design, op, tables, mode, side, rcm=None, open_loop=False):
+# frequency of the restoring conductance, below every pole of the common-mode loop, in Hz
+RESTORING_FREQUENCY = 1e-3
+
+
+def half_network(design, op, tables, mode, side, rcm=None, open_loop=False, closed=False):
     """One half of the csa for the differential loop ("diff", broken at the gate of the input device) or the
-    common-mode loop ("cm", broken at the gate of the tail), with the follower of one side."""
+    common-mode loop ("cm", broken at the gate of the tail unless closed), with the follower of one side."""
     t = design.transistors
     p = op["devices"]
     r = op["resistors"]
@@ -16,16 +24,25 @@ def half_network(design, op, tables, mode, side, rcm=None, open_loop=False):
     tail = "0" if mode == "diff" else "T"
     net.transistor("F", gate, tail, "0", p["M1"], t["M1"].units, gate_side="X" if mode == "diff" else None)
 
+    # bias lines, which move in common mode only
+    lines = {"VBNS": "0", "VCN": "0", "VCP": "0", "VBP": "0", "VBN": "0"}
+    if mode == "cm":
+        lines = bias_lines(net, design, op)
+
     # degenerated sink
     sink = p["M3"]
     units = t["M3"].units
-    through = units * (sink["gm"] + sink["gmb"] + sink["gds"])
-    net.conductance("F", "0", units * sink["gds"] / (1 + through * r["R3"]))
-    net.capacitance("F", "0", units * sink["cdd"])
+    if mode == "cm":
+        net.transistor("F", lines["VBNS"], "S3", "0", sink, units)
+        net.resistor("S3", "0", r["R3"])
+    else:
+        through = units * (sink["gm"] + sink["gmb"] + sink["gds"])
+        net.conductance("F", "0", units * sink["gds"] / (1 + through * r["R3"]))
+        net.capacitance("F", "0", units * sink["cdd"])
 
-    net.transistor("O", "0", "F", "0", p["M6"], t["M6"].units)
-    net.transistor("O", "0", "XL", "0", p["M10"], t["M10"].units)
-    net.transistor("XL", "0", "0", "0", p["M8"], t["M8"].units)
+    net.transistor("O", lines["VCN"], "F", "0", p["M6"], t["M6"].units)
+    net.transistor("O", lines["VCP"], "XL", "0", p["M10"], t["M10"].units)
+    net.transistor("XL", lines["VBP"], "0", "0", p["M8"], t["M8"].units)
     if not open_loop:
         net.capacitance("O", "X", tables.capacitance(design.capacitors["CF1"]))
         net.resistor("O", "X", r["RF1"])
@@ -33,11 +50,12 @@ def half_network(design, op, tables, mode, side, rcm=None, open_loop=False):
 
     # sensing pair of this side
     sense_drain = "C" if mode == "cm" else "0"
-    net.transistor("0", "O", "S1", "0", p["M21"], t["M21"].units)
+    net.transistor("E", "O", "S1", "0", p["M21"], t["M21"].units)
+    net.transistor("E", "E", "0", "0", p["M28"], t["M28"].units / 2)
     net.transistor(sense_drain, "0", "S2", "0", p["M22"], t["M22"].units)
     net.resistor("S1", "S2", rcm)
-    net.transistor("S1", "0", "0", "0", p["M26A"], t["M26A"].units)
-    net.transistor("S2", "0", "0", "0", p["M26B"], t["M26B"].units)
+    net.transistor("S1", lines["VBN"], "0", "0", p["M26A"], t["M26A"].units)
+    net.transistor("S2", lines["VBN"], "0", "0", p["M26B"], t["M26B"].units)
 
     # follower of this side
     if side == "p":
@@ -49,17 +67,49 @@ def half_network(design, op, tables, mode, side, rcm=None, open_loop=False):
     net.capacitance("OUT", "0", design.targets["load"])
 
     if mode == "cm":
-        net.transistor("T", "TG", "0", "0", p["M5"], t["M5"].units / 2, gate_side="C")
-        net.transistor("C", "C", "0", "0", p["M25"], t["M25"].units / 2)
+        if closed:
+            net.transistor("T", "C", "0", "0", p["M5"], t["M5"].units / 2)
+        else:
+            net.transistor("T", "TG", "0", "0", p["M5"], t["M5"].units / 2, gate_side="C")
+        net.transistor("D", "C", "0", "0", p["M25"], t["M25"].units / 2)
+        net.transistor("C", "0", "D", "0", p["MR"], t["MR"].units / 2)
     return net
+
+
+def bias_lines(net, design, op):
+    """The shared bias lines of a common-mode half circuit, each half of its diode and of the mirrors between
+    the lines, since the two halves load every line alike; the filtered follower lines stay at AC ground."""
+    t = design.transistors
+    p = op["devices"]
+    r = op["resistors"]
+
+    def half(drain, gate, source, name):
+        net.transistor(drain, gate, source, "0", p[name], t[name].units / 2)
+
+    half("VBN", "VBN", "0", "MB1")
+    half("VBP", "VBN", "0", "MB2")
+    half("DB3", "VBP", "0", "MB3")
+    half("VBP", "VCP", "DB3", "MB3C")
+    half("DB4", "VBP", "0", "MB4")
+    half("VBNS", "VCP", "DB4", "MB4C")
+    half("VBNS", "VCN", "DB5", "MB5C")
+    half("DB5", "VBNS", "SB5", "MB5")
+    net.resistor("SB5", "0", 2 * r["RB5"])
+    half("VCN", "VBP", "0", "MB6")
+    half("VCN", "VCN", "SB7", "MB7")
+    net.resistor("SB7", "0", 2 * r["RB7"])
+    half("VCP", "VBN", "0", "MB8")
+    half("VCP", "VCP", "SB9", "MB9")
+    net.resistor("SB9", "0", 2 * r["RB9"])
+    return {name: name for name in ("VBNS", "VCN", "VCP", "VBP", "VBN")}
 
 
 def named_poles(design, op, tables, rcm=None):
     """The poles of the budget: the output and the fold node in the differential loop, the tail node
-    and the CMFB node in the common-mode loop, each the pole in whose mode its node takes the largest share."""
+    the CMFB node and the replica's source in the common-mode loop, each the pole in whose mode its node takes the largest share."""
     found = {}
     for mode, held, names in (("diff", ("G",), {"O": "output", "F": "fold"}),
-                              ("cm", ("TG",), {"T": "tail", "C": "cmfb"})):
+                              ("cm", ("TG",), {"T": "tail", "C": "cmfb", "D": "replica"})):
         listed = network_poles(half_network(design, op, tables, mode, "n", rcm), held)
         unstable = [frequency for frequency, stable, _ in listed if not stable]
         if unstable:
@@ -77,6 +127,14 @@ def loop_gain(design, op, tables, mode, side, frequencies, rcm=None):
         return -volts["X"]
     volts = net.solve(frequencies, drive={"TG": 1.0})
     return -volts["C"]
+
+
+def restoring_conductance(design, op, tables):
+    """The current into both outputs over the shift of their common mode, with the common-mode loop closed,
+    near DC; each half circuit takes half the current."""
+    net = half_network(design, op, tables, "cm", "n", closed=True)
+    volts = net.solve([RESTORING_FREQUENCY], inject={"O": 1.0})["O"][0]
+    return 2 / volts.real
 
 
 def margins(design, op, tables, frequencies, rcm=None):
@@ -114,17 +172,27 @@ def common_mode_margin(design, ops, corner_tables, frequencies, ohms):
 
 def solve_degeneration(design, ops, corner_tables, target, frequencies):
     """The least CMFB source resistor, and so the largest loop transconductance, that keeps the common-mode
-    phase margin at the target at every case given."""
-    low, high = 50.0, 2e5
-    at_high = common_mode_margin(design, ops, corner_tables, frequencies, high)
-    if at_high < target:
-        raise SizingError(f"the common-mode loop keeps only {at_high:.1f} deg of margin even with {high:g} Ohm")
-    if common_mode_margin(design, ops, corner_tables, frequencies, low) >= target:
-        return low
+    phase margin at the target at every case given.
+
+    The margin peaks at a middle resistor: below it the crossover runs into the loop's poles, and above it the
+    shared bias lines carry a loop of their own. The search takes the peak on a grid and halves the step
+    between it and the lowest resistor of the grid that still keeps the target."""
+    grid = [DEGENERATION_LOW * (DEGENERATION_HIGH / DEGENERATION_LOW) ** (index / (DEGENERATION_STEPS - 1))
+            for index in range(DEGENERATION_STEPS)]
+    found = [common_mode_margin(design, ops, corner_tables, frequencies, ohms) for ohms in grid]
+    peak = max(range(len(grid)), key=lambda index: found[index])
+    if found[peak] < target:
+        raise SizingError(f"the common-mode loop keeps at most {found[peak]:.1f} deg of margin, with "
+                          f"{grid[peak]:.0f} Ohm, against {target:g} deg")
+    lowest = peak
+    while lowest > 0 and found[lowest - 1] >= target:
+        lowest -= 1
+    if lowest == 0:
+        return grid[0]
+    low, high = grid[lowest - 1], grid[lowest]
     for _ in range(60):
         middle = math.sqrt(low * high)
-        margin = common_mode_margin(design, ops, corner_tables, frequencies, middle)
-        if margin >= target:
+        if common_mode_margin(design, ops, corner_tables, frequencies, middle) >= target:
             high = middle
         else:
             low = middle

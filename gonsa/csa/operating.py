@@ -44,14 +44,33 @@ def solve_operating_point(design, tables):
         currents[name] = current
         return current
 
-    # reference and PMOS reference
+    # reference
     nodes["VBN"] = diode("MB1", design.currents["reference"])
-    nodes["VBP"] = vdd - 1.2
 
+    # PMOS cascode bias
+    def pcascode(vcp):
+        current = mirror("MB8", nodes["VBN"], vcp)
+        drop = current * r["RB9"]
+        return vdd - drop - diode("MB9", current, source=vdd - drop, body=vdd)
+    nodes["VCP"] = settle(pcascode, 0.5, what="VCP")
+    nodes["SB9"] = vdd - currents["MB8"] * r["RB9"]
+
+    def cascoded_source(cascode, current, drain, start, what):
+        """The source of a PMOS cascode on VCP that carries a current into a drain."""
+        def update(source):
+            points[cascode] = tables.at_current(t[cascode], current, source - drain, vdd - source)
+            currents[cascode] = current
+            return nodes["VCP"] + points[cascode]["vgs"]
+        return settle(update, start, what=what)
+
+    # PMOS reference under its cascode
     def pmos_reference(vbp):
         current = mirror("MB2", nodes["VBN"], vbp)
-        return vdd - diode("MB3", current)
-    nodes["VBP"] = settle(pmos_reference, nodes["VBP"], what="VBP")
+        nodes["DB3"] = cascoded_source("MB3C", current, vbp, nodes.get("DB3", vdd - 0.3), "the reference's drain")
+        points["MB3"] = tables.at_current(t["MB3"], current, vdd - nodes["DB3"], 0.0)
+        currents["MB3"] = current
+        return vdd - points["MB3"]["vgs"]
+    nodes["VBP"] = settle(pmos_reference, vdd - 1.2, what="VBP")
     vsg_p = vdd - nodes["VBP"]
 
     def replica_diode(mirror_name, diode_name, resistor_name, start, what):
@@ -63,17 +82,28 @@ def solve_operating_point(design, tables):
         gate = settle(update, start, what=what)
         return gate, currents[mirror_name] * r[resistor_name]
 
-    # sink replica and NMOS cascode bias
-    nodes["VBNS"], nodes["SB5"] = replica_diode("MB4", "MB5", "RB5", 0.9, "VBNS")
+    # NMOS cascode bias
     nodes["VCN"], nodes["SB7"] = replica_diode("MB6", "MB7", "RB7", 1.1, "VCN")
 
-    # PMOS cascode bias
-    def pcascode(vcp):
-        current = mirror("MB8", nodes["VBN"], vcp)
-        drop = current * r["RB9"]
-        return vdd - drop - diode("MB9", current, source=vdd - drop, body=vdd)
-    nodes["VCP"] = settle(pcascode, 0.5, what="VCP")
-    nodes["SB9"] = vdd - currents["MB8"] * r["RB9"]
+    # sink replica under its cascode
+    def sink_replica(gate):
+        def feed(drain):
+            current = mirror("MB4", vsg_p, vdd - drain)
+            return cascoded_source("MB4C", current, gate, drain, "the sink feed's drain")
+        nodes["DB4"] = settle(feed, nodes.get("DB4", vdd - 0.3), what="the sink feed's drain")
+        current = currents["MB4"]
+        drop = current * r["RB5"]
+
+        def cascode_source(drain):
+            points["MB5C"] = tables.at_current(t["MB5C"], current, gate - drain, drain)
+            currents["MB5C"] = current
+            return nodes["VCN"] - points["MB5C"]["vgs"]
+        nodes["DB5"] = settle(cascode_source, nodes.get("DB5", design.targets["fold"]), what="the replica's drain")
+        points["MB5"] = tables.at_current(t["MB5"], current, nodes["DB5"] - drop, drop)
+        currents["MB5"] = current
+        return drop + points["MB5"]["vgs"]
+    nodes["VBNS"] = settle(sink_replica, 0.9, what="VBNS")
+    nodes["SB5"] = currents["MB4"] * r["RB5"]
 
     rcm = r.get("RC1", 0.0)
 
@@ -126,8 +156,17 @@ def solve_operating_point(design, tables):
         point = tables.at_current(t["M5"], tail, vdd - nodes["TAIL"], 0.0)
         points["M5"] = point
         currents["M5"] = tail
-        nodes["CMFB"] = vdd - point["vgs"]
-        m25 = mirror("M25", point["vgs"], point["vgs"])
+        vsg = point["vgs"]
+        nodes["CMFB"] = vdd - vsg
+
+        # M25's drain on the replica's source
+        def replica_source(vd):
+            current = mirror("M25", vsg, vdd - vd)
+            points["MR"] = tables.at_current(t["MR"], current, vd - nodes["CMFB"], vdd - vd)
+            currents["MR"] = current
+            return design.vocm + points["MR"]["vgs"]
+        nodes["D25"] = settle(replica_source, nodes.get("D25", nodes["TAIL"]), what="the replica's source")
+        m25 = currents["M25"]
 
         # sensing pairs with split tails
         sense = m25 / 2
@@ -143,7 +182,8 @@ def solve_operating_point(design, tables):
         tail_a = mirror("M26A", nodes["VBN"], nodes["C1"])
         # hold a pair that would turn off at a trace of current, so that the search stays defined
         other = max(tail_a + through, 1e-9)
-        point = tables.at_current(t["M21"], other, vdd - nodes["C1"], nodes["C1"])
+        nodes["CMD"] = vdd - diode("M28", 2 * other)
+        point = tables.at_current(t["M21"], other, nodes["CMD"] - nodes["C1"], nodes["C1"])
         points["M21"] = point
         currents["M21"] = other
         currents["M22"] = sense

@@ -1,17 +1,18 @@
 from dataclasses import replace
 
 from gonsa.csa.devices import SizingError
-from gonsa.csa.loops import loop_gain, margins, named_poles, open_loop_gain
+from gonsa.csa.loops import loop_gain, margins, named_poles, open_loop_gain, restoring_conductance
 from gonsa.csa.noise import enc_figures
 from gonsa.csa.offset import offset_figures
 from gonsa.csa.operating import solve_operating_point
+from gonsa.loopgain import LOW_FREQUENCY
 from gonsa.network import NetworkError
 from gonsa.spec import Corner
 
 
 # devices that must stay saturated
-SATURATED = ("M1", "M5", "M3", "M6", "M8", "M10", "M21", "M22", "M26A", "M26B", "MFN", "MSN", "MFP", "MLP",
-             "MB2", "MB4", "MB6", "MB8")
+SATURATED = ("M1", "M5", "M25", "MR", "M3", "M6", "M8", "M10", "M21", "M22", "M26A", "M26B", "MFN", "MSN", "MFP", "MLP",
+             "MB2", "MB3", "MB3C", "MB4", "MB4C", "MB5", "MB5C", "MB6", "MB8")
 
 # CMFB devices of the fault copy are this many times smaller
 FAULT_SHRINK = 5
@@ -82,10 +83,12 @@ def predict(design, tables, spec, coefficients, frequencies):
         "resistors_ohm": dict(op["resistors"]),
     }
     figures["poles_hz"] = named_poles(design, op, tables)
+    figures["restoring_ms"] = restoring_conductance(design, op, tables) * 1e3
+    figures["cm_loop_100hz"] = float(abs(loop_gain(design, op, tables, "cm", "n", [LOW_FREQUENCY])[0]))
     figures["least_margin_mv"] = min(figures["margin_mv"].values())
     figures["least_margin_device"] = min(figures["margin_mv"], key=figures["margin_mv"].get)
     # drain mismatch of M5 and M25
-    figures["drain_mismatch_v"] = op["nodes"]["CMFB"] - op["nodes"]["TAIL"]
+    figures["drain_mismatch_v"] = op["nodes"]["D25"] - op["nodes"]["TAIL"]
     loop = loop_gain(design, op, tables, "diff", "n", frequencies)
     figures.update(enc_figures(design, op, tables, spec, frequencies, loop))
     figures.update(offset_figures(design, op, coefficients))

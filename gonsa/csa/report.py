@@ -34,6 +34,8 @@ REPORT = (
     ("cm_3sigma_mv", "cm error over mismatch, 3 sigma", "mV", None),
     ("idd_ma", "supply current", "mA", "supply_current"),
     ("cm_error_mv", "cm error", "mV", "cm_error"),
+    ("restoring_ms", "cm restoring conductance", "mS", None),
+    ("cm_loop_100hz", "cm loop gain at 100 Hz", "", None),
     ("ratio", "Ids25/Ids5", "", None),
     ("least_margin_mv", "least VDS - Vdsat", "mV", None),
     ("qmax_fc", "largest charge, cascodes saturated", "fC", "max_charge"),

@@ -22,6 +22,9 @@ PAIR_GM_IDS = (13.0, 15.0, 17.0, 19.0, 21.0)
 # rounds of the budget split
 SPLIT_ROUNDS = 3
 
+# reach of the tail trim, in units of M5
+TAIL_TRIM = 8
+
 
 def enc_at(design, spec, passives, table_root, frequencies):
     """The worst ENC over the resistor and capacitor corners at ss, 85 C, and where it falls."""
@@ -194,6 +197,46 @@ def plan_currents(spec, passives, table_root, tables, lengths, jobs=None):
     return vocm, gm_id, cascode, follower, enc, candidates, choices
 
 
+def degenerate(design, spec, passives, table_root, corner_tables, wanted, jobs):
+    """Set RC1 and RC2 to the least resistor that keeps the wanted common-mode margin at every corner, and
+    return the rule.
+
+    The operating points are those of the resistor already in the design, whose own small shift of the pairs'
+    sources the predictions then include."""
+    ops = run_all(corner_op, [(design, case, passives, table_root) for case in spec.corners], jobs)
+    ohms = solve_degeneration(design, ops, corner_tables, wanted, frequency_grid())
+    length = passives.length_for(RESISTOR_KINDS["cmfb"], ohms)
+    rule = (f"{ohms:.0f} Ohm between each pair's sources is the least that keeps {wanted:g} deg of common-mode "
+            f"margin at every corner")
+    for name, plus, minus in (("RC1", "C1", "C2"), ("RC2", "C3", "C4")):
+        design.resistors[name] = Resistor(name, RESISTOR_KINDS["cmfb"], ohms, length, plus, minus,
+                                          "CMFB degeneration", rule)
+    return rule
+
+
+def center_tail(design, corner_tables):
+    """Trim M5 by whole units to the count whose worst common-mode error over the corners is least, since the
+    mirrors' small systematic errors add to an imbalance that the loop's transconductance turns into volts."""
+    base = design.transistors["M5"]
+    found = []
+    for step in range(-TAIL_TRIM, TAIL_TRIM + 1):
+        design.transistors["M5"] = replace(base, units=base.units + step)
+        try:
+            errors = [solve_operating_point(design, tables)["nodes"]["VON1"] - design.vocm
+                      for tables in corner_tables]
+        except SizingError:
+            continue
+        found.append((max(abs(error) for error in errors), step))
+    if not found:
+        design.transistors["M5"] = base
+        raise SizingError(f"no trim of M5 within {TAIL_TRIM} units gives an operating point at every corner")
+    worst, step = min(found)
+    design.transistors["M5"] = replace(base, units=base.units + step,
+                                       rule=f"{base.rule}, trimmed by {step:+d} units")
+    return (f"M5 trimmed by {step:+d} to {base.units + step} units, where the worst predicted common-mode error "
+            f"over the corners is least, {worst * 1e3:.1f} mV")
+
+
 def size(spec, passives, coefficients, table_root, jobs=None):
     """Size the csa for the specification and predict its figures at every corner and crossing."""
     design_case = replace(DESIGN_CORNER, vdd=spec.vdd)
@@ -204,21 +247,12 @@ def size(spec, passives, coefficients, table_root, jobs=None):
                                                                            jobs)
     design = build(spec, passives, tables, vocm, cascode, follower, gm_id, lengths)
 
-    # CMFB degeneration at every corner
-    frequencies = frequency_grid()
-    # the operating points are those of the first estimate of the resistor, whose own small shift of the
-    # pairs' sources the predictions then include
+    # CMFB degeneration at every corner, the tail trimmed, and the degeneration again on the trimmed tail
     corner_tables = [CornerTables(case, passives, table_root) for case in spec.corners]
     wanted = spec.rows["cm_phase_margin"] + spec.phase
-    ops = run_all(corner_op, [(design, case, passives, table_root) for case in spec.corners], jobs)
-    ohms = solve_degeneration(design, ops, corner_tables, wanted, frequencies)
-    length = passives.length_for(RESISTOR_KINDS["cmfb"], ohms)
-    rule = (f"{ohms:.0f} Ohm between each pair's sources is the least that keeps {wanted:g} deg of common-mode "
-            f"margin at every corner, on the operating points of the first estimate")
-    for name, plus, minus in (("RC1", "C1", "C2"), ("RC2", "C3", "C4")):
-        design.resistors[name] = Resistor(name, RESISTOR_KINDS["cmfb"], ohms, length, plus, minus,
-                                          "CMFB degeneration", rule)
-    choices.append(rule)
+    degenerate(design, spec, passives, table_root, corner_tables, wanted, jobs)
+    choices.append(center_tail(design, corner_tables))
+    choices.append(degenerate(design, spec, passives, table_root, corner_tables, wanted, jobs))
 
     # slewing on the sized outputs
     op = solve_operating_point(design, tables)

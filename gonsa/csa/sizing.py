@@ -1,8 +1,8 @@
 import math
 
 from gonsa.csa.devices import (CASCODE_N_LENGTH, CMFB_DEVICE, CMFB_GM_ID, CMFB_LENGTH, FAMILIES, FOLLOWER_N,
-                               FOLLOWER_P, MIRROR_DEVICE, MIRROR_LENGTH, PAIR_DEVICE, PAIR_LENGTH, RESISTOR_KINDS,
-                               SINK_UNIT_BRANCHES, UNIT_WIDTH, Capacitor, Design, Resistor, SizingError, Transistor,
+                               FOLLOWER_P, MIRROR_DEVICE, MIRROR_GM_ID, MIRROR_LENGTH, PAIR_DEVICE, PAIR_LENGTH,
+                               REFERENCE_UNITS, REPLICA_SHARE, RESISTOR_KINDS, SINK_UNIT_BRANCHES, UNIT_WIDTH, Capacitor, Design, Resistor, SizingError, Transistor,
                                even_units, family_length, finger_width, units_for)
 
 
@@ -50,7 +50,7 @@ def budget_split(spec, cascode, follower, bias):
 
 def bias_current(spec):
     unit = quantum(spec)
-    return spec.ibias + unit + SINK_UNIT_BRANCHES * unit + unit + unit
+    return spec.ibias + REFERENCE_UNITS * unit + SINK_UNIT_BRANCHES * REFERENCE_UNITS * unit + unit + unit
 
 
 def unit_current(spec, family):
@@ -120,13 +120,15 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
         point = tables.at_current(probe, sink, fold - SINK_DROP, SINK_DROP)
     fold = SINK_DROP + point["vdsat"] + SINK_ROOM
     design.targets["fold"] = fold
-    add(Transistor("MB5", sink_device, sink_length, 1, "VBNS", "VBNS", "SB5", "VSS", "sink replica",
-                   f"one unit of the sinks, so the sinks carry {sink_units} times its current"))
-    replica_ohms = rs_ohms * sink_units
+    add(Transistor("MB5", sink_device, sink_length, REFERENCE_UNITS, "DB5", "VBNS", "SB5", "VSS", "sink replica",
+                   f"{REFERENCE_UNITS} units of the sinks, so the sinks carry {sink_units / REFERENCE_UNITS:g} times "
+                   f"its current"))
+    replica_ohms = rs_ohms * sink_units / REFERENCE_UNITS
     add(Resistor("RB5", RESISTOR_KINDS["replica"], replica_ohms,
                  passives.length_for(RESISTOR_KINDS["replica"], replica_ohms), "SB5", "VSS",
                  "sink replica degeneration",
-                 f"R3 times {sink_units}, so the replica's drop equals the sinks'"))
+                 f"R3 times {sink_units / REFERENCE_UNITS:g} and of R3's kind, so the replica's drop equals the "
+                 f"sinks' over resistor corners"))
 
     # NMOS cascodes and their replica
     cascode_units = int(round(cascode / unit))
@@ -134,6 +136,10 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
     for name, drain, source in (("M6", "VON1", "F1"), ("M7", "VOP1", "F2")):
         add(Transistor(name, device, CASCODE_N_LENGTH, cascode_units, drain, "VCN", source, "VSS", "NMOS cascode",
                        family_rule("ncascode", f"; {cascode_units} units for {cascode * 1e3:.3f} mA")))
+    replica_cascode = SINK_UNIT_BRANCHES * REFERENCE_UNITS
+    add(Transistor("MB5C", device, CASCODE_N_LENGTH, replica_cascode, "VBNS", "VCN", "DB5", "VSS",
+                   "sink replica cascode", f"{replica_cascode} units of the cascodes, so that the sink replica's "
+                   f"drain sits at the fold nodes' level"))
     add(Transistor("MB7", device, CASCODE_N_LENGTH, 1, "VCN", "VCN", "SB7", "VSS", "NMOS cascode bias",
                    "one unit of the cascodes on a resistor that drops the fold-node voltage"))
     fold_ohms = fold / unit
@@ -181,9 +187,9 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
                        f"rule allows fingers up to {bound:.2f} um", finger_width=fingers_width))
     design.targets["tail_node"] = vocm + source_gate
 
-    # tail mirror with matched drains
+    # tail mirror with a drain replica
     tail_vsd = vdd - design.targets["tail_node"]
-    point = tables.point(MIRROR_DEVICE, MIRROR_LENGTH, tail_vsd, 0.0, vgs=tail_vsd)
+    point = tables.point(MIRROR_DEVICE, MIRROR_LENGTH, tail_vsd, 0.0, gm_id=MIRROR_GM_ID)
     tail_width = tail / point["id_w"]
     m25_units = max(1, int(round(spec.ratio * tail_width / UNIT_WIDTH)))
     tail_units = int(round(m25_units / spec.ratio))
@@ -191,10 +197,17 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
         raise SizingError(f"the ratio {spec.ratio:g} is not met by whole units of M25 and M5 "
                           f"({m25_units}:{tail_units})")
     add(Transistor("M5", MIRROR_DEVICE, MIRROR_LENGTH, tail_units, "TAIL", "TAILG", "VDD", "VDD", "tail",
-                   f"VSG5 equal to VSD5 = {tail_vsd:.3f} V at tt, so that M25's drain and M5's match; "
+                   f"gm/ID {MIRROR_GM_ID:g} at tt, VSG5 {point['vgs']:.3f} V against VSD5 {tail_vsd:.3f} V; "
                    f"{tail_units} units for {tail * 1e3:.3f} mA"))
-    add(Transistor("M25", MIRROR_DEVICE, MIRROR_LENGTH, m25_units, "CMFB", "CMFB", "VDD", "VDD", "CMFB diode",
+    add(Transistor("M25", MIRROR_DEVICE, MIRROR_LENGTH, m25_units, "D25", "CMFB", "VDD", "VDD", "CMFB diode",
                    f"{spec.ratio:g} of M5 in units, for Ids25/Ids5 = {spec.ratio:g}"))
+    add(Transistor("M28", MIRROR_DEVICE, MIRROR_LENGTH, m25_units, "CMD", "CMD", "VDD", "VDD", "outer drain diode",
+                   "M25's size, so that the sensing devices on the output side see the drain voltage of those on "
+                   "VOCM"))
+    replica_units = max(1, int(round(REPLICA_SHARE * pair_units)))
+    add(Transistor("MR", PAIR_DEVICE, PAIR_LENGTH, replica_units, "CMFB", "VOCM", "D25", "VDD", "drain replica",
+                   f"the pair's device at {replica_units} units with its gate at VOCM, so that M25's drain sits at "
+                   f"the tail node's level over corners and supply"))
 
     # common-mode sensing pairs and their split tails
     cmfb_point = None
@@ -203,8 +216,8 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
         cmfb_point = tables.point(CMFB_DEVICE, CMFB_LENGTH, vdd - source, source, gm_id=CMFB_GM_ID)
         source = vocm - cmfb_point["vgs"]
     cmfb_units = units_for(cmfb_sink / cmfb_point["id_w"])
-    for name, drain, gate, source_node in (("M21", "VDD", "VON1", "C1"), ("M22", "CMFB", "VOCM", "C2"),
-                                           ("M23", "CMFB", "VOCM", "C3"), ("M24", "VDD", "VOP1", "C4")):
+    for name, drain, gate, source_node in (("M21", "CMD", "VON1", "C1"), ("M22", "CMFB", "VOCM", "C2"),
+                                           ("M23", "CMFB", "VOCM", "C3"), ("M24", "CMD", "VOP1", "C4")):
         add(Transistor(name, CMFB_DEVICE, CMFB_LENGTH, cmfb_units, drain, gate, source_node, "VSS", "CMFB pair",
                        f"lvt, gm/ID {CMFB_GM_ID:g} at {cmfb_sink * 1e3:.3f} mA, {cmfb_units} units"))
     nbias_device, _, _ = FAMILIES["nbias"]
@@ -250,12 +263,17 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
     # bias branches
     add(Transistor("MB1", nbias_device, nbias_length, int(round(spec.ibias / unit)), "VBN", "VBN", "VSS", "VSS",
                    "reference diode", "the reference, one unit for each branch current"))
-    add(Transistor("MB2", nbias_device, nbias_length, 1, "VBP", "VBN", "VSS", "VSS", "bias mirror",
+    add(Transistor("MB2", nbias_device, nbias_length, REFERENCE_UNITS, "VBP", "VBN", "VSS", "VSS", "bias mirror",
                    "feeds the PMOS reference diode"))
-    add(Transistor("MB3", load_device, load_length, 1, "VBP", "VBP", "VDD", "VDD", "PMOS reference diode",
-                   "one unit of the loads"))
-    add(Transistor("MB4", load_device, load_length, SINK_UNIT_BRANCHES, "VBNS", "VBP", "VDD", "VDD", "bias mirror",
+    add(Transistor("MB3", load_device, load_length, REFERENCE_UNITS, "DB3", "VBP", "VDD", "VDD",
+                   "PMOS reference diode", f"{REFERENCE_UNITS} units of the loads"))
+    add(Transistor("MB3C", pcascode_device, pcascode_length, REFERENCE_UNITS, "VBP", "VCP", "DB3", "VDD",
+                   "PMOS reference cascode", "the reference's drain at the loads' level"))
+    add(Transistor("MB4", load_device, load_length, SINK_UNIT_BRANCHES * REFERENCE_UNITS, "DB4", "VBP", "VDD", "VDD",
+                   "bias mirror",
                    "feeds the sink replica"))
+    add(Transistor("MB4C", pcascode_device, pcascode_length, SINK_UNIT_BRANCHES * REFERENCE_UNITS, "VBNS", "VCP",
+                   "DB4", "VDD", "bias mirror cascode", "MB4's drain at the loads' level"))
     add(Transistor("MB6", load_device, load_length, 1, "VCN", "VBP", "VDD", "VDD", "bias mirror",
                    "feeds the NMOS cascode bias"))
     add(Transistor("MB8", nbias_device, nbias_length, 1, "VCP", "VBN", "VSS", "VSS", "bias mirror",
