@@ -636,7 +636,7 @@ B3 needs a change of the design, which gets its own review.
 Review of the common-mode change
 --------------------------------
 
-The common-mode loop was revised for R8. The tail mirror became standard-threshold, a replica MR of the input device holds M25's drain at M5's drain voltage, and the references MB2 to MB5 grew to four units with RB5 of the sinks' kind. A reviewer with no part in the change got the requirements, the plan, its review and the proposed change. The reviewer sized the open values in a copy of the netlist, ran about 870 short ngspice runs of copies of the benches, and reported D1 to D10. The review ran while the change was being built, so the design that landed differs from the one reviewed. The table gives each finding and what became of it. The figures after each fix are from `signoff run`, `gonsa compare`, `make crossings` and the reviewer's ringing script on the commit that recorded this section, with VOCM at 0.94 V.
+The common-mode loop was revised for R8. The tail mirror became standard-threshold, a replica MR of the input device holds M25's drain at M5's drain voltage, and the references MB2 to MB5 grew to four units with RB5 of the sinks' kind. A reviewer with no part in the change got the requirements, the plan, its review and the proposed change. The reviewer sized the open values in a copy of the netlist, ran about 870 short ngspice runs of copies of the benches, and reported D1 to D10. The review ran while the change was being built, so the design that landed differs from the one reviewed. The table gives each finding and what became of it. The figures after each fix are from `signoff run`, `gonsa compare`, `make crossings` and studies/cm_ringing/run.py, which runs the linearity bench at 700 fC for 1 us, on the commit that recorded this section, with VOCM at 0.94 V.
 
 .. list-table::
    :header-rows: 1
