@@ -636,7 +636,7 @@ B3 needs a change of the design, which gets its own review.
 Review of the common-mode change
 --------------------------------
 
-The common-mode loop was revised for R8. The tail mirror became standard-threshold, a replica MR of the input device holds M25's drain at M5's drain voltage, and the references MB2 to MB5 grew to four units with RB5 of the sinks' kind. A reviewer with no part in the change got the requirements, the plan, its review and the proposed change. The reviewer sized the open values in a copy of the netlist, ran about 870 short ngspice runs of copies of the benches, and reported D1 to D10. The review ran while the change was being built, so the design that landed differs from the one reviewed. The table gives each finding and what became of it. The figures after each fix are from `signoff run`, `gonsa compare`, `make crossings` and studies/cm_ringing/run.py, which runs the linearity bench at 700 fC for 1 us, on the commit that recorded this section, with VOCM at 0.94 V.
+The common-mode loop was revised for R8. The tail mirror became standard-threshold, a replica MR of the input device holds M25's drain at M5's drain voltage, and the references MB2 to MB5 grew to four units with RB5 of the sinks' kind. A reviewer with no part in the change got the requirements, the plan, its review and the proposed change. The reviewer sized the open values in a copy of the netlist, ran about 870 short ngspice runs of copies of the benches, and reported D1 to D10. The review ran while the change was being built, so the design that landed differs from the one the reviewer tried. The table gives each finding and what became of it. The figures after each fix are from runs of the landed design, with VOCM at 0.94 V. `signoff run`, `gonsa compare` and `make crossings` ran in the working tree just before the commit that recorded this section, and studies/cm_ringing/run.py, which runs the linearity bench at 700 fC for 1 us, on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -676,4 +676,4 @@ The common-mode loop was revised for R8. The tail mirror became standard-thresho
      - RB5 as one strip does not track R3, whose contacts carry 24% of its resistance.
      - Not acted on. RB5 is one strip of R3's kind. The cm bench reads -7.5 mV at ss_hot with resistors high and -1.0 mV with resistors low.
 
-The reviewer found these sound: the tracking of the mirror (1.008 to 1.010 a unit), the headroom at ss, -20 C, 1.71 V (M5 129 mV, MR 896 mV, the least MLP at 70 mV), MR's saturation in the 700 fC step, start-up from zero with VDD ramps of 100 ns and 1 us and with VOCM before, with or after VDD, supply steps of 90 mV, the differential loop, gain and offset, the charge gain at ss, -20 C, 1.71 V, and the planted ratio fault. The reviewer did not check layout, the ENC at ff_cold and fs, mismatch away from tt, or the APD and pulse benches. The start-up and supply-step runs were made on the design as reviewed and not repeated on the landed one.
+The reviewer reported these as sound on the design it tried: the tracking of the mirror (1.008 to 1.010 a unit), the headroom at ss, -20 C, 1.71 V (M5 129 mV, MR 896 mV, the least MLP at 70 mV), MR's saturation in the 700 fC step, start-up from zero with VDD ramps of 100 ns and 1 us and with VOCM before, with or after VDD, supply steps of 90 mV, the differential loop, gain and offset, the charge gain at ss, -20 C, 1.71 V, and the planted ratio fault. The reviewer did not check layout, the ENC at ff_cold and fs, mismatch away from tt, or the APD and pulse benches. None of these runs, the start-up and supply steps among them, was repeated on the landed design.

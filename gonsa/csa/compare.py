@@ -106,9 +106,6 @@ def items(case, predicted, measured):
                       PHASE_TOLERANCE_DEG, False))
     found.append(Item(case, "enc", "noise", predicted["enc_e"], measured["noise"]["enc_e"], "e",
                       ENC_TOLERANCE, True))
-    for name in ("VON1", "VOCM"):
-        if name not in nodes:
-            raise CompareError(f"ngspice gave no voltage of {name} at {case}")
     found.append(Item(case, "cm", "error", predicted["cm_error_mv"], 1000 * (nodes["VON1"] - nodes["VOCM"]), "mV",
                       CM_ERROR_TOLERANCE_MV, False))
     found.append(Item(case, "cm", "loop", decibels(predicted["cm_loop_100hz"]),

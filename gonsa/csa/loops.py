@@ -25,24 +25,26 @@ def half_network(design, op, tables, mode, side, rcm=None, open_loop=False, clos
     net.transistor("F", gate, tail, "0", p["M1"], t["M1"].units, gate_side="X" if mode == "diff" else None)
 
     # bias lines, which move in common mode only
-    lines = {"VBNS": "0", "VCN": "0", "VCP": "0", "VBP": "0", "VBN": "0"}
     if mode == "cm":
-        lines = bias_lines(net, design, op)
+        bias_lines(net, design, op)
+
+    def line(name):
+        return name if mode == "cm" else "0"
 
     # degenerated sink
     sink = p["M3"]
     units = t["M3"].units
     if mode == "cm":
-        net.transistor("F", lines["VBNS"], "S3", "0", sink, units)
+        net.transistor("F", "VBNS", "S3", "0", sink, units)
         net.resistor("S3", "0", r["R3"])
     else:
         through = units * (sink["gm"] + sink["gmb"] + sink["gds"])
         net.conductance("F", "0", units * sink["gds"] / (1 + through * r["R3"]))
         net.capacitance("F", "0", units * sink["cdd"])
 
-    net.transistor("O", lines["VCN"], "F", "0", p["M6"], t["M6"].units)
-    net.transistor("O", lines["VCP"], "XL", "0", p["M10"], t["M10"].units)
-    net.transistor("XL", lines["VBP"], "0", "0", p["M8"], t["M8"].units)
+    net.transistor("O", line("VCN"), "F", "0", p["M6"], t["M6"].units)
+    net.transistor("O", line("VCP"), "XL", "0", p["M10"], t["M10"].units)
+    net.transistor("XL", line("VBP"), "0", "0", p["M8"], t["M8"].units)
     if not open_loop:
         net.capacitance("O", "X", tables.capacitance(design.capacitors["CF1"]))
         net.resistor("O", "X", r["RF1"])
@@ -54,8 +56,8 @@ def half_network(design, op, tables, mode, side, rcm=None, open_loop=False, clos
     net.transistor("E", "E", "0", "0", p["M28"], t["M28"].units / 2)
     net.transistor(sense_drain, "0", "S2", "0", p["M22"], t["M22"].units)
     net.resistor("S1", "S2", rcm)
-    net.transistor("S1", lines["VBN"], "0", "0", p["M26A"], t["M26A"].units)
-    net.transistor("S2", lines["VBN"], "0", "0", p["M26B"], t["M26B"].units)
+    net.transistor("S1", line("VBN"), "0", "0", p["M26A"], t["M26A"].units)
+    net.transistor("S2", line("VBN"), "0", "0", p["M26B"], t["M26B"].units)
 
     # follower of this side
     if side == "p":
@@ -101,12 +103,12 @@ def bias_lines(net, design, op):
     half("VCP", "VBN", "0", "MB8")
     half("VCP", "VCP", "SB9", "MB9")
     net.resistor("SB9", "0", 2 * r["RB9"])
-    return {name: name for name in ("VBNS", "VCN", "VCP", "VBP", "VBN")}
 
 
 def named_poles(design, op, tables, rcm=None):
-    """The poles of the budget: the output and the fold node in the differential loop, the tail node
-    the CMFB node and the replica's source in the common-mode loop, each the pole in whose mode its node takes the largest share."""
+    """The poles of the budget: the output and the fold node in the differential loop, the tail node, the
+    CMFB node and the replica's source in the common-mode loop, each the pole in whose mode its node takes the
+    largest share."""
     found = {}
     for mode, held, names in (("diff", ("G",), {"O": "output", "F": "fold"}),
                               ("cm", ("TG",), {"T": "tail", "C": "cmfb", "D": "replica"})):

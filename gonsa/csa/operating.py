@@ -56,11 +56,14 @@ def solve_operating_point(design, tables):
     nodes["SB9"] = vdd - currents["MB8"] * r["RB9"]
 
     def cascoded_source(cascode, current, drain, start, what):
-        """The source of a PMOS cascode on VCP that carries a current into a drain."""
+        """The source of a cascode, its gate on its bias line, that carries a current into a drain."""
+        sign = t[cascode].polarity
+        rail = 0.0 if sign > 0 else vdd
+
         def update(source):
-            points[cascode] = tables.at_current(t[cascode], current, source - drain, vdd - source)
+            points[cascode] = tables.at_current(t[cascode], current, sign * (drain - source), sign * (source - rail))
             currents[cascode] = current
-            return nodes["VCP"] + points[cascode]["vgs"]
+            return nodes[t[cascode].gate] - sign * points[cascode]["vgs"]
         return settle(update, start, what=what)
 
     # PMOS reference under its cascode
@@ -93,12 +96,8 @@ def solve_operating_point(design, tables):
         nodes["DB4"] = settle(feed, nodes.get("DB4", vdd - 0.3), what="the sink feed's drain")
         current = currents["MB4"]
         drop = current * r["RB5"]
-
-        def cascode_source(drain):
-            points["MB5C"] = tables.at_current(t["MB5C"], current, gate - drain, drain)
-            currents["MB5C"] = current
-            return nodes["VCN"] - points["MB5C"]["vgs"]
-        nodes["DB5"] = settle(cascode_source, nodes.get("DB5", design.targets["fold"]), what="the replica's drain")
+        nodes["DB5"] = cascoded_source("MB5C", current, gate, nodes.get("DB5", design.targets["fold"]),
+                                       "the replica's drain")
         points["MB5"] = tables.at_current(t["MB5"], current, nodes["DB5"] - drop, drop)
         currents["MB5"] = current
         return drop + points["MB5"]["vgs"]

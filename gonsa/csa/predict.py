@@ -11,8 +11,8 @@ from gonsa.spec import Corner
 
 
 # devices that must stay saturated
-SATURATED = ("M1", "M5", "M25", "MR", "M3", "M6", "M8", "M10", "M21", "M22", "M26A", "M26B", "MFN", "MSN", "MFP", "MLP",
-             "MB2", "MB3", "MB3C", "MB4", "MB4C", "MB5", "MB5C", "MB6", "MB8")
+SATURATED = ("M1", "M5", "M25", "MR", "M3", "M6", "M8", "M10", "M21", "M22", "M26A", "M26B", "MFN", "MSN", "MFP",
+             "MLP", "MB2", "MB3", "MB3C", "MB4", "MB4C", "MB5", "MB5C", "MB6", "MB8")
 
 # CMFB devices of the fault copy are this many times smaller
 FAULT_SHRINK = 5

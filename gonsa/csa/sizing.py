@@ -2,8 +2,9 @@ import math
 
 from gonsa.csa.devices import (CASCODE_N_LENGTH, CMFB_DEVICE, CMFB_GM_ID, CMFB_LENGTH, FAMILIES, FOLLOWER_N,
                                FOLLOWER_P, MIRROR_DEVICE, MIRROR_GM_ID, MIRROR_LENGTH, PAIR_DEVICE, PAIR_LENGTH,
-                               REFERENCE_UNITS, REPLICA_SHARE, RESISTOR_KINDS, SINK_UNIT_BRANCHES, UNIT_WIDTH, Capacitor, Design, Resistor, SizingError, Transistor,
-                               even_units, family_length, finger_width, units_for)
+                               REFERENCE_UNITS, REPLICA_SHARE, RESISTOR_KINDS, SINK_UNIT_BRANCHES, UNIT_WIDTH,
+                               Capacitor, Design, Resistor, SizingError, Transistor, even_units, family_length,
+                               finger_width, units_for)
 
 
 # sink drop and room above saturation
