@@ -16,7 +16,7 @@ Every transistor of the sizing is drawn as its number of units, each one instanc
      - Function
    * - INP, INN
      - input
-     - gates of the input pair
+     - gates of the input pair. A detector of positive charge joins INP and FBP, and a detector of negative charge, such as a photomultiplier's anode, joins INN and FBN. The balance capacitor joins the other input and its FB pin.
    * - FBP, FBN
      - inout
      - detector ends of the feedback networks
@@ -44,7 +44,7 @@ VOP1, VON1 and TAIL are labelled, so a bench reads them as v(xdut.vop1), v(xdut.
 The benches
 -----------
 
-Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks 20 uA from VDD into IBIAS, holds VOCM at the sizing's 0.94 V, and loads each output with 1 pF. The detector is 10 pF on the INP side and the balance capacitor 10 pF on the INN side. Except where the table says otherwise, FBP is joined to INP, FBN to INN and TAILG to CMFB. The stimuli are those of the published work (Charge-sensitive amplifier for a 511 keV PET detector, section IV): a step of 5 ns rise through 0.7 pF into INP, and an APD-like current pulse of 5 ns rise and 40 ns decay. The shaper, the sources and the probes are bench elements, and the block holds none.
+Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks 20 uA from VDD into IBIAS, holds VOCM at the sizing's 0.94 V, and loads each output with 1 pF. The detector is 10 pF on the INP side and the balance capacitor 10 pF on the INN side, except in the linearity bench's negative run, where the detector is on INN and the balance capacitor on INP. Except where the table says otherwise, FBP is joined to INP, FBN to INN and TAILG to CMFB. The stimuli are those of the published work (Charge-sensitive amplifier for a 511 keV PET detector, section IV): a step of 5 ns rise through 0.7 pF into INP, and an APD-like current pulse of 5 ns rise and 40 ns decay. The negative run steps INN through 0.7 pF instead. The shaper, the sources and the probes are bench elements, and the block holds none.
 
 .. list-table::
    :header-rows: 1
@@ -74,16 +74,19 @@ Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks
      - .op
      - margin_mv, margin_DEVICE_mv, ratio
    * - pulse
-     - .tran of a 7 fC step
-     - gain_mv_per_fc, rise_ns
+     - .tran of a 10 mV step through 0.7 pF into INP
+     - gain_mv_per_fc, charge_fc, rise_ns
    * - linearity
-     - .tran of steps from 0.1 to 1 V, 0.1 V apart, through 0.7 pF
-     - qmax_fc, gain_mv_per_fc, least_cascode_ua
+     - .tran of steps from 0.1 to 1 V, 0.1 V apart, through 0.7 pF, positive into INP and then negative into INN
+     - qmax_fc, qmax_positive_fc, qmax_negative_fc, gain_positive_mv_per_fc, gain_negative_mv_per_fc, least_cascode_ua
    * - apd
      - .tran of a 100 fC APD-like pulse
      - peaking_ns
+   * - startup
+     - .op, then .tran of 40 us while VDD, the bias current and VOCM rise together from zero in 1 us
+     - settle_us, and the slowest node by name
 
-Each bench is a [[bench]] of signoff/csa.toml. The openloop, loop, noise, headroom, pulse, linearity and apd decks write raw files into their run folder, and `gonsa post BENCH` reads them there and prints the figures. The offset, supply and cm decks print their figure themselves.
+Each bench is a [[bench]] of signoff/csa.toml. The openloop, loop, noise, headroom, pulse, linearity, apd and startup decks write raw files into their run folder, and `gonsa post BENCH` reads them there and prints the figures. The offset, supply and cm decks print their figure themselves.
 
 How the figures are made
 ------------------------
@@ -94,19 +97,27 @@ The loop bench runs four AC analyses. In the differential voltage run the probe 
 
 The noise bench integrates the output noise of the shaper from 1 kHz to 10 GHz, and ngspice integrates each device's share too. The charge gain is the largest excursion of the shaper's output for a current pulse of 7 fC, and the ENC is the rms noise over the charge gain in electrons. The charge enters as a current so that both inputs keep their 10 pF during .noise (review of the benches, V1). Each share groups a device's units. The kit's res_xhigh_po body is a behavioural source in ngspice-45 and gives no thermal noise, so the bench first measures each Rf with a 100 nA test current and then puts the thermal noise of a resistor of that value into FBP and FBN. The resistor sits between the pin and a voltage copy of the pin, so it carries no signal and loads nothing. Its share is printed as rnoisep and rnoisen. Should the netlist's own Rf share ever exceed a tenth of the copy's in power, `gonsa post noise` fails, since the copy would then count the noise twice.
 
-The offset is v(INP) - v(INN) in the closed loop, which Rf holds at unity gain at DC. The headroom margin is |VDS| - |Vdsat| of one unit of each device, and margin_mv is the least of them. The ratio is Ids25/Ids5. The pulse gain is the peak of OUTP - OUTN over the step's charge, and the rise time runs from 10% to 90% of that peak. The linearity bench draws a line through the peak of the 0.1 V step and reports the largest charge up to which every peak lies within 1% of that line. The 6 mV peak of a smaller step is read only to about 1% through the simulator's tolerances. The pulse and linearity benches book 0.7 pF times the step as the charge, as the published work does, although about 2.6% less enters INP (V5). The APD peaking time runs from the start of the pulse to the peak of OUTP - OUTN.
+The offset is v(INP) - v(INN) in the closed loop, which Rf holds at unity gain at DC. The headroom margin is |VDS| - |Vdsat| of one unit of each device, and margin_mv is the least of them. The ratio is Ids25/Ids5.
+
+The pulse and linearity benches book the charge that enters the input, since the input moves and about 2.6% less charge enters than 0.7 pF times the step (review of the benches, V5). A zero-volt source in series with the injection capacitor carries the injection current, and `gonsa post` integrates it by the trapezoidal rule up to the peak of OUTP - OUTN, since after the peak the input relaxes through Rf and draws a little more charge that the peak does not hold. A run whose charge does not have the sign of its step fails. The pulse gain is the peak of OUTP - OUTN over that charge, and the rise time runs from 10% to 90% of that peak.
+
+The linearity bench runs every step twice. The positive run steps INP up, and the negative run steps INN down, and a run sets the injection capacitor of the input that it does not step to zero, so that the negative run mirrors the positive one. Negative charge at INN moves OUTP - OUTN the same way as positive charge at INP (Design review, section Cases of the second review, case 2). For each sign the bench fits least-squares lines through the origin to the peaks against the booked charges. qmax_positive_fc and qmax_negative_fc are the largest charge Q such that the line fitted to every step up to Q holds each of those steps within 1% of itself, and each gain is the slope of that line. A line fitted to every step would be dragged by the compressed steps beyond the linear range. qmax_fc, which the max_charge row reads, is the smaller of the two. Since every step up to Q must lie within 1% of the line, the smallest step is 0.1 V, as the 6 mV peak of a smaller step is read only to about 1% through the simulator's tolerances. least_cascode_ua is the least current of M6 or M7, all units together, over both runs.
+
+The APD peaking time runs from the start of the pulse to the peak of OUTP - OUTN.
+
+The start-up bench probes the nodes that the sizing names as outputs and bias lines: the followers' gates and sources (VOP1, VON1, OUTP and OUTN), the tail's gate (CMFB), the cascodes' gates (VCN and VCP) and both ends of every resistor whose role is a bias filter, which gives IBIAS, VBP, VBNS and each filtered line. The inputs are not probed, since the outputs follow the input common mode through the loop. The same deck's .op at the same corner and supply gives each node's operating point. settle_us is the time after which every probed node stays within 1% of its operating point, interpolated between the last sample outside that band and the next. ngspice writes a sample at least every 10 ns, which is 0.05% of the row's limit. `gonsa post startup` prints the node that settles last as "slowest: NODE", without an equals sign, so that signoff does not judge it as a figure. A node that ends the run outside its band, a transient that stops before its end, or a missing vector fails the post, so a start-up that has not settled gives no figure.
 
 Running
 -------
 
 `make benches` writes the schematic and the decks. `make signoff` runs every bench at every corner of signoff/csa.limits.toml, and the offset and cm_error_mismatch rows over 30 mismatch samples at tt. `signoff sim signoff/csa.toml BENCH --corner CORNER` runs one bench while working, with the project's virtual environment first on PATH, since the post-processing calls python.
 
-`make compare` runs `gonsa compare`, which runs the operating-point, openloop, loop and noise decks with ngspice at the five corners and holds the sizing's prediction to them: gm within 5%, gain within 2 dB, node voltages within 20 mV, ENC within 10%, both phase margins within 5 degrees, the cm error within 10 mV and the common-mode loop gain at 100 Hz within 3 dB. It prints the gain, the margins, the ENC and the two common-mode figures at every corner, and every gm and node voltage that misses. A miss must be listed in signoff/pending as gonsa:compare:KIND, or the command fails. `make crossings` runs the headroom, cm, loop and noise benches at the crossings outside CI.
+`make compare` runs `gonsa compare`, which runs the operating-point, openloop, loop and noise decks with ngspice at the five corners and holds the sizing's prediction to them: gm within 5%, gain within 2 dB, node voltages within 20 mV, ENC within 10%, both phase margins within 5 degrees, the cm error within 10 mV and the common-mode loop gain at 100 Hz within 3 dB. It prints the gain, the margins, the ENC and the two common-mode figures at every corner, and every gm and node voltage that misses. A miss must be listed in signoff/pending as gonsa:compare:KIND, or the command fails. `make crossings` runs the headroom, cm, loop, noise and startup benches at the crossings outside CI.
 
 Results on the schematic
 ------------------------
 
-The table gives each row's worst figure over the five corners from `signoff run signoff/csa.toml` on the commit that revised the common-mode loop, with the csa held to its schematic because it has no layout yet. The offset and the common-mode error over mismatch are abs(mean) + 3 sigma over 30 samples at tt.
+The table gives each row's worst figure over the five corners from `signoff run signoff/csa.toml` on the commit that filtered the bias lines, with the csa held to its schematic because it has no layout yet. The offset and the common-mode error over mismatch are abs(mean) + 3 sigma over 30 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -128,22 +139,22 @@ The table gives each row's worst figure over the five corners from `signoff run 
      - met
    * - cm_phase_margin
      - at least 55 deg
-     - 63.4 deg
+     - 63.1 deg
      - ff_cold
      - met
    * - enc
      - at most 1500 e
-     - 1393 e
+     - 1285 e
      - ss_hot
      - met
    * - offset
      - within 5 mV
-     - 2.11 mV
+     - 2.05 mV
      - tt
      - met
    * - supply_current
      - at most 3 mA
-     - 2.64 mA
+     - 2.76 mA
      - ss_hot
      - met
    * - cm_error
@@ -153,26 +164,102 @@ The table gives each row's worst figure over the five corners from `signoff run 
      - met
    * - cm_error_mismatch
      - within 30 mV
-     - 26.9 mV
+     - 25.1 mV
      - tt
+     - met
+   * - startup
+     - at most 20 us
+     - 16.8 us
+     - ss_hot
      - met
    * - max_charge (stretch)
      - at least 700 fC
-     - 280 fC
+     - 538 fC
      - fs
-     - missed at tt, ss_hot and fs
+     - missed at every corner
    * - apd_peaking (stretch)
      - at most 103 ns
      - 107 ns
      - ss_hot
      - missed at ss_hot
 
-Every binding row is met on the schematic. The cm bench at tt reads +6.6 mV at 1.71 V and -4.2 mV at 1.89 V (`signoff sim signoff/csa.toml cm --corner tt --schematic --at vdd=1.71,1.89`). Every row stays listed in signoff/pending until the csa has a layout.
+Every binding row is met on the schematic. The cm bench at tt reads +7.3 mV at 1.71 V and -4.8 mV at 1.89 V (`signoff sim signoff/csa.toml cm --corner tt --schematic --samples 0 --at vdd=1.71,1.89`). Every row stays listed in signoff/pending until the csa has a layout.
+
+The ENC at each corner, with its largest shares after the input pair, is given below from the same run, and at the other resistor and capacitor corners of ss, 85 C from `make crossings`. The shares are grouped as the sizing groups them, each the root sum of squares of its devices' shares. The bias chain is MB1 to MB9 with their resistors and the filter resistors, and the common mode is the tail mirror, the replica and the CMFB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ENC (e)
+     - Sinks with R3, R4 (e)
+     - Loads (e)
+     - Followers (e)
+     - Common mode (e)
+     - Bias chain (e)
+   * - tt
+     - 1104
+     - 579
+     - 410
+     - 291
+     - 180
+     - 85
+   * - ss_hot
+     - 1285
+     - 635
+     - 469
+     - 378
+     - 249
+     - 103
+   * - ff_cold
+     - 973
+     - 539
+     - 364
+     - 225
+     - 132
+     - 74
+   * - sf
+     - 1073
+     - 560
+     - 391
+     - 287
+     - 171
+     - 81
+   * - fs
+     - 1146
+     - 600
+     - 433
+     - 297
+     - 192
+     - 90
+   * - ss, 85 C, res high, cap low
+     - 1243
+     - 627
+     - 463
+     - 301
+     - 205
+     - 91
+   * - ss, 85 C, res low, cap high
+     - 1333
+     - 710
+     - 463
+     - 383
+     - 185
+     - 135
+   * - ss, 85 C, res low, cap low
+     - 1296
+     - 703
+     - 458
+     - 306
+     - 152
+     - 119
+
+On the commit that revised the common-mode loop, before the filters, the bias chain gave 412 e at tt and 559 e at ss_hot, and the ENC read 1173 e and 1393 e. What remains of the bias chain is the filter resistors' own noise, the largest RFT with 49 e at tt, and the noise that reaches the cascodes' gates through VCN and VCP, which are not filtered (The csa sizing, section The circuit), the largest MB6 with 31 e at tt and 63 e at ss, 85 C with resistors low and capacitors high.
 
 Agreement with the prediction
 -----------------------------
 
-`gonsa compare` on the same commit gave the figures below, with 6 misses over the five corners. The cm error agrees within 0.9 mV, the common-mode loop gain at 100 Hz within 0.5 dB and the common-mode margin within 5 degrees, and 76 or 77 of the 77 gm and node figures agree at each corner.
+`gonsa compare` on the same commit gave the figures below, with one miss over the five corners. The ENC agrees within 5%, the cm error within 1.0 mV, the common-mode loop gain at 100 Hz within 0.5 dB and the common-mode margin within 5 degrees, and 79 or 80 of the 80 gm and node figures agree at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -186,46 +273,46 @@ Agreement with the prediction
      - ENC (e)
    * - tt
      - 67.6, 67.0
-     - 75.1, 76.4
-     - 61.5, 65.7
+     - 75.1, 76.3
+     - 62.7, 66.4
      - 0.8, 1.0
-     - 21.4, 21.1
-     - 1043, 1173
+     - 20.3, 20.0
+     - 1064, 1104
    * - ss_hot
      - 64.9, 65.1
      - 74.9, 76.1
-     - 63.0, 68.0
-     - -8.4, -7.5
-     - 20.7, 20.6
-     - 1210, 1393
+     - 66.4, 70.2
+     - -8.5, -7.5
+     - 19.7, 19.5
+     - 1243, 1285
    * - ff_cold
      - 68.8, 67.9
-     - 75.3, 76.5
-     - 60.6, 63.4
-     - 7.3, 7.3
-     - 22.0, 21.6
-     - 923, 1017
+     - 75.3, 76.4
+     - 60.0, 63.1
+     - 7.4, 7.4
+     - 21.0, 20.5
+     - 937, 973
    * - sf
      - 68.9, 68.2
-     - 74.1, 75.7
-     - 61.3, 65.0
-     - 6.4, 6.5
-     - 19.6, 19.4
-     - 1019, 1138
+     - 74.0, 75.7
+     - 61.9, 65.3
+     - 7.1, 7.2
+     - 18.5, 18.3
+     - 1039, 1073
    * - fs
-     - 66.2, 65.7
-     - 76.2, 77.1
-     - 61.9, 66.6
-     - -5.0, -4.7
-     - 22.5, 22.2
-     - 1076, 1218
+     - 66.2, 65.6
+     - 76.2, 77.0
+     - 64.4, 68.5
+     - -5.6, -5.3
+     - 21.5, 21.1
+     - 1099, 1146
 
-The ENC misses by 10 to 15% at every corner (B3), and VCN at ff_cold by 20.3 mV (B7). Each kind of miss is listed in signoff/pending as gonsa:compare:KIND, and the tolerances stay as the plan states them.
+VCN at ff_cold misses by 20.3 mV (B7), and gonsa:compare:node in signoff/pending holds it. The tolerances stay as the plan states them.
 
 Faults
 ------
 
-Two faults of the plan (the gonsa architecture, section Verification) are patches under tests/faults that draw the schematic wrong in a copy, and signoff runs the row named to catch each. On the commit that revised the common-mode loop both were caught on the schematic.
+Two faults of the plan (the gonsa architecture, section Verification) and one of the filtered bias lines are patches under tests/faults that draw the schematic wrong in a copy, and signoff runs the row named to catch each. On the commit that filtered the bias lines all three were caught on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +325,10 @@ Two faults of the plan (the gonsa architecture, section Verification) are patche
      - -16.1 mV of abs(mean) + 3 sigma at tt
    * - cmfb_ratio: M25 and the four CMFB tails get a fifth of their units
      - cm_phase_margin
-     - -3.9 to 0.4 deg at the five corners
+     - -7.3 to -2.5 deg at the five corners
+   * - slow_filter: RFT is drawn four times as long, so that five of its time constants exceed 20 us
+     - startup
+     - 29.3 to 36.5 us at the five corners
 
 Crossings
 ---------
@@ -254,44 +344,51 @@ Crossings
      - cm error (mV)
      - Phase margins (deg)
      - ENC (e)
+     - Start-up (us)
    * - ss, -20 C, 1.71 V
-     - 62.5, MLP
+     - 61.9, MLP
      - 0.487
-     - +9.5
-     - 75.5, 66.0
-     - 1011
+     - +10.1
+     - 75.4, 67.5
+     - 951
+     - 16.5
    * - ff, 85 C, 1.71 V
-     - 117, M4
+     - 117.5, M4
      - 0.487
-     - +2.6
-     - 77.5, 65.6
-     - 1382
+     - +3.5
+     - 77.5, 65.7
+     - 1327
+     - 13.6
    * - ss, 85 C, res high, cap low
-     - 120, M3
+     - 120, M4
      - 0.486
      - -7.5
-     - 76.5, 65.5
-     - 1315
+     - 76.4, 67.1
+     - 1243
+     - 16.6
    * - ss, 85 C, res low, cap high
      - 47.6, M3
      - 0.486
-     - -1.0
-     - 73.5, 68.1
-     - 1402
+     - -1.1
+     - 73.5, 66.2
+     - 1333
+     - 11.1
    * - ss, 85 C, res low, cap low
      - 47.6, M3
      - 0.486
-     - -1.0
-     - 74.0, 65.4
-     - 1342
+     - -1.1
+     - 73.9, 63.0
+     - 1296
+     - 11.8
    * - ff, -20 C, res high, cap high
      - 133, MB8
      - 0.488
-     - +3.4
-     - 77.6, 69.4
-     - 1072
+     - +3.5
+     - 77.6, 72.3
+     - 968
+     - 18.0
 
-At ss, -20 C, 1.71 V the csa works: every device keeps at least 62.5 mV above saturation, the charge gain is 0.3098 mV/fC against 0.3111 mV/fC at tt, and both margins hold. At ss, 85 C with resistors low the sinks keep 47.6 mV, 2.4 mV short of the headroom margin of the sizing, which predicted 61.6 mV there. gonsa:crossings in signoff/pending holds it.
+At ss, -20 C, 1.71 V the csa works: every device keeps at least 61.9 mV above saturation, the charge gain is 0.3109 mV/fC against 0.3116 mV/fC at tt, both margins hold, and the csa settles in 16.5 us. At ss, 85 C with resistors low the sinks keep 47.6 mV, 2.4 mV short of the headroom margin of the sizing, which predicted 61.6 mV there. gonsa:crossings in signoff/pending holds it.
 
 Findings
 --------
@@ -308,10 +405,10 @@ Findings
      - The bench opens the loop at INP/FBP and INN/FBN instead, with the inductor between each FB pin and its input and the input driven through 1 F. Rf and Cf load the outputs through the detector as in operation.
    * - B2
      - The kit's res_xhigh_po body is a behavioural source in ngspice-45, whose value depends on v(r0, r1), and it gives no thermal noise. Only its heads do. A .noise run of the csa leaves out most of the noise of Rf, about 300 e.
-     - The noise bench measures each Rf at its corner and puts a noise-only copy of it at FBP and FBN. The bias-filter resistors RFN and RFP, inside the block, stay without body noise, and the sizing gives them 17 e at tt.
+     - The noise bench measures each Rf at its corner and puts a noise-only copy of it at FBP and FBN. The bias-filter resistors inside the block are res_high_po_0p35, whose body carries thermal noise, so the bench counts them (Design review, section Review of the filtered bias lines, F3).
    * - B3
      - The ENC through OUTP - OUTN is 1325 e at tt, 1577 e at ss_hot and 1537 e at sf, against the row's 1500 e and the prediction's 1050 e, 1217 e and 1025 e. The largest shares after the pair come from MB1 and MB2 (508 e and 373 e at tt), whose noise reaches both outputs alike. The NMOS and PMOS followers pass that common mode with unequal gains, so part of it appears in OUTP - OUTN. studies/enc_followers/run.py runs the noise bench with the shaper on VOP1 - VON1 instead and reads 1061 e at tt and 1034 e at sf, within 1% of the prediction at tt, with MB1 no longer among the four largest shares. The sizing predicts the bias chain's noise only on the followers' own bias lines.
-     - The revised common-mode loop crosses at 38 to 62 MHz instead of 20 to 28 MHz, and holds more of that common mode in the shaper's band, so the ENC is 1393 e at ss_hot and meets the row at every corner. It still reads 10 to 15% above the prediction. Filtered bias lines or followers of equal gain belong to the next issue of the csa. gonsa:compare:enc in signoff/pending holds the miss.
+     - Every mirror whose noise reaches the outputs now takes its gate line through a filter (The csa sizing, section The circuit), and the sizing counts the bias chain and the common mode through both followers. The results below give the ENC and its agreement with the prediction.
    * - B4
      - The loop bench reads the common-mode margin 6.6 to 20.9 degrees above the prediction, with the crossover at 23.0 MHz at tt against the predicted 43.7 MHz. tests/test_loop_csa.py cuts both loops of the csa in copies of the benches at tt, with the input driven through 1 F, its DC taken through 1 GH from the other side of the cut, and the other side loaded by the gate that it drove. The cuts give 75.7 degrees at 77.3 MHz for the differential loop and 85.8 degrees at 23.0 MHz for the common-mode loop, against 76.0 degrees at 76.2 MHz and 85.7 degrees at 23.0 MHz through the probes. The probes are right, and the sizing's common-mode half circuit puts about twice the loop gain near the crossover. It holds the shared bias lines (VBNS, VCN, VCP, VBP and IBIAS) at AC ground, while in common mode they move through the gates of the large devices on them: with the five lines tied to their rails by 1 F, the cut reads 69.9 degrees at 48.0 MHz against the predicted 69.4 degrees at 43.7 MHz (review of the benches, V2). The common-mode loop gain is only 1.56 at 100 Hz.
      - The sizing's common-mode half circuit now carries the five bias lines (The csa sizing, section How the figures are predicted), and the predicted margin agrees with the loop bench within 5 degrees at every corner.

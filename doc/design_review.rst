@@ -677,3 +677,51 @@ The common-mode loop was revised for R8. The tail mirror became standard-thresho
      - Not acted on. RB5 is one strip of R3's kind. The cm bench reads -7.5 mV at ss_hot with resistors high and -1.0 mV with resistors low.
 
 The reviewer reported these as sound on the design it tried: the tracking of the mirror (1.008 to 1.010 a unit), the headroom at ss, -20 C, 1.71 V (M5 129 mV, MR 896 mV, the least MLP at 70 mV), MR's saturation in the 700 fC step, start-up from zero with VDD ramps of 100 ns and 1 us and with VOCM before, with or after VDD, supply steps of 90 mV, the differential loop, gain and offset, the charge gain at ss, -20 C, 1.71 V, and the planted ratio fault. The reviewer did not check layout, the ENC at ff_cold and fs, mismatch away from tt, or the APD and pulse benches. None of these runs, the start-up and supply steps among them, was repeated on the landed design.
+
+Review of the filtered bias lines
+---------------------------------
+
+The bias chain's noise reached OUTP - OUTN (R9), so the csa's mirrors were given filtered gate lines. A reviewer with no part in the change got the requirements, the plan, its review and the proposed change, which filtered seven lines with 250 kOhm and 6.4 pF each, the cascode lines VCN and VCP among them. The reviewer ran about 175 ngspice runs on copies of three netlists: the proposal, the working tree after the cascode filters were dropped, and c495248 before the change. The review ran while the change was being built, so the design that landed differs from both: its filter resistors are res_high_po_0p35, and each is sized with the gates on its line to a time constant of 1.5 us (The csa sizing, section The circuit). The table gives each finding and what became of it. The figures after each fix are from `signoff run`, `gonsa compare` and `make crossings` on the landed design, in the working tree just before the commit that recorded this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Failing case
+     - What became of it
+   * - F1
+     - With VDD, IBIAS and VOCM ramped from zero in 1 us, the csa took 22.6 to 30.0 us to bring every output and line within 1% of its operating point, against the 20 us row, with OUTP last. The CMFB tails on VBNT came up last, so the outputs sat near ground and the common-mode loop was out of range until 13.7 to 16.4 us. No node latched. Filters of 100 kOhm settled in 12.6 to 17.9 us at no cost in ENC or margin.
+     - The sizing counts the gates on each line (F2) and sets every filter to 1.5 us. The startup bench reads 12.4 to 16.8 us at the five corners and 16.5 us at ss, -20 C, 1.71 V, with OUTP last. The slow_filter fault, RFT drawn four times as long, reads 29.3 to 36.5 us and fails the row.
+   * - F2
+     - The filters' time constants were 1.4 to 4.6 us, not 1.6 us, since the gates on each line add to its capacitors, 11 pF of CMFB tails on VBNT.
+     - The sizing takes each line's gate capacitance from the tables and adds capacitors until the line carries at least 12 pF, and the resistor then sets 1.5 us. The sizing's common-mode and noise half circuits hold the gates and the filters, and test_bias_noise holds one line's share to a hand calculation with the gates counted.
+   * - F3
+     - The res_xhigh_po body is noiseless in ngspice, so the noise bench counted no noise from the filter resistors, 41 to 87 e in rss.
+     - The filter resistors are res_high_po_0p35, whose body carries thermal noise in ngspice, so the bench counts them. The sizing predicts their share.
+   * - F4
+     - The bias chain's share fell from 304 to 549 e to 50 to 120 e, and the ENC was at most 1333 e at ss, 85 C with resistors low and capacitors high, 17 e under 1350 e. VCN and VCP still carry MB1, MB2, MB6 and MB8's noise to the outputs, and the benches' IBIAS and VOCM sources are noiseless.
+     - The noise bench reads 1104 e at tt and 1285 e at ss_hot, and `make crossings` 1333 e at ss, 85 C with resistors low and capacitors high, 17 e under 1350 e. The bias chain's share is 74 to 135 e, the largest parts RFT's own noise and MB6 through VCN. The cascode lines stay unfiltered (F8). No noise limit of the IBIAS and VOCM sources is given yet. gonsa:csa:reference_noise in signoff/pending holds it.
+   * - F5
+     - A 50 mV supply step in 10 ns left a common-mode tail of about 3 mV that took 1.8 to 2.3 us to settle within 1 mV, against 0.06 us before. The differential output was untouched.
+     - Not acted on. The tail is the filtered lines following their lines, in proportion to the time constant, and no row covers it. No supply step was run on the landed design.
+   * - F6
+     - The common-mode margin read 59.7 to 68.0 deg with no crossing near the filters' poles. On the proposal ff_cold read 59.7 deg, under the 60 deg that the sizing's degeneration rule states.
+     - The degeneration search held one resistor value at every corner, while the drawn resistor moves with the kit's resistor corner. The search now scales it to each corner, and tests/test_degeneration.py holds the searched margin to the predicted one at tt, ss_hot and ff_cold. The sizing predicts at least 60.0 deg at the five corners, and the loop bench reads 63.1 to 70.2 deg.
+   * - F7
+     - After 700 fC no new slow tail appeared, but the common-mode dip grew by 12 to 16 mV, and the cascode filters cost 70 fC of linear range at ss_hot.
+     - The cascode filters are dropped. On the landed design studies/cm_ringing reads a dip of 189 mV at tt and 228 mV at ss, -20 C, 1.71 V that comes back without ringing, overshooting by 11 mV, while the linearity bench reads 538 to 676 fC. gonsa:csa:cm_ringing and gonsa:csa:cmfb_range stay in signoff/pending.
+   * - F8
+     - The 700 fC step kicked the cascode filter's line VCNF by 35 mV, and at start-up VCNF was the slowest line of the proposal.
+     - The cascode lines are not filtered.
+   * - F9
+     - The filters left every operating point and the headroom at the crossings as before. M3, M4 and MB5 keep 48 mV at ss, 85 C with resistors low, the known miss.
+     - gonsa:crossings stays in signoff/pending.
+   * - F10
+     - The start-up bench saved neither VCN nor VCP, and OUTP, whose 1% band is the narrowest, came last at every point. INP, which settles through Rf, was not saved.
+     - The bench holds the cascodes' gate lines too. The inputs are not held themselves, since the outputs follow the input common mode through the loop and reach their band only once it has settled.
+   * - F11
+     - The resistors' corners and temperature coefficient lay inside F2's figures, the capacitors sat on the right rails, the filters added about 21,000 um2, and gate leakage cannot be simulated with the kit's models.
+     - The MIM placement belongs to the csa's layout.
+
+The reviewer did not run layout, mismatch, VOCM other than 0.94 V, the ff_hot_low and ff_cold_opposite crossings, or the APD, pulse and offset benches, and ran no VDD ramp other than 1 us.

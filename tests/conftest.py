@@ -44,3 +44,14 @@ def sizing(spec, passives):
     from gonsa.csa import search
 
     return search.size(spec, passives, FixedMismatch(), ROOT / "build" / "tables")
+
+
+@pytest.fixture(scope="session")
+def typical_point(sizing, passives):
+    """The sized csa's tables and operating point at the specification's typical corner."""
+    from gonsa.csa import devices, operating
+
+    case = sizing.spec.corners[0]
+    assert case.name == "tt"
+    tables = devices.CornerTables(case, passives, ROOT / "build" / "tables")
+    return tables, operating.solve_operating_point(sizing.design, tables)

@@ -46,3 +46,16 @@ def test_headroom_ratio_counts_the_units_that_the_schematic_draws(monkeypatch, t
 @pytest.mark.parametrize("name", benches.NAMES)
 def test_every_bench_has_a_writer(name):
     assert name in benches.WRITERS
+
+
+def test_linearity_steps_inp_with_positive_charge_then_inn_with_negative(tmp_path):
+    cascodes = [dict(SMALL["transistors"][0], name=name, device="nfet_01v8") for name in ("M6", "M7")]
+    sizing = dict(SMALL, transistors=SMALL["transistors"] + cascodes)
+    (tmp_path / "csa.sym").write_text(symbol_text(csa_schematic.PORTS))
+    control = benches.linearity(benches.Sheet(tmp_path), sizing)
+    runs = re.findall(r"alterparam height_inp = (\S+)\nalterparam injection_inp = (\S+)\n"
+                      r"alterparam height_inn = (\S+)\nalterparam injection_inn = (\S+)\nreset\ntran 0.1n 150n\n"
+                      r"write linearity.raw v\(outp\) v\(outn\) (\S+) ", control)
+    steps = benches.LINEARITY_STEPS
+    assert runs == ([(f"{height:g}", "7e-13", "0", "0", "i(vsensep)") for height in steps]
+                    + [("0", "0", f"{-height:g}", "7e-13", "i(vsensen)") for height in steps])

@@ -7,11 +7,8 @@ import pytest
 
 from cases.mismatch import RESISTOR_PERCENT_UM, THRESHOLD_MV_UM, FixedMismatch
 from gonsa import kit
-from gonsa.csa import devices, judge, loops, noise, operating, predict, report, search, sizing as csa_sizing
-from gonsa.network import ELECTRON, enc_electrons, frequency_grid
-from gonsa.ngspice import run_ngspice
-from gonsa.rawfile import read_raw
-from gonsa.tables.grid import instance_parameters, unit_geometry
+from gonsa.csa import devices, judge, loops, predict, report, search
+from gonsa.network import ELECTRON, frequency_grid
 from gonsa.tables.lookup import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,11 +17,8 @@ TABLES = ROOT / "build" / "tables"
 
 
 @pytest.fixture(scope="module")
-def typical(sizing, passives):
-    case = sizing.spec.corners[0]
-    assert case.name == "tt"
-    tables = devices.CornerTables(case, passives, TABLES)
-    return tables, operating.solve_operating_point(sizing.design, tables), sizing.figures["tt"]
+def typical(sizing, typical_point):
+    return (*typical_point, sizing.figures["tt"])
 
 
 def total(design, op, name, column):
@@ -305,53 +299,6 @@ def test_a_missing_pending_list_fails(tmp_path):
 
     with pytest.raises(SystemExit, match="no pending list"):
         report.main([str(SPEC), "--out", str(tmp_path / "out"), "--pending", str(tmp_path / "none")])
-
-
-def test_follower_noise_with_its_filtered_bias_against_ngspice(sizing, typical, spec, tmp_path):
-    tables, op, figures = typical
-    d, n = sizing.design, op["nodes"]
-    frequencies = frequency_grid()
-    loop = loops.loop_gain(d, op, tables, "diff", "n", frequencies)
-    shares, charge_gain, decay = noise.noise_shares(d, op, tables, frequencies, loop)
-    predicted = enc_electrons(frequencies, shares["followers"] + shares["follower bias lines"], charge_gain,
-                              spec.peaking, decay)
-
-    # both followers, the reference diodes, the filters and every gate on the two bias lines, each drain held
-    def units(name, drain, gate, source, body):
-        device = d.transistors[name]
-        model = kit.device(device.device).model
-        return [f"x{name.lower()}_{index} {drain} {gate} {source} {body} {model} "
-                f"{instance_parameters(device.length, unit_geometry())}" for index in range(device.units)]
-
-    lines = ["* followers with their filtered bias lines", f'.lib "{kit.library()}" tt', ".temp 27",
-             f"vdd vdd 0 {n['VDD']:.4f}", f"vop vop1 0 {n['VOP1']:.5f} ac 1", f"von von1 0 {n['VON1']:.5f}",
-             "iref vdd vbn 20u", f"vc1 c1 0 {n['C1']:.5f}", f"vc2 c2 0 {n['C2']:.5f}", f"vcp cp 0 {n['VCP']:.5f}",
-             f"vx x 0 {n['X1']:.5f}", f"vbns bns 0 {n['VBNS']:.5f}", f"vcn cn 0 {n['VCN']:.5f}"]
-    lines += units("MFN", "vdd", "vop1", "outp", "0") + units("MSN", "outp", "vbnf", "0", "0")
-    lines += units("MFP", "0", "von1", "outn", "outn") + units("MLP", "outn", "vbpf", "vdd", "vdd")
-    lines += units("MB1", "vbn", "vbn", "0", "0") + units("MB2", "vbp", "vbn", "0", "0")
-    lines += units("MB3", "vbp", "vbp", "vdd", "vdd")
-    for name, drain in (("M26A", "c1"), ("M26B", "c2"), ("M27A", "c2"), ("M27B", "c1"), ("MB8", "cp")):
-        lines += units(name, drain, "vbn", "0", "0")
-    for name, drain in (("M8", "x"), ("M9", "x"), ("MB4", "bns"), ("MB6", "cn")):
-        lines += units(name, drain, "vbp", "vdd", "vdd")
-    held = tables.capacitance(d.capacitors["CFN1"]) * csa_sizing.FILTER_COUNT
-    lines += [f"rfn vbn vbnf {op['resistors']['RFN']:.6g}", f"cfn vbnf 0 {held:.6g}",
-              f"rfp vbp vbpf {op['resistors']['RFP']:.6g}", f"cfp vbpf vdd {held:.6g}",
-              ".control", "set filetype=binary", "set sqrnoise", "noise v(outp,outn) vop dec 40 1e2 1e11",
-              "setplot noise1", "write noise.raw onoise_spectrum", ".endc", ".end"]
-    run_ngspice("\n".join(lines) + "\n", tmp_path, "followers")
-    plot = read_raw(tmp_path / "noise.raw")[-1]
-
-    # both figures are referred to VOP1 - VON1 through the followers' mean gain from their own table values
-    gains = []
-    for follower, load, body in (("MFN", "MSN", True), ("MFP", "MLP", False)):
-        gm = total(d, op, follower, "gm")
-        gains.append(gm / (gm + (total(d, op, follower, "gmb") if body else 0.0) + total(d, op, follower, "gds")
-                           + total(d, op, load, "gds")))
-    simulated = enc_electrons(np.real(plot["frequency"]), np.real(plot["onoise_spectrum"]) / (sum(gains) / 2) ** 2,
-                              charge_gain, spec.peaking, decay)
-    assert predicted == pytest.approx(simulated, rel=0.1)
 
 
 def test_every_device_has_its_current_and_gm_id_in_the_output(sizing):

@@ -12,8 +12,9 @@ TIME = np.arange(0, 3001) * 0.1e-9
 DELAY = 10e-9
 AC_DRIVE = 0.4 * np.exp(0.3j)
 
-# 0.7 pF times the 10 mV step of the pulse bench
-PULSE_CHARGE_FC = 7.0
+# the charge that the fake injection current carries, short of the 7 fC of 0.7 pF times the 10 mV step, as in the
+# bench
+PULSE_CHARGE_FC = 6.8
 
 
 def one_pole(gain, pole, frequencies=FREQUENCIES):
@@ -32,9 +33,17 @@ def openloop_plot(gain, frequencies=FREQUENCIES, name="AC Analysis"):
     }, complex_values=True)
 
 
-def transient_plot(differential, name="Transient Analysis", time=TIME):
-    """A transient plot of the outputs around an unequal baseline, so that the differential excursion counts."""
-    return plot_bytes(name, {"time": time, "v(outp)": 0.903 + differential / 2, "v(outn)": 0.898 - differential / 2})
+def injection(charge, time=TIME):
+    """The current of a 5 ns step through the injection capacitor, with edges of 0.1 ns, which carries the charge."""
+    level = charge / 5e-9
+    return np.interp(time, DELAY + np.array([0.0, 0.1, 5.0, 5.1]) * 1e-9, [0.0, level, level, 0.0])
+
+
+def transient_plot(differential, name="Transient Analysis", time=TIME, charge=PULSE_CHARGE_FC * 1e-15):
+    """A transient plot of the outputs around an unequal baseline, so that the differential excursion counts, and
+    of the pulse bench's injection current."""
+    return plot_bytes(name, {"time": time, "v(outp)": 0.903 + differential / 2, "v(outn)": 0.898 - differential / 2,
+                             "i(vsensep)": injection(charge, time)})
 
 
 def first_order(amplitude, tau, time=TIME):
@@ -54,9 +63,10 @@ def headroom_plot(margins, ratio=5.0):
     return plot_bytes("Operating Point", vectors)
 
 
-def test_the_benches_use_the_step_this_file_assumes():
-    assert benches.STEP_DELAY == DELAY
-    assert benches.INJECTION * benches.PULSE_STEP / 1e-15 == pytest.approx(PULSE_CHARGE_FC)
+def test_the_benches_use_the_step_and_vectors_this_file_assumes():
+    assert (benches.STEP_DELAY, benches.STEP_RISE) == (DELAY, 5e-9)
+    assert [benches.sense_vector(side) for side, _ in benches.LINEARITY_SIDES] == ["i(vsensep)", "i(vsensen)"]
+    assert [sign for _, sign in benches.LINEARITY_SIDES] == [1, -1]
 
 
 # open loop
@@ -121,8 +131,9 @@ def test_pulse_gain_and_rise_of_a_first_order_step(tmp_path, amplitude):
     write_raw(tmp_path / "pulse.raw", transient_plot(first_order(amplitude, tau)))
     figures = post.pulse_figures(tmp_path)
 
-    # 70 mV for 7 fC; 10 to 90 % of a first-order step takes tau ln 9
+    # 70 mV for the charge that the current carries; 10 to 90 % of a first-order step takes tau ln 9
     assert figures["gain_mv_per_fc"] == pytest.approx(70 / PULSE_CHARGE_FC, rel=1e-6)
+    assert figures["charge_fc"] == pytest.approx(PULSE_CHARGE_FC, rel=1e-9)
     assert figures["rise_ns"] == pytest.approx(2.197 * 4, rel=1e-3)
 
 
@@ -157,23 +168,71 @@ def test_pulse_that_ends_before_the_step_fails(tmp_path):
         post.pulse_figures(tmp_path)
 
 
+def test_pulse_charge_of_a_known_current_pulse(tmp_path):
+    # 2 uA held for 3 ns between edges of 1 ns: 2 uA x (3 ns + 2 x 1 ns / 2) = 8 fC, on a grid that is not the edges'
+    time = np.sort(np.concatenate([TIME, DELAY + np.array([0.37, 2.91]) * 1e-9]))
+    current = np.interp(time, DELAY + np.array([0.0, 1.0, 4.0, 5.0]) * 1e-9, [0.0, 2e-6, 2e-6, 0.0])
+    write_raw(tmp_path / "pulse.raw", plot_bytes("Transient Analysis", {
+        "time": time, "v(outp)": 0.9 + first_order(0.02, 4e-9, time), "v(outn)": 0.9 - first_order(0.02, 4e-9, time),
+        "i(vsensep)": current}))
+    figures = post.pulse_figures(tmp_path)
+    assert figures["charge_fc"] == pytest.approx(8.0, rel=1e-9)
+    assert figures["gain_mv_per_fc"] == pytest.approx(40 / 8.0, rel=1e-6)
+
+
+def test_pulse_books_the_charge_up_to_the_peak(tmp_path):
+    # the output peaks 20 ns after the step and 7 fC has entered by then; 1 fC that follows at 100 ns is not booked
+    tail = np.interp(TIME, np.array([100.0, 100.1, 105.0, 105.1]) * 1e-9, [0.0, 0.2e-6, 0.2e-6, 0.0])
+    write_raw(tmp_path / "pulse.raw", plot_bytes("Transient Analysis", {
+        "time": TIME, "v(outp)": 0.9 + alpha(0.035, 20e-9), "v(outn)": 0.9 - alpha(0.035, 20e-9),
+        "i(vsensep)": injection(7e-15) + tail}))
+    figures = post.pulse_figures(tmp_path)
+    assert figures["charge_fc"] == pytest.approx(7.0, rel=1e-6)
+    assert figures["gain_mv_per_fc"] == pytest.approx(70 / 7.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("charge", [-6.8e-15, 0.0])
+def test_pulse_whose_current_carries_no_positive_charge_fails(tmp_path, charge):
+    write_raw(tmp_path / "pulse.raw", transient_plot(first_order(0.07, 4e-9), charge=charge))
+    with pytest.raises(PostError, match=r"carries -?[0-9.e+-]* fC into INP, against a step of sign \+1"):
+        post.pulse_figures(tmp_path)
+
+
 # linearity
 
 CHARGES = [1.0, 2.0, 3.0, 4.0, 5.0]
 
 
-@pytest.mark.parametrize("third, largest", [
-    (3 * 1.0099, 5.0),
-    (3 * 1.0101, 2.0),
-    (3 * 0.9901, 5.0),
-    (3 * 0.9899, 2.0),
+def test_fit_through_origin_of_a_worked_example():
+    # sum(q p) = 1 x 0.9 + 3 x 2.5 + 4 x 3.1 = 20.8 and sum(q q) = 1 + 9 + 16 = 26, so the slope is 0.8; the
+    # residuals 0.1, 0.1 and -0.1 weighted by the charges sum to zero
+    assert post.fit_through_origin([1.0, 3.0, 4.0], [0.9, 2.5, 3.1]) == pytest.approx(0.8, rel=1e-12)
+
+
+# With the fifth step a factor f off its line of 0.5, the line fitted to all five has the gain
+# 0.5 (1 + 4 + 9 + 16 + 25 f) / 55 = 0.5 (1 + 25 (f - 1) / 55), and the fifth step lies at f / (1 + 5 (f - 1) / 11) of
+# it. That is 0.99 at f = 1 - 1/55 and 1.01 at f = 1 + 0.11/5.95, and the first step stays within 0.9% of the line.
+@pytest.mark.parametrize("fifth, largest", [
+    (1 - 0.99 / 55, 5.0),
+    (1 - 1.01 / 55, 4.0),
+    (1 + 0.99 * 0.11 / 5.95, 5.0),
+    (1 + 1.01 * 0.11 / 5.95, 4.0),
 ])
-def test_largest_linear_just_inside_and_just_past_1_percent(third, largest):
+def test_largest_linear_just_inside_and_just_past_1_percent(fifth, largest):
     peaks = [0.5 * charge for charge in CHARGES]
-    peaks[2] = 0.5 * third
+    peaks[4] *= fifth
     found, gain = post.largest_linear(CHARGES, peaks)
     assert found == largest
-    assert gain == pytest.approx(0.5)
+    assert gain == pytest.approx(0.5 * (1 + 25 * (fifth - 1) / 55) if largest == 5.0 else 0.5, rel=1e-12)
+
+
+def test_largest_linear_is_not_dragged_by_the_compressed_steps():
+    # the line fitted to all five would have the gain 0.5 (1 + 4 + 9 + 0.9 x 16 + 0.8 x 25) / 55 = 0.44, with the
+    # first three steps 13.6% above it
+    peaks = [0.5 * charge * short for charge, short in zip(CHARGES, (1.0, 1.0, 1.0, 0.9, 0.8))]
+    assert post.fit_through_origin(CHARGES, peaks) == pytest.approx(0.44)
+    found, gain = post.largest_linear(CHARGES, peaks)
+    assert (found, gain) == (3.0, pytest.approx(0.5, rel=1e-12))
 
 
 def test_largest_linear_of_negative_peaks():
@@ -181,10 +240,11 @@ def test_largest_linear_of_negative_peaks():
     assert (found, gain) == (5.0, pytest.approx(0.5))
 
 
-def test_largest_linear_stops_at_the_first_point_past():
+def test_largest_linear_of_an_early_step_past_1_percent():
+    # every fit that holds the second step leaves it or the first more than 1% from the line
     peaks = [0.5 * charge for charge in CHARGES]
     peaks[1] *= 1.02
-    assert post.largest_linear(CHARGES, peaks)[0] == 1.0
+    assert post.largest_linear(CHARGES, peaks) == (1.0, pytest.approx(0.5))
 
 
 @pytest.mark.parametrize("charges, peaks, message", [
@@ -208,38 +268,85 @@ LINEARITY_SIZING = {"transistors": [
 CASCODES = ("i(@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8[id])", "i(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[id])")
 
 
-def linearity_plots(peaks, m6_least, m7_least):
+SENSES = {"INP": "i(vsensep)", "INN": "i(vsensen)"}
+
+
+def booked_run(sign, short_from=2.0, short=0.03):
+    """Charges of the sign, 3% less than 0.7 pF times each step as in the bench, and peaks of 1 mV/fC that fall
+    short by 3% from the given step on."""
+    charges = [sign * 0.97 * 0.7e-12 * height for height in benches.LINEARITY_STEPS]
+    peaks = [1e12 * abs(charge) * (1 - short if height >= short_from else 1)
+             for charge, height in zip(charges, benches.LINEARITY_STEPS)]
+    return charges, peaks
+
+
+def linearity_plots(runs, m6_least=20e-6, m7_least=20e-6, garbled=None):
+    """The linearity bench's plots, each run a side with its charges and peaks, with a dip of M6's current in the
+    sixth plot and of M7's in the sixteenth, and a point of the injection current that is not a number in the
+    garbled plot."""
     plots = []
-    for index, peak in enumerate(peaks):
-        vectors = {"time": TIME, "v(outp)": 0.903 + first_order(peak, 4e-9) / 2,
-                   "v(outn)": 0.898 - first_order(peak, 4e-9) / 2}
-        for name, least in zip(CASCODES, (m6_least, m7_least)):
-            current = np.full(TIME.size, 20e-6)
-            if index == 5:
-                current[1500] = least
-            vectors[name] = current
-        plots.append(plot_bytes("Transient Analysis", vectors))
+    for side, (charges, peaks) in runs:
+        for charge, peak in zip(charges, peaks):
+            vectors = {"time": TIME, "v(outp)": 0.903 + first_order(peak, 4e-9) / 2,
+                       "v(outn)": 0.898 - first_order(peak, 4e-9) / 2, SENSES[side]: injection(charge)}
+            if len(plots) == garbled:
+                vectors[SENSES[side]][120] = math.nan
+            for name, least, dip in zip(CASCODES, (m6_least, m7_least), (5, 15)):
+                current = np.full(TIME.size, 20e-6)
+                if len(plots) == dip:
+                    current[1500] = least
+                vectors[name] = current
+            plots.append(plot_bytes("Transient Analysis", vectors))
     return plots
 
 
-@pytest.mark.parametrize("m6_least, m7_least, least_ua", [(5e-6, 15e-6, 20.0), (10e-6, 12e-6, 24.0)])
-def test_linearity_qmax_gain_and_least_cascode_current(tmp_path, m6_least, m7_least, least_ua):
-    # 1 mV/fC up to the 0.6 V step (420 fC), 2 % short at the 0.7 V step (490 fC)
-    charges_fc = [700 * height for height in benches.LINEARITY_STEPS]
-    peaks = [-1e-3 * charge * (0.98 if charge > 450 else 1.0) for charge in charges_fc]
-    write_raw(tmp_path / "linearity.raw", *linearity_plots(peaks, m6_least, m7_least))
+# With steps 3% short from the 0.7 V step on, the fit to the steps before it is exact, and every fit that holds a
+# short step leaves that step or the first more than 1% from the line, so the range ends at the 0.6 V step. From the
+# 0.9 V step on it ends at the 0.8 V step.
+@pytest.mark.parametrize("positive_from, negative_from, positive_fc, negative_fc", [
+    (0.7, 0.9, 0.97 * 420, 0.97 * 560),
+    (0.9, 0.7, 0.97 * 560, 0.97 * 420),
+])
+def test_linearity_takes_the_smaller_range_of_the_two_signs(tmp_path, positive_from, negative_from, positive_fc,
+                                                            negative_fc):
+    write_raw(tmp_path / "linearity.raw", *linearity_plots([("INP", booked_run(1, positive_from)),
+                                                            ("INN", booked_run(-1, negative_from))]))
     figures = post.linearity_figures(tmp_path, LINEARITY_SIZING)
-    assert figures["qmax_fc"] == pytest.approx(420.0)
-    assert figures["gain_mv_per_fc"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["qmax_positive_fc"] == pytest.approx(positive_fc, rel=1e-9)
+    assert figures["qmax_negative_fc"] == pytest.approx(negative_fc, rel=1e-9)
+    assert figures["qmax_fc"] == pytest.approx(0.97 * 420, rel=1e-9)
+    assert figures["gain_positive_mv_per_fc"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["gain_negative_mv_per_fc"] == pytest.approx(1.0, rel=1e-6)
 
-    # the least over the run of a unit's current times the units: 4 x 5 uA or 2 x 12 uA
+
+@pytest.mark.parametrize("m6_least, m7_least, least_ua", [(5e-6, 15e-6, 20.0), (10e-6, 12e-6, 24.0)])
+def test_linearity_least_cascode_current_over_both_signs(tmp_path, m6_least, m7_least, least_ua):
+    write_raw(tmp_path / "linearity.raw", *linearity_plots([("INP", booked_run(1)), ("INN", booked_run(-1))],
+                                                           m6_least, m7_least))
+    figures = post.linearity_figures(tmp_path, LINEARITY_SIZING)
+    assert figures["qmax_fc"] == pytest.approx(0.97 * 700, rel=1e-9)
+
+    # the least of a unit's current times the units: 4 x 5 uA in a positive run or 2 x 12 uA in a negative one
     assert figures["least_cascode_ua"] == pytest.approx(least_ua)
 
 
-def test_linearity_with_a_run_too_few_fails(tmp_path):
-    peaks = [-1e-3 * 700 * height for height in benches.LINEARITY_STEPS]
-    write_raw(tmp_path / "linearity.raw", *linearity_plots(peaks, 5e-6, 15e-6)[:-1])
-    with pytest.raises(PostError, match=rf"holds {len(benches.LINEARITY_STEPS) - 1} plots, not {len(benches.LINEARITY_STEPS)}"):
+@pytest.mark.parametrize("runs, count, message", [
+    ([("INP", booked_run(1)), ("INN", booked_run(-1))], 19, r"holds 19 plots, not 20"),
+    ([("INP", booked_run(1)), ("INP", booked_run(-1))], 20, r"has no vector i\(vsensen\)"),
+    ([("INN", booked_run(-1)), ("INN", booked_run(-1))], 20, r"has no vector i\(vsensep\)"),
+    ([("INP", booked_run(1)), ("INN", booked_run(1))], 20, r"carries 67.9 fC into INN, against a step of sign -1"),
+    ([("INP", booked_run(-1)), ("INN", booked_run(-1))], 20, r"carries -67.9 fC into INP, against a step of sign \+1"),
+])
+def test_linearity_with_a_run_missing_or_of_the_wrong_side_or_sign_fails(tmp_path, runs, count, message):
+    write_raw(tmp_path / "linearity.raw", *linearity_plots(runs)[:count])
+    with pytest.raises(PostError, match=message):
+        post.linearity_figures(tmp_path, LINEARITY_SIZING)
+
+
+def test_linearity_with_a_garbled_injection_current_fails(tmp_path):
+    write_raw(tmp_path / "linearity.raw", *linearity_plots([("INP", booked_run(1)), ("INN", booked_run(-1))],
+                                                           garbled=12))
+    with pytest.raises(PostError, match=r"i\(vsensen\) is empty or not finite"):
         post.linearity_figures(tmp_path, LINEARITY_SIZING)
 
 
@@ -274,7 +381,8 @@ def without(vectors, name):
 
 
 def pulse_vectors():
-    return {"time": TIME, "v(outp)": 0.9 + first_order(0.035, 4e-9), "v(outn)": 0.9 - first_order(0.035, 4e-9)}
+    return {"time": TIME, "v(outp)": 0.9 + first_order(0.035, 4e-9), "v(outn)": 0.9 - first_order(0.035, 4e-9),
+            "i(vsensep)": injection(PULSE_CHARGE_FC * 1e-15)}
 
 
 def with_nan(vectors, name):
@@ -287,6 +395,8 @@ def with_nan(vectors, name):
 @pytest.mark.parametrize("name, plots, message", [
     ("pulse", [transient(without(pulse_vectors(), "v(outn)"))], r"has no vector v\(outn\)"),
     ("pulse", [transient(with_nan(pulse_vectors(), "v(outp)"))], r"v\(outp\) is empty or not finite"),
+    ("pulse", [transient(without(pulse_vectors(), "i(vsensep)"))], r"has no vector i\(vsensep\)"),
+    ("pulse", [transient(with_nan(pulse_vectors(), "i(vsensep)"))], r"i\(vsensep\) is empty or not finite"),
     ("pulse", [transient(pulse_vectors())] * 2, r"holds 2 plots, not 1"),
     ("pulse", [plot_bytes("AC Analysis", pulse_vectors(), complex_values=True)], r"holds a 'AC Analysis' plot"),
     ("apd", [plot_bytes("DC transfer characteristic", pulse_vectors())], r"not a Transient"),

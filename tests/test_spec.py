@@ -81,9 +81,9 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_budget_just_above_the_row_fails(tmp_path):
-    read_spec(copy(tmp_path, replace=('current = "2.69 mA"', 'current = "3 mA"')))
+    read_spec(copy(tmp_path, replace=('current = "2.81 mA"', 'current = "3 mA"')))
     with pytest.raises(SpecError, match="above the row supply_current"):
-        read_spec(copy(tmp_path, replace=('current = "2.69 mA"', 'current = "3.001 mA"')))
+        read_spec(copy(tmp_path, replace=('current = "2.81 mA"', 'current = "3.001 mA"')))
 
 
 def test_vocm_range_must_rise(tmp_path):

@@ -14,13 +14,20 @@ STEP_RISE = 5e-9
 STEP_DELAY = 10e-9
 PULSE_STEP = 0.01
 NOISE_CHARGE = 7e-15
-# the line is drawn through the smallest step, so that step is 0.1 V: the 6 mV peak of a 0.01 V step is read
-# only to about 1% through the simulator's tolerances
+# every step up to the largest linear charge must lie within 1% of the fitted line, so the smallest step is
+# 0.1 V: the 6 mV peak of a 0.01 V step is read only to about 1% through the simulator's tolerances
 LINEARITY_STEPS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+
+# the linearity bench steps positive charge into INP, then negative charge into INN, which gives the same sense
+# of OUTP - OUTN
+LINEARITY_SIDES = (("INP", 1), ("INN", -1))
 APD_CHARGE = 100e-15
 APD_RISE = 5e-9
 APD_DECAY = 40e-9
 SHAPER_TAU = 25e-9
+RAMP = 1e-6
+STARTUP_STOP = 40e-6
+STARTUP_STEP = 10e-9
 INDUCTOR = "1G"
 COUPLING = "1"
 
@@ -39,10 +46,11 @@ alter itestn dc = 0
 """
 
 
-NAMES = ("openloop", "loop", "noise", "offset", "supply", "cm", "headroom", "pulse", "linearity", "apd")
+NAMES = ("openloop", "loop", "noise", "offset", "supply", "cm", "headroom", "pulse", "linearity", "apd",
+         "startup")
 
 # the benches whose figures gonsa post computes from their raw files; the others print their own
-POSTED = ("openloop", "loop", "noise", "headroom", "pulse", "linearity", "apd")
+POSTED = ("openloop", "loop", "noise", "headroom", "pulse", "linearity", "apd", "startup")
 
 
 class Sheet:
@@ -127,10 +135,20 @@ def closed(sheet, sizing):
     supplies(sheet, sizing)
 
 
-def step_source(sheet, name, height):
+def sense_vector(side):
+    """The current that a step source's injection capacitor drives into its input."""
+    return f"i(vsense{side[-1].lower()})"
+
+
+def step_source(sheet, side, height, capacitance=f"{INJECTION:g}"):
+    """A step through the injection capacitor into INP or INN, with a zero-volt source in series whose current
+    the post-processing integrates into the charge that enters the input."""
     delay, rise = STEP_DELAY, STEP_RISE
-    sheet.element("vsource", name, f"dc 0 ac 1 pwl(0 0 {delay:g} 0 {delay + rise:g} {height})", "QIN", "0")
-    sheet.element("capa", "Cinjection", f"{INJECTION:g}", "QIN", "INP")
+    letter = side[-1].lower()
+    sheet.element("vsource", f"Vq{letter}", f"dc 0 ac 1 pwl(0 0 {delay:g} 0 {delay + rise:g} {height})",
+                  f"Q{side}", "0")
+    sheet.element("capa", f"Cinjection{letter}", capacitance, f"Q{side}", f"SENSE{side}")
+    sheet.element("vsource", f"Vsense{letter}", "0", f"SENSE{side}", side)
 
 
 def openloop(sheet, sizing):
@@ -257,29 +275,46 @@ def headroom(sheet, sizing):
 
 def pulse(sheet, sizing):
     closed(sheet, sizing)
-    step_source(sheet, "Vq", PULSE_STEP)
-    return """\
+    step_source(sheet, "INP", PULSE_STEP)
+    return f"""\
 .control
 set filetype=binary
 tran 0.1n 150n
-write pulse.raw v(outp) v(outn)
+write pulse.raw v(outp) v(outn) {sense_vector("INP")}
 .endc
 """
 
 
 def linearity(sheet, sizing):
     closed(sheet, sizing)
-    sheet.code("height", f".param height={LINEARITY_STEPS[0]}")
-    step_source(sheet, "Vq", "{height}")
+
+    # both inputs have an injection path, and a run sets the capacitor of the input that it does not step to zero,
+    # so that this input carries its 10 pF alone
+    first = LINEARITY_SIDES[0][0]
+    parameters = {}
+    for side, _ in LINEARITY_SIDES:
+        parameters[f"height_{side.lower()}"] = LINEARITY_STEPS[0] if side == first else 0
+        parameters[f"injection_{side.lower()}"] = INJECTION if side == first else 0
+        step_source(sheet, side, f"{{height_{side.lower()}}}", f"{{injection_{side.lower()}}}")
+    sheet.code("parameters", ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()))
+
+    # runs of each side in the order of LINEARITY_SIDES
     by_name = {device["name"]: device for device in sizing["transistors"]}
     cascodes = " ".join(device_vector(by_name[name], "id") for name in ("M6", "M7"))
     runs = []
-    for height in LINEARITY_STEPS:
-        runs.append(f"alterparam height = {height}\nreset\ntran 0.1n 150n\nwrite linearity.raw v(outp) v(outn) "
-                    f"{cascodes}\n")
+    for side, sign in LINEARITY_SIDES:
+        for height in LINEARITY_STEPS:
+            lines = []
+            for other, _ in LINEARITY_SIDES:
+                stepped = other == side
+                lines.append(f"alterparam height_{other.lower()} = {sign * height if stepped else 0:g}")
+                lines.append(f"alterparam injection_{other.lower()} = {INJECTION if stepped else 0:g}")
+            runs.append("\n".join(lines) + "\nreset\ntran 0.1n 150n\n"
+                        f"write linearity.raw v(outp) v(outn) {sense_vector(side)} {cascodes}\n")
 
     # device currents are kept in a transient only when the netlist asks for them
-    sheet.code("save", f".save v(outp) v(outn) {cascodes}")
+    senses = " ".join(sense_vector(side) for side, _ in LINEARITY_SIDES)
+    sheet.code("save", f".save v(outp) v(outn) {senses} {cascodes}")
     return ".control\nset filetype=binary\nset appendwrite\n" + "".join(runs) + ".endc\n"
 
 
@@ -320,6 +355,48 @@ def node_vector(node):
     return f"v(xdut.{node.lower()})"
 
 
+def startup_probes(sizing):
+    """The vectors of the outputs and bias lines that the start-up bench holds to their operating point: the
+    followers' gates and sources, the tail's gate, the cascodes' gates and both ends of every bias filter."""
+    nodes = set()
+    for device in sizing["transistors"]:
+        if device["role"] == "source follower":
+            nodes.update((device["gate"], device["source"]))
+        elif device["role"] in ("tail", "NMOS cascode", "PMOS cascode"):
+            nodes.add(device["gate"])
+    for resistor in sizing["resistors"]:
+        if resistor["role"].endswith("bias filter"):
+            nodes.update((resistor["plus"], resistor["minus"]))
+    if not nodes:
+        raise SchematicError("the sizing has no follower, tail or bias filter for the start-up bench to probe")
+    return sorted({node_vector(node) for node in nodes})
+
+
+def startup(sheet, sizing):
+    dut(sheet, {"FBP": "INP", "FBN": "INN", "TAILG": "CMFB"})
+
+    # the bias current and VOCM rise with the supply, while .op takes each source's dc value
+    for kind, name, value, plus, minus in (("vsource", "Vdd", "{vdd}", "VDD", "0"),
+                                           ("isource", "Ibias", f"{sizing['currents']['reference']:.6g}", "VDD",
+                                            "IBIAS"),
+                                           ("vsource", "Vocm", f"{sizing['vocm']:.6g}", "VOCM", "0")):
+        sheet.element(kind, name, f"dc {value} pwl(0 0 {RAMP:g} {value})", plus, minus)
+    for name, value, net in (("Cdetector", DETECTOR, "INP"), ("Cbalance", DETECTOR, "INN"),
+                             ("Cloadp", LOAD, "OUTP"), ("Cloadn", LOAD, "OUTN")):
+        sheet.element("capa", name, value, net, "0")
+    probes = " ".join(startup_probes(sizing))
+    return f"""\
+.control
+set filetype=binary
+op
+write startup.raw {probes}
+set appendwrite
+tran {STARTUP_STEP:g} {STARTUP_STOP:g} 0 {STARTUP_STEP:g}
+write startup.raw {probes}
+.endc
+"""
+
+
 def operating(sheet, sizing):
     closed(sheet, sizing)
     units = netlist_units(sizing)
@@ -331,7 +408,8 @@ def operating(sheet, sizing):
 
 
 WRITERS = {"openloop": openloop, "loop": loop, "noise": noise, "offset": offset, "supply": supply, "cm": cm,
-           "headroom": headroom, "pulse": pulse, "linearity": linearity, "apd": apd, "operating": operating}
+           "headroom": headroom, "pulse": pulse, "linearity": linearity, "apd": apd, "startup": startup,
+           "operating": operating}
 COMPARED = ("operating", "openloop", "loop", "noise")
 
 

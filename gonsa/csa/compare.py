@@ -18,7 +18,7 @@ ENC_TOLERANCE = 0.10
 PHASE_TOLERANCE_DEG = 5.0
 CM_ERROR_TOLERANCE_MV = 10.0
 LOOP_GAIN_TOLERANCE_DB = 3.0
-CROSSING_BENCHES = ("headroom", "cm", "loop", "noise")
+CROSSING_BENCHES = ("headroom", "cm", "loop", "noise", "startup")
 
 
 class CompareError(Exception):
@@ -159,7 +159,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--crossings", action="store_true",
-                        help="run the headroom, cm, loop and noise benches at the crossings instead, outside CI")
+                        help="run the headroom, cm, loop, noise and startup benches at the crossings instead, "
+                             "outside CI")
     arguments = parser.parse_args(argv)
     sizing = read_sizing(arguments.sizing)
     names = [case["name"] for case in sizing["cases"]]

@@ -18,7 +18,7 @@ GATE_NOISE_SHARE = 0.05
 SINK_UNIT_BRANCHES = 2
 
 # units of the references that set the sinks' and loads' lines, for their matching
-REFERENCE_UNITS = 4
+REFERENCE_UNITS = 8
 
 # input pair
 PAIR_DEVICE = "pfet_01v8_lvt"
@@ -50,7 +50,7 @@ FOLLOWER_P = ("pfet_01v8_lvt", 0.35, 14.0)
 
 # kit resistor of each role
 RESISTOR_KINDS = {
-    "filter": "xhigh_po_0p35",
+    "filter": "high_po_0p35",
     "rs": "high_po_5p73",
     "replica": "high_po_5p73",
     "cmfb": "high_po_0p35",

@@ -8,11 +8,14 @@ DEGENERATION_LOW = 50.0
 DEGENERATION_HIGH = 2e5
 DEGENERATION_STEPS = 37
 
+# filtered lines that the common-mode half circuit holds; the followers' lines stay at AC ground
+LOOP_FILTERED = ("VBNT", "VBPL", "VBNSF")
+
 # frequency of the restoring conductance, below every pole of the common-mode loop, in Hz
 RESTORING_FREQUENCY = 1e-3
 
 
-def half_network(design, op, tables, mode, side, rcm=None, open_loop=False, closed=False):
+def half_network(design, op, tables, mode, side, rcm=None, open_loop=False, closed=False, follower_lines=False):
     """One half of the csa for the differential loop ("diff", broken at the gate of the input device) or the
     common-mode loop ("cm", broken at the gate of the tail unless closed), with the follower of one side."""
     t = design.transistors
@@ -26,16 +29,23 @@ def half_network(design, op, tables, mode, side, rcm=None, open_loop=False, clos
 
     # bias lines, which move in common mode only
     if mode == "cm":
-        bias_lines(net, design, op)
+        bias_lines(net, design, op, tables)
 
     def line(name):
         return name if mode == "cm" else "0"
+
+    # the follower's load on its filtered line, for the noise of the lines; it lies outside both loops
+    def follower_line(name):
+        if not (mode == "cm" and follower_lines):
+            return "0"
+        filtered(net, design, op, tables, name, halves=1)
+        return name
 
     # degenerated sink
     sink = p["M3"]
     units = t["M3"].units
     if mode == "cm":
-        net.transistor("F", "VBNS", "S3", "0", sink, units)
+        net.transistor("F", "VBNSF", "S3", "0", sink, units)
         net.resistor("S3", "0", r["R3"])
     else:
         through = units * (sink["gm"] + sink["gmb"] + sink["gds"])
@@ -44,7 +54,7 @@ def half_network(design, op, tables, mode, side, rcm=None, open_loop=False, clos
 
     net.transistor("O", line("VCN"), "F", "0", p["M6"], t["M6"].units)
     net.transistor("O", line("VCP"), "XL", "0", p["M10"], t["M10"].units)
-    net.transistor("XL", line("VBP"), "0", "0", p["M8"], t["M8"].units)
+    net.transistor("XL", line("VBPL"), "0", "0", p["M8"], t["M8"].units)
     if not open_loop:
         net.capacitance("O", "X", tables.capacitance(design.capacitors["CF1"]))
         net.resistor("O", "X", r["RF1"])
@@ -56,16 +66,16 @@ def half_network(design, op, tables, mode, side, rcm=None, open_loop=False, clos
     net.transistor("E", "E", "0", "0", p["M28"], t["M28"].units / 2)
     net.transistor(sense_drain, "0", "S2", "0", p["M22"], t["M22"].units)
     net.resistor("S1", "S2", rcm)
-    net.transistor("S1", line("VBN"), "0", "0", p["M26A"], t["M26A"].units)
-    net.transistor("S2", line("VBN"), "0", "0", p["M26B"], t["M26B"].units)
+    net.transistor("S1", line("VBNT"), "0", "0", p["M26A"], t["M26A"].units)
+    net.transistor("S2", line("VBNT"), "0", "0", p["M26B"], t["M26B"].units)
 
     # follower of this side
     if side == "p":
         net.transistor("0", "O", "OUT", "0", p["MFN"], t["MFN"].units)
-        net.transistor("OUT", "0", "0", "0", p["MSN"], t["MSN"].units)
+        net.transistor("OUT", follower_line("VBNF"), "0", "0", p["MSN"], t["MSN"].units)
     else:
         net.transistor("0", "O", "OUT", "OUT", p["MFP"], t["MFP"].units)
-        net.transistor("OUT", "0", "0", "0", p["MLP"], t["MLP"].units)
+        net.transistor("OUT", follower_line("VBPF"), "0", "0", p["MLP"], t["MLP"].units)
     net.capacitance("OUT", "0", design.targets["load"])
 
     if mode == "cm":
@@ -78,7 +88,7 @@ def half_network(design, op, tables, mode, side, rcm=None, open_loop=False, clos
     return net
 
 
-def bias_lines(net, design, op):
+def bias_lines(net, design, op, tables):
     """The shared bias lines of a common-mode half circuit, each half of its diode and of the mirrors between
     the lines, since the two halves load every line alike; the filtered follower lines stay at AC ground."""
     t = design.transistors
@@ -103,6 +113,22 @@ def bias_lines(net, design, op):
     half("VCP", "VBN", "0", "MB8")
     half("VCP", "VCP", "SB9", "MB9")
     net.resistor("SB9", "0", 2 * r["RB9"])
+
+    # filtered lines of the two halves' mirrors, each half of its filter
+    for line in LOOP_FILTERED:
+        filtered(net, design, op, tables, line, halves=2)
+
+
+def filtered(net, design, op, tables, line, halves):
+    """The filter of one filtered line, its resistor from the line and its capacitors to AC ground, divided
+    between the given number of half circuits."""
+    resistor = next((resistor for resistor in design.resistors.values()
+                     if resistor.role.endswith("bias filter") and resistor.minus == line), None)
+    if resistor is None:
+        raise SizingError(f"no bias filter feeds the line {line}")
+    net.resistor(resistor.plus, line, halves * op["resistors"][resistor.name])
+    held = sum(tables.capacitance(capacitor) for capacitor in design.capacitors.values() if capacitor.top == line)
+    net.capacitance(line, "0", held / halves)
 
 
 def named_poles(design, op, tables, rcm=None):
@@ -161,12 +187,15 @@ def open_loop_gain(design, op, tables):
 
 
 def common_mode_margin(design, ops, corner_tables, frequencies, ohms):
-    """The least common-mode phase margin over the given cases for one CMFB degeneration; a loop whose gain
-    never reaches 0 dB counts as stable here, for the search only."""
+    """The least common-mode phase margin over the given cases for one CMFB degeneration at the design
+    point; a loop whose gain never reaches 0 dB counts as stable here, for the search only."""
     least = math.inf
     for op, tables in zip(ops, corner_tables):
+
+        # the resistor at each case moves with the kit's resistor corner, as the drawn one will
+        spread = op["resistors"]["RC1"] / design.resistors["RC1"].ohms
         for side in ("n", "p"):
-            found = crossings(frequencies, loop_gain(design, op, tables, "cm", side, frequencies, ohms))
+            found = crossings(frequencies, loop_gain(design, op, tables, "cm", side, frequencies, ohms * spread))
             for _, margin in found:
                 least = min(least, margin)
     return least

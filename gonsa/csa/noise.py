@@ -3,7 +3,25 @@ import math
 import numpy as np
 
 from gonsa.csa.devices import SizingError, gate_resistance
+from gonsa.csa.loops import half_network
 from gonsa.network import enc_electrons
+
+# every source of common-mode noise as the half circuits name its ends, with its twin in the other half;
+# a source without a twin is shared by the halves, and the follower lines' resistors lie on one side only
+COMMON_MODE = (
+    ("M1", "F", "T", "M2"), ("M3", "F", "S3", "M4"), ("R3", "S3", "0", "R4"), ("M6", "O", "F", "M7"),
+    ("M8", "XL", "0", "M9"), ("M10", "O", "XL", "M11"),
+    ("M21", "E", "S1", "M24"), ("M22", "C", "S2", "M23"), ("M26A", "S1", "0", "M27B"), ("M26B", "S2", "0", "M27A"),
+    ("RC1", "S1", "S2", "RC2"), ("M5", "T", "0", None), ("M25", "D", "0", None), ("MR", "C", "D", None),
+    ("M28", "E", "0", None),
+)
+BIAS_CHAIN = (
+    ("MB1", "VBN", "0"), ("MB2", "VBP", "0"), ("MB3", "DB3", "0"), ("MB3C", "VBP", "DB3"), ("MB4", "DB4", "0"),
+    ("MB4C", "VBNS", "DB4"), ("MB5C", "VBNS", "DB5"), ("MB5", "DB5", "SB5"), ("RB5", "SB5", "0"),
+    ("MB6", "VCN", "0"), ("MB7", "VCN", "SB7"), ("RB7", "SB7", "0"), ("MB8", "VCP", "0"), ("MB9", "VCP", "SB9"),
+    ("RB9", "SB9", "0"),
+)
+FOLLOWER_LINES = {"VBNF": "p", "VBPF": "n"}
 
 
 def drain_noise(point, units, frequencies):
@@ -70,30 +88,10 @@ def noise_shares(design, op, tables, frequencies, loop):
               for follower, load in (("MFN", "MSN"), ("MFP", "MLP")))
     shares["followers"] = own / gain ** 2
 
-    # MSN hangs on VBN and MLP on VBP, each on one side only, so the noise of the reference diodes, of MB2
-    # and of the filters reaches the outputs as a difference; the loads' and sinks' share of the lines is
-    # common mode
-    def gates(net):
-        return sum(device.units * p[name]["cgg"] for name, device in t.items() if device.gate == net)
-
-    def line(net, diode):
-        return total(diode, "gm") + total(diode, "gds") + 1j * omega * gates(net)
-
-    def smoothing(net, resistor):
-        held = sum(tables.capacitance(capacitor) for capacitor in design.capacitors.values()
-                   if capacitor.top == net)
-        return 1 / (1 + 1j * omega * r[resistor] * (gates(net) + held))
-
-    line_n, line_p = line("VBN", "MB1"), line("VBP", "MB3")
-    to_outp = total("MSN", "gm") * smoothing("VBNF", "RFN") / conductance["MFN"]
-    to_outn = total("MLP", "gm") * smoothing("VBPF", "RFP") / conductance["MFP"]
-    from_reference = np.abs((to_outp + to_outn * total("MB2", "gm") / line_p) / line_n) ** 2
-    from_pmos = np.abs(to_outn / line_p) ** 2
-    shares["follower bias lines"] = (
-        drain_noise(p["MB1"], t["MB1"].units, frequencies) * from_reference
-        + (drain_noise(p["MB2"], t["MB2"].units, frequencies)
-           + drain_noise(p["MB3"], t["MB3"].units, frequencies)) * from_pmos
-        + thermal * r["RFN"] * np.abs(to_outp) ** 2 + thermal * r["RFP"] * np.abs(to_outn) ** 2) / gain ** 2
+    # the bias chain and the common mode, which the followers' unequal gains turn differential
+    sources = common_mode_sources(design, op, tables, frequencies)
+    for group in ("bias chain", "common mode"):
+        shares[group] = sum(density for name, (kind, density) in sources.items() if kind == group) / gain ** 2
     return shares, 1 / cf, cf * r["RF1"]
 
 
@@ -105,3 +103,49 @@ def enc_figures(design, op, tables, spec, frequencies, loop):
     extracted = enc_electrons(frequencies, sum(density for name, density in shares.items()
                                                if name != "gate resistance"), charge_gain, spec.peaking, decay)
     return {"enc_e": total, "enc_extracted_e": extracted, "enc_shares_e": parts}
+
+
+def source_density(design, op, tables, name, frequencies):
+    if name in design.transistors:
+        return drain_noise(op["devices"][name], design.transistors[name].units, frequencies)
+    if name not in op["resistors"]:
+        raise SizingError(f"no device {name} for the common-mode noise")
+    return tables.thermal() / op["resistors"][name] * np.ones(len(frequencies))
+
+
+def common_mode_sources(design, op, tables, frequencies, held=()):
+    """Each source's noise density at OUTP - OUTN through the common mode and the follower lines, with the
+    common-mode loop closed, as (group, density).
+
+    A source shared by the halves carries half its current into each half circuit, and the common-mode half of a
+    twin's noise is half its current in each. The given nodes are held at AC ground."""
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    networks = {side: half_network(design, op, tables, "cm", side, closed=True, follower_lines=True)
+                for side in ("p", "n")}
+    drive = {node: 0.0 for node in held}
+
+    def difference(plus, minus, sides=("p", "n")):
+        found = {}
+        for side, net in networks.items():
+            if side not in sides:
+                found[side] = 0.0
+                continue
+            inject = {node: current for node, current in ((plus, -1.0), (minus, 1.0)) if node != "0"}
+            found[side] = net.solve(frequencies, drive=drive, inject=inject)["OUT"]
+        return np.abs(found["p"] - found["n"]) ** 2
+
+    sources = {}
+    for name, plus, minus, twin in COMMON_MODE:
+        conversion = difference(plus, minus) / 4
+        for member in (name, twin) if twin else (name,):
+            sources[member] = ("common mode", source_density(design, op, tables, member, frequencies) * conversion)
+    filters = [resistor for resistor in design.resistors.values() if resistor.role.endswith("bias filter")]
+    for name, plus, minus in BIAS_CHAIN + tuple((resistor.name, resistor.plus, resistor.minus) for resistor in filters
+                                                if resistor.minus not in FOLLOWER_LINES):
+        sources[name] = ("bias chain", source_density(design, op, tables, name, frequencies) / 4
+                         * difference(plus, minus))
+    for resistor in filters:
+        if resistor.minus in FOLLOWER_LINES:
+            sources[resistor.name] = ("bias chain", source_density(design, op, tables, resistor.name, frequencies)
+                                      * difference(resistor.plus, resistor.minus, FOLLOWER_LINES[resistor.minus]))
+    return sources

@@ -204,8 +204,9 @@ def solve_operating_point(design, tables):
         nodes[name] = vo
     nodes["TAILG"] = nodes["CMFB"]
     nodes["IBIAS"] = nodes["VBN"]
-    nodes["VBNF"] = nodes["VBN"]
-    nodes["VBPF"] = nodes["VBP"]
+    for resistor in design.resistors.values():
+        if resistor.role.endswith("bias filter"):
+            nodes[resistor.minus] = nodes[resistor.plus]
     for twin, name in (("M4", "M3"), ("M7", "M6"), ("M9", "M8"), ("M11", "M10"), ("M2", "M1"),
                        ("M24", "M21"), ("M23", "M22"), ("M27A", "M26A"), ("M27B", "M26B")):
         points[twin] = points[name]

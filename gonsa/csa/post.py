@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from gonsa import loopgain
-from gonsa.csa import benches
+from gonsa.csa import benches, startup
 from gonsa.csa.schematic import read_sizing
 from gonsa.encbench import EncBenchError, enc_figures
 from gonsa.rawfile import RawFileError, read_raw
@@ -106,53 +106,85 @@ def crossing_time(time, excursion, level, start, index, path):
     raise PostError(f"{path}: the output never reaches {level:g} V before its peak")
 
 
+def injected_charge(plot, side, sign, path, end=None):
+    """The charge that the injection current carries into INP or INN up to the given time, or over the run, by the
+    trapezoidal rule, which must have the sign of the step.
+
+    A step's charge is booked up to the output's peak, since after it the input relaxes through Rf and draws a
+    little more through the injection capacitor, which the peak no longer holds."""
+    time = vector(plot, "time", path).real
+    current = vector(plot, benches.sense_vector(side), path).real
+    kept = time <= (time[-1] if end is None else end)
+    charge = float(np.trapezoid(current[kept], time[kept]))
+    if not charge * sign > 0:
+        raise PostError(f"{path}: the injection current carries {charge / 1e-15:.4g} fC into {side}, "
+                        f"against a step of sign {sign:+d}")
+    return charge
+
+
 def pulse_figures(folder):
     path = Path(folder) / "pulse.raw"
     plot = plots(path, 1, "Transient")[0]
     time = vector(plot, "time", path)
     excursion, index, peak = step_response(time, differential(plot, path), benches.STEP_DELAY, path)
-    charge_fc = benches.INJECTION * benches.PULSE_STEP / 1e-15
+    charge_fc = injected_charge(plot, "INP", 1, path, time[index].real) / 1e-15
     rise = (crossing_time(time, excursion, 0.9 * peak, benches.STEP_DELAY, index, path)
             - crossing_time(time, excursion, 0.1 * peak, benches.STEP_DELAY, index, path))
-    return {"gain_mv_per_fc": 1000 * abs(peak) / charge_fc, "rise_ns": rise / 1e-9}
+    return {"gain_mv_per_fc": 1000 * abs(peak) / charge_fc, "charge_fc": charge_fc, "rise_ns": rise / 1e-9}
+
+
+def fit_through_origin(charges, peaks):
+    """The gain of the least-squares line through the origin, sum(q p) / sum(q q)."""
+    charges = np.asarray(charges, dtype=float)
+    return float(np.dot(charges, np.asarray(peaks, dtype=float)) / np.dot(charges, charges))
 
 
 def largest_linear(charges, peaks, tolerance=LINEARITY_TOLERANCE):
-    """The largest charge up to which every output peak lies within the tolerance of the line through the
-    smallest charge's peak, and the gain of that line."""
+    """The largest charge Q such that the least-squares line through the origin, fitted to every step up to Q,
+    keeps each of those steps within the tolerance of itself, and the gain of that line. A line fitted to every
+    step would be dragged by the compressed steps beyond the linear range."""
     charges = np.asarray(charges, dtype=float)
     peaks = np.abs(np.asarray(peaks, dtype=float))
     if charges.size < 2 or np.any(np.diff(charges) <= 0) or charges[0] <= 0:
         raise PostError("the linearity steps must rise from a positive charge")
-    gain = peaks[0] / charges[0]
-    if not gain > 0:
+    if not peaks[0] > 0:
         raise PostError("the smallest step gives no output")
-    largest = charges[0]
-    for charge, peak in zip(charges[1:], peaks[1:]):
-        if abs(peak - gain * charge) > tolerance * gain * charge:
-            break
-        largest = charge
+    largest, gain = charges[0], peaks[0] / charges[0]
+    for count in range(2, charges.size + 1):
+        fitted = fit_through_origin(charges[:count], peaks[:count])
+        line = fitted * charges[:count]
+        if np.all(np.abs(peaks[:count] - line) <= tolerance * line):
+            largest, gain = charges[count - 1], fitted
     return largest, gain
 
 
 def linearity_figures(folder, sizing):
     path = Path(folder) / "linearity.raw"
-    found = plots(path, len(benches.LINEARITY_STEPS), "Transient")
+    steps = len(benches.LINEARITY_STEPS)
+    found = plots(path, steps * len(benches.LINEARITY_SIDES), "Transient")
     units = benches.netlist_units(sizing)
     by_name = {device["name"]: device for device in sizing["transistors"]}
-    peaks = []
+    ranges = {}
     least_current = math.inf
-    for plot in found:
-        time = vector(plot, "time", path)
-        _, _, peak = step_response(time, differential(plot, path), benches.STEP_DELAY, path)
-        peaks.append(peak)
-        for name in ("M6", "M7"):
-            current = vector(plot, benches.device_vector(by_name[name], "id").lower(), path)
-            least_current = min(least_current, float(np.min(current)) * units[name])
-    charges = [benches.INJECTION * height for height in benches.LINEARITY_STEPS]
-    largest, gain = largest_linear(charges, peaks)
-    return {"qmax_fc": largest / 1e-15, "gain_mv_per_fc": 1000 * gain * 1e-15,
-            "least_cascode_ua": least_current / 1e-6}
+    for number, (side, sign) in enumerate(benches.LINEARITY_SIDES):
+        charges, peaks = [], []
+        for plot in found[number * steps:(number + 1) * steps]:
+            time = vector(plot, "time", path)
+            _, index, peak = step_response(time, differential(plot, path), benches.STEP_DELAY, path)
+            peaks.append(peak)
+            charges.append(sign * injected_charge(plot, side, sign, path, time[index].real))
+            for name in ("M6", "M7"):
+                current = vector(plot, benches.device_vector(by_name[name], "id").lower(), path)
+                least_current = min(least_current, float(np.min(current)) * units[name])
+        ranges["positive" if sign > 0 else "negative"] = largest_linear(charges, peaks)
+
+    # the row takes the smaller linear range of the two signs
+    figures = {"qmax_fc": min(largest for largest, _ in ranges.values()) / 1e-15}
+    for name, (largest, gain) in ranges.items():
+        figures[f"qmax_{name}_fc"] = largest / 1e-15
+        figures[f"gain_{name}_mv_per_fc"] = 1000 * gain * 1e-15
+    figures["least_cascode_ua"] = least_current / 1e-6
+    return figures
 
 
 def apd_figures(folder):
@@ -209,6 +241,11 @@ def figures(name, folder, sizing=None):
         return linearity_figures(folder, sizing)
     if name == "apd":
         return apd_figures(folder)
+    if name == "startup":
+        try:
+            return startup.startup_figures(folder, sizing)
+        except startup.StartupError as error:
+            raise PostError(str(error)) from None
     raise PostError(f"the bench {name} has no figures of gonsa's")
 
 
@@ -222,12 +259,13 @@ def main(argv=None):
     if not folder:
         raise SystemExit("gonsa post: no run folder; give --folder or set SIGNOFF_DIR")
     try:
-        sizing = read_sizing(arguments.sizing) if arguments.bench == "linearity" else None
+        sizing = read_sizing(arguments.sizing) if arguments.bench in ("linearity", "startup") else None
         found = figures(arguments.bench, folder, sizing)
     except (PostError, SchematicError) as error:
         raise SystemExit(f"gonsa post {arguments.bench}: {error}") from None
     for key, value in found.items():
-        print(f"{key} = {value:.6g}")
+        # a name is printed without an equals sign, so that signoff does not judge it as a figure
+        print(f"{key}: {value}" if isinstance(value, str) else f"{key} = {value:.6g}")
     return 0
 
 

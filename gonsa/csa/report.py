@@ -169,6 +169,18 @@ def report_lines(sizing):
             cells.append("failed" if figures is None else ("-" if value is None else f"{value:.3g}"))
         label = label.format(fault_ratio=sizing.spec.ratio / FAULT_SHRINK)
         lines.append(f"| {label} | {unit} | {limit} | " + " | ".join(cells) + " |")
+
+    # each share of the ENC, in electrons
+    shares = []
+    for figures in sizing.figures.values():
+        shares += [name for name in figures.get("enc_shares_e", {}) if name not in shares]
+    lines += ["", "| ENC share | unit | " + " | ".join(names) + " |", "|---" * (2 + len(names)) + "|"]
+    for share in shares:
+        cells = []
+        for name in names:
+            value = (sizing.figures.get(name) or {}).get("enc_shares_e", {}).get(share)
+            cells.append("-" if value is None else f"{value:.0f}")
+        lines.append(f"| {share} | e | " + " | ".join(cells) + " |")
     lines += ["", f"Area estimate {area_estimate(design):.0f} um2 against at most {sizing.spec.rows['area']:g} um2.",
               "", "Cases whose name is not a corner of the limits file are crossings outside CI."]
     missed = failing(sizing)

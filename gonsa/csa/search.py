@@ -86,10 +86,10 @@ def choose_vocm(spec, passives, table_root, design):
 
 
 def candidate_enc(arguments):
-    spec, passives, table_root, vocm, cascode, follower, gm_id, lengths, pair_current = arguments
+    spec, passives, table_root, vocm, cascode, follower, gm_id, lengths, pair_current, cmfb_ohms = arguments
     tables = CornerTables(replace(DESIGN_CORNER, vdd=spec.vdd), passives, table_root)
     try:
-        design = build(spec, passives, tables, vocm, cascode, follower, gm_id, lengths, pair_current)
+        design = build(spec, passives, tables, vocm, cascode, follower, gm_id, lengths, pair_current, cmfb_ohms)
         value, name, _ = enc_at(design, spec, passives, table_root, frequency_grid())
     except (SizingError, NetworkError) as error:
         return gm_id, None, None, str(error)
@@ -138,8 +138,8 @@ class Sizing:
     rows: list = field(default_factory=list)
 
 
-def choose_pair(spec, passives, table_root, vocm, cascode, follower, lengths, jobs, pair_current=None):
-    tasks = [(spec, passives, table_root, vocm, cascode, follower, gm_id, lengths, pair_current)
+def choose_pair(spec, passives, table_root, vocm, cascode, follower, lengths, jobs, pair_current=None, cmfb_ohms=None):
+    tasks = [(spec, passives, table_root, vocm, cascode, follower, gm_id, lengths, pair_current, cmfb_ohms)
              for gm_id in PAIR_GM_IDS]
     results = run_all(candidate_enc, tasks, jobs)
     usable = [result for result in results if result[1] is not None]
@@ -149,9 +149,10 @@ def choose_pair(spec, passives, table_root, vocm, cascode, follower, lengths, jo
     return best, results
 
 
-def plan_currents(spec, passives, table_root, tables, lengths, jobs=None):
+def plan_currents(spec, passives, table_root, tables, lengths, jobs=None, cmfb_ohms=None):
     """VOCM, the pair's gm/ID and the split of the budget, each chosen for the least ENC at the hottest ss
-    corner, with the notes that explain them; a budget that cannot hold the ENC target stops."""
+    corner, with the notes that explain them and the CMFB degeneration that the candidates carried; a budget
+    that cannot hold the ENC target stops."""
     # branch currents from a first design, VOCM from a second
     middle = PAIR_GM_IDS[len(PAIR_GM_IDS) // 2]
     centre = (spec.vocm_min + spec.vocm_max) / 2
@@ -166,15 +167,25 @@ def plan_currents(spec, passives, table_root, tables, lengths, jobs=None):
     vocm, notes = choose_vocm(spec, passives, table_root, first)
     choices += notes
 
+    # the candidates carry the CMFB degeneration of a design at this VOCM, since the common-mode loop's
+    # gain sets how much of the tail's and the CMFB's noise reaches the outputs
+    ohms = cmfb_ohms
+    if ohms is None:
+        probe = build(spec, passives, tables, vocm, cascode, follower, middle, lengths)
+        corner_tables = [CornerTables(case, passives, table_root) for case in spec.corners]
+        degenerate(probe, spec, passives, table_root, corner_tables, spec.rows["cm_phase_margin"] + spec.phase, jobs)
+        ohms = probe.resistors["RC1"].ohms
+
     # pair gm/ID for the least ENC
-    (gm_id, enc, where, _), candidates = choose_pair(spec, passives, table_root, vocm, cascode, follower, lengths, jobs)
+    (gm_id, enc, where, _), candidates = choose_pair(spec, passives, table_root, vocm, cascode, follower, lengths, jobs,
+                                                     cmfb_ohms=ohms)
     choices.append(f"pair gm/ID {gm_id:g} gives the least ENC at ss, 85 C, {enc:.0f} e at {where}")
 
     # more current in cascodes or followers
     step = 2 * quantum(spec)
     for _ in range(SPLIT_ROUNDS):
         splits = [(cascode + step, follower), (cascode, follower + step)]
-        tasks = [(spec, passives, table_root, vocm, more_cascode, more_follower, gm_id, lengths, None)
+        tasks = [(spec, passives, table_root, vocm, more_cascode, more_follower, gm_id, lengths, None, ohms)
                  for more_cascode, more_follower in splits]
         best = None
         for (more_cascode, more_follower), (_, other, _, error) in zip(splits, run_all(candidate_enc, tasks, jobs)):
@@ -194,7 +205,7 @@ def plan_currents(spec, passives, table_root, tables, lengths, jobs=None):
                           f"{spec.rows['enc']:g} e) within {spec.current * 1e3:g} mA: the best is {enc:.0f} e at "
                           f"{where}, with the pair at gm/ID {gm_id:g}")
     choices.append(f"the ENC target at ss, 85 C is {target:.0f} e")
-    return vocm, gm_id, cascode, follower, enc, candidates, choices
+    return vocm, gm_id, cascode, follower, enc, candidates, choices, ohms
 
 
 def degenerate(design, spec, passives, table_root, corner_tables, wanted, jobs):
@@ -243,8 +254,8 @@ def size(spec, passives, coefficients, table_root, jobs=None):
     tables = CornerTables(design_case, passives, table_root)
     lengths = family_lengths(spec, tables)
     read_tables(spec, passives, table_root)
-    vocm, gm_id, cascode, follower, _, candidates, choices = plan_currents(spec, passives, table_root, tables, lengths,
-                                                                           jobs)
+    planned = plan_currents(spec, passives, table_root, tables, lengths, jobs)
+    vocm, gm_id, cascode, follower, _, candidates, choices, _ = planned
     design = build(spec, passives, tables, vocm, cascode, follower, gm_id, lengths)
 
     # CMFB degeneration at every corner, the tail trimmed, and the degeneration again on the trimmed tail
@@ -276,16 +287,22 @@ def size(spec, passives, coefficients, table_root, jobs=None):
 def needed_budget(spec, passives, table_root, jobs=None, resolution=5e-6):
     """The least current budget at which the sizing still holds its ENC target, with every choice made as
     the sizing makes it, found by halving between a budget that fails and the specification's; returns the
-    supply current that the design draws there and its ENC."""
+    supply current that the design draws there and its ENC.
+
+    The CMFB degeneration that the candidates carry is solved once, at the specification's budget, since it is
+    the slowest step and moves little with the budget."""
     tables = CornerTables(replace(DESIGN_CORNER, vdd=spec.vdd), passives, table_root)
     lengths = family_lengths(spec, tables)
+    solved = {}
 
     def attempt(budget):
         trial = replace(spec, values=dict(spec.values, current=budget))
         try:
-            _, _, cascode, follower, enc, _, _ = plan_currents(trial, passives, table_root, tables, lengths, jobs)
+            _, _, cascode, follower, enc, _, _, ohms = plan_currents(trial, passives, table_root, tables, lengths, jobs,
+                                                                    solved.get("ohms"))
         except SizingError:
             return None
+        solved.setdefault("ohms", ohms)
         pair = budget_split(trial, cascode, follower, bias_current(trial))
         return 2 * pair * (1 + 2 * spec.ratio) + 2 * cascode + 2 * follower + bias_current(trial), enc
 

@@ -18,10 +18,25 @@ SLEW_FACTOR = 1.4
 # first guess of the cm crossover
 CM_CROSSOVER = 60e6
 
-# follower bias filters
-FILTER_OHMS = 2e6
+# bias line filters
+# The resistor of each line sets the time constant with its gates and capacitors together, and the capacitors
+# bring each line to a least capacitance, since at a fixed time constant the resistor's own noise falls as the
+# capacitance rises.
+FILTER_TAU = 1.5e-6
+FILTER_CAPACITANCE = 12e-12
 FILTER_FARADS = 1.6e-12
-FILTER_COUNT = 3
+
+# drain voltage at which the gates' capacitance is read, which hardly moves it
+FILTER_GATE_VDS = 0.5
+
+# tag, line, filtered line, rail, branch current and users of each filter
+FILTERS = (
+    ("T", "VBN", "VBNT", "VSS", "cmfb_sink", "CMFB tails"),
+    ("N", "VBN", "VBNF", "VSS", "follower", "follower sink"),
+    ("L", "VBP", "VBPL", "VDD", "cascode", "loads"),
+    ("P", "VBP", "VBPF", "VDD", "follower", "follower load"),
+    ("S", "VBNS", "VBNSF", "VSS", "sink", "sinks"),
+)
 
 # output capacitance besides Cf, until a first design gives its own
 OUTPUT_ESTIMATE = 0.25e-12
@@ -68,8 +83,9 @@ def family_lengths(spec, tables):
     return lengths
 
 
-def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, pair_current=None):
-    """Size every device at the design point for a given VOCM, branch currents and pair gm/ID."""
+def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, pair_current=None, cmfb_ohms=None):
+    """Size every device at the design point for a given VOCM, branch currents and pair gm/ID, with the CMFB
+    degeneration given or a first estimate of it."""
     unit = quantum(spec)
     vdd = spec.vdd
     bias = bias_current(spec)
@@ -108,7 +124,7 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
         raise SizingError(f"the sink current {sink * 1e6:g} uA is not a whole number of units")
     rs_ohms = SINK_DROP / sink
     for name, drain, source in (("M3", "F1", "S3"), ("M4", "F2", "S4")):
-        add(Transistor(name, sink_device, sink_length, sink_units, drain, "VBNS", source, "VSS", "sink",
+        add(Transistor(name, sink_device, sink_length, sink_units, drain, "VBNSF", source, "VSS", "sink",
                        family_rule("sink", f"; {sink_units} units for {sink * 1e3:.3f} mA")))
     for name, plus in (("R3", "S3"), ("R4", "S4")):
         add(Resistor(name, RESISTOR_KINDS["rs"], rs_ohms, passives.length_for(RESISTOR_KINDS["rs"], rs_ohms),
@@ -152,7 +168,7 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
     load_device, _, _ = FAMILIES["pbias"]
     load_length = lengths["pbias"][0]
     for name, drain in (("M8", "X1"), ("M9", "X2")):
-        add(Transistor(name, load_device, load_length, cascode_units, drain, "VBP", "VDD", "VDD", "PMOS load",
+        add(Transistor(name, load_device, load_length, cascode_units, drain, "VBPL", "VDD", "VDD", "PMOS load",
                        family_rule("pbias", f"; {cascode_units} units for {cascode * 1e3:.3f} mA")))
     load_point = tables.at_current(design.transistors["M8"], cascode, 0.4, 0.0)
     load_drop = load_point["vdsat"] + LOAD_ROOM
@@ -225,17 +241,17 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
     nbias_length = lengths["nbias"][0]
     tail_units_cmfb = int(round(cmfb_sink / unit))
     for name, drain in (("M26A", "C1"), ("M26B", "C2"), ("M27A", "C3"), ("M27B", "C4")):
-        add(Transistor(name, nbias_device, nbias_length, tail_units_cmfb, drain, "VBN", "VSS", "VSS", "CMFB tail",
+        add(Transistor(name, nbias_device, nbias_length, tail_units_cmfb, drain, "VBNT", "VSS", "VSS", "CMFB tail",
                        family_rule("nbias", f"; {tail_units_cmfb} units for {cmfb_sink * 1e3:.3f} mA")))
     design.targets["cmfb_source"] = source
 
-    # first CMFB degeneration, solved later
+    # CMFB degeneration, a first estimate unless given, solved later
     output = spec.cf * spec.cd / (spec.cf + spec.cd) + OUTPUT_ESTIMATE
     gm = cmfb_units * cmfb_point["gm_id"] * cmfb_point["id_w"] * UNIT_WIDTH
-    ohms = max(1 / (math.pi * CM_CROSSOVER * output) - 2 / gm, 100.0)
+    ohms = max(1 / (math.pi * CM_CROSSOVER * output) - 2 / gm, 100.0) if cmfb_ohms is None else cmfb_ohms
     for name, plus, minus in (("RC1", "C1", "C2"), ("RC2", "C3", "C4")):
         add(Resistor(name, RESISTOR_KINDS["cmfb"], ohms, passives.length_for(RESISTOR_KINDS["cmfb"], ohms), plus,
-                     minus, "CMFB degeneration", "first estimate"))
+                     minus, "CMFB degeneration", "first estimate" if cmfb_ohms is None else "given"))
 
     # followers
     for name, (device, length, target), gate, drain, source_node, body, load_name in (
@@ -280,16 +296,21 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
     add(Transistor("MB8", nbias_device, nbias_length, 1, "VCP", "VBN", "VSS", "VSS", "bias mirror",
                    "draws the PMOS cascode bias"))
 
-    # filter the follower bias lines, since each feeds one output only and its noise is differential there
-    filter_length = passives.length_for(RESISTOR_KINDS["filter"], FILTER_OHMS)
-    filter_side = passives.side_for(FILTER_FARADS)
-    for line, filtered, rail in (("VBN", "VBNF", "VSS"), ("VBP", "VBPF", "VDD")):
-        add(Resistor(f"RF{line[2]}", RESISTOR_KINDS["filter"], FILTER_OHMS, filter_length, line, filtered,
-                     "follower bias filter", f"{FILTER_OHMS / 1e6:g} MOhm with {FILTER_COUNT} capacitors of "
-                     f"{FILTER_FARADS * 1e12:g} pF puts the corner of {line}'s noise far below the shaper's band"))
-        for index in range(1, FILTER_COUNT + 1):
-            add(Capacitor(f"CF{line[2]}{index}", FILTER_FARADS, filter_side, filtered, rail, "follower bias filter",
-                          f"cap_mim_m3_1, {filter_side:g} um square"))
+    # filtered bias lines, since the lines' noise reaches the outputs through every mirror on them
+    side = passives.side_for(FILTER_FARADS)
+    for tag, line, filtered, rail, current, users in FILTERS:
+        gates = sum(device.units * tables.at_current(device, design.currents[current], FILTER_GATE_VDS)["cgg"]
+                    for device in design.transistors.values() if device.gate == filtered)
+        count = max(1, math.ceil((FILTER_CAPACITANCE - gates) / FILTER_FARADS - 1e-9))
+        ohms = FILTER_TAU / (gates + count * FILTER_FARADS)
+        length = passives.length_for(RESISTOR_KINDS["filter"], ohms)
+        add(Resistor(f"RF{tag}", RESISTOR_KINDS["filter"], ohms, length, line, filtered, f"{users} bias filter",
+                     f"{ohms / 1e3:.0f} kOhm with {gates * 1e12:.1f} pF of gates and {count} capacitor"
+                     f"{'s' * (count > 1)} of {FILTER_FARADS * 1e12:g} pF, {FILTER_TAU * 1e6:g} us, puts the corner "
+                     f"of {line}'s noise far below the shaper's band"))
+        for index in range(1, count + 1):
+            add(Capacitor(f"CF{tag}{index}", FILTER_FARADS, side, filtered, rail, f"{users} bias filter",
+                          f"cap_mim_m3_1, {side:g} um square"))
 
     # feedback networks
     side = passives.side_for(spec.cf)

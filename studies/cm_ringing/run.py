@@ -12,7 +12,7 @@ from gonsa.rawfile import read_raw
 CONTROL = """.save v(vocm) v(xdut.vop1) v(xdut.von1)
 .control
 set filetype=binary
-alterparam height = 1.0
+alterparam height_inp = 1.0
 reset
 tran 0.2n 1u
 write ringing.raw v(vocm) v(xdut.vop1) v(xdut.von1)
