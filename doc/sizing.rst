@@ -426,6 +426,9 @@ Each kind of figure is held at one point against a second calculation, tightly e
    * - followers with their filtered bias lines
      - an ngspice .noise of both followers, their lines and filters, with VOP1, VON1 and VCP held, within 10%
      - test_bias_noise
+   * - common-mode margin in the degeneration search
+     - the predicted margin with the sized resistor at tt, ss_hot and ff_cold, within 0.01 deg
+     - test_degeneration
    * - common-mode restoring conductance
      - the shift of the outputs in the cm bench with 10 uA injected into each of VON1 and VOP1 at tt, within 20%
      - test_loop_csa
