@@ -5,13 +5,14 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from cases.direct import unit_lines
 from gonsa import kit
 from gonsa.csa import loops, noise, report
 from gonsa.csa.devices import SizingError
 from gonsa.network import ELECTRON, enc_electrons, frequency_grid
 from gonsa.ngspice import run_ngspice
 from gonsa.rawfile import read_raw
-from gonsa.tables.grid import instance_parameters, unit_geometry
+
 
 def total(design, op, name, column):
     return design.transistors[name].units * op["devices"][name][column]
@@ -94,26 +95,20 @@ def test_follower_noise_with_its_filtered_bias_against_ngspice(sizing, typical_p
     predicted = enc_electrons(frequencies, shares["followers"] + lines_density, charge_gain, spec.peaking, decay)
 
     # both followers, the reference diodes, the filters and every gate on the two bias lines, each drain held
-    def units(name, drain, gate, source, body):
-        device = d.transistors[name]
-        model = kit.device(device.device).model
-        return [f"x{name.lower()}_{index} {drain} {gate} {source} {body} {model} "
-                f"{instance_parameters(device.length, unit_geometry())}" for index in range(device.units)]
-
     lines = ["* followers with their filtered bias lines", f'.lib "{kit.library()}" tt', ".temp 27",
              f"vdd vdd 0 {n['VDD']:.4f}", f"vop vop1 0 {n['VOP1']:.5f} ac 1", f"von von1 0 {n['VON1']:.5f}",
              "iref vdd vbn 20u", f"vc1 c1 0 {n['C1']:.5f}", f"vc2 c2 0 {n['C2']:.5f}", f"vcp cp 0 {n['VCP']:.5f}",
              f"vx x 0 {n['X1']:.5f}", f"vdb4 db4 0 {n['DB4']:.5f}", f"vcn cn 0 {n['VCN']:.5f}"]
-    lines += units("MFN", "vdd", "vop1", "outp", "0") + units("MSN", "outp", "vbnf", "0", "0")
-    lines += units("MFP", "0", "von1", "outn", "outn") + units("MLP", "outn", "vbpf", "vdd", "vdd")
-    lines += units("MB1", "vbn", "vbn", "0", "0") + units("MB2", "vbp", "vbn", "0", "0")
-    lines += units("MB3", "db3", "vbp", "vdd", "vdd") + units("MB3C", "vbp", "cp", "db3", "vdd")
+    lines += unit_lines(d, "MFN", "vdd", "vop1", "outp", "0") + unit_lines(d, "MSN", "outp", "vbnf", "0", "0")
+    lines += unit_lines(d, "MFP", "0", "von1", "outn", "outn") + unit_lines(d, "MLP", "outn", "vbpf", "vdd", "vdd")
+    lines += unit_lines(d, "MB1", "vbn", "vbn", "0", "0") + unit_lines(d, "MB2", "vbp", "vbn", "0", "0")
+    lines += unit_lines(d, "MB3", "db3", "vbp", "vdd", "vdd") + unit_lines(d, "MB3C", "vbp", "cp", "db3", "vdd")
     for name, drain in (("M26A", "c1"), ("M26B", "c2"), ("M27A", "c2"), ("M27B", "c1")):
-        lines += units(name, drain, "vbnt", "0", "0")
-    lines += units("MB8", "cp", "vbn", "0", "0")
+        lines += unit_lines(d, name, drain, "vbnt", "0", "0")
+    lines += unit_lines(d, "MB8", "cp", "vbn", "0", "0")
     for name in ("M8", "M9"):
-        lines += units(name, "x", "vbpl", "vdd", "vdd")
-    lines += units("MB4", "db4", "vbp", "vdd", "vdd") + units("MB6", "cn", "vbp", "vdd", "vdd")
+        lines += unit_lines(d, name, "x", "vbpl", "vdd", "vdd")
+    lines += unit_lines(d, "MB4", "db4", "vbp", "vdd", "vdd") + unit_lines(d, "MB6", "cn", "vbp", "vdd", "vdd")
     for line, rail in (("VBNT", "0"), ("VBNF", "0"), ("VBPL", "vdd"), ("VBPF", "vdd")):
         resistor, capacitors = filter_of(d, line)
         held = sum(tables.capacitance(capacitor) for capacitor in capacitors)

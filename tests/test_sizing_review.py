@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases.direct import unit_lines
 from cases.mismatch import THRESHOLD_MV_UM, FixedMismatch
 from gonsa import kit
 from gonsa.csa import devices, loops, noise, offset, operating, report
@@ -13,7 +14,6 @@ from gonsa.network import enc_electrons, frequency_grid
 from gonsa.ngspice import run_ngspice
 from gonsa.rawfile import read_raw
 from gonsa.spec import SpecError, read_spec
-from gonsa.tables.grid import instance_parameters, unit_geometry
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "csa.toml"
@@ -50,13 +50,6 @@ def copy(tmp_path, replace_spec=None, replace_limits=None):
 
 def units_of(design, op, name, column):
     return design.transistors[name].units * op["devices"][name][column]
-
-
-def unit_lines(design, name, drain, gate, source, body):
-    device = design.transistors[name]
-    model = kit.device(device.device).model
-    return [f"x{name.lower()}_{index} {drain} {gate} {source} {body} {model} "
-            f"{instance_parameters(device.length, unit_geometry())}" for index in range(device.units)]
 
 
 # checks that hold now: the sizing's figures against ngspice at one corner

@@ -125,13 +125,9 @@ def common_mode_sources(design, op, tables, frequencies, held=()):
     drive = {node: 0.0 for node in held}
 
     def difference(plus, minus, sides=("p", "n")):
-        found = {}
-        for side, net in networks.items():
-            if side not in sides:
-                found[side] = 0.0
-                continue
-            inject = {node: current for node, current in ((plus, -1.0), (minus, 1.0)) if node != "0"}
-            found[side] = net.solve(frequencies, drive=drive, inject=inject)["OUT"]
+        inject = {node: current for node, current in ((plus, -1.0), (minus, 1.0)) if node != "0"}
+        found = {side: networks[side].solve(frequencies, drive=drive, inject=inject)["OUT"] if side in sides else 0.0
+                 for side in ("p", "n")}
         return np.abs(found["p"] - found["n"]) ** 2
 
     sources = {}
@@ -139,13 +135,13 @@ def common_mode_sources(design, op, tables, frequencies, held=()):
         conversion = difference(plus, minus) / 4
         for member in (name, twin) if twin else (name,):
             sources[member] = ("common mode", source_density(design, op, tables, member, frequencies) * conversion)
-    filters = [resistor for resistor in design.resistors.values() if resistor.role.endswith("bias filter")]
-    for name, plus, minus in BIAS_CHAIN + tuple((resistor.name, resistor.plus, resistor.minus) for resistor in filters
-                                                if resistor.minus not in FOLLOWER_LINES):
-        sources[name] = ("bias chain", source_density(design, op, tables, name, frequencies) / 4
-                         * difference(plus, minus))
-    for resistor in filters:
-        if resistor.minus in FOLLOWER_LINES:
-            sources[resistor.name] = ("bias chain", source_density(design, op, tables, resistor.name, frequencies)
-                                      * difference(resistor.plus, resistor.minus, FOLLOWER_LINES[resistor.minus]))
+    chain = list(BIAS_CHAIN) + [(resistor.name, resistor.plus, resistor.minus) for resistor in design.resistors.values()
+                                if resistor.role.endswith("bias filter")]
+    for name, plus, minus in chain:
+        density = source_density(design, op, tables, name, frequencies)
+        side = FOLLOWER_LINES.get(minus)
+        if side is None:
+            sources[name] = ("bias chain", density / 4 * difference(plus, minus))
+        else:
+            sources[name] = ("bias chain", density * difference(plus, minus, (side,)))
     return sources

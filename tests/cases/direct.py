@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 from gonsa import kit
+from gonsa.tables.grid import instance_parameters, unit_geometry
 
 # the table unit written out: two fingers of 5 um, drains of 0.29 um at both ends, one source strip between
 UNIT = "w=10 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58"
@@ -77,3 +78,11 @@ def direct_point(run_dir, device_name, corner_name, length, vgs, vds, vsb, units
         point[f"noise_total_{frequency:g}"] = values[f"noise_{index}_total"]
         point[f"noise_flicker_{frequency:g}"] = values[f"noise_{index}_flicker"]
     return point
+
+
+def unit_lines(design, name, drain, gate, source, body):
+    """The instance lines of one sized device, a line for each unit of the tables."""
+    device = design.transistors[name]
+    model = kit.device(device.device).model
+    return [f"x{name.lower()}_{index} {drain} {gate} {source} {body} {model} "
+            f"{instance_parameters(device.length, unit_geometry())}" for index in range(device.units)]
