@@ -60,7 +60,7 @@ Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks
      - pm_deg, fc_hz, pm_cm_deg, fc_cm_hz
    * - noise
      - .noise at the output of an ideal CR-RC shaper of 25 ns on OUTP - OUTN, then .tran of a 7 fC current pulse of 5 ns into INP through the same shaper
-     - enc_e, charge_gain_v_per_fc, share_DEVICE_e
+     - enc_e, charge_gain_v_per_fc
    * - offset
      - .op, one mismatch sample a run
      - vos_mv
@@ -71,14 +71,14 @@ Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks
      - .op
      - error_mv
    * - headroom
-     - .op
-     - margin_mv, margin_DEVICE_mv, ratio
+     - .op, then ngspice's show of every transistor's vds, vdsat and id
+     - margin_mv, and the count of transistors judged and left out
    * - pulse
      - .tran of a 10 mV step through 0.7 pF into INP
      - gain_mv_per_fc, charge_fc, rise_ns
    * - linearity
      - .tran of steps from 0.1 to 1 V, 0.1 V apart, through 0.7 pF, positive into INP and then negative into INN
-     - qmax_fc, qmax_positive_fc, qmax_negative_fc, gain_positive_mv_per_fc, gain_negative_mv_per_fc, least_cascode_ua
+     - qmax_fc, qmax_positive_fc, qmax_negative_fc, gain_positive_mv_per_fc, gain_negative_mv_per_fc
    * - apd
      - .tran of a 100 fC APD-like pulse
      - peaking_ns
@@ -86,7 +86,7 @@ Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks
      - .op, then .tran of 40 us while VDD, the bias current and VOCM rise together from zero in 1 us
      - settle_us, and the slowest node by name
 
-Each bench is a [[bench]] of signoff/csa.toml. The openloop, loop, noise, headroom, pulse, linearity, apd and startup decks write raw files into their run folder, and `gonsa post BENCH` reads them there and prints the figures. The offset, supply and cm decks print their figure themselves.
+Each bench is a [[bench]] of signoff/csa.toml. The openloop, loop, noise, pulse, linearity, apd and startup decks write raw files into their run folder, the headroom deck writes a table, and `gonsa post BENCH` reads them there and prints the figures. The offset, supply and cm decks print their figure themselves. No bench names a device of the csa, so each runs on the extracted netlist as on the schematic. `gonsa benches` also writes three decks that do name the schematic's devices, which `gonsa compare` runs and signoff does not (section Figures of the schematic only).
 
 How the figures are made
 ------------------------
@@ -95,24 +95,54 @@ The open-loop gain is (OUTP - OUTN)/(INP - INN) at 10 Hz. The inductor keeps the
 
 The loop bench runs four AC analyses. In the differential voltage run the probe voltage sources at INP/FBP and INN/FBN carry +1 and -1, and in the differential current run the probe current sources into INP and INN carry +1 and -1. The common-mode runs do the same with the single probe at CMFB/TAILG. gonsa forms the differential half circuit's voltage and current as half the difference of the two sides and takes the loop gain from Tian's formula, T = Q/(1 - Q) with Q = 2(i1 v2 - v1 i2) + v1 + i2. The phase margin is the least over every 0 dB crossing, and a loop gain that never crosses fails.
 
-The noise bench integrates the output noise of the shaper from 1 kHz to 10 GHz, and ngspice integrates each device's share too. The charge gain is the largest excursion of the shaper's output for a current pulse of 7 fC, and the ENC is the rms noise over the charge gain in electrons. The charge enters as a current so that both inputs keep their 10 pF during .noise (review of the benches, V1). Each share groups a device's units. The kit's res_xhigh_po body is a behavioural source in ngspice-45 and gives no thermal noise, so the bench first measures each Rf with a 100 nA test current and then puts the thermal noise of a resistor of that value into FBP and FBN. The resistor sits between the pin and a voltage copy of the pin, so it carries no signal and loads nothing. Its share is printed as rnoisep and rnoisen. Should the netlist's own Rf share ever exceed a tenth of the copy's in power, `gonsa post noise` fails, since the copy would then count the noise twice.
+The noise bench integrates the output noise of the shaper from 1 kHz to 10 GHz, and ngspice integrates each device's share too. The charge gain is the largest excursion of the shaper's output for a current pulse of 7 fC, and the ENC is the rms noise over the charge gain in electrons. The charge enters as a current so that both inputs keep their 10 pF during .noise (review of the benches, V1). The kit's res_xhigh_po body is a behavioural source in ngspice-45 and gives no thermal noise, so the bench first measures each Rf with a 100 nA test current and then puts the thermal noise of a resistor of that value into FBP and FBN. The resistor sits between the pin and a voltage copy of the pin, so it carries no signal and loads nothing. The device shares sum to the total within 1% on any netlist, or `gonsa post noise` fails. The shares themselves, and the check that the copy does not count Rf's noise twice, need the schematic's names.
 
-The offset is v(INP) - v(INN) in the closed loop, which Rf holds at unity gain at DC. The headroom margin is |VDS| - |Vdsat| of one unit of each device, and margin_mv is the least of them. The ratio is Ids25/Ids5.
+The offset is v(INP) - v(INN) in the closed loop, which Rf holds at unity gain at DC. The headroom bench solves the closed loop's operating point and writes ngspice's show of vds, vdsat and id for every transistor to headroom.txt. The command lists the transistors without the deck naming one, so it reads an extracted netlist, whose devices are renumbered and split into fingers, as it reads the schematic. margin_mv is the least |VDS| - |Vdsat| over the transistors that carry at least 1 nA. Those that carry less, such as a layout's dummies, are left out, and `gonsa post headroom` prints how many it judged and how many it left out, without an equals sign. A line of the table that it cannot read, a value that is not finite, or a table with no transistor that conducts fails the post. The figure names no device, and the margins deck gives each device's margin by name (section Figures of the schematic only).
 
 The pulse and linearity benches book the charge that enters the input, since the input moves and about 2.6% less charge enters than 0.7 pF times the step (review of the benches, V5). A zero-volt source in series with the injection capacitor carries the injection current, and `gonsa post` integrates it by the trapezoidal rule up to the peak of OUTP - OUTN, since after the peak the input relaxes through Rf and draws a little more charge that the peak does not hold. A run whose charge does not have the sign of its step fails. The pulse gain is the peak of OUTP - OUTN over that charge, and the rise time runs from 10% to 90% of that peak.
 
-The linearity bench runs every step twice. The positive run steps INP up, and the negative run steps INN down, and a run sets the injection capacitor of the input that it does not step to zero, so that the negative run mirrors the positive one. Negative charge at INN moves OUTP - OUTN the same way as positive charge at INP (Design review, section Cases of the second review, case 2). For each sign the bench fits least-squares lines through the origin to the peaks against the booked charges. qmax_positive_fc and qmax_negative_fc are the largest charge Q such that the line fitted to every step up to Q holds each of those steps within 1% of itself, and each gain is the slope of that line. A line fitted to every step would be dragged by the compressed steps beyond the linear range. qmax_fc, which the max_charge row reads, is the smaller of the two. Since every step up to Q must lie within 1% of the line, the smallest step is 0.1 V, as the 6 mV peak of a smaller step is read only to about 1% through the simulator's tolerances. least_cascode_ua is the least current of M6 or M7, all units together, over both runs.
+The linearity bench runs every step twice. The positive run steps INP up, and the negative run steps INN down, and a run sets the injection capacitor of the input that it does not step to zero, so that the negative run mirrors the positive one. Negative charge at INN moves OUTP - OUTN the same way as positive charge at INP (Design review, section Cases of the second review, case 2). For each sign the bench fits least-squares lines through the origin to the peaks against the booked charges. qmax_positive_fc and qmax_negative_fc are the largest charge Q such that the line fitted to every step up to Q holds each of those steps within 1% of itself, and each gain is the slope of that line. A line fitted to every step would be dragged by the compressed steps beyond the linear range. qmax_fc, which the max_charge row reads, is the smaller of the two. Since every step up to Q must lie within 1% of the line, the smallest step is 0.1 V, as the 6 mV peak of a smaller step is read only to about 1% through the simulator's tolerances. Each run ends 40 ns after its step starts, since the output peaks 12 to 17 ns after the step at every corner on the schematic and a run's time grows with its length, and `gonsa post` fails a run whose output still rises at its last point.
 
 The APD peaking time runs from the start of the pulse to the peak of OUTP - OUTN.
 
 The start-up bench probes the nodes that the sizing names as outputs and bias lines: the followers' gates and sources (VOP1, VON1, OUTP and OUTN), the tail's gate (CMFB), the cascodes' gates (VCN and VCP) and both ends of every resistor whose role is a bias filter, which gives IBIAS, VBP, VBNS and each filtered line. The inputs are not probed, since the outputs follow the input common mode through the loop. The same deck's .op at the same corner and supply gives each node's operating point. settle_us is the time after which every probed node stays within 1% of its operating point, interpolated between the last sample outside that band and the next. ngspice writes a sample at least every 10 ns, which is 0.05% of the row's limit. `gonsa post startup` prints the node that settles last as "slowest: NODE", without an equals sign, so that signoff does not judge it as a figure. A node that ends the run outside its band, a transient that stops before its end, or a missing vector fails the post, so a start-up that has not settled gives no figure.
+
+Figures of the schematic only
+-----------------------------
+
+Once the csa has a layout, signoff runs every bench on Magic's flat extracted netlist. Extraction renumbers the devices, so a vector such as @m.xdut.xm6_1.msky130_fd_pr__nfet_01v8[vds] no longer exists, and a noise share named by its instance loses its device (review of the benches, V3). A net keeps its name where the layout labels it in the top cell, so the benches probe inner nets as v(xdut.NET), and the csa's layout must label every net that a bench probes. The figures that need a device's name come from decks that only `gonsa compare` runs, on the netlist of gonsa's schematic, at the five corners in CI. With --crossings it runs the margins deck and the noise bench at the crossings too. A failed run, a missing figure or one that is not finite fails `gonsa compare`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Analysis
+     - Figures
+   * - operating
+     - .op
+     - each device's gm and each node's voltage, which `gonsa compare` holds to the prediction
+   * - margins
+     - .op
+     - margin_DEVICE_mv, margin_mv with the device that has it, and ratio
+   * - cascodes
+     - .tran of the linearity bench's largest step, positive into INP and then negative into INN
+     - least_cascode_ua
+   * - noise
+     - the noise bench
+     - share_DEVICE_e
+
+A device's margin is |VDS| - |Vdsat| of its first unit, and margin_mv is the least over the devices. The units of a device share their nets in the schematic, so the headroom bench reads the same margin_mv there. The ratio is Ids25/Ids5, with the units of each device counted from the schematic that gonsa draws (V4). least_cascode_ua is the least current of M6 or M7, all units together, over both runs. In the linearity runs of the `signoff run` that gave the results below, the cascodes' least current fell with every step and came at the largest negative step at all five corners, so the largest step of each sign gives the figure of every step. A transient keeps a device's current only when the netlist asks for it, so the deck writes a .save line (B5).
+
+Each noise share groups a device's units. The copies of Rf are named rnoisep and rnoisen. `gonsa compare` fails when Rf's own share exceeds a tenth of its copy's in power, since the copy would then count Rf's noise twice. It also fails when the run holds no share of RF1 or RF2, as on a netlist whose devices are not named as in the schematic, since the check could not be made. No run makes this check on an extracted netlist.
+
+`gonsa compare` prints at each corner the least margin with its device and the ratio, the least cascode current and the five largest noise shares. tests/test_extracted_names.py writes every deck that signoff/csa.toml names and holds that none names a device of the csa and that each probes only nets of the csa's subcircuit. It runs the headroom bench at tt on a copy of the schematic whose instances are all renumbered, holds its margin_mv to the margins deck's on the schematic, and holds that the margins deck stops on that copy. At tt both decks read 119.5 mV, at M4. At each of the five corners `gonsa compare` read the same least cascode current from the cascodes deck as that run of signoff read from the linearity bench, to four digits, the least 73.55 uA at sf.
 
 Running
 -------
 
 `make benches` writes the schematic and the decks. `make signoff` runs every bench at every corner of signoff/csa.limits.toml, and the offset and cm_error_mismatch rows over 30 mismatch samples at tt. `signoff sim signoff/csa.toml BENCH --corner CORNER` runs one bench while working, with the project's virtual environment first on PATH, since the post-processing calls python.
 
-`make compare` runs `gonsa compare`, which runs the operating-point, openloop, loop and noise decks with ngspice at the five corners and holds the sizing's prediction to them: gm within 5%, gain within 2 dB, node voltages within 20 mV, ENC within 10%, both phase margins within 5 degrees, the cm error within 10 mV and the common-mode loop gain at 100 Hz within 3 dB. It prints the gain, the margins, the ENC and the two common-mode figures at every corner, and every gm and node voltage that misses. A miss must be listed in signoff/pending as gonsa:compare:KIND, or the command fails. `make crossings` runs the headroom, cm, loop, noise and startup benches at the crossings outside CI.
+`make compare` runs `gonsa compare`, which runs the operating-point, openloop, loop and noise decks with ngspice at the five corners, with the margins and cascodes decks, and holds the sizing's prediction to them: gm within 5%, gain within 2 dB, node voltages within 20 mV, ENC within 10%, both phase margins within 5 degrees, the cm error within 10 mV and the common-mode loop gain at 100 Hz within 3 dB. It prints the gain, the phase margins, the ENC and the two common-mode figures at every corner, every gm and node voltage that misses, and the figures of the schematic only. A miss must be listed in signoff/pending as gonsa:compare:KIND, or the command fails. `make crossings` runs the margins deck and the cm, loop, noise and startup benches at the crossings outside CI.
 
 Results on the schematic
 ------------------------
@@ -185,7 +215,7 @@ The table gives each row's worst figure over the five corners from `signoff run 
 
 Every binding row is met on the schematic. The cm bench at tt reads +7.3 mV at 1.71 V and -4.8 mV at 1.89 V (`signoff sim signoff/csa.toml cm --corner tt --schematic --samples 0 --at vdd=1.71,1.89`). Every row stays listed in signoff/pending until the csa has a layout.
 
-The ENC at each corner, with its largest shares after the input pair, is given below from the same run, and at the other resistor and capacitor corners of ss, 85 C from `make crossings`. The shares are grouped as the sizing groups them, each the root sum of squares of its devices' shares. The bias chain is MB1 to MB9 with their resistors and the filter resistors, and the common mode is the tail mirror, the replica and the CMFB.
+The ENC at each corner, with its largest shares after the input pair, is given below from the same run, which still printed the shares, and at the other resistor and capacitor corners of ss, 85 C from `make crossings`. The shares are now figures of the schematic only. The shares are grouped as the sizing groups them, each the root sum of squares of its devices' shares. The bias chain is MB1 to MB9 with their resistors and the filter resistors, and the common mode is the tail mirror, the replica and the CMFB.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +444,7 @@ Findings
      - The sizing's common-mode half circuit now carries the five bias lines (The csa sizing, section How the figures are predicted), and the predicted margin agrees with the loop bench within 5 degrees at every corner.
    * - B5
      - A transient keeps a device's current, such as @m...[id] of M6, only when the netlist asks for it with .save. A save command in the control block gave the operating-point value at the first point and zero after it.
-     - The linearity bench writes a .save line.
+     - The cascodes deck writes a .save line (section Figures of the schematic only).
    * - B6
      - With the bias lines in the common-mode half circuit, the predicted common-mode margin is no longer monotonic in the CMFB degeneration. It peaks near 3 kOhm. Above it the lines carry a loop of their own, through the gate-drain capacitance of the large devices on them and the CMFB tails into the CMFB node, with a loop gain of 1.7 at 10 MHz at 200 kOhm.
      - The search for RC1 and RC2 takes the peak on a grid and the least resistor below it that keeps the target (The csa sizing, section How the sizing chooses).

@@ -609,7 +609,7 @@ The first runs of the csa's benches on its schematic gave the findings B1 to B5,
      - B4 names the cause. tests/test_loop_csa.py holds the probe to the cut. Mending the half circuit and resizing RC1 and RC2 stay open under gonsa:compare:pm.
    * - V3
      - On a netlist whose devices are renamed, as extraction renames them, the headroom and linearity decks stop, and the noise shares lose their device names.
-     - Open under gonsa:bench:extracted_names. It matters once the csa has a layout.
+     - Closed when the csa got its layout. The decks that signoff runs name no device, the headroom bench lists every transistor with ngspice's show command, and the device margins, the cascode currents and the noise shares moved to decks that `gonsa compare` runs on the schematic only (The csa schematic and benches, section Figures of the schematic only).
    * - V4
      - The headroom ratio multiplied the unit currents by the sizing's counts, so on the cmfb_ratio copy it read 0.493 where the true ratio is 0.10.
      - The ratio takes its counts from the schematic that gonsa draws.
@@ -725,3 +725,58 @@ The bias chain's noise reached OUTP - OUTN (R9), so the csa's mirrors were given
      - The MIM placement belongs to the csa's layout.
 
 The reviewer did not run layout, mismatch, VOCM other than 0.94 V, the ff_hot_low and ff_cold_opposite crossings, or the APD, pulse and offset benches, and ran no VDD ramp other than 1 us.
+
+Review of the csa layout
+------------------------
+
+The csa's whole layout (The csa layout) was reviewed by a reviewer with no part in it. The reviewer got the issue's requirements and a description of the change, built the layout from a copy of the working tree, ran signoff's DRC and LVS once, extracted the layout with Magic with capacitance only and with resistance, and ran the offset bench's .op at tt on both netlists. The layout changed while the review ran, and the findings below were taken in afterwards. The table gives each finding and what became of it. The figures after the changes are from `make ir_drop` and `signoff run` on the commit that recorded this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Failing case
+     - What became of it
+   * - L1
+     - With wire resistance the output common mode at tt sat 132 mV above VOCM, against the row's 30 mV, and the offset read 0.87 mV. The "c" extraction that signoff runs reads -7.8 mV, since its netlist has the schematic's DC solution, so it cannot show an IR drop.
+     - Open under gonsa:csa:ir_drop. `make ir_drop` runs the cm, supply and offset benches at tt on signoff's own rc extraction, and after L2 to L5 it reads +94.7 mV, 0.82 mV and 2.71 mA. The csa stays extracted with "c" for every corner and the mismatch samples, for the reason in gonsa:extraction:rc.
+   * - L2
+     - The degeneration resistors sat in one bank beside the sinks, with S3 55 Ohm, S4 43 Ohm and SB5 63 Ohm of wiring against 303 Ohm and 1250 Ohm, and the bank returned 1.46 mA of VSS through one 0.32 um metal2 track and one via2.
+     - R3 and RB5 now stand left of the sinks and R4 right of them, each bank returns VSS on both sides, and each head track and its cuts follow the net's current. S3 and S4 still spread over 17 mV in `make ir_drop`, so the row stays open under L1.
+   * - L3
+     - Single cuts carried more than the kit's average current limit: TAIL's via3 2.06 times, S3, S4, F1 and F2 1.36 times, the resistor heads' via1 2.25 times.
+     - Every stub and resistor head takes cuts for 1.5 times its net's current at the kit's limits, which layout/csa.py lists as CURRENTS and the *_LIMIT values.
+   * - L4
+     - The supply stubs were 1.2 um wide and the two sides' supply trunks met once, above the top block.
+     - Supply stubs are 2.2 um wide with five via3 at each end, and VDD and VSS cross below the bottom block as well.
+   * - L5
+     - The halves were not mirror images: the loads, load cascodes and sinks sat left of the axis with their bias groups beside them, and the two channels ordered their trunks differently.
+     - Each of these groups has a row of its own on the axis, the degeneration and CMFB resistors flank their groups, and the right channel mirrors the left one's order. The side columns still differ, since the left channel carries the shared nets.
+   * - L6
+     - The track order inside a group was not symmetric, and reversing it on odd rows keeps each net's neighbours. VON1 coupled 35.5 fF to VOCM and VOP1 1.4 fF.
+     - The tracks now run the first half's nets, the shared nets, and the second half's in mirror order, so VOCM sits between VON1 and VOP1. The comment says what the reversal does.
+   * - L7
+     - The pattern solver fixes the first moment only, so the spreads of the devices differ, and check-layout passes a nested pattern with all of M8 in the middle.
+     - Not acted on. The check holds the centroids only, as the issue asks.
+   * - L8
+     - INP and INN are clean of the outputs, but their gate tracks couple 110 fF to each other.
+     - Not acted on, since 110 fF beside 10 pF of detector changes the charge gain by about 1%.
+   * - L9
+     - The tap strips are li only, contacted every 4 um, about 770 Ohm from the middle of a strip to the ring.
+     - Not acted on. Metal1 over the strips would meet the gate stubs. Magic's latch-up rules report nothing.
+   * - L10
+     - MSN sits in the reference group and MLP in the load bias, so OUTP and OUTN run long, and MB7 sits far from M6 and M7.
+     - Not acted on. The followers' sinks stay beside the devices that they copy.
+   * - L11
+     - RC1 and RC2 had no dummies, the filter resistors were not in pairs, and bottom-plate straps ran over an empty capacitor slot.
+     - The straps now cross only occupied slots. The resistors are unchanged.
+   * - L12
+     - Unit cells were named by model and length only, so a device of another finger width took the first one's cell.
+     - A unit cell's name holds its width and fingers, with a test.
+   * - L13
+     - The layout covered 171,432 um2 against the stretch row's 100,000 um2.
+     - Not acted on. The area is printed after each `signoff run`.
+   * - L14
+     - layout/csa.py held unnamed numbers, and the spacing rule for stubs lived in an unused constant's comment.
+     - The spacing and current rules are named at the top of the script. Some literals of the resistor banks and capacitor fields remain.

@@ -9,7 +9,7 @@ def run_check_layout(arguments):
     from gonsa.layout.check import check_layout
 
     try:
-        report = check_layout(arguments.gds, arguments.cell)
+        report = check_layout(arguments.gds, arguments.cell, arguments.netlist)
     except Exception:
         # a crash is a failed check, so the verdict line still ends the output
         traceback.print_exc()
@@ -23,10 +23,12 @@ def run_check_layout(arguments):
 def add_check_layout(commands):
     command = commands.add_parser(
         "check-layout",
-        help="check the common-centroid input-pair array of a GDS",
+        help="check the common-centroid arrays of a GDS: the input pair's test cell, or every group of the csa",
     )
     command.add_argument("gds", type=Path, help="GDS file")
-    command.add_argument("--cell", default="input_pair", help="top cell of the array (default input_pair)")
+    command.add_argument("--cell", default="input_pair", help="top cell (default input_pair)")
+    command.add_argument("--netlist", type=Path,
+                         help="schematic netlist of a cell other than input_pair (default build/schematic/CELL.spice)")
     command.set_defaults(handler=run_check_layout)
 
 

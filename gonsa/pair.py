@@ -25,3 +25,10 @@ class PairArray:
 
 
 ARRAY = PairArray()
+
+
+def pair_kind(row, column):
+    """A (the first device) or B of a cell in the point-symmetric pattern of pairs of columns."""
+    if (row + column // 2) % 2 == 0:
+        return "A"
+    return "B"

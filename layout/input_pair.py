@@ -3,16 +3,13 @@ import sys
 
 import klayout.db as db
 
-from gonsa.layout.layers import LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PSDM, TAP, VIA, VIA2
+from gonsa.layout.array import LayoutError, unit_geometry
+from gonsa.layout.drawing import VIA1_PAD, Drawing, snap
+from gonsa.layout.layers import LI, LICON, MET1, MET2, MET3, NSDM, NWELL, PSDM, TAP
 from gonsa.pair import ARRAY
-
-LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PINS = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
 TRACK_WIDTH = 0.5
 TRACK_SPACE = 0.2
-GRID = 0.005
-VIA1_PAD = 0.32
 BUS_WIDTH = 0.6
 BUS_PITCH = 1.1
 RING_WIDTH = 0.5
@@ -23,10 +20,6 @@ GATE_TRACKS = (0.435, 1.135)
 
 # n-tap strip above the unit's top edge keeps every p-diffusion within the latch-up distance of a tap
 TAP_STRIP = (0.435, 0.935)
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 def track_offsets(stripe_bottom, stripe_top, unit_top):
@@ -61,88 +54,6 @@ def placement(rows, columns):
     return kinds
 
 
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, x, y))
-        self.box(PINS[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-    def via1(self, x, y):
-        self.box(VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        half = VIA1_PAD / 2
-        self.box(MET1, x - half, y - half, x + half, y + half)
-        self.box(MET2, x - half, y - half, x + half, y + half)
-
-    def via2(self, x, y):
-        self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        self.box(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-    def contact_row(self, cut, size, pitch, start, stop, fixed, horizontal):
-        count = int((stop - start - size) // pitch) + 1
-        offset = start + (stop - start - size - (count - 1) * pitch) / 2
-        for step in range(count):
-            low = offset + step * pitch
-            if horizontal:
-                self.box(cut, low, fixed - size / 2, low + size, fixed + size / 2)
-            else:
-                self.box(cut, fixed - size / 2, low, fixed + size / 2, low + size)
-
-    def ring(self, implant, outer, width, implant_margin):
-        left, bottom, right, top = outer
-        sides = [
-            (left, bottom, right, bottom + width),
-            (left, top - width, right, top),
-            (left, bottom, left + width, top),
-            (right - width, bottom, right, top),
-        ]
-        for side in sides:
-            self.box(TAP, *side)
-            self.box(LI, *side)
-            self.box(MET1, *side)
-        self.box(implant, left - implant_margin, bottom - implant_margin,
-                 right + implant_margin, bottom + width + implant_margin)
-        self.box(implant, left - implant_margin, top - width - implant_margin,
-                 right + implant_margin, top + implant_margin)
-        self.box(implant, left - implant_margin, bottom - implant_margin,
-                 left + width + implant_margin, top + implant_margin)
-        self.box(implant, right - width - implant_margin, bottom - implant_margin,
-                 right + implant_margin, top + implant_margin)
-
-        # contacts along the straight parts only, clear of the corners
-        middle = width / 2
-        inner = (left + width + 0.2, bottom + width + 0.2, right - width - 0.2, top - width - 0.2)
-        for fixed in (bottom + middle, top - middle):
-            self.contact_row(LICON, 0.17, 0.5, inner[0], inner[2], fixed, True)
-            self.contact_row(MCON, 0.17, 0.5, inner[0], inner[2], fixed, True)
-        for fixed in (left + middle, right - middle):
-            self.contact_row(LICON, 0.17, 0.5, inner[1], inner[3], fixed, False)
-            self.contact_row(MCON, 0.17, 0.5, inner[1], inner[3], fixed, False)
-
-
-def unit_geometry(layout, unit):
-    met1 = db.Region(unit.begin_shapes_rec(layout.layer(*MET1))).merged()
-    boxes = sorted((polygon.bbox() for polygon in met1.each()), key=lambda box: (box.left, box.bottom))
-    dbu = layout.dbu
-    tallest = max(box.height() for box in boxes)
-    stripes = [box for box in boxes if box.height() == tallest]
-    pads = [box for box in boxes if box.height() != tallest]
-    if len(stripes) != 3 or len(pads) != 2:
-        sys.exit(f"input_pair: unit has {len(stripes)} metal1 stripes and {len(pads)} gate pads, expected 3 and 2")
-    stripe_x = [(box.left + box.right) / 2 * dbu for box in stripes]
-    stripe_bottom = stripes[0].bottom * dbu
-    stripe_top = stripes[0].top * dbu
-    pad_box = db.DBox(pads[0].left * dbu, pads[0].bottom * dbu, pads[1].right * dbu, pads[1].top * dbu)
-    return stripe_x, stripe_bottom, stripe_top, pad_box
-
-
 def build(unit_path, out_path):
     source = db.Layout()
     source.read(unit_path)
@@ -160,7 +71,10 @@ def build(unit_path, out_path):
     frame = unit.dbbox()
     if abs(frame.left) > 1e-6 or abs(frame.bottom) > 1e-6:
         sys.exit(f"input_pair: unit origin is not its lower left corner ({frame})")
-    stripe_x, stripe_bottom, stripe_top, pads = unit_geometry(layout, unit)
+    try:
+        stripe_x, stripe_bottom, stripe_top, pads = unit_geometry(layout, unit)
+    except LayoutError as error:
+        sys.exit(f"input_pair: {error}")
     centre_x = (pads.left + pads.right) / 2
     implant = db.Region(unit.begin_shapes_rec(layout.layer(*PSDM))).bbox().to_dtype(layout.dbu)
 

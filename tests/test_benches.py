@@ -22,15 +22,15 @@ SMALL = {
 
 def ratio_line(sizing, folder):
     (folder / "csa.sym").write_text(symbol_text(csa_schematic.PORTS))
-    text = benches.headroom(benches.Sheet(folder), sizing)
+    text = benches.margins(benches.Sheet(folder), sizing)
     return next(line for line in text.splitlines() if line.startswith("let ratio"))
 
 
-def test_headroom_ratio_counts_the_units_of_the_sizing(tmp_path):
+def test_margins_ratio_counts_the_units_of_the_sizing(tmp_path):
     assert re.match(r"let ratio = \(2 \* .*xm25_1.*\) / \(4 \* .*xm5_1", ratio_line(SMALL, tmp_path))
 
 
-def test_headroom_ratio_counts_the_units_that_the_schematic_draws(monkeypatch, tmp_path):
+def test_margins_ratio_counts_the_units_that_the_schematic_draws(monkeypatch, tmp_path):
     drawn = csa_schematic.transistor_parts
 
     # a schematic that draws M25 with one unit, as a fault copy might
@@ -54,8 +54,8 @@ def test_linearity_steps_inp_with_positive_charge_then_inn_with_negative(tmp_pat
     (tmp_path / "csa.sym").write_text(symbol_text(csa_schematic.PORTS))
     control = benches.linearity(benches.Sheet(tmp_path), sizing)
     runs = re.findall(r"alterparam height_inp = (\S+)\nalterparam injection_inp = (\S+)\n"
-                      r"alterparam height_inn = (\S+)\nalterparam injection_inn = (\S+)\nreset\ntran 0.1n 150n\n"
-                      r"write linearity.raw v\(outp\) v\(outn\) (\S+) ", control)
+                      r"alterparam height_inn = (\S+)\nalterparam injection_inn = (\S+)\nreset\ntran 0.1n 50n\n"
+                      r"write linearity.raw v\(outp\) v\(outn\) (\S+)\n", control)
     steps = benches.LINEARITY_STEPS
     assert runs == ([(f"{height:g}", "7e-13", "0", "0", "i(vsensep)") for height in steps]
                     + [("0", "0", f"{-height:g}", "7e-13", "i(vsensen)") for height in steps])

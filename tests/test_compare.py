@@ -178,3 +178,10 @@ def test_operating_figures_of_a_truncated_raw_fail(tmp_path):
     (tmp_path / "operating.raw").write_bytes(data[:-4])
     with pytest.raises(CompareError, match=r"is truncated"):
         compare.operating_figures(tmp_path)
+
+
+def test_the_longest_runs_start_first_at_every_corner():
+    jobs = [(name, {"name": corner}) for corner in ("tt", "ss_hot") for name in compare.RUNS]
+    ordered = [(name, case["name"]) for name, case in compare.longest_first(jobs)]
+    assert ordered[:4] == [("noise", "tt"), ("noise", "ss_hot"), ("cascodes", "tt"), ("cascodes", "ss_hot")]
+    assert sorted(ordered) == sorted((name, case["name"]) for name, case in jobs)

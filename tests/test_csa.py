@@ -271,22 +271,49 @@ def test_the_split_search_ends_at_a_least_enc(sizing):
     assert f"{chosen:.0f} e" in " ".join(sizing.choices)
 
 
-@pytest.mark.parametrize("listed, fails", [(True, False), (False, True)])
-def test_an_unlisted_predicted_failure_stops_gonsa_size(tmp_path, listed, fails):
-    """A copy of the limits with the cm_error row cut to 5 mV, which the sizing predicts to miss at ss_hot."""
+@pytest.fixture(scope="module")
+def cut_spec(tmp_path_factory):
+    """A copy of the specification whose limits cut the cm_error row to 5 mV, which the sizing predicts to miss at
+    ss_hot."""
+    folder = tmp_path_factory.mktemp("cut")
     limits = (ROOT / "signoff" / "csa.limits.toml").read_text()
     row = 'name = "cm_error"\nfigure = "cm.error_mv"\nmin = -30\nmax = 30\n'
     assert row in limits
-    (tmp_path / "limits.toml").write_text(limits.replace(row, row.replace("-30", "-5").replace("max = 30", "max = 5")))
-    spec = tmp_path / "csa.toml"
+    (folder / "limits.toml").write_text(limits.replace(row, row.replace("-30", "-5").replace("max = 30", "max = 5")))
+    spec = folder / "csa.toml"
     spec.write_text(SPEC.read_text().replace('limits = "signoff/csa.limits.toml"',
-                                             f'limits = "{tmp_path / "limits.toml"}"'))
-    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
-    if not listed:
-        lines = [line for line in lines if not line.startswith("csa:spec:cm_error ")]
+                                             f'limits = "{folder / "limits.toml"}"'))
+    return spec
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return []
+
+
+@pytest.fixture
+def size_once(monkeypatch, sized):
+    """gonsa size's own sizing, made once in this module for each specification, since the runs that differ only
+    in their pending list size the same one."""
+    def size(spec, *arguments, **options):
+        for known, sizing in sized:
+            if known == spec:
+                return sizing
+        sizing = search.size(spec, *arguments, **options)
+        sized.append((spec, sizing))
+        return sizing
+    monkeypatch.setattr(report, "size", size)
+
+
+@pytest.mark.parametrize("listed, fails", [(True, False), (False, True)])
+def test_an_unlisted_predicted_failure_stops_gonsa_size(tmp_path, cut_spec, size_once, listed, fails):
+    lines = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+             if not line.startswith("csa:spec:cm_error ")]
+    if listed:
+        lines.append("csa:spec:cm_error   the copy's limits cut the row to 5 mV")
     pending = tmp_path / "pending"
     pending.write_text("\n".join(lines) + "\n")
-    arguments = [str(spec), "--out", str(tmp_path / "out"), "--pending", str(pending)]
+    arguments = [str(cut_spec), "--out", str(tmp_path / "out"), "--pending", str(pending)]
     if fails:
         with pytest.raises(SystemExit, match=r"not listed in .*cm_error at ss_hot \(csa:spec:cm_error\)"):
             report.main(arguments)
@@ -295,8 +322,10 @@ def test_an_unlisted_predicted_failure_stops_gonsa_size(tmp_path, listed, fails)
     assert (tmp_path / "out" / "sizing.json").is_file()
 
 
-def test_a_missing_pending_list_fails(tmp_path):
-
+def test_a_missing_pending_list_fails(tmp_path, sizing, monkeypatch):
+    # the session's sizing of the same specification stands in for gonsa size's, which differs only in its Pelgrom
+    # coefficients, since the pending list is read after the sizing
+    monkeypatch.setattr(report, "size", lambda *arguments, **options: sizing)
     with pytest.raises(SystemExit, match="no pending list"):
         report.main([str(SPEC), "--out", str(tmp_path / "out"), "--pending", str(tmp_path / "none")])
 

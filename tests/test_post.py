@@ -57,7 +57,7 @@ def alpha(amplitude, tau, time=TIME):
     return amplitude * after / tau * np.exp(1 - after / tau)
 
 
-def headroom_plot(margins, ratio=5.0):
+def margins_plot(margins, ratio=5.0):
     vectors = {"ratio": [ratio]}
     vectors.update({f"margin_{name}": [value] for name, value in margins})
     return plot_bytes("Operating Point", vectors)
@@ -98,7 +98,7 @@ def test_openloop_without_a_crossing_or_10_hz_fails(tmp_path, gain, frequencies,
         post.openloop_figures(tmp_path)
 
 
-# headroom
+# margins
 
 @pytest.mark.parametrize("margins, least, least_mv", [
     ((("m1", 0.25), ("m2", 0.12)), "M2", 120.0),
@@ -106,21 +106,31 @@ def test_openloop_without_a_crossing_or_10_hz_fails(tmp_path, gain, frequencies,
     ((("m1", 0.08), ("m2", -0.05)), "M2", -50.0),
     ((("m1", -0.05), ("m2", 0.08)), "M1", -50.0),
 ])
-def test_headroom_least_margin_in_both_orders(tmp_path, margins, least, least_mv):
-    write_raw(tmp_path / "headroom.raw", headroom_plot(margins, ratio=4.9))
-    figures, device = post.headroom_figures(tmp_path)
+def test_margins_least_margin_in_both_orders(tmp_path, margins, least, least_mv):
+    write_raw(tmp_path / "margins.raw", margins_plot(margins, ratio=4.9))
+    figures, device = post.margin_figures(tmp_path)
     assert device == least
     assert figures["margin_mv"] == pytest.approx(least_mv)
     assert figures["ratio"] == pytest.approx(4.9)
     for name, value in margins:
         assert figures[f"margin_{name}_mv"] == pytest.approx(1000 * value)
-    assert post.figures("headroom", tmp_path) == figures
 
 
-def test_headroom_without_margins_fails(tmp_path):
-    write_raw(tmp_path / "headroom.raw", headroom_plot(()))
+def test_margins_without_margins_fail(tmp_path):
+    write_raw(tmp_path / "margins.raw", margins_plot(()))
     with pytest.raises(PostError, match=r"holds no margin"):
-        post.headroom_figures(tmp_path)
+        post.margin_figures(tmp_path)
+
+
+@pytest.mark.parametrize("plots, message", [
+    ([margins_plot((("m1", 0.1), ("m2", math.nan)))], r"margin_m2 is empty or not finite"),
+    ([margins_plot((("m1", 0.1),), ratio=math.inf)], r"ratio is empty or not finite"),
+    ([margins_plot((("m1", 0.1),))] * 2, r"holds 2 plots, not 1"),
+])
+def test_garbled_margins_fail(tmp_path, plots, message):
+    write_raw(tmp_path / "margins.raw", *plots)
+    with pytest.raises(PostError, match=message):
+        post.margin_figures(tmp_path)
 
 
 # pulse
@@ -259,15 +269,6 @@ def test_largest_linear_of_bad_steps_fails(charges, peaks, message):
         post.largest_linear(charges, peaks)
 
 
-LINEARITY_SIZING = {"transistors": [
-    {"name": "M6", "device": "nfet_01v8", "units": 4, "length": 1.0, "finger_width": 5.0,
-     "drain": "VON1", "gate": "VCN", "source": "F1", "body": "VSS"},
-    {"name": "M7", "device": "nfet_01v8", "units": 2, "length": 1.0, "finger_width": 5.0,
-     "drain": "VOP1", "gate": "VCN", "source": "F2", "body": "VSS"},
-], "resistors": [], "capacitors": []}
-CASCODES = ("i(@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8[id])", "i(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[id])")
-
-
 SENSES = {"INP": "i(vsensep)", "INN": "i(vsensen)"}
 
 
@@ -280,22 +281,25 @@ def booked_run(sign, short_from=2.0, short=0.03):
     return charges, peaks
 
 
-def linearity_plots(runs, m6_least=20e-6, m7_least=20e-6, garbled=None):
-    """The linearity bench's plots, each run a side with its charges and peaks, with a dip of M6's current in the
-    sixth plot and of M7's in the sixteenth, and a point of the injection current that is not a number in the
-    garbled plot."""
+def late_rise(peak, falling):
+    """An output that rises until the point before the end of the run, then falls a little or rises on."""
+    shape = np.clip((TIME - DELAY) / (TIME[-2] - DELAY), 0, None)
+    shape[-1] = 0.999 if falling else 1.001
+    return peak * shape
+
+
+def linearity_plots(runs, garbled=None, late=None, falling=True):
+    """The linearity bench's plots, each run a side with its charges and peaks, with a point of the injection
+    current that is not a number in the garbled plot, and an output that peaks at the end of the run in the late
+    plot."""
     plots = []
     for side, (charges, peaks) in runs:
         for charge, peak in zip(charges, peaks):
-            vectors = {"time": TIME, "v(outp)": 0.903 + first_order(peak, 4e-9) / 2,
-                       "v(outn)": 0.898 - first_order(peak, 4e-9) / 2, SENSES[side]: injection(charge)}
+            output = late_rise(peak, falling) if len(plots) == late else first_order(peak, 4e-9)
+            vectors = {"time": TIME, "v(outp)": 0.903 + output / 2, "v(outn)": 0.898 - output / 2,
+                       SENSES[side]: injection(charge)}
             if len(plots) == garbled:
                 vectors[SENSES[side]][120] = math.nan
-            for name, least, dip in zip(CASCODES, (m6_least, m7_least), (5, 15)):
-                current = np.full(TIME.size, 20e-6)
-                if len(plots) == dip:
-                    current[1500] = least
-                vectors[name] = current
             plots.append(plot_bytes("Transient Analysis", vectors))
     return plots
 
@@ -311,23 +315,12 @@ def test_linearity_takes_the_smaller_range_of_the_two_signs(tmp_path, positive_f
                                                             negative_fc):
     write_raw(tmp_path / "linearity.raw", *linearity_plots([("INP", booked_run(1, positive_from)),
                                                             ("INN", booked_run(-1, negative_from))]))
-    figures = post.linearity_figures(tmp_path, LINEARITY_SIZING)
+    figures = post.linearity_figures(tmp_path)
     assert figures["qmax_positive_fc"] == pytest.approx(positive_fc, rel=1e-9)
     assert figures["qmax_negative_fc"] == pytest.approx(negative_fc, rel=1e-9)
     assert figures["qmax_fc"] == pytest.approx(0.97 * 420, rel=1e-9)
     assert figures["gain_positive_mv_per_fc"] == pytest.approx(1.0, rel=1e-6)
     assert figures["gain_negative_mv_per_fc"] == pytest.approx(1.0, rel=1e-6)
-
-
-@pytest.mark.parametrize("m6_least, m7_least, least_ua", [(5e-6, 15e-6, 20.0), (10e-6, 12e-6, 24.0)])
-def test_linearity_least_cascode_current_over_both_signs(tmp_path, m6_least, m7_least, least_ua):
-    write_raw(tmp_path / "linearity.raw", *linearity_plots([("INP", booked_run(1)), ("INN", booked_run(-1))],
-                                                           m6_least, m7_least))
-    figures = post.linearity_figures(tmp_path, LINEARITY_SIZING)
-    assert figures["qmax_fc"] == pytest.approx(0.97 * 700, rel=1e-9)
-
-    # the least of a unit's current times the units: 4 x 5 uA in a positive run or 2 x 12 uA in a negative one
-    assert figures["least_cascode_ua"] == pytest.approx(least_ua)
 
 
 @pytest.mark.parametrize("runs, count, message", [
@@ -340,14 +333,29 @@ def test_linearity_least_cascode_current_over_both_signs(tmp_path, m6_least, m7_
 def test_linearity_with_a_run_missing_or_of_the_wrong_side_or_sign_fails(tmp_path, runs, count, message):
     write_raw(tmp_path / "linearity.raw", *linearity_plots(runs)[:count])
     with pytest.raises(PostError, match=message):
-        post.linearity_figures(tmp_path, LINEARITY_SIZING)
+        post.linearity_figures(tmp_path)
 
 
 def test_linearity_with_a_garbled_injection_current_fails(tmp_path):
     write_raw(tmp_path / "linearity.raw", *linearity_plots([("INP", booked_run(1)), ("INN", booked_run(-1))],
                                                            garbled=12))
     with pytest.raises(PostError, match=r"i\(vsensen\) is empty or not finite"):
-        post.linearity_figures(tmp_path, LINEARITY_SIZING)
+        post.linearity_figures(tmp_path)
+
+
+def test_linearity_output_that_peaks_just_before_the_end_of_its_run(tmp_path):
+    write_raw(tmp_path / "linearity.raw", *linearity_plots([("INP", booked_run(1)), ("INN", booked_run(-1))],
+                                                           late=7))
+    assert post.linearity_figures(tmp_path)["qmax_fc"] == pytest.approx(0.97 * 700, rel=1e-9)
+
+
+@pytest.mark.parametrize("late, message", [(7, r"0.8 V step into INP still rises"),
+                                           (19, r"1 V step into INN still rises")])
+def test_linearity_output_that_still_rises_at_the_end_of_its_run_fails(tmp_path, late, message):
+    write_raw(tmp_path / "linearity.raw", *linearity_plots([("INP", booked_run(1)), ("INN", booked_run(-1))],
+                                                           late=late, falling=False))
+    with pytest.raises(PostError, match=message):
+        post.linearity_figures(tmp_path)
 
 
 # apd
@@ -366,10 +374,10 @@ def test_apd_still_rising_at_the_end_fails(tmp_path):
 
 # missing and garbled raw files
 
-@pytest.mark.parametrize("name", ["openloop", "headroom", "pulse", "linearity", "apd"])
+@pytest.mark.parametrize("name", ["openloop", "pulse", "linearity", "apd"])
 def test_missing_raw_file_fails(tmp_path, name):
     with pytest.raises(PostError, match=rf"no raw file .*{name}\.raw"):
-        post.figures(name, tmp_path, LINEARITY_SIZING)
+        post.figures(name, tmp_path)
 
 
 def transient(vectors):
@@ -405,9 +413,6 @@ def with_nan(vectors, name):
     ("openloop", [openloop_plot(one_pole(1000, 1e3))] * 2, r"holds 2 plots, not 1"),
     ("openloop", [openloop_plot(one_pole(1000, 1e3) * np.where(FREQUENCIES > 1e5, math.nan, 1))],
      r"v\(outp\) is empty or not finite"),
-    ("headroom", [headroom_plot((("m1", 0.1), ("m2", math.nan)))], r"margin_m2 is empty or not finite"),
-    ("headroom", [headroom_plot((("m1", 0.1),), ratio=math.inf)], r"ratio is empty or not finite"),
-    ("headroom", [headroom_plot((("m1", 0.1),))] * 2, r"holds 2 plots, not 1"),
 ])
 def test_garbled_raw_file_fails(tmp_path, name, plots, message):
     write_raw(tmp_path / f"{name}.raw", *plots)

@@ -21,6 +21,10 @@ LINEARITY_STEPS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 # the linearity bench steps positive charge into INP, then negative charge into INN, which gives the same sense
 # of OUTP - OUTN
 LINEARITY_SIDES = (("INP", 1), ("INN", -1))
+
+# a linearity run ends 40 ns after its step starts, well past the output's peak at 17 ns or less at every corner
+# on the schematic; gonsa post fails a run whose output still rises at its end
+LINEARITY_STOP = 50e-9
 APD_CHARGE = 100e-15
 APD_RISE = 5e-9
 APD_DECAY = 40e-9
@@ -51,6 +55,13 @@ NAMES = ("openloop", "loop", "noise", "offset", "supply", "cm", "headroom", "pul
 
 # the benches whose figures gonsa post computes from their raw files; the others print their own
 POSTED = ("openloop", "loop", "noise", "headroom", "pulse", "linearity", "apd", "startup")
+
+# the decks that name the schematic's devices, which gonsa compare runs on the schematic and signoff never runs,
+# since extraction renumbers the devices
+SCHEMATIC = ("operating", "margins", "cascodes")
+
+HEADROOM_TABLE = "headroom.txt"
+CASCODES = ("M6", "M7")
 
 
 class Sheet:
@@ -263,6 +274,15 @@ def operating_raw(raw, vectors):
 
 def headroom(sheet, sizing):
     closed(sheet, sizing)
+
+    # show lists every transistor without the deck naming one, so the bench runs on an extracted netlist too, whose
+    # devices are renumbered
+    return f".control\nop\nshow m : vds vdsat id > {HEADROOM_TABLE}\n.endc\n"
+
+
+def margins(sheet, sizing):
+    """The schematic-only deck of each device's VDS less its Vdsat and of the CMFB ratio, by instance name."""
+    closed(sheet, sizing)
     units = netlist_units(sizing)
     by_name = {device["name"]: device for device in sizing["transistors"]}
     vectors = {"ratio": f"({units['M25']} * abs({device_vector(by_name['M25'], 'id')})) / "
@@ -270,7 +290,7 @@ def headroom(sheet, sizing):
     for device in sizing["transistors"]:
         vectors[f"margin_{device['name'].lower()}"] = (f"abs({device_vector(device, 'vds')}) - "
                                                        f"abs({device_vector(device, 'vdsat')})")
-    return operating_raw("headroom.raw", vectors)
+    return operating_raw("margins.raw", vectors)
 
 
 def pulse(sheet, sizing):
@@ -299,8 +319,6 @@ def linearity(sheet, sizing):
     sheet.code("parameters", ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()))
 
     # runs of each side in the order of LINEARITY_SIDES
-    by_name = {device["name"]: device for device in sizing["transistors"]}
-    cascodes = " ".join(device_vector(by_name[name], "id") for name in ("M6", "M7"))
     runs = []
     for side, sign in LINEARITY_SIDES:
         for height in LINEARITY_STEPS:
@@ -309,12 +327,37 @@ def linearity(sheet, sizing):
                 stepped = other == side
                 lines.append(f"alterparam height_{other.lower()} = {sign * height if stepped else 0:g}")
                 lines.append(f"alterparam injection_{other.lower()} = {INJECTION if stepped else 0:g}")
-            runs.append("\n".join(lines) + "\nreset\ntran 0.1n 150n\n"
-                        f"write linearity.raw v(outp) v(outn) {sense_vector(side)} {cascodes}\n")
+            runs.append("\n".join(lines) + f"\nreset\ntran 0.1n {LINEARITY_STOP / 1e-9:g}n\n"
+                        f"write linearity.raw v(outp) v(outn) {sense_vector(side)}\n")
+
+    # the transients keep only the vectors that they write
+    senses = " ".join(sense_vector(side) for side, _ in LINEARITY_SIDES)
+    sheet.code("save", f".save v(outp) v(outn) {senses}")
+    return ".control\nset filetype=binary\nset appendwrite\n" + "".join(runs) + ".endc\n"
+
+
+def cascodes(sheet, sizing):
+    """The schematic-only deck of the cascodes' currents through the linearity bench's largest step of each
+    sign, where its runs carry the least."""
+    closed(sheet, sizing)
+    names = [f"{quantity}_{side.lower()}" for side, _ in LINEARITY_SIDES for quantity in ("height", "injection")]
+    for side, _ in LINEARITY_SIDES:
+        step_source(sheet, side, f"{{height_{side.lower()}}}", f"{{injection_{side.lower()}}}")
+    sheet.code("parameters", ".param " + " ".join(f"{name}=0" for name in names))
 
     # device currents are kept in a transient only when the netlist asks for them
-    senses = " ".join(sense_vector(side) for side, _ in LINEARITY_SIDES)
-    sheet.code("save", f".save v(outp) v(outn) {senses} {cascodes}")
+    by_name = {device["name"]: device for device in sizing["transistors"]}
+    currents = " ".join(device_vector(by_name[name], "id") for name in CASCODES)
+    sheet.code("save", f".save {currents}")
+    runs = []
+    for side, sign in LINEARITY_SIDES:
+        lines = []
+        for other, _ in LINEARITY_SIDES:
+            stepped = other == side
+            lines.append(f"alterparam height_{other.lower()} = {sign * LINEARITY_STEPS[-1] if stepped else 0:g}")
+            lines.append(f"alterparam injection_{other.lower()} = {INJECTION if stepped else 0:g}")
+        runs.append("\n".join(lines) + f"\nreset\ntran 0.1n {LINEARITY_STOP / 1e-9:g}n\n"
+                    f"write cascodes.raw {currents}\n")
     return ".control\nset filetype=binary\nset appendwrite\n" + "".join(runs) + ".endc\n"
 
 
@@ -409,7 +452,7 @@ def operating(sheet, sizing):
 
 WRITERS = {"openloop": openloop, "loop": loop, "noise": noise, "offset": offset, "supply": supply, "cm": cm,
            "headroom": headroom, "pulse": pulse, "linearity": linearity, "apd": apd, "startup": startup,
-           "operating": operating}
+           "operating": operating, "margins": margins, "cascodes": cascodes}
 COMPARED = ("operating", "openloop", "loop", "noise")
 
 
@@ -444,7 +487,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         sizing = csa_schematic.read_sizing(arguments.sizing)
-        decks = write_benches(sizing, arguments.schematic, arguments.out, NAMES + ("operating",))
+        decks = write_benches(sizing, arguments.schematic, arguments.out, NAMES + SCHEMATIC)
     except SchematicError as error:
         raise SystemExit(f"gonsa benches: {error}") from None
     for deck in decks:

@@ -18,7 +18,15 @@ ENC_TOLERANCE = 0.10
 PHASE_TOLERANCE_DEG = 5.0
 CM_ERROR_TOLERANCE_MV = 10.0
 LOOP_GAIN_TOLERANCE_DB = 3.0
-CROSSING_BENCHES = ("headroom", "cm", "loop", "noise", "startup")
+CROSSING_BENCHES = ("margins", "cm", "loop", "noise", "startup")
+
+# the runs of every corner: the compared ones, and the decks of the figures that name the schematic's devices
+RUNS = benches.COMPARED + ("margins", "cascodes")
+SHARES_SHOWN = 5
+
+# the runs that take longest, longest first: on one core a noise run takes 19 to 45 s at the corners, a startup
+# run 39 s at tt, a cascodes run 24 to 34 s and a loop run 5 to 15 s
+LONGEST = ("noise", "startup", "cascodes", "loop")
 
 
 class CompareError(Exception):
@@ -117,11 +125,44 @@ def run_bench(job):
     name, case, folder, bench_dir, netlist, sizing_path = job
     sizing = read_sizing(sizing_path)
     printed = spice.run(Path(bench_dir) / f"{name}.spice", CELL, netlist, case, folder)
+    return schematic_figures(name, folder, sizing, printed)
+
+
+def schematic_figures(name, folder, sizing, printed=None):
+    """A run's figures as gonsa compare reads them on the schematic, with those that name its devices, which
+    signoff's posts leave out since extraction renumbers the devices."""
     if name == "operating":
         return operating_figures(folder)
+    if name == "margins":
+        figures, least = post.margin_figures(folder)
+        return dict(figures, least=least)
+    if name == "cascodes":
+        return post.cascode_figures(folder, sizing)
+    if name == "noise":
+        return post.noise_figures(folder)
     if name not in benches.POSTED:
         return printed
     return post.figures(name, folder, sizing)
+
+
+def largest_shares(figures, count=SHARES_SHOWN):
+    shares = sorted(((value, key) for key, value in figures.items() if key.startswith("share_")), reverse=True)
+    return [(key.removeprefix("share_").removesuffix("_e").upper(), value) for value, key in shares[:count]]
+
+
+def schematic_lines(measured):
+    """The lines of a corner's figures that name the schematic's devices."""
+    lines = []
+    if "margins" in measured:
+        margins = measured["margins"]
+        lines.append(f"  margins: least {margins['margin_mv']:.1f} mV at {margins['least']}, "
+                     f"Ids25/Ids5 {margins['ratio']:.3f}")
+    if "cascodes" in measured:
+        lines.append(f"  cascodes: least {measured['cascodes']['least_cascode_ua']:.1f} uA")
+    if "noise" in measured:
+        lines.append("  noise shares: " + ", ".join(f"{name} {value:.0f} e"
+                                                    for name, value in largest_shares(measured["noise"])))
+    return lines
 
 
 def case_of(sizing, name):
@@ -131,10 +172,16 @@ def case_of(sizing, name):
     raise CompareError(f"the sizing has no case {name}")
 
 
+def longest_first(jobs):
+    """The jobs with the runs that take longest first, each kind in the order given, so that no long run starts
+    last and keeps the pool waiting on it alone."""
+    return sorted(jobs, key=lambda job: LONGEST.index(job[0]) if job[0] in LONGEST else len(LONGEST))
+
+
 def run_all(jobs, workers):
     results = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {(job[0], job[1]["name"]): pool.submit(run_bench, job) for job in jobs}
+        futures = {(job[0], job[1]["name"]): pool.submit(run_bench, job) for job in longest_first(jobs)}
         for key, future in futures.items():
             try:
                 results[key] = future.result()
@@ -156,10 +203,10 @@ def main(argv=None):
     parser.add_argument("--benches", type=Path, default=Path("build/benches"))
     parser.add_argument("--netlist", type=Path, default=Path("build/schematic/csa.spice"))
     parser.add_argument("--out", type=Path, default=Path("build/compare"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--crossings", action="store_true",
-                        help="run the headroom, cm, loop, noise and startup benches at the crossings instead, "
+                        help="run the margins, cm, loop, noise and startup decks at the crossings instead, "
                              "outside CI")
     arguments = parser.parse_args(argv)
     sizing = read_sizing(arguments.sizing)
@@ -169,21 +216,23 @@ def main(argv=None):
         return crossings(arguments, sizing, corners)
 
     jobs = [(name, case_of(sizing, corner), arguments.out / corner / name, arguments.benches, arguments.netlist,
-             arguments.sizing) for corner in corners for name in benches.COMPARED]
+             arguments.sizing) for corner in corners for name in RUNS]
     results = run_all(jobs, arguments.jobs)
 
     misses, failures = [], []
     for corner in corners:
         print(f"{corner}:")
         measured = {}
-        for name in benches.COMPARED:
+        for name in RUNS:
             result = results[(name, corner)]
             if isinstance(result, Exception):
                 failures.append(str(result))
                 print(f"  FAIL  {result}")
             else:
                 measured[name] = result
-        if len(measured) != len(benches.COMPARED):
+        for line in schematic_lines(measured):
+            print(line)
+        if any(name not in measured for name in benches.COMPARED):
             continue
         try:
             found = items(corner, sizing["figures"][corner], measured)
@@ -229,9 +278,6 @@ def crossings(arguments, sizing, corners):
                 shares = sorted((value, key) for key, value in shown.items() if key.startswith("share_"))[-3:]
                 shown = {"enc_e": shown["enc_e"], "charge_gain_v_per_fc": shown["charge_gain_v_per_fc"]}
                 shown.update({key: value for value, key in reversed(shares)})
-            if name == "headroom":
-                shown["least"] = min((value, key) for key, value in result.items()
-                                     if key.startswith("margin_") and key != "margin_mv")[1]
             print("  " + name + ": " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                                                  for key, value in shown.items()))
     return 1 if failed else 0

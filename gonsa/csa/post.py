@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,11 @@ from gonsa.xschem import SchematicError
 LINEARITY_TOLERANCE = 0.01
 GAIN_FREQUENCY = 10.0
 RF_OWN_SHARE = 0.1
+
+# the quantities of the headroom bench's table, and the least current of a transistor that it judges
+SHOWN = ("vds", "vdsat", "id")
+CONDUCTING = 1e-9
+MODEL_HEADING = re.compile(r"^\s*BSIM\w*: ")
 
 
 class PostError(Exception):
@@ -67,8 +73,57 @@ def openloop_figures(folder):
     return {"gain_db": gain_db, "gbw_hz": gbw_hz}
 
 
+def transistor_table(path):
+    """Every transistor's vds, vdsat and id from ngspice's show, which writes a block of a few devices under each
+    model's heading, a row a quantity."""
+    try:
+        text = path.read_text()
+    except OSError:
+        raise PostError(f"no table {path}") from None
+    table = {quantity: [] for quantity in SHOWN}
+    width = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or MODEL_HEADING.match(line):
+            continue
+        key, values = words[0], words[1:]
+        if key == "device":
+            width = len(values)
+        elif key == "model" and len(values) == width:
+            continue
+        elif key in table and len(values) == width:
+            try:
+                table[key] += [float(value) for value in values]
+            except ValueError:
+                raise PostError(f"{path}, line {number}: '{line.strip()}' holds a value that is not a number") \
+                    from None
+        else:
+            raise PostError(f"{path}, line {number}: cannot read '{line.strip()}'")
+    counts = {len(values) for values in table.values()}
+    if counts == {0} or len(counts) != 1:
+        raise PostError(f"{path} holds no whole table of {', '.join(SHOWN)}")
+    return {quantity: np.array(values) for quantity, values in table.items()}
+
+
 def headroom_figures(folder):
-    path = Path(folder) / "headroom.raw"
+    """The least VDS less Vdsat over the transistors that conduct, named by none of them. A transistor that
+    carries less than CONDUCTING, as a layout's dummies do, is left out and counted."""
+    path = Path(folder) / benches.HEADROOM_TABLE
+    table = transistor_table(path)
+    if not all(np.all(np.isfinite(values)) for values in table.values()):
+        raise PostError(f"{path}: a value is not finite")
+    conducting = np.abs(table["id"]) >= CONDUCTING
+    if not np.any(conducting):
+        raise PostError(f"{path}: no transistor carries {CONDUCTING:g} A")
+    margins = np.abs(table["vds"][conducting]) - np.abs(table["vdsat"][conducting])
+    left = int(np.count_nonzero(~conducting))
+    return {"margin_mv": 1000 * float(np.min(margins)),
+            "transistors": f"{np.count_nonzero(conducting)} judged, {left} under {CONDUCTING:g} A left out"}
+
+
+def margin_figures(folder):
+    """The schematic-only figures of the margins deck: each device's margin by name, the least, and the ratio."""
+    path = Path(folder) / "margins.raw"
     plot = plots(path, 1)[0]
     margins = {name.removeprefix("margin_").upper(): float(vector(plot, name, path)[0])
                for name in plot.vectors if name.startswith("margin_")}
@@ -158,24 +213,21 @@ def largest_linear(charges, peaks, tolerance=LINEARITY_TOLERANCE):
     return largest, gain
 
 
-def linearity_figures(folder, sizing):
+def linearity_figures(folder):
     path = Path(folder) / "linearity.raw"
     steps = len(benches.LINEARITY_STEPS)
     found = plots(path, steps * len(benches.LINEARITY_SIDES), "Transient")
-    units = benches.netlist_units(sizing)
-    by_name = {device["name"]: device for device in sizing["transistors"]}
     ranges = {}
-    least_current = math.inf
     for number, (side, sign) in enumerate(benches.LINEARITY_SIDES):
         charges, peaks = [], []
-        for plot in found[number * steps:(number + 1) * steps]:
+        for height, plot in zip(benches.LINEARITY_STEPS, found[number * steps:(number + 1) * steps]):
             time = vector(plot, "time", path)
             _, index, peak = step_response(time, differential(plot, path), benches.STEP_DELAY, path)
+            if index == time.size - 1:
+                raise PostError(f"{path}: the output of the {height:g} V step into {side} still rises at the end "
+                                f"of its run")
             peaks.append(peak)
             charges.append(sign * injected_charge(plot, side, sign, path, time[index].real))
-            for name in ("M6", "M7"):
-                current = vector(plot, benches.device_vector(by_name[name], "id").lower(), path)
-                least_current = min(least_current, float(np.min(current)) * units[name])
         ranges["positive" if sign > 0 else "negative"] = largest_linear(charges, peaks)
 
     # the row takes the smaller linear range of the two signs
@@ -183,8 +235,22 @@ def linearity_figures(folder, sizing):
     for name, (largest, gain) in ranges.items():
         figures[f"qmax_{name}_fc"] = largest / 1e-15
         figures[f"gain_{name}_mv_per_fc"] = 1000 * gain * 1e-15
-    figures["least_cascode_ua"] = least_current / 1e-6
     return figures
+
+
+def cascode_figures(folder, sizing):
+    """The schematic-only figure of the cascodes deck: the least current of M6 or M7, all units together, over
+    the largest step of each sign."""
+    path = Path(folder) / "cascodes.raw"
+    found = plots(path, len(benches.LINEARITY_SIDES), "Transient")
+    units = benches.netlist_units(sizing)
+    by_name = {device["name"]: device for device in sizing["transistors"]}
+    least = math.inf
+    for plot in found:
+        for name in benches.CASCODES:
+            current = vector(plot, benches.device_vector(by_name[name], "id").lower(), path).real
+            least = min(least, float(np.min(current)) * units[name])
+    return {"least_cascode_ua": least / 1e-6}
 
 
 def apd_figures(folder):
@@ -204,11 +270,22 @@ def loop_figures(folder):
         raise PostError(str(error)) from None
 
 
-def noise_figures(folder):
+def noise_run(folder):
     try:
-        figures, shares = enc_figures(Path(folder) / "noise.raw", Path(folder) / "charge.raw")
+        return enc_figures(Path(folder) / "noise.raw", Path(folder) / "charge.raw")
     except EncBenchError as error:
         raise PostError(str(error)) from None
+
+
+def noise_enc_figures(folder):
+    """The noise bench's figures on any netlist, the ENC and the charge gain, which name no device."""
+    return dict(noise_run(folder)[0])
+
+
+def noise_figures(folder):
+    """The schematic-only figures of the noise bench: the ENC with each device's share by name, held so that the
+    bench's copy of Rf does not count Rf's noise twice."""
+    figures, shares = noise_run(folder)
     figures = dict(figures)
     figures.update({f"share_{name.lower()}_e": value for name, value in shares.items()})
     check_feedback_copies(figures)
@@ -217,11 +294,17 @@ def noise_figures(folder):
 
 def check_feedback_copies(figures, limit=RF_OWN_SHARE):
     """The bench adds each Rf's thermal noise because the kit's body gives none in ngspice; should Rf's own share
-    ever come near the copy's, the noise would be counted twice, so the figure is refused."""
-    for own, copy in (("share_rf1_e", "share_rnoisep_e"), ("share_rf2_e", "share_rnoisen_e")):
+    ever come near the copy's, the noise would be counted twice, so the figure is refused. Rf's own share must be
+    there, since a netlist whose devices are renamed, as extraction renames them, would otherwise pass unread."""
+    pairs = (("share_rf1_e", "share_rnoisep_e"), ("share_rf2_e", "share_rnoisen_e"))
+    for _, copy in pairs:
         if copy not in figures:
             raise PostError(f"the noise run holds no share {copy}, the copy of Rf's noise")
-        if figures.get(own, 0.0) ** 2 > limit * figures[copy] ** 2:
+    for own, copy in pairs:
+        if own not in figures:
+            raise PostError(f"the noise run holds no share {own}, Rf's own noise, so its devices do not have the "
+                            f"schematic's names")
+        if figures[own] ** 2 > limit * figures[copy] ** 2:
             raise PostError(f"{own} is {figures[own]:.3g} e against {figures[copy]:.3g} e of its copy: "
                             f"Rf's body noise is in the netlist, and the bench's copy would count it twice")
 
@@ -232,13 +315,13 @@ def figures(name, folder, sizing=None):
     if name == "loop":
         return loop_figures(folder)
     if name == "noise":
-        return noise_figures(folder)
+        return noise_enc_figures(folder)
     if name == "headroom":
-        return headroom_figures(folder)[0]
+        return headroom_figures(folder)
     if name == "pulse":
         return pulse_figures(folder)
     if name == "linearity":
-        return linearity_figures(folder, sizing)
+        return linearity_figures(folder)
     if name == "apd":
         return apd_figures(folder)
     if name == "startup":
@@ -259,7 +342,7 @@ def main(argv=None):
     if not folder:
         raise SystemExit("gonsa post: no run folder; give --folder or set SIGNOFF_DIR")
     try:
-        sizing = read_sizing(arguments.sizing) if arguments.bench in ("linearity", "startup") else None
+        sizing = read_sizing(arguments.sizing) if arguments.bench == "startup" else None
         found = figures(arguments.bench, folder, sizing)
     except (PostError, SchematicError) as error:
         raise SystemExit(f"gonsa post {arguments.bench}: {error}") from None

@@ -4,15 +4,20 @@ from pathlib import Path
 import klayout.db as db
 import numpy
 
-from gonsa.layout.geometry import (CONDUCTORS, LABEL_LAYERS, CheckStopped, Gate, Geometry, centroid, extract,
-                                   layer_name, read, region, top_labels)
+from gonsa.layout.geometry import (CONDUCTORS, CheckStopped, Gate, Geometry, centroid, extract, layer_name, read,
+                                   region, top_labels)
+from gonsa.layout.groupcheck import check_groups
+from gonsa.layout.groups import GROUPS
 from gonsa.layout.layers import DIFF, NSDM, NWELL, PSDM
+from gonsa.layout.shapes import (POSITIONS_SHOWN, TOLERANCE_NM, check_label_nets, dummy_rows, ring_nets,
+                                 rings_around, tap_region)
 
 PORTS = ("INP", "INN", "D1", "D2", "TAIL", "VDD", "VSS")
 KINDS = {"INP": "A", "INN": "B", "VDD": "dummy"}
-TOLERANCE_NM = 5
-POSITIONS_SHOWN = 4
 IMAGES_SHOWN = 2
+
+# the test cell of the input pair has a check of its own, and every other cell is checked by its groups
+PAIR_CELL = "input_pair"
 
 
 @dataclass
@@ -35,11 +40,15 @@ class LayoutCheck:
         )
 
 
-def check_layout(path, cell="input_pair"):
+def check_layout(path, cell=PAIR_CELL, netlist=None, groups=GROUPS):
     report = LayoutCheck(Path(path), cell)
     report.figures.append(f"check-layout: {path}, cell {cell}")
     try:
-        _check(report)
+        if cell == PAIR_CELL:
+            _check(report)
+        else:
+            netlist = Path(netlist) if netlist else Path("build/schematic") / f"{cell}.spice"
+            check_groups(report, netlist, groups)
     except CheckStopped as stop:
         report.failures.append(str(stop))
     return report
@@ -57,7 +66,7 @@ def _check(report):
         if region(layout, top, layer).is_empty():
             raise CheckStopped(f"no {name} {layer_name(layer)} shapes in cell {report.cell}")
 
-    nets = extract(layout, top)
+    nets = extract(layout, top).nets
     _check_labels(report, geometry, labels, nets)
     gates = _classify(report, geometry, nets)
     if not gates:
@@ -74,24 +83,7 @@ def _check_labels(report, geometry, labels, nets):
     for port in ("INP", "INN"):
         if not any(label.text == port for label in labels):
             raise CheckStopped(f"no {port} label in cell {report.cell} on the label layers")
-
-    attached = {(each.text, each.layer, each.point.x, each.point.y) for net in nets for each in net.label_shapes}
-    for label in labels:
-        if (label.text, label.layer, label.point.x, label.point.y) not in attached:
-            metal = LABEL_LAYERS[label.layer]
-            report.failures.append(
-                f"label {label.text} on {layer_name(label.layer)} at {geometry.point(label.point)} um "
-                f"sits on no {metal} shape"
-            )
-
-    for port in PORTS:
-        count = sum(1 for net in nets if port in net.labels)
-        if count > 1:
-            report.failures.append(f"label {port} names {count} separate nets")
-    for net in nets:
-        ports = sorted(net.labels & set(PORTS))
-        if len(ports) > 1:
-            report.failures.append(f"one net carries the labels {', '.join(ports)}")
+    check_label_nets(report, geometry, labels, nets, PORTS)
 
 
 def _net_name(net):
@@ -256,12 +248,9 @@ def _closed_tap_rings(report, layout, top, nets, kind, implant, implant_name, en
     if missing:
         report.failures.append(f"no {kind}-tap ring: no {' or '.join(missing)} shapes in cell {report.cell}")
     else:
-        nwell = region(layout, top, NWELL).merged()
-        taps = (region(layout, top, CONDUCTORS["tap"]) & region(layout, top, implant)).merged()
-        taps = taps.inside(nwell) if kind == "n" else taps.outside(nwell)
-        rings = _rings_around(taps, enclosed)
+        rings = rings_around(tap_region(layout, top, kind), enclosed)
 
-    names = _ring_nets(nets, rings)
+    names = ring_nets(nets, rings, _net_name)
     tied = ", ".join(name or "unlabelled" for name in names)
     report.figures.append(f"{title}: {len(rings)}" + (f" (net {tied})" if rings else ""))
     if not rings and not missing:
@@ -274,96 +263,16 @@ def _closed_tap_rings(report, layout, top, nets, kind, implant, implant_name, en
     return rings
 
 
-def _rings_around(taps, enclosed):
-    rings = []
-    for polygon in taps.each():
-        for hole in range(polygon.holes()):
-            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if (enclosed - inside).is_empty():
-                rings.append(polygon)
-                break
-    return rings
-
-
-def _ring_nets(nets, rings):
-    names = []
-    for ring in rings:
-        owner = next((net for net in nets if not db.Region(net.taps).interacting(db.Region(ring)).is_empty()), None)
-        names.append(_net_name(owner) if owner else None)
-    return names
-
-
-def _rows(gates):
-    rows = []
-    for gate in sorted(gates, key=lambda each: each.box.bottom):
-        if rows and gate.box.bottom < rows[-1]["top"]:
-            rows[-1]["gates"].append(gate)
-            rows[-1]["top"] = max(rows[-1]["top"], gate.box.top)
-        else:
-            rows.append({"gates": [gate], "bottom": gate.box.bottom, "top": gate.box.top})
-    return rows
-
-
-def _row_name(geometry, rows, number):
-    row = rows[number]
-    return f"row {number + 1} from the bottom (y {geometry.um(row['bottom'])} to {geometry.um(row['top'])} um)"
-
-
 def _check_dummies(report, geometry, gates):
-    rows = _rows(gates)
-    active = [number for number, row in enumerate(rows) if any(gate.kind != "dummy" for gate in row["gates"])]
-    if not active:
+    rows = dummy_rows(geometry, gates)
+    if not rows.active:
         return
-
-    ended = 0
-    for number in active:
-        row = rows[number]["gates"]
-        left = min(gate.box.left for gate in row)
-        right = max(gate.box.right for gate in row)
-        ends = [("leftmost", [g for g in row if g.box.left == left]), ("rightmost", [g for g in row if g.box.right == right])]
-        good = True
-        for side, end in ends:
-            for gate in end:
-                if gate.kind != "dummy":
-                    good = False
-                    report.failures.append(
-                        f"{_row_name(geometry, rows, number)}: the {side} gate at "
-                        f"{geometry.centre(gate.box)} um is {gate.kind}, not a dummy"
-                    )
-        ended += good
-    report.figures.append(f"active rows with a dummy at both ends: {ended} of {len(active)}")
-
-    pair = [gate for gate in gates if gate.kind != "dummy"]
-    left = min(gate.box.left for gate in pair)
-    right = max(gate.box.right for gate in pair)
-    for side, outer, number in (("above", active[-1], active[-1] + 1), ("below", active[0], active[0] - 1)):
-        if number < 0 or number >= len(rows):
+    report.figures.append(f"active rows with a dummy at both ends: {rows.ended} of {rows.active}")
+    for side in ("above", "below"):
+        if rows.sides[side] is None:
             report.figures.append(f"dummy row {side}: none")
-            report.failures.append(f"no dummy row {side} {_row_name(geometry, rows, outer)}")
-            continue
-        row = rows[number]["gates"]
-        row_left = min(gate.box.left for gate in row)
-        row_right = max(gate.box.right for gate in row)
-        report.figures.append(
-            f"dummy row {side}: {len(row)} gates, x {geometry.um(row_left)} to {geometry.um(row_right)} um"
-        )
-        if row_left > left or row_right < right:
-            report.failures.append(
-                f"the dummy {_row_name(geometry, rows, number)} spans x {geometry.um(row_left)} to "
-                f"{geometry.um(row_right)} um, short of the active gates at x {geometry.um(left)} to {geometry.um(right)} um"
-            )
+        else:
+            count, left, right = rows.sides[side]
+            report.figures.append(f"dummy row {side}: {count} gates, x {geometry.um(left)} to {geometry.um(right)} um")
+    report.failures.extend(rows.failures)
 
-        # a full extent can still hide a missing unit, so every active column needs a dummy gate
-        bare = sorted(
-            {
-                (gate.box.left, gate.box.right)
-                for gate in pair
-                if not any(dummy.box.left < gate.box.right and dummy.box.right > gate.box.left for dummy in row)
-            }
-        )
-        if bare:
-            shown = ", ".join(f"{geometry.um(a)} to {geometry.um(b)}" for a, b in bare[:POSITIONS_SHOWN])
-            more = f" and {len(bare) - POSITIONS_SHOWN} more" if len(bare) > POSITIONS_SHOWN else ""
-            report.failures.append(
-                f"the dummy {_row_name(geometry, rows, number)} has no gate over the active gates at x {shown} um{more}"
-            )

@@ -3,7 +3,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from gonsa.layout.layers import DIFF, LI, LICON, MCON, MET1, MET2, MET3, POLY, TAP, VIA, VIA2
+from gonsa.layout.layers import CAPM, DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, POLY, TAP, VIA, VIA2, VIA3
 
 CONDUCTORS = {
     "tap": TAP,
@@ -16,6 +16,8 @@ CONDUCTORS = {
     "met2": MET2,
     "via2": VIA2,
     "met3": MET3,
+    "met4": MET4,
+    "capm": CAPM,
 }
 CONTACTS = [
     ("tap", "licon"),
@@ -28,6 +30,10 @@ CONTACTS = [
     ("met2", "via2"),
     ("via2", "met3"),
 ]
+
+# the body of a poly resistor, which joins its two heads for a resistance rather than a wire
+POLY_RESISTOR = (66, 13)
+
 LABEL_LAYERS = {
     (67, 5): "li",
     (68, 5): "met1",
@@ -108,6 +114,11 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index))
 
 
+def has_shapes(layout, top, layer):
+    index = layout.find_layer(*layer)
+    return index is not None and not top.begin_shapes_rec(index).at_end()
+
+
 def top_labels(layout, top):
     labels = []
     ignored = 0
@@ -128,7 +139,8 @@ def top_labels(layout, top):
     return labels, ignored
 
 
-@dataclass
+# nets compare by identity, so that two unlabelled nets stay apart
+@dataclass(eq=False)
 class Net:
     labels: set
     label_shapes: list
@@ -136,23 +148,56 @@ class Net:
     taps: list
 
 
+@dataclass
+class ExtractedGate:
+    """One gate of an extracted transistor with the nets at its terminals."""
+
+    position: db.Point
+    gate: Net
+    sides: tuple
+    polygon: db.Polygon = None
+
+
+@dataclass
+class Extraction:
+    nets: list
+    transistors: list
+    unextracted: list
+
+
 def extract(layout, top):
+    """Nets of the cell with their labels, gates and taps, and every transistor gate with its terminal nets."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    regions = {
-        name: l2n.make_layer(layout.layer(*layer), name) for name, layer in CONDUCTORS.items()
-    }
+    drawn = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in CONDUCTORS.items()}
+    regions = dict(drawn)
     diff = l2n.make_layer(layout.layer(*DIFF), "diff")
-    gate = regions["poly"] & diff
+    resistor = l2n.make_layer(layout.layer(*POLY_RESISTOR), "poly_resistor")
+    via3 = l2n.make_layer(layout.layer(*VIA3), "via3_drawn")
+    gate = drawn["poly"] & diff
     l2n.register(gate, "gate")
+    regions["poly"] = drawn["poly"] - resistor
+    l2n.register(regions["poly"], "poly_wire")
+    regions["sd"] = diff - drawn["poly"]
+    l2n.register(regions["sd"], "sd")
+
+    # inside a MIM capacitor via3 joins the top plate (capm) to metal4, outside it metal3 to metal4
+    regions["via3"] = via3 - drawn["capm"]
+    l2n.register(regions["via3"], "via3")
+    regions["capm_via3"] = via3 & drawn["capm"]
+    l2n.register(regions["capm_via3"], "capm_via3")
     texts = {
         layer: l2n.make_text_layer(layout.layer(*layer), f"label_{layer[0]}_{layer[1]}")
         for layer in LABEL_LAYERS
     }
 
+    terminals = {"SD": regions["sd"], "G": gate, "P": regions["poly"]}
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"), terminals)
     for shapes in regions.values():
         l2n.connect(shapes)
     l2n.connect(gate)
-    for lower, upper in CONTACTS:
+    joins = CONTACTS + [("sd", "licon"), ("met3", "via3"), ("via3", "met4"), ("capm", "capm_via3"),
+                        ("capm_via3", "met4")]
+    for lower, upper in joins:
         l2n.connect(regions[lower], regions[upper])
     l2n.connect(gate, regions["poly"])
     for layer, text in texts.items():
@@ -160,9 +205,10 @@ def extract(layout, top):
     l2n.extract_netlist()
 
     circuit = l2n.netlist().circuit_by_name(top.name)
-    nets = []
     if circuit is None:
-        return nets
+        return Extraction([], [], [])
+    nets = []
+    top_nets = {}
     for net in circuit.each_net():
         label_shapes = []
         for layer, text in texts.items():
@@ -171,10 +217,63 @@ def extract(layout, top):
                 label_shapes.append(Label(shape.string, layer, point))
         gates = list(l2n.shapes_of_net(net, gate, True).merged().each())
         taps = list(l2n.shapes_of_net(net, regions["tap"], True).merged().each())
+        record = Net({each.text for each in label_shapes}, label_shapes, gates, taps)
+        top_nets[net.cluster_id] = record
         if label_shapes or gates or taps:
-            labels = {each.text for each in label_shapes}
-            nets.append(Net(labels, label_shapes, gates, taps))
-    return nets
+            nets.append(record)
+
+    transistors = []
+    _collect(circuit, db.DCplxTrans(), lambda net: top_nets[net.cluster_id], layout.dbu, transistors)
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*POLY)))
+    unextracted = _attach_gates(transistors, poly & db.Region(top.begin_shapes_rec(layout.layer(*DIFF))))
+    return Extraction(nets, transistors, unextracted)
+
+
+def _collect(circuit, trans, lookup, dbu, transistors):
+    """Transistors of a circuit and of its subcircuits, placed in the top cell and on its nets."""
+    for device in circuit.each_device():
+        place = (trans * device.trans).disp
+        nets = []
+        for terminal in ("S", "G", "D"):
+            net = device.net_for_terminal(terminal)
+            nets.append(lookup(net) if net is not None else Net(set(), [], [], []))
+        point = db.Point(round(place.x / dbu), round(place.y / dbu))
+        transistors.append(ExtractedGate(point, nets[1], (nets[0], nets[2])))
+    for subcircuit in circuit.each_subcircuit():
+        _collect(subcircuit.circuit_ref(), trans * subcircuit.trans, _inner(subcircuit, lookup), dbu, transistors)
+
+
+def _inner(subcircuit, lookup):
+    """Nets of one subcircuit instance: those on its pins are the parent's nets, the rest its own."""
+    child = subcircuit.circuit_ref()
+    known = {}
+    for pin in child.each_pin():
+        net = child.net_for_pin(pin.id())
+        outside = subcircuit.net_for_pin(pin.id())
+        if net is not None and outside is not None:
+            known[net.cluster_id] = lookup(outside)
+
+    def find(net):
+        if net.cluster_id not in known:
+            known[net.cluster_id] = Net(set(), [], [], [])
+        return known[net.cluster_id]
+    return find
+
+
+def _attach_gates(transistors, gates):
+    # the extractor places each transistor at its gate's bounding-box centre, so the gate lies within one unit of it
+    by_centre = {}
+    for polygon in gates.merged().each():
+        by_centre[polygon.bbox().center()] = polygon
+    for transistor in transistors:
+        point = transistor.position
+        for dx in (0, -1, 1):
+            for dy in (0, -1, 1):
+                polygon = by_centre.get(db.Point(point.x + dx, point.y + dy))
+                if polygon is not None and transistor.polygon is None:
+                    transistor.polygon = polygon
+    placed = {id(transistor.polygon) for transistor in transistors}
+    return [polygon for polygon in by_centre.values() if id(polygon) not in placed]
 
 
 def _moments(polygon):

@@ -2,7 +2,7 @@
 
 gonsa sizes, draws and proves a fully differential charge-sensitive amplifier (csa) for a 10 pF photomultiplier on SKY130 at 1.8 V, and the first integrator of a switched-capacitor delta-sigma modulator beside it. It is a Python package that turns a specification file into gm/ID tables, a sizing with predicted figures, xschem schematics with their testbenches, and layouts drawn with Magic's device generators and placed with KLayout.
 
-The first drawn cell is the csa's input pair M1/M2, a common-centroid array of pfet_01v8_lvt units in the cell `input_pair`. The gm/ID and noise tables are built for four devices at every corner, as the manual The gm/ID tables describes. `gonsa size` sizes the whole csa from specs/csa.toml on those tables, on the kit's passive values and on Pelgrom coefficients that gonsa measures, and predicts every row at every corner and crossing, as the manual The csa sizing describes. Everything else of the plan is listed as not built yet in signoff/pending.
+The csa is drawn whole, with every device in a matched group, and signoff judges its layout after extraction. The cell `input_pair` is a test cell of the input pair's array alone. The gm/ID and noise tables are built for four devices at every corner, as the manual The gm/ID tables describes. `gonsa size` sizes the whole csa from specs/csa.toml on those tables, on the kit's passive values and on Pelgrom coefficients that gonsa measures, and predicts every row at every corner and crossing, as the manual The csa sizing describes. Everything else of the plan is listed as not built yet in signoff/pending.
 
 ## Set-up
 
@@ -44,8 +44,8 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 | benches | gonsa benches | build/benches/BENCH.sch and the deck BENCH.spice of every bench of the csa |
 | post | gonsa post BENCH | the figures of a bench run, from the raw files in $SIGNOFF_DIR or --folder |
 | compare | gonsa compare | the prediction held to ngspice at every corner, each miss printed; --crossings runs the crossings |
-| layout | gonsa layout | build/layout/input_pair.gds |
-| check | gonsa check-layout build/layout/input_pair.gds | centroid, point symmetry, guard ring and dummy figures |
+| layout | gonsa layout, gonsa layout --cell csa | build/layout/input_pair.gds, and build/layout/csa.gds with the size of each group in csa.json |
+| check | gonsa check-layout build/layout/input_pair.gds, gonsa check-layout build/layout/csa.gds --cell csa | centroid, point symmetry, guard ring and dummy figures of the pair, and of every group of the csa |
 | signoff | signoff run signoff/csa.toml | build/signoff/csa/report.json |
 
 `make` runs the tables, size, layout, schematic and benches stages, `make size` builds the passive values and the Pelgrom coefficients first, `make check` runs the layout check, `make compare` the comparison with ngspice, `make crossings` the benches at the crossings outside CI, and `make signoff` the sign-off. The csa schematic and benches describes the benches and the comparison.
@@ -78,7 +78,7 @@ The csa's sizing is split by what it does. devices.py holds the device records a
 | dummies | one unit at both ends of every row, one row above and one below |
 | rings | n-tap guard ring tied to VDD, p-tap ring tied to VSS around it |
 
-The drawn array has 100 units a device, while the sizing asks 224 a device. The csa's layout, which signoff/pending lists as not built yet, is to draw the pair at the sizing's count.
+The test cell has 100 units a device. The csa's layout draws the pair at the sizing's 224 units a device in the same pattern (The csa layout, section Matched groups).
 
 A unit at row r and column c belongs to M1 when r + floor(c/2) is even, which makes each device point-symmetric about the array centre. Gates, drains and the common source run on metal2 tracks of equal length that span the array from ring to ring, and metal3 buses at the sides join them. Odd rows swap the places of the D1 and D2 tracks and of the INP and INN tracks, and the dummy rows carry a TAIL track, so that the tracks of M1 and M2 have the same neighbours. An n-tap strip runs between the rows, because Magic's latch-up rule asks for a tap within 15 um of every p-diffusion.
 
@@ -102,6 +102,10 @@ The table gives the array's figures as `make check` and `signoff run signoff/csa
 | centroid difference of M1 and M2 | 0 nm in x and in y |
 | wiring capacitance, D1 and D2 to TAIL | 164.7 fF each |
 | wiring capacitance, INP and INN to VDD | 69.8 fF and 69.5 fF |
+
+## The csa layout
+
+`gonsa layout --cell csa` draws the whole csa from its schematic's netlist, with Magic's generators for every device and a KLayout script for the placement and the wiring, as the manual The csa layout describes. The block measures 382.0 um by 459.4 um, which is 0.175 mm2 against the stretch row's 0.1 mm2 (`gonsa layout --cell csa` and signoff's csa.area_um2 on the commit that drew the whole layout). signoff extracts it with its capacitance only, for the reason that the manual gives in its section Extraction, and runs every bench on the extracted netlist.
 
 ## Tests
 
