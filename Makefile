@@ -72,7 +72,7 @@ check: $(LAYOUT) $(CSA_LAYOUT)
 # the csa's DC benches at tt on signoff's rc extraction, outside CI: each .op takes minutes on that netlist
 ir_drop: $(CSA_LAYOUT) benches
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/csa.toml cm supply offset --corner tt --samples 0 \
-		-D parasitics=rc --out build/studies/ir_drop
+		-D parasitics=rc -D spice_options=klu --out build/studies/ir_drop
 
 # doc/figures/csa_layout.png is committed; this target draws it again from the built layout
 figure: $(CSA_LAYOUT)

@@ -103,9 +103,9 @@ The pulse and linearity benches book the charge that enters the input, since the
 
 The linearity bench runs every step twice. The positive run steps INP up, and the negative run steps INN down, and a run sets the injection capacitor of the input that it does not step to zero, so that the negative run mirrors the positive one. Negative charge at INN moves OUTP - OUTN the same way as positive charge at INP (Design review, section Cases of the second review, case 2). For each sign the bench fits least-squares lines through the origin to the peaks against the booked charges. qmax_positive_fc and qmax_negative_fc are the largest charge Q such that the line fitted to every step up to Q holds each of those steps within 1% of itself, and each gain is the slope of that line. A line fitted to every step would be dragged by the compressed steps beyond the linear range. qmax_fc, which the max_charge row reads, is the smaller of the two. Since every step up to Q must lie within 1% of the line, the smallest step is 0.1 V, as the 6 mV peak of a smaller step is read only to about 1% through the simulator's tolerances. Each run ends 40 ns after its step starts, since the output peaks 12 to 17 ns after the step at every corner on the schematic and a run's time grows with its length, and `gonsa post` fails a run whose output still rises at its last point.
 
-The APD peaking time runs from the start of the pulse to the peak of OUTP - OUTN.
+The APD peaking time runs from the start of the pulse to the peak of OUTP - OUTN. The run ends 200 ns after the start, and `gonsa post` fails a run whose output still rises at its end.
 
-The start-up bench probes the nodes that the sizing names as outputs and bias lines: the followers' gates and sources (VOP1, VON1, OUTP and OUTN), the tail's gate (CMFB), the cascodes' gates (VCN and VCP) and both ends of every resistor whose role is a bias filter, which gives IBIAS, VBP, VBNS and each filtered line. The inputs are not probed, since the outputs follow the input common mode through the loop. The same deck's .op at the same corner and supply gives each node's operating point. settle_us is the time after which every probed node stays within 1% of its operating point, interpolated between the last sample outside that band and the next. ngspice writes a sample at least every 10 ns, which is 0.05% of the row's limit. `gonsa post startup` prints the node that settles last as "slowest: NODE", without an equals sign, so that signoff does not judge it as a figure. A node that ends the run outside its band, a transient that stops before its end, or a missing vector fails the post, so a start-up that has not settled gives no figure.
+The start-up bench probes the nodes that the sizing names as outputs and bias lines: the followers' gates and sources (VOP1, VON1, OUTP and OUTN), the tail's gate (CMFB), the cascodes' gates (VCN and VCP) and both ends of every resistor whose role is a bias filter, which gives IBIAS, VBP, VBNS and each filtered line. The inputs are not probed, since the outputs follow the input common mode through the loop. The same deck's .op at the same corner and supply gives each node's operating point. settle_us is the time after which every probed node stays within 1% of its operating point, interpolated between the last sample outside that band and the next. ngspice writes a sample at least every 20 ns, which is 0.1% of the row's limit. `gonsa post startup` prints the node that settles last as "slowest: NODE", without an equals sign, so that signoff does not judge it as a figure. A node that ends the run outside its band, a transient that stops before its end, or a missing vector fails the post, so a start-up that has not settled gives no figure.
 
 Figures of the schematic only
 -----------------------------

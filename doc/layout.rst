@@ -50,6 +50,92 @@ Matched groups
 
 A group holds units of one model and length, in rows. gonsa/layout/pattern.py solves each group's pattern as an integer program (scipy's milp). Each device's centroid lies on the centre of the grid, and each device holds between the floor and the ceiling of its share of every row and of every column, which interleaves the devices. A device with an odd number of units needs an odd number of rows and of columns, so a group may leave a few cells empty, and these become dummies. The grid nearest to the group's target width is tried first. The input pair keeps the point-symmetric pattern of the plan (the gonsa architecture, section Layout): a unit at row r and column c belongs to M1 when r + floor(c/2) is even.
 
+The table gives each group's grid of units without its end dummies, the cells left empty, and the group's size with its rings, from build/layout/csa.json as `gonsa layout --cell csa` wrote it on commit fdf6271.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Rows x columns
+     - Empty
+     - Size (um)
+   * - tail_mirror
+     - M5, M25, M28
+     - 4 x 51
+     - 2
+     - 131.8 x 39.6
+   * - drain_replica
+     - MR
+     - 2 x 56
+     - 0
+     - 123.3 x 21.3
+   * - pair
+     - M1, M2
+     - 8 x 56
+     - 0
+     - 125.5 x 81.3
+   * - loads
+     - M8, M9
+     - 4 x 8
+     - 0
+     - 63.7 x 35.4
+   * - load_bias
+     - MB3, MB4, MB6, MLP
+     - 3 x 13
+     - 4
+     - 93.1 x 29.4
+   * - load_cascodes
+     - M10, M11
+     - 2 x 16
+     - 0
+     - 48.3 x 21.3
+   * - cascode_bias
+     - MB3C, MB4C, MB9
+     - 1 x 25
+     - 0
+     - 66.8 x 19.8
+   * - sink_cascodes
+     - M6, M7, MB5C
+     - 2 x 24
+     - 0
+     - 95.6 x 17.8
+   * - sinks
+     - M3, M4, MB5
+     - 3 x 25
+     - 1
+     - 153.9 x 34.6
+   * - cmfb_pairs
+     - M21, M22, M23, M24
+     - 1 x 37
+     - 1
+     - 100.4 x 31.8
+   * - cmfb_tails
+     - M26A, M26B, M27A, M27B
+     - 5 x 21
+     - 5
+     - 129.8 x 37.9
+   * - reference
+     - MB1, MB2, MB8, MSN
+     - 1 x 21
+     - 0
+     - 129.8 x 20.6
+   * - cascode_reference
+     - MB7
+     - 1 x 1
+     - 0
+     - 16.5 x 20.6
+   * - follower_p
+     - MFP
+     - 2 x 8
+     - 0
+     - 29.6 x 21.3
+   * - follower_n
+     - MFN
+     - 1 x 3
+     - 0
+     - 19.0 x 12.2
+
 Every row ends in a dummy unit at both sides, and the pair has a dummy row above and below as well. A dummy's gate, source and drains are on its group's rail, which is VDD for PMOS groups, VSS for NMOS groups and OUTN for the PMOS follower, whose well is its source. Dummy rows are drawn only for the pair, because each dummy is a device that every bench simulates after extraction.
 
 Sources and drains join metal2 tracks that run over the channel from ring to ring, one track for each net of the group, and gates join tracks above the unit. The tracks run the first half's nets, the shared nets, and the second half's nets in mirror order, so that F1 and F2, or VON1 and VOP1 around VOCM, sit at mirrored places. Odd rows take the tracks in reverse order, so that the two halves' nets trade places from row to row. The tracks end on metal3 buses at the sides of the group. A PMOS group sits in one n-well inside an n-tap ring on its rail, with a p-tap ring on VSS around it, and an NMOS group inside a p-tap ring on VSS. A tap strip runs between the rows, because Magic's latch-up rule asks for a tap within 15 um of every diffusion. Taps and rings are contacted every 4 um, since they carry no current and every contact is a node of an rc extraction.
@@ -92,9 +178,9 @@ tests/test_layout_parts.py holds the track spacing and the stub spacing to the r
 Extraction
 ----------
 
-signoff/csa.toml gives the csa its layout with parasitics "c": Magic extracts every device and the capacitance of every net, and the benches run on that netlist at every corner and over the mismatch samples. signoff's rc extraction keeps every contact of every source and drain as a node. On the first layout it gave 199,465 resistors for 3,812 transistors, and one .op of the supply bench had not converged after 11 minutes under ngspice's default solver and took 3 min 15 s and 2.5 GB under KLU. So the benches cannot run on it at every corner and over mismatch, and gonsa:extraction:rc in signoff/pending holds the choice. On the "c" netlist one .op of the supply bench takes 22 s and 2.5 GB, against 3.8 s and 0.7 GB on the schematic, since extraction gives each finger and each dummy a device of its own. signoff/csa.toml selects ngspice's KLU solver for every run, which took that .op from 22 s to 16 s with the same figure.
+signoff/csa.toml gives the csa its layout with parasitics "c": Magic extracts every device and the capacitance of every net, and the benches run on that netlist at every corner and over the mismatch samples. signoff's rc extraction keeps every contact of every source and drain as a node. On the first layout it gave 199,465 resistors for 3,812 transistors, and one .op of the supply bench had not converged after 11 minutes under ngspice's default solver and took 3 min 15 s and 2.5 GB under KLU. So the benches cannot run on it at every corner and over mismatch, and gonsa:extraction:rc in signoff/pending holds the choice. On the "c" netlist one .op of the supply bench takes 22 s and 2.5 GB, against 3.8 s and 0.7 GB on the schematic, since extraction gives each finger and each dummy a device of its own.
 
-The "c" netlist keeps the schematic's DC solution, so it shows no IR drop. `make ir_drop` runs the cm, supply and offset benches at tt on signoff's rc extraction (`signoff sim ... -D parasitics=rc`), outside CI. In the working tree just before the commit that recorded this section, on the same geometry, it read a cm error of +94.7 mV against the row's 30 mV, an offset of 0.82 mV and a supply current of 2.71 mA. In that run S3 and S4 spread over 17 mV and VSS over 7.4 mV, so the sinks draw less than their replica sets. gonsa:csa:ir_drop holds the row open (Design review, section Review of the csa layout, L1 and L2).
+The "c" netlist keeps the schematic's DC solution, so it shows no IR drop. `make ir_drop` runs the cm, supply and offset benches at tt on signoff's rc extraction (`signoff sim ... -D parasitics=rc`) with ngspice's KLU solver, outside CI. KLU stays out of signoff's own runs, since ngspice has no .noise under it and it failed two mismatch samples of the extracted csa with values out of range. In the working tree just before the commit that recorded this section, on the same geometry, it read a cm error of +94.7 mV against the row's 30 mV, an offset of 0.82 mV and a supply current of 2.71 mA. In that run S3 and S4 spread over 17 mV and VSS over 7.4 mV, so the sinks draw less than their replica sets. gonsa:csa:ir_drop holds the row open (Design review, section Review of the csa layout, L1 and L2).
 
 Layout check
 ------------

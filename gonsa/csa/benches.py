@@ -18,8 +18,7 @@ NOISE_CHARGE = 7e-15
 # 0.1 V: the 6 mV peak of a 0.01 V step is read only to about 1% through the simulator's tolerances
 LINEARITY_STEPS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 
-# the linearity bench steps positive charge into INP, then negative charge into INN, which gives the same sense
-# of OUTP - OUTN
+# positive charge into INP, then negative charge into INN, which gives the same sense of OUTP - OUTN
 LINEARITY_SIDES = (("INP", 1), ("INN", -1))
 
 # a linearity run ends 40 ns after its step starts, well past the output's peak at 17 ns or less at every corner
@@ -28,10 +27,13 @@ LINEARITY_STOP = 50e-9
 APD_CHARGE = 100e-15
 APD_RISE = 5e-9
 APD_DECAY = 40e-9
+
+# the APD response peaks within 110 ns of its start; gonsa post fails a run whose output still rises at its end
+APD_STOP = 200e-9
 SHAPER_TAU = 25e-9
 RAMP = 1e-6
 STARTUP_STOP = 40e-6
-STARTUP_STEP = 10e-9
+STARTUP_STEP = 20e-9
 INDUCTOR = "1G"
 COUPLING = "1"
 
@@ -56,8 +58,7 @@ NAMES = ("openloop", "loop", "noise", "offset", "supply", "cm", "headroom", "pul
 # the benches whose figures gonsa post computes from their raw files; the others print their own
 POSTED = ("openloop", "loop", "noise", "headroom", "pulse", "linearity", "apd", "startup")
 
-# the decks that name the schematic's devices, which gonsa compare runs on the schematic and signoff never runs,
-# since extraction renumbers the devices
+# the decks that name the schematic's devices, which only gonsa compare runs, since extraction renumbers them
 SCHEMATIC = ("operating", "margins", "cascodes")
 
 HEADROOM_TABLE = "headroom.txt"
@@ -379,10 +380,10 @@ def apd(sheet, sizing):
     closed(sheet, sizing)
     points = " ".join(f"{time:.4g} {value:.6g}" for time, value in apd_points())
     sheet.element("isource", "Iapd", f"dc 0 pwl({points})", "0", "INP")
-    return """\
+    return f"""\
 .control
 set filetype=binary
-tran 0.1n 300n
+tran 0.1n {APD_STOP / 1e-9:g}n
 write apd.raw v(outp) v(outn)
 .endc
 """

@@ -105,7 +105,7 @@ The table gives the array's figures as `make check` and `signoff run signoff/csa
 
 ## The csa layout
 
-`gonsa layout --cell csa` draws the whole csa from its schematic's netlist, with Magic's generators for every device and a KLayout script for the placement and the wiring, as the manual The csa layout describes. The block measures 382.0 um by 459.4 um, which is 0.175 mm2 against the stretch row's 0.1 mm2 (`gonsa layout --cell csa` and signoff's csa.area_um2 on the commit that drew the whole layout). signoff extracts it with its capacitance only, for the reason that the manual gives in its section Extraction, and runs every bench on the extracted netlist.
+`gonsa layout --cell csa` draws the whole csa from its schematic's netlist, with Magic's generators for every device and a KLayout script for the placement and the wiring, as the manual The csa layout describes. The block measures 382.0 um by 459.4 um, which is 0.175 mm2 against the stretch row's 0.1 mm2 (`gonsa layout --cell csa` and signoff's csa.area_um2 on commit fdf6271). signoff extracts it with its capacitance only, for the reason that the manual gives in its section Extraction, and runs every bench on the extracted netlist.
 
 ## Tests
 
