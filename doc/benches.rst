@@ -213,7 +213,96 @@ The table gives each row's worst figure over the five corners from `signoff run 
      - ss_hot
      - missed at ss_hot
 
-Every binding row is met on the schematic. The cm bench at tt reads +7.3 mV at 1.71 V and -4.8 mV at 1.89 V (`signoff sim signoff/csa.toml cm --corner tt --schematic --samples 0 --at vdd=1.71,1.89`). Every row stays listed in signoff/pending until the csa has a layout.
+Every binding row is met on the schematic. The cm bench at tt reads +7.3 mV at 1.71 V and -4.8 mV at 1.89 V (`signoff sim signoff/csa.toml cm --corner tt --schematic --samples 0 --at vdd=1.71,1.89`). 
+
+Results after extraction
+------------------------
+
+With the csa's layout in signoff/csa.toml, signoff runs every bench on Magic's extraction of it with capacitance only (The csa layout, section Extraction). The table gives each row's worst figure over the five corners from `signoff run signoff/csa.toml` in .ci/run on a clean clone of commit d1ccf89, beside the worst figure on the schematic from the section above. The offset and the common-mode error over mismatch are abs(mean) + 3 sigma over 30 samples at tt. The stretch rows' worst corner is the one after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Worst after extraction
+     - Where
+     - Status
+   * - gain
+     - at least 60 dB
+     - 65.1 dB
+     - 65.1 dB
+     - ss_hot
+     - met
+   * - phase_margin
+     - at least 55 deg
+     - 75.7 deg
+     - 69.3 deg
+     - sf
+     - met
+   * - cm_phase_margin
+     - at least 55 deg
+     - 63.1 deg
+     - 67.8 deg
+     - ff_cold
+     - met
+   * - enc
+     - at most 1500 e
+     - 1285 e
+     - 1342 e
+     - ss_hot
+     - met
+   * - offset
+     - within 5 mV
+     - 2.05 mV
+     - 2.57 mV
+     - tt
+     - met
+   * - supply_current
+     - at most 3 mA
+     - 2.76 mA
+     - 2.76 mA
+     - ss_hot
+     - met
+   * - cm_error
+     - within 30 mV
+     - -7.5 mV
+     - +7.9 mV
+     - ff_cold
+     - met
+   * - cm_error_mismatch
+     - within 30 mV
+     - 25.1 mV
+     - 24.8 mV
+     - tt
+     - met
+   * - startup
+     - at most 20 us
+     - 16.8 us
+     - 17.1 us
+     - ss_hot
+     - met
+   * - max_charge (stretch)
+     - at least 700 fC
+     - 538 fC
+     - 608 fC
+     - fs
+     - missed at every corner
+   * - area (stretch)
+     - at most 0.1 mm2
+     - 
+     - 0.175 mm2
+     - 
+     - missed
+   * - apd_peaking (stretch)
+     - at most 103 ns
+     - 107 ns
+     - 110 ns
+     - ss_hot
+     - missed at ss_hot
+
+Every binding row is met after extraction. The extracted netlist holds each finger and each dummy as a device of its own, so its mismatch draws are not the schematic's, and a run on the first draft of the layout read 31.3 mV for cm_error_mismatch. The row has no margin over 30 samples, which gonsa:csa:cm_mismatch in signoff/pending holds. The "c" extraction leaves out every IR drop, and `make ir_drop` reads a cm error of +94.7 mV at tt on the rc netlist (gonsa:csa:ir_drop). All five faults were caught in the same run: off_centroid and off_centroid_sinks by the layout check, cmfb_ratio at -10.5 deg of cm phase margin at ff_cold, narrow_m1 at -16.4 mV of offset and slow_filter at 37.2 us of start-up at sf.
 
 The ENC at each corner, with its largest shares after the input pair, is given below from the same run, which still printed the shares, and at the other resistor and capacitor corners of ss, 85 C from `make crossings`. The shares are now figures of the schematic only. The shares are grouped as the sizing groups them, each the root sum of squares of its devices' shares. The bias chain is MB1 to MB9 with their resistors and the filter resistors, and the common mode is the tail mirror, the replica and the CMFB.
 

@@ -729,7 +729,7 @@ The reviewer did not run layout, mismatch, VOCM other than 0.94 V, the ff_hot_lo
 Review of the csa layout
 ------------------------
 
-The csa's whole layout (The csa layout) was reviewed by a reviewer with no part in it. The reviewer got the issue's requirements and a description of the change, built the layout from a copy of the working tree, ran signoff's DRC and LVS once, extracted the layout with Magic with capacitance only and with resistance, and ran the offset bench's .op at tt on both netlists. The layout changed while the review ran, and the findings below were taken in afterwards. The table gives each finding and what became of it. The figures after the changes are from `make ir_drop` and `signoff run` on the commit that recorded this section.
+The csa's whole layout (The csa layout) was reviewed by a reviewer with no part in it. The reviewer got the issue's requirements and a description of the change, built the layout from a copy of the working tree, ran signoff's DRC and LVS once, extracted the layout with Magic with capacitance only and with resistance, and ran the offset bench's .op at tt on both netlists. The layout changed while the review ran, and the findings below were taken in afterwards. The table gives each finding and what became of it. The figures after the changes are from the rc run that `make ir_drop` makes, in the working tree just before commit fdf6271 and on its geometry, and from `signoff run` in .ci/run on a clean clone of d1ccf89.
 
 .. list-table::
    :header-rows: 1

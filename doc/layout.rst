@@ -180,7 +180,7 @@ Extraction
 
 signoff/csa.toml gives the csa its layout with parasitics "c": Magic extracts every device and the capacitance of every net, and the benches run on that netlist at every corner and over the mismatch samples. signoff's rc extraction keeps every contact of every source and drain as a node. On the first layout it gave 199,465 resistors for 3,812 transistors, and one .op of the supply bench had not converged after 11 minutes under ngspice's default solver and took 3 min 15 s and 2.5 GB under KLU. So the benches cannot run on it at every corner and over mismatch, and gonsa:extraction:rc in signoff/pending holds the choice. On the "c" netlist one .op of the supply bench takes 22 s and 2.5 GB, against 3.8 s and 0.7 GB on the schematic, since extraction gives each finger and each dummy a device of its own.
 
-The "c" netlist keeps the schematic's DC solution, so it shows no IR drop. `make ir_drop` runs the cm, supply and offset benches at tt on signoff's rc extraction (`signoff sim ... -D parasitics=rc`) with ngspice's KLU solver, outside CI. KLU stays out of signoff's own runs, since ngspice has no .noise under it and it failed two mismatch samples of the extracted csa with values out of range. In the working tree just before the commit that recorded this section, on the same geometry, it read a cm error of +94.7 mV against the row's 30 mV, an offset of 0.82 mV and a supply current of 2.71 mA. In that run S3 and S4 spread over 17 mV and VSS over 7.4 mV, so the sinks draw less than their replica sets. gonsa:csa:ir_drop holds the row open (Design review, section Review of the csa layout, L1 and L2).
+The "c" netlist keeps the schematic's DC solution, so it shows no IR drop. `make ir_drop` runs the cm, supply and offset benches at tt on signoff's rc extraction (`signoff sim ... -D parasitics=rc`) with ngspice's KLU solver, outside CI. KLU stays out of signoff's own runs, since ngspice has no .noise under it and it failed two mismatch samples of the extracted csa with values out of range. In the working tree just before commit fdf6271, on that commit's geometry, it read a cm error of +94.7 mV against the row's 30 mV, an offset of 0.82 mV and a supply current of 2.71 mA. In that run S3 and S4 spread over 17 mV and VSS over 7.4 mV, so the sinks draw less than their replica sets. gonsa:csa:ir_drop holds the row open (Design review, section Review of the csa layout, L1 and L2).
 
 Layout check
 ------------

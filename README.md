@@ -109,4 +109,4 @@ The table gives the array's figures as `make check` and `signoff run signoff/csa
 
 ## Tests
 
-`make test` runs the unit tests with pytest. Failing cases that are kept are listed in tests/misses.md. Planted faults are patches under tests/faults/, applied by signoff to a copy of the project.
+`make test` runs the unit tests with pytest, as five groups of test files in parallel processes, each with its own temporary folder under build/tests, and fails if any group fails. .ci/run prints the wall and CPU time of each stage as it ends. Failing cases that are kept are listed in tests/misses.md. Planted faults are patches under tests/faults/, applied by signoff to a copy of the project.
