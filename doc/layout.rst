@@ -17,7 +17,7 @@ layout/cells.tcl runs `magic::gencell` once for each line of build/layout/cells.
 
    * - Device
      - Generator call
-   * - transistor unit, one for each model and length
+   * - transistor unit, one for each model, length, width and finger count
      - two fingers of 5 um, gate contacts at the top only, source in the middle, full metal1 over source and drains, no guard ring
    * - resistor, one for each model and length
      - the sizing's length at 0.35 um or 5.73 um of width, one straight body, no guard ring
@@ -43,12 +43,12 @@ The block has a central column and a column at each side, with a routing channel
    * - right column
      - Cf2, Rf2, the NMOS follower (MFN), the filter capacitors on VDD
 
-The nets of the first half of the signal path (INP, FBP, F1, S3, VON1, X1, OUTN, C1 and C2) leave each group on its left side, and those of the second half (INN, FBN, F2, S4, VOP1, X2, OUTP, C4 and C3) on its right side, so the two halves are wired as mirror images about the axis. Shared nets leave on the left, and the rails on both sides. Each replica sits in the group of the devices that it copies, or beside them. The left channel carries the shared nets, so it is wider than the right one, and the side columns do not stand at mirrored places.
+The nets of the first half of the signal path (INP, FBP, F1, S3, VON1, X1, OUTN, C1 and C2) leave each group on its left side, and those of the second half (INN, FBN, F2, S4, VOP1, X2, OUTP, C4 and C3) on its right side, so the two halves are wired as mirror images about the axis. Shared nets leave on the left, and the rails on both sides. The replicas sit in the group of the devices that they copy, or in the row beside them, except MB7, the followers' sink MSN and load MLP, which sit in the bias groups (Design review, section Review of the csa layout, L10). The left channel carries the shared nets, so it is wider than the right one, and the side columns do not stand at mirrored places.
 
 Matched groups
 --------------
 
-A group holds units of one model and length, in rows. gonsa/layout/pattern.py solves each group's pattern as an integer program (scipy's milp). Each device's centroid lies on the centre of the grid, and each device holds between the floor and the ceiling of its share of every row and of every column, which interleaves the devices. A device with an odd number of units needs an odd number of rows and of columns, so a group may leave a few cells empty, and these become dummies. The grid nearest to the group's target width is tried first. The input pair keeps the point-symmetric pattern of the plan (the gonsa architecture, section Layout): a unit at row r and column c belongs to M1 when r + floor(c/2) is even.
+A group holds units of one model and length, in rows. gonsa/layout/pattern.py solves each group's pattern as an integer program (scipy's milp). Each device's centroid lies on the centre of the grid, and each device holds between the floor and the ceiling of its share of every row and of every column, which interleaves the devices. A device with an odd number of units needs an odd number of rows and of columns, so a group may leave a few cells empty, and these become dummies. The grid nearest to the group's target width is tried first. The input pair keeps the point-symmetric pattern of the plan (the gonsa architecture, section Layout): a unit at row r and column c belongs to M1 when r + floor(c/2) is even. A copy whose pair devices differ in units, such as the narrow_m1 fault's, takes the solver's pattern instead.
 
 The table gives each group's grid of units without its end dummies, the cells left empty, and the group's size with its rings, from build/layout/csa.json as `gonsa layout --cell csa` wrote it on commit fdf6271.
 
@@ -178,7 +178,7 @@ tests/test_layout_parts.py holds the track spacing and the stub spacing to the r
 Extraction
 ----------
 
-signoff/csa.toml gives the csa its layout with parasitics "c": Magic extracts every device and the capacitance of every net, and the benches run on that netlist at every corner and over the mismatch samples. signoff's rc extraction keeps every contact of every source and drain as a node. On the first layout it gave 199,465 resistors for 3,812 transistors, and one .op of the supply bench had not converged after 11 minutes under ngspice's default solver and took 3 min 15 s and 2.5 GB under KLU. So the benches cannot run on it at every corner and over mismatch, and gonsa:extraction:rc in signoff/pending holds the choice. On the "c" netlist one .op of the supply bench takes 22 s and 2.5 GB, against 3.8 s and 0.7 GB on the schematic, since extraction gives each finger and each dummy a device of its own.
+signoff/csa.toml gives the csa its layout with parasitics "c": Magic extracts every device and the capacitance of every net, and the benches run on that netlist at every corner and over the mismatch samples. signoff's rc extraction keeps every contact of every source and drain as a node. On the first layout it gave 199,465 resistors for 3,812 transistors, and one .op of the supply bench had not converged after 11 minutes under ngspice's default solver and took 3 min 15 s and 2.5 GB under KLU. So the benches cannot run on it at every corner and over mismatch, and gonsa:extraction:rc in signoff/pending holds the choice. On the first layout's "c" netlist one .op of the supply bench took 22 s and 2.5 GB, against 3.8 s and 0.7 GB on the schematic, since extraction gives each finger and each dummy a device of its own. Dummy rows are drawn only for the pair since then, which took the layout from 4,136 transistor gates to 2,788, as `gonsa check-layout` counts them.
 
 The "c" netlist keeps the schematic's DC solution, so it shows no IR drop. `make ir_drop` runs the cm, supply and offset benches at tt on signoff's rc extraction (`signoff sim ... -D parasitics=rc`) with ngspice's KLU solver, outside CI. KLU stays out of signoff's own runs, since ngspice has no .noise under it and it failed two mismatch samples of the extracted csa with values out of range. In the working tree just before commit fdf6271, on that commit's geometry, it read a cm error of +94.7 mV against the row's 30 mV, an offset of 0.82 mV and a supply current of 2.71 mA. In that run S3 and S4 spread over 17 mV and VSS over 7.4 mV, so the sinks draw less than their replica sets. gonsa:csa:ir_drop holds the row open (Design review, section Review of the csa layout, L1 and L2).
 
