@@ -1,8 +1,6 @@
 # gonsa
 
-gonsa sizes, draws and proves a fully differential charge-sensitive amplifier (csa) for a 10 pF photomultiplier on SKY130 at 1.8 V, and the first integrator of a switched-capacitor delta-sigma modulator beside it. It is a Python package that turns a specification file into gm/ID tables, a sizing with predicted figures, xschem schematics with their testbenches, and layouts drawn with Magic's device generators and placed with KLayout.
-
-The csa is drawn whole, with every device in a matched group, and signoff judges its layout after extraction. The cell `input_pair` is a test cell of the input pair's array alone. The gm/ID and noise tables are built for four devices at every corner, as the manual The gm/ID tables describes. `gonsa size` sizes the whole csa from specs/csa.toml on those tables, on the kit's passive values and on Pelgrom coefficients that gonsa measures, and predicts every row at every corner and crossing, as the manual The csa sizing describes. Everything else of the plan is listed as not built yet in signoff/pending.
+gonsa sizes, draws and proves a fully differential charge-sensitive amplifier (csa) for a 10 pF photomultiplier on SKY130 at 1.8 V. It is a Python package that turns a specification file into gm/ID tables, a sizing with predicted figures, an xschem schematic with its testbenches, and a layout drawn with Magic's device generators and placed with KLayout. The machine's `signoff` command judges the layout, and every bench on the extracted netlist.
 
 ## Set-up
 
@@ -15,6 +13,33 @@ and the tests:
     make test
 
 Both create a virtual environment in .venv and install gonsa into it. Build output goes to build/.
+
+## The csa
+
+The csa follows the published PET work (Charge-sensitive amplifier for a 511 keV PET detector, sections II and III) with MOS cascodes in place of its npn devices: a folded-cascode input stage on a pfet_01v8_lvt pair, a continuous common-mode loop, filtered bias lines and two source followers outside the loop. specs/csa.toml gives the detector, the feedback network, the shaper, the load, the bias, the current budget and the stimuli, and signoff/csa.limits.toml the rows and corners. The manuals The csa sizing, The csa schematic and benches and The csa layout in doc/ describe each part.
+
+The table gives each row's worst figure over the five corners after extraction with capacitance only, from `signoff run signoff/csa.toml` in .ci/run on a clean clone of commit db28462. The benches manual gives the schematic's figures beside them, section Results after extraction.
+
+| Row | Limit | Worst after extraction | Corner |
+| --- | --- | --- | --- |
+| gain | at least 60 dB | 65.09 dB | ss_hot |
+| phase_margin | at least 55 deg | 69.26 deg | sf |
+| cm_phase_margin | at least 55 deg | 67.84 deg | ff_cold |
+| enc | at most 1500 e | 1341.8 e | ss_hot |
+| offset | within 5 mV | 2.57 mV | tt, 30 samples |
+| supply_current | at most 3 mA | 2.761 mA | ss_hot |
+| cm_error | within 30 mV | +7.86 mV | ff_cold |
+| cm_error_mismatch | within 30 mV | 24.81 mV | tt, 30 samples |
+| startup | at most 20 us | 17.08 us | ss_hot |
+| max_charge (stretch) | at least 700 fC | 607.6 fC | fs |
+| area (stretch) | at most 0.1 mm2 | 0.175 mm2 | |
+| apd_peaking (stretch) | at most 103 ns | 109.55 ns | ss_hot |
+
+Every binding row is met on that netlist, and the three stretch rows are missed. With wire resistance the csa is not yet signed off: `make ir_drop` reads an output common-mode error of +94.7 mV at tt against the row's 30 mV, which signoff/pending holds as gonsa:csa:ir_drop with the other open items.
+
+![The csa layout](doc/figures/csa_layout.png)
+
+The layout measures 382.0 um by 459.4 um (`gonsa layout --cell csa` on commit fdf6271). Every transistor is a whole number of units of two 5 um fingers, and every matched group is common-centroid with end dummies and guard rings (The csa layout, section Matched groups).
 
 ## Tools
 
@@ -40,35 +65,41 @@ The project needs these tools on PATH and the SKY130 kit under PDK_ROOT.
 | passives | gonsa passives | build/passives/values.json, the kit's resistors and MIM capacitor at every corner |
 | pelgrom | gonsa pelgrom | build/pelgrom/coefficients.json, Pelgrom coefficients from the kit's mismatch models |
 | size | gonsa size specs/csa.toml | build/csa/sizing.json and report.md, the sized csa and its predicted figures; --explain prints each choice |
-| schematic | gonsa schematic --cell input_pair, gonsa schematic --cell csa | build/schematic/input_pair.sch, csa.sch and csa.sym, and their netlists |
-| benches | gonsa benches | build/benches/BENCH.sch and the deck BENCH.spice of every bench of the csa |
+| schematic | gonsa schematic --cell csa, gonsa schematic --cell input_pair | build/schematic/csa.sch, csa.sym and input_pair.sch, and their netlists |
+| benches | gonsa benches | build/benches/BENCH.sch and the deck BENCH.spice of every bench of the csa, with the detector, load, shaper and stimuli of specs/csa.toml |
 | post | gonsa post BENCH | the figures of a bench run, from the raw files in $SIGNOFF_DIR or --folder |
 | compare | gonsa compare | the prediction held to ngspice at every corner, each miss printed; --crossings runs the crossings |
-| layout | gonsa layout, gonsa layout --cell csa | build/layout/input_pair.gds, and build/layout/csa.gds with the size of each group in csa.json |
-| check | gonsa check-layout build/layout/input_pair.gds, gonsa check-layout build/layout/csa.gds --cell csa | centroid, point symmetry, guard ring and dummy figures of the pair, and of every group of the csa |
+| layout | gonsa layout --cell csa, gonsa layout | build/layout/csa.gds with the size of each group in csa.json, its straps sized for the sizing's branch currents, and build/layout/input_pair.gds |
+| check | gonsa check-layout build/layout/csa.gds --cell csa, gonsa check-layout build/layout/input_pair.gds | centroid, spread, area, dummy and guard ring figures of every matched group of the csa, and of the pair |
 | signoff | signoff run signoff/csa.toml | build/signoff/csa/report.json |
 
-`make` runs the tables, size, layout, schematic and benches stages, `make size` builds the passive values and the Pelgrom coefficients first, `make check` runs the layout check, `make compare` the comparison with ngspice, `make crossings` the benches at the crossings outside CI, and `make signoff` the sign-off. The csa schematic and benches describes the benches and the comparison.
+`make` runs the tables, size, layout, schematic and benches stages, `make size` builds the passive values and the Pelgrom coefficients first, `make check` runs the layout check, `make compare` the comparison with ngspice, `make crossings` the benches at the crossings outside CI, `make ir_drop` the DC benches on signoff's rc extraction outside CI, and `make signoff` the sign-off. A change of the detector, the feedback network or a branch current in specs/csa.toml reaches the sizing, every bench and the layout's straps through `make`.
 
 ## Source
 
-Each stage that any block uses sits at the top of the package or in a small package of its own, and each block has a package of its own.
-
 | Folder or module | Holds |
 | --- | --- |
-| gonsa/kit.py, gonsa/spec.py | the kit's devices and corners, and the specification file |
+| specs/ | the csa's specification file |
+| signoff/ | signoff's configuration of the csa, the locked limits files and the pending list |
+| gonsa/ | the Python package |
+| gonsa/kit.py, gonsa/spec.py, gonsa/unit.py | the kit's devices and corners, the specification file, and the transistor unit |
 | gonsa/tables/ | the table grid, the table build, the lookup and the plots |
 | gonsa/passives/ | the kit's resistor and capacitor values and their measurement |
 | gonsa/pelgrom.py | the Pelgrom coefficients and their measurement |
 | gonsa/ngspice.py, gonsa/spice.py, gonsa/rawfile.py | ngspice runs of the measurements and of the corner decks, and raw files |
 | gonsa/network.py, gonsa/loopgain.py, gonsa/encbench.py | small-signal networks, Tian's loop gain and the ENC of a noise run |
 | gonsa/xschem.py, gonsa/schematic.py, gonsa/pair.py | xschem files and netlisting, the `gonsa schematic` command and the input-pair array |
-| gonsa/layout/ | the input pair's drawing and the layout check |
 | gonsa/csa/ | the csa's sizing, schematic, benches, their figures and the comparison |
+| gonsa/layout/ | the device cells, the matched groups, the netlist reader and the layout check |
+| layout/ | the Magic Tcl scripts of the device cells and the KLayout scripts that place and wire the csa and the pair |
+| doc/ | the manuals, the design review and their figures |
+| studies/ | characterisation runs outside CI, each with its script and report |
+| tests/ | the unit tests, their cases, the planted faults and the list of kept misses |
+| .ci/ | the CI script, which runs the README's commands and the sign-off |
 
 The csa's sizing is split by what it does. devices.py holds the device records and the table access at one corner, sizing.py sizes the devices at the design point, operating.py solves the operating point, loops.py, noise.py and offset.py analyse it, predict.py gives the figures of one case, search.py chooses the currents and VOCM, judge.py holds the figures to the rows, and report.py is the `gonsa size` command.
 
-## Input-pair array
+## Input-pair test cell
 
 | Parameter | Value |
 | --- | --- |
@@ -102,10 +133,6 @@ The table gives the array's figures as `make check` and `signoff run signoff/csa
 | centroid difference of M1 and M2 | 0 nm in x and in y |
 | wiring capacitance, D1 and D2 to TAIL | 164.7 fF each |
 | wiring capacitance, INP and INN to VDD | 69.8 fF and 69.5 fF |
-
-## The csa layout
-
-`gonsa layout --cell csa` draws the whole csa from its schematic's netlist, with Magic's generators for every device and a KLayout script for the placement and the wiring, as the manual The csa layout describes. The block measures 382.0 um by 459.4 um, which is 0.175 mm2 against the stretch row's 0.1 mm2 (`gonsa layout --cell csa` and signoff's csa.area_um2 on commit fdf6271). signoff extracts it with its capacitance only, for the reason that the manual gives in its section Extraction, and runs every bench on the extracted netlist.
 
 ## Tests
 
