@@ -191,6 +191,51 @@ The check extracts the layout with KLayout through metal4. Via3 joins metal3 to 
 
 For each device the check prints its gates, their area and their centroid weighted by gate area. The area must equal the netlist's units times W times L, since a missing unit near the centre would move no centroid. For each group it prints one line. In a matched group the largest difference between the centroids of any two devices must be within 5 nm in x and in y. Every group, single-device groups too, must have a dummy at both ends of each row that holds its gates, and the pair a dummy row above and below that covers every active column. Rows are found from the gate positions inside the innermost tap shape around the group. A PMOS group needs a closed n-tap ring on its devices' body net inside a closed p-tap ring on VSS, and an NMOS group a closed p-tap ring on VSS.
 
+The centroid limit holds the first moment only, so a pattern that puts one device's units inside another's with equal centroids passes it (Design review, section Review of the csa layout, L7). For each device the check therefore prints its spread as well, the radius of gyration of its gate area in x and in y about the centroid of all the group's gates. It is the square root of the second moment of the area about that centroid over the area, in um. In a matched group the widest and the narrowest spread of devices with equal unit counts must lie within a ratio of 1.5 in x and in y, and the group line gives the largest ratio. The widest is held against the narrowest, as the centroid limit holds the two centroids furthest apart, so that a failure names the two devices and does not depend on how many devices lie between them. Devices of unequal unit counts are not compared, since their spreads differ by nature, and a device of one unit has only its own unit's spread. The load bias, the cascode bias and the reference have no two devices of equal units, so no limit holds their spreads. The limit stands between the csa's largest ratio, in cmfb_pairs, and a copy of the loads with M8 in the middle four columns of every row (tests/cases/csa_layouts.py), whose centroids stay equal and which fails. The table gives the figures of `gonsa check-layout build/layout/csa.gds --cell csa` on a full build of commit 55fa365, and in its last row those of the nested copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Spreads in x and y (um)
+     - Largest ratio in x and y
+   * - tail_mirror
+     - M5 (32.83, 9.11), M25 and M28 (33.15, 9.32)
+     - 1.000 and 1.000, of M25 and M28
+   * - pair
+     - M1 and M2 (31.20, 17.04)
+     - 1.000 and 1.000
+   * - loads
+     - M8 and M9 (12.05, 8.01)
+     - 1.000 and 1.000
+   * - load_bias
+     - MB3 (18.16, 6.58), MB4 (18.35, 6.03), MB6 (1.28, 1.44), MLP (17.39, 5.92)
+     - not compared
+   * - load_cascodes
+     - M10 and M11 (8.90, 3.81)
+     - 1.000 and 1.000
+   * - cascode_bias
+     - MB3C (13.51, 1.44), MB4C (14.54, 1.44), MB9 (0.34, 1.44)
+     - not compared
+   * - sink_cascodes
+     - M6 (20.03, 3.71), M7 (23.28, 3.71), MB5C (23.03, 3.71)
+     - 1.162 and 1.000
+   * - sinks
+     - M3 (39.29, 6.04), M4 (37.61, 6.04), MB5 (31.55, 6.39)
+     - 1.045 and 1.000, of M3 and M4
+   * - cmfb_pairs
+     - M21 (23.49, 1.44), M22 (22.34, 1.44), M23 (27.52, 1.44), M24 (21.46, 1.44)
+     - 1.282 and 1.000
+   * - cmfb_tails
+     - M26A (31.37, 9.76), M26B (29.66, 9.76), M27A (30.67, 9.76), M27B (31.78, 9.76)
+     - 1.071 and 1.000
+   * - reference
+     - MB1 (10.48, 1.44), MB2 (27.42, 1.44), MB8 (1.28, 1.44), MSN (38.23, 1.44)
+     - not compared
+   * - loads, M8 nested
+     - M8 (5.99, 8.01), M9 (15.96, 8.01)
+     - 2.666 and 1.000, which fails
+
 A gate that matches no device or several, a device with no gates or the wrong area, a net of the netlist with no label, a missing layer, cell, netlist or file, and an unreadable GDS all fail the check.
 
 Two planted faults move one unit off its centroid, one of M1 in the pair and one of M3 in the sinks, and each must fail the check (signoff/csa.toml, [[fault]] off_centroid and off_centroid_sinks).

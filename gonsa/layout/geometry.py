@@ -277,36 +277,44 @@ def _attach_gates(transistors, gates):
 
 
 def _moments(polygon):
-    area2 = 0
-    moment_x = 0
-    moment_y = 0
+    """Twice the area, six times the first moments and twelve times the second moments about the origin."""
+    sums = [0] * 5
     contours = [list(polygon.each_point_hull())]
     contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
     for number, points in enumerate(contours):
-        cross_sum = 0
-        x_sum = 0
-        y_sum = 0
+        terms = [0] * 5
         for here, there in zip(points, points[1:] + points[:1]):
             cross = here.x * there.y - there.x * here.y
-            cross_sum += cross
-            x_sum += (here.x + there.x) * cross
-            y_sum += (here.y + there.y) * cross
+            terms[0] += cross
+            terms[1] += (here.x + there.x) * cross
+            terms[2] += (here.y + there.y) * cross
+            terms[3] += (here.x * here.x + here.x * there.x + there.x * there.x) * cross
+            terms[4] += (here.y * here.y + here.y * there.y + there.y * there.y) * cross
 
         # hull counts positive and holes negative whatever the stored orientation
-        sign = 1 if (cross_sum > 0) == (number == 0) else -1
-        area2 += sign * cross_sum
-        moment_x += sign * x_sum
-        moment_y += sign * y_sum
-    return area2, moment_x, moment_y
+        sign = 1 if (terms[0] > 0) == (number == 0) else -1
+        sums = [total + sign * term for total, term in zip(sums, terms)]
+    return sums
+
+
+def _sums(polygons):
+    sums = [0] * 5
+    for polygon in polygons:
+        sums = [total + term for total, term in zip(sums, _moments(polygon))]
+    return sums
 
 
 def centroid(polygons):
-    area2 = 0
-    moment_x = 0
-    moment_y = 0
-    for polygon in polygons:
-        a, x, y = _moments(polygon)
-        area2 += a
-        moment_x += x
-        moment_y += y
+    area2, moment_x, moment_y, _, _ = _sums(polygons)
     return Fraction(area2, 2), Fraction(moment_x, 3 * area2), Fraction(moment_y, 3 * area2)
+
+
+def mean_squares(polygons, x, y):
+    """The second moments of the polygons' area about the point (x, y) in x and in y, each over the area.
+
+    Their square roots are the radii of gyration about the point, in database units."""
+    area2, moment_x, moment_y, second_x, second_y = _sums(polygons)
+    area = Fraction(area2, 2)
+    about_x = Fraction(second_x, 12) - 2 * x * Fraction(moment_x, 6) + x * x * area
+    about_y = Fraction(second_y, 12) - 2 * y * Fraction(moment_y, 6) + y * y * area
+    return about_x / area, about_y / area

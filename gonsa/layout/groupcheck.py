@@ -1,7 +1,10 @@
+import math
+from fractions import Fraction
+
 import klayout.db as db
 
 from gonsa.layout.geometry import (CONDUCTORS, CheckStopped, Gate, Geometry, centroid, extract, has_shapes,
-                                   layer_name, read, region, top_labels)
+                                   layer_name, mean_squares, read, region, top_labels)
 from gonsa.layout.groups import PAIR_GROUP
 from gonsa.layout.layers import DIFF, NSDM, NWELL, PSDM, VIA3
 from gonsa.layout.netlist import NetlistError, read_netlist
@@ -10,6 +13,10 @@ from gonsa.layout.shapes import (POSITIONS_SHOWN, TOLERANCE_NM, check_label_nets
 
 GROUP_LAYERS = [(name, layer) for name, layer in CONDUCTORS.items() if name != "capm"] + [
     ("diff", DIFF), ("via3", VIA3), ("nwell", NWELL), ("nsdm", NSDM), ("psdm", PSDM)]
+
+# a ratio of radii of gyration. The csa's devices of equal units read at most 1.28 (cmfb_pairs, since the pattern
+# solver fixes the first moment only) and the loads with M8 nested inside M9 read 2.67, so the limit stands between.
+SPREAD_RATIO = Fraction(3, 2)
 
 
 def check_groups(report, netlist_path, groups):
@@ -121,6 +128,8 @@ def _check_group(report, geometry, netlist, gates, nets, taps, frames, plan):
         return
     devices = [netlist.transistors[name] for name in plan.devices]
     active = [gate for gate in gates if gate.kind in plan.devices]
+    spreads = group_spreads({device.name: [gate.polygon for gate in active if gate.kind == device.name]
+                             for device in devices})
 
     centroids = {}
     for device in devices:
@@ -131,9 +140,10 @@ def _check_group(report, geometry, netlist, gates, nets, taps, frames, plan):
             continue
         area, x, y = centroid(polygons)
         centroids[device.name] = (x, y)
+        spread_x, spread_y = (_radius(geometry, square) for square in spreads[device.name])
         report.figures.append(
             f"{plan.name} {device.name}: {len(polygons)} gates, area {_um2(geometry, area)} um2, "
-            f"centroid ({geometry.um(x)}, {geometry.um(y)}) um"
+            f"centroid ({geometry.um(x)}, {geometry.um(y)}) um, spread ({spread_x:.3f}, {spread_y:.3f}) um"
         )
 
         # a missing unit near the centre moves no centroid, so the area is held to the netlist's
@@ -149,6 +159,8 @@ def _check_group(report, geometry, netlist, gates, nets, taps, frames, plan):
     parts = [", ".join(plan.devices)]
     if plan.matched and len(centroids) > 1:
         parts.append(check_centroid_spread(report, geometry, title, centroids))
+        parts.append(check_spread_ratio(report, geometry, title, spreads,
+                                        {device.name: device.units for device in devices}))
     parts.extend(_check_group_rows(report, geometry, gates, active, frames, plan, title))
     parts.extend(_check_group_rings(report, nets, taps, devices, active, title))
     report.figures.append(f"{title}: " + ", ".join(parts))
@@ -174,6 +186,57 @@ def check_centroid_spread(report, geometry, title, centroids):
                 f"({float(difference):.3f} nm)"
             )
     return f"centroids apart by at most {spread[0]} and {spread[1]} (limit {TOLERANCE_NM} nm)"
+
+
+def group_spreads(polygons):
+    """Each device's mean square distance of its gate area from the group's centroid, in x and in y.
+
+    polygons maps each device to its gate shapes; a device without any is left out."""
+    drawn = {device: each for device, each in polygons.items() if each}
+    if not drawn:
+        return {}
+    _, x, y = centroid([polygon for each in drawn.values() for polygon in each])
+    return {device: mean_squares(each, x, y) for device, each in drawn.items()}
+
+
+def _radius(geometry, square):
+    return math.sqrt(square) * float(geometry.dbu)
+
+
+def check_spread_ratio(report, geometry, title, spreads, units):
+    """The largest ratio of two spreads among devices of equal unit counts, in x and in y, held to the limit.
+
+    Devices of unequal counts are not compared, since their spreads differ by nature: a device of one unit has only
+    its own unit's spread."""
+    order = list(spreads)
+    classes = {}
+    for device in order:
+        classes.setdefault(units[device], []).append(device)
+    classes = [members for members in classes.values() if len(members) > 1]
+    if not classes:
+        return "no two devices of equal units to compare spreads"
+
+    ratios = []
+    for axis, name in ((0, "x"), (1, "y")):
+        worst = None
+        for members in classes:
+            low = min(members, key=lambda device: spreads[device][axis])
+            high = max(members, key=lambda device: spreads[device][axis])
+            ratio = spreads[high][axis] / spreads[low][axis]
+            if worst is None or ratio > worst[0]:
+                worst = (ratio, low, high)
+        ratio, low, high = worst
+        ratios.append(f"{math.sqrt(ratio):.3f} in {name}")
+
+        # radii of gyration compare through their squares, which are exact
+        if ratio > SPREAD_RATIO ** 2:
+            first, second = sorted((low, high), key=order.index)
+            report.failures.append(
+                f"{title}: {first} and {second} spreads differ by more than {float(SPREAD_RATIO):g} times in {name} "
+                f"({_radius(geometry, spreads[first][axis]):.3f} um and {_radius(geometry, spreads[second][axis]):.3f} "
+                f"um)"
+            )
+    return f"spread ratio of devices of equal units at most {ratios[0]} and {ratios[1]} (limit {float(SPREAD_RATIO):g})"
 
 
 def _check_group_rows(report, geometry, gates, active, frames, plan, title):

@@ -95,6 +95,13 @@ def swap_units(layout, name, kinds):
                     best = (distance, first, second, first_owner, second_owner)
     assert best is not None, f"no row of {name} holds two devices"
     distance, first, second, first_owner, second_owner = best
+    exchange(layout, cell, first, second, pitch)
+    return first_owner, second_owner
+
+
+def exchange(layout, cell, first, second, pitch):
+    """Trade the wiring of two units of one row, so that each takes the other's device."""
+    distance = second.trans.disp.x - first.trans.disp.x
     moves = [(shape, distance) for shape in slot_shapes(layout, cell, first, pitch)]
     moves += [(shape, -distance) for shape in slot_shapes(layout, cell, second, pitch)]
     boxes = [(shapes, shape.polygon.moved(step, 0)) for (shapes, shape), step in moves]
@@ -102,7 +109,34 @@ def swap_units(layout, name, kinds):
         shapes.erase(shape)
     for shapes, polygon in boxes:
         shapes.insert(polygon)
-    return first_owner, second_owner
+
+
+def nest_units(layout, name, kinds, inner):
+    """Give the device inner the middle units of every row of a group, and the other devices the outer ones.
+
+    Each row keeps its count of each device, so no centroid moves in y. Where every row holds an even count of each
+    device and no dummy between its units, every centroid comes to the row's middle in x. Returns the count of
+    exchanges."""
+    cell = layout.cell(name)
+    grid = unit_grid(layout, name)
+    pitch = pitches(grid, cell)
+    bound = cell.bbox().moved(placed(layout, name))
+    kinds = [(centre, kind) for centre, kind in kinds.items() if bound.contains(centre)]
+    exchanges = 0
+    for row in grid:
+        owned = [(instance, unit_owner(layout, name, instance, kinds)) for instance in row]
+        owned = [(instance, owner) for instance, owner in owned if owner != "dummy"]
+        count = sum(1 for _, owner in owned if owner == inner)
+        start = (len(owned) - count) // 2
+        middle = set(range(start, start + count))
+        outside = [instance for place, (instance, owner) in enumerate(owned)
+                   if owner == inner and place not in middle]
+        inside = [instance for place, (instance, owner) in enumerate(owned)
+                  if owner != inner and place in middle]
+        for first, second in zip(outside, inside):
+            exchange(layout, cell, first, second, pitch)
+            exchanges += 1
+    return exchanges
 
 
 def remove_unit(layout, name, row, column):
