@@ -44,7 +44,29 @@ VOP1, VON1 and TAIL are labelled, so a bench reads them as v(xdut.vop1), v(xdut.
 The benches
 -----------
 
-Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks 20 uA from VDD into IBIAS, holds VOCM at the sizing's 0.94 V, and loads each output with 1 pF. The detector is 10 pF on the INP side and the balance capacitor 10 pF on the INN side, except in the linearity bench's negative run, where the detector is on INN and the balance capacitor on INP. Except where the table says otherwise, FBP is joined to INP, FBN to INN and TAILG to CMFB. The stimuli are those of the published work (Charge-sensitive amplifier for a 511 keV PET detector, section IV): a step of 5 ns rise through 0.7 pF into INP, and an APD-like current pulse of 5 ns rise and 40 ns decay. The negative run steps INN through 0.7 pF instead. The shaper, the sources and the probes are bench elements, and the block holds none.
+Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks the sizing's reference current from VDD into IBIAS, holds VOCM at the sizing's 0.94 V, and loads each output with a load capacitor. The detector is on the INP side and the balance capacitor on the INN side, except in the linearity bench's negative run, where the detector is on INN and the balance capacitor on INP. Except where the table says otherwise, FBP is joined to INP, FBN to INN and TAILG to CMFB. The stimuli are those of the published work (Charge-sensitive amplifier for a 511 keV PET detector, section IV): a step through an injection capacitor into INP, and an APD-like current pulse with a linear rise and an exponential decay. The negative run steps INN through the same capacitor instead. The shaper, the sources and the probes are bench elements, and the block holds none.
+
+`gonsa benches` reads the capacitors, the shaper's peaking time and the stimuli from the keys of the specification in the table below, from the file that --spec names, specs/csa.toml by default. Cf and Rf are part of the block, which the schematic draws from the sizing, so no bench sets them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Bench element
+   * - detector.cd
+     - Cdetector
+   * - detector.balance
+     - Cbalance
+   * - load.cl
+     - Cloadp and Cloadn
+   * - shaper.peaking
+     - the time constant of the noise bench's shaper, whose capacitors are 1 pF
+   * - stimulus.step_rise
+     - the rise of every step, and the length of the noise bench's current pulse
+   * - stimulus.injection
+     - Cinjectionp and Cinjectionn, the injection capacitors of the steps
+   * - stimulus.apd_charge, stimulus.apd_rise, stimulus.apd_decay
+     - Iapd, the APD-like pulse's charge, rise and decay, written as a piecewise-linear current sampled every 1 ns and at the end of the rise
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +81,7 @@ Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks
      - .ac with Tian's probes at INP/FBP and INN/FBN driven in opposite senses, then at CMFB/TAILG
      - pm_deg, fc_hz, pm_cm_deg, fc_cm_hz
    * - noise
-     - .noise at the output of an ideal CR-RC shaper of 25 ns on OUTP - OUTN, then .tran of a 7 fC current pulse of 5 ns into INP through the same shaper
+     - .noise at the output of an ideal CR-RC shaper on OUTP - OUTN, then .tran of a 7 fC current pulse into INP through the same shaper
      - enc_e, charge_gain_v_per_fc
    * - offset
      - .op, one mismatch sample a run
@@ -74,13 +96,13 @@ Every bench feeds the block from {vdd}, which signoff sets at each corner, sinks
      - .op, then ngspice's show of every transistor's vds, vdsat and id
      - margin_mv, and the count of transistors judged and left out
    * - pulse
-     - .tran of a 10 mV step through 0.7 pF into INP
+     - .tran of a 10 mV step into INP
      - gain_mv_per_fc, charge_fc, rise_ns
    * - linearity
-     - .tran of steps from 0.1 to 1 V, 0.1 V apart, through 0.7 pF, positive into INP and then negative into INN
+     - .tran of steps from 0.1 to 1 V, 0.1 V apart, positive into INP and then negative into INN
      - qmax_fc, qmax_positive_fc, qmax_negative_fc, gain_positive_mv_per_fc, gain_negative_mv_per_fc
    * - apd
-     - .tran of a 100 fC APD-like pulse
+     - .tran of the APD-like pulse
      - peaking_ns
    * - startup
      - .op, then .tran of 40 us while VDD, the bias current and VOCM rise together from zero in 1 us
@@ -95,11 +117,11 @@ The open-loop gain is (OUTP - OUTN)/(INP - INN) at 10 Hz. The inductor keeps the
 
 The loop bench runs four AC analyses. In the differential voltage run the probe voltage sources at INP/FBP and INN/FBN carry +1 and -1, and in the differential current run the probe current sources into INP and INN carry +1 and -1. The common-mode runs do the same with the single probe at CMFB/TAILG. gonsa forms the differential half circuit's voltage and current as half the difference of the two sides and takes the loop gain from Tian's formula, T = Q/(1 - Q) with Q = 2(i1 v2 - v1 i2) + v1 + i2. The phase margin is the least over every 0 dB crossing, and a loop gain that never crosses fails.
 
-The noise bench integrates the output noise of the shaper from 1 kHz to 10 GHz, and ngspice integrates each device's share too. The charge gain is the largest excursion of the shaper's output for a current pulse of 7 fC, and the ENC is the rms noise over the charge gain in electrons. The charge enters as a current so that both inputs keep their 10 pF during .noise (review of the benches, V1). The kit's res_xhigh_po body is a behavioural source in ngspice-45 and gives no thermal noise, so the bench first measures each Rf with a 100 nA test current and then puts the thermal noise of a resistor of that value into FBP and FBN. The resistor sits between the pin and a voltage copy of the pin, so it carries no signal and loads nothing. The device shares sum to the total within 1% on any netlist, or `gonsa post noise` fails. The shares themselves, and the check that the copy does not count Rf's noise twice, need the schematic's names.
+The noise bench integrates the output noise of the shaper from 1 kHz to 10 GHz, and ngspice integrates each device's share too. The charge gain is the largest excursion of the shaper's output for a current pulse of 7 fC, and the ENC is the rms noise over the charge gain in electrons. The charge enters as a current so that both inputs keep only their detector and balance capacitors during .noise (review of the benches, V1). The kit's res_xhigh_po body is a behavioural source in ngspice-45 and gives no thermal noise, so the bench first measures each Rf with a 100 nA test current and then puts the thermal noise of a resistor of that value into FBP and FBN. The resistor sits between the pin and a voltage copy of the pin, so it carries no signal and loads nothing. The device shares sum to the total within 1% on any netlist, or `gonsa post noise` fails. The shares themselves, and the check that the copy does not count Rf's noise twice, need the schematic's names.
 
 The offset is v(INP) - v(INN) in the closed loop, which Rf holds at unity gain at DC. The headroom bench solves the closed loop's operating point and writes ngspice's show of vds, vdsat and id for every transistor to headroom.txt. The command lists the transistors without the deck naming one, so it reads an extracted netlist, whose devices are renumbered and split into fingers, as it reads the schematic. margin_mv is the least |VDS| - |Vdsat| over the transistors that carry at least 1 nA. Those that carry less, such as a layout's dummies, are left out, and `gonsa post headroom` prints how many it judged and how many it left out, without an equals sign. A line of the table that it cannot read, a value that is not finite, or a table with no transistor that conducts fails the post. The figure names no device, and the margins deck gives each device's margin by name (section Figures of the schematic only).
 
-The pulse and linearity benches book the charge that enters the input, since the input moves and about 2.6% less charge enters than 0.7 pF times the step (review of the benches, V5). A zero-volt source in series with the injection capacitor carries the injection current, and `gonsa post` integrates it by the trapezoidal rule up to the peak of OUTP - OUTN, since after the peak the input relaxes through Rf and draws a little more charge that the peak does not hold. A run whose charge does not have the sign of its step fails. The pulse gain is the peak of OUTP - OUTN over that charge, and the rise time runs from 10% to 90% of that peak.
+The pulse and linearity benches book the charge that enters the input, since the input moves and about 2.6% less charge enters than the injection capacitance times the step (review of the benches, V5). A zero-volt source in series with the injection capacitor carries the injection current, and `gonsa post` integrates it by the trapezoidal rule up to the peak of OUTP - OUTN, since after the peak the input relaxes through Rf and draws a little more charge that the peak does not hold. A run whose charge does not have the sign of its step fails. The pulse gain is the peak of OUTP - OUTN over that charge, and the rise time runs from 10% to 90% of that peak.
 
 The linearity bench runs every step twice. The positive run steps INP up, and the negative run steps INN down, and a run sets the injection capacitor of the input that it does not step to zero, so that the negative run mirrors the positive one. Negative charge at INN moves OUTP - OUTN the same way as positive charge at INP (Design review, section Cases of the second review, case 2). For each sign the bench fits least-squares lines through the origin to the peaks against the booked charges. qmax_positive_fc and qmax_negative_fc are the largest charge Q such that the line fitted to every step up to Q holds each of those steps within 1% of itself, and each gain is the slope of that line. A line fitted to every step would be dragged by the compressed steps beyond the linear range. qmax_fc, which the max_charge row reads, is the smaller of the two. Since every step up to Q must lie within 1% of the line, the smallest step is 0.1 V, as the 6 mV peak of a smaller step is read only to about 1% through the simulator's tolerances. Each run ends 40 ns after its step starts, since the output peaks 12 to 17 ns after the step at every corner on the schematic and a run's time grows with its length, and `gonsa post` fails a run whose output still rises at its last point.
 

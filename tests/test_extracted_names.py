@@ -60,7 +60,7 @@ def subcircuit_nets(path):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built(tmp_path_factory, spec):
     """The csa's schematic and every deck that gonsa benches writes, from the project's sizing."""
     if not SIZING.is_file():
         pytest.fail(f"no sizing {SIZING}; run make size first")
@@ -68,7 +68,7 @@ def built(tmp_path_factory):
     sizing = csa_schematic.read_sizing(SIZING)
     netlist, _ = csa_schematic.build(SIZING, folder / "schematic")
     names = benches.NAMES + benches.SCHEMATIC
-    decks = benches.write_benches(sizing, folder / "schematic", folder / "benches", names)
+    decks = benches.write_benches(sizing, folder / "schematic", folder / "benches", names, spec)
     return folder, sizing, Path(netlist), dict(zip(names, decks))
 
 
@@ -205,9 +205,9 @@ def test_a_missing_table_fails(tmp_path):
         post.figures("headroom", tmp_path)
 
 
-def test_the_headroom_deck_shows_every_transistor_into_its_table(tmp_path):
+def test_the_headroom_deck_shows_every_transistor_into_its_table(tmp_path, spec):
     (tmp_path / "csa.sym").write_text(symbol_text(csa_schematic.PORTS))
-    control = benches.headroom(benches.Sheet(tmp_path), {"vocm": 0.94, "currents": {"reference": 2e-5}})
+    control = benches.headroom(benches.Sheet(tmp_path), {"vocm": 0.94, "currents": {"reference": 2e-5}}, spec)
     assert f"show m : {' '.join(post.SHOWN)} > {benches.HEADROOM_TABLE}" in control.splitlines()
 
 
@@ -276,10 +276,10 @@ def test_a_garbled_cascodes_run_fails(tmp_path, plots, message):
         post.cascode_figures(tmp_path, CASCODE_SIZING)
 
 
-def test_the_cascodes_deck_runs_the_largest_step_of_each_sign(tmp_path):
+def test_the_cascodes_deck_runs_the_largest_step_of_each_sign(tmp_path, spec):
     (tmp_path / "csa.sym").write_text(symbol_text(csa_schematic.PORTS))
     sizing = dict(CASCODE_SIZING, vocm=0.94, currents={"reference": 2e-5})
-    control = benches.cascodes(benches.Sheet(tmp_path), sizing)
+    control = benches.cascodes(benches.Sheet(tmp_path), sizing, spec)
     runs = re.findall(r"alterparam height_inp = (\S+)\nalterparam injection_inp = \S+\n"
                       r"alterparam height_inn = (\S+)\nalterparam injection_inn = \S+\nreset\ntran 0.1n 50n\n"
                       r"write cascodes.raw (.+)\n", control)

@@ -63,8 +63,9 @@ def margins_plot(margins, ratio=5.0):
     return plot_bytes("Operating Point", vectors)
 
 
-def test_the_benches_use_the_step_and_vectors_this_file_assumes():
-    assert (benches.STEP_DELAY, benches.STEP_RISE) == (DELAY, 5e-9)
+def test_the_benches_use_the_step_and_vectors_this_file_assumes(spec):
+    assert benches.STEP_DELAY == DELAY
+    assert (spec.step_rise, spec.injection) == (pytest.approx(5e-9), pytest.approx(0.7e-12))
     assert [benches.sense_vector(side) for side, _ in benches.LINEARITY_SIDES] == ["i(vsensep)", "i(vsensen)"]
     assert [sign for _, sign in benches.LINEARITY_SIDES] == [1, -1]
 

@@ -41,7 +41,7 @@ def test_reads_the_project_specification():
 @pytest.mark.parametrize("text, unit, value", [
     ("10 pF", "F", 10e-12), ("300 kOhm", "Ohm", 300e3), ("1 MOhm", "Ohm", 1e6), ("1 mOhm", "Ohm", 1e-3),
     ("20 uA", "A", 20e-6), ("2.6 mA", "A", 2.6e-3), ("1.8 V", "V", 1.8), ("50 mV", "V", 0.05),
-    ("25 ns", "s", 25e-9), ("1e-12 F", "F", 1e-12), ("10 deg", "deg", 10.0)])
+    ("25 ns", "s", 25e-9), ("1e-12 F", "F", 1e-12), ("10 deg", "deg", 10.0), ("100 fC", "C", 100e-15)])
 def test_quantity_reads_prefixes(text, unit, value):
     assert quantity(text, unit, "key") == pytest.approx(value, rel=1e-12, abs=0)
 
@@ -56,6 +56,30 @@ def test_quantity_refuses_wrong_units(text, unit):
 def test_missing_key_names_it(tmp_path):
     with pytest.raises(SpecError, match="lacks the key detector.cd"):
         read_spec(copy(tmp_path, drop="cd ="))
+
+
+def test_reads_the_stimuli():
+    spec = read_spec(SPEC)
+    stimuli = (spec.step_rise, spec.injection, spec.apd_charge, spec.apd_rise, spec.apd_decay)
+    assert stimuli == pytest.approx((5e-9, 0.7e-12, 100e-15, 5e-9, 40e-9), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("key", ["injection", "apd_charge", "apd_rise", "apd_decay"])
+def test_missing_stimulus_names_it(tmp_path, key):
+    with pytest.raises(SpecError, match=rf"lacks the key stimulus\.{key}"):
+        read_spec(copy(tmp_path, drop=f"{key} ="))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('injection = "0.7 pF"', 'injection = "0.7 pC"', r"stimulus\.injection = '0\.7 pC' is not in F"),
+    ('apd_charge = "100 fC"', 'apd_charge = "100 fF"', r"stimulus\.apd_charge = '100 fF' is not in C"),
+    ('apd_rise = "5 ns"', 'apd_rise = "five ns"', r"stimulus\.apd_rise = 'five ns' is not a number"),
+    ('apd_decay = "40 ns"', "apd_decay = 40", r"stimulus\.apd_decay must be a quantity in s"),
+    ('apd_decay = "40 ns"', 'apd_decay = "0 ns"', r"stimulus\.apd_decay must be positive"),
+])
+def test_garbled_stimulus_names_it(tmp_path, old, new, message):
+    with pytest.raises(SpecError, match=message):
+        read_spec(copy(tmp_path, replace=(old, new)))
 
 
 def test_wrong_unit_names_the_key(tmp_path):

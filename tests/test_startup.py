@@ -62,9 +62,9 @@ def test_probes_are_the_followers_the_tail_the_cascode_lines_and_both_ends_of_ea
     assert benches.startup_probes(SIZING) == PROBES
 
 
-def test_the_bench_writes_the_operating_point_and_the_transient_of_every_probe(tmp_path):
+def test_the_bench_writes_the_operating_point_and_the_transient_of_every_probe(tmp_path, spec):
     (tmp_path / "csa.sym").write_text(symbol_text(csa_schematic.PORTS))
-    control = benches.startup(benches.Sheet(tmp_path), SIZING)
+    control = benches.startup(benches.Sheet(tmp_path), SIZING, spec)
     lines = control.splitlines()
     written = [line.split()[2:] for line in lines if line.startswith("write startup.raw")]
     assert written == [PROBES, PROBES]

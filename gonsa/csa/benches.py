@@ -5,39 +5,45 @@ from functools import lru_cache
 from pathlib import Path
 
 from gonsa.csa import schematic as csa_schematic
+from gonsa.spec import SpecError, read_spec
 from gonsa.xschem import HEADER, SchematicError, netlist
 
-DETECTOR = "10p"
-LOAD = "1p"
-INJECTION = 0.7e-12
-STEP_RISE = 5e-9
+SPEC = Path("specs/csa.toml")
+
+# pulse and noise runs
 STEP_DELAY = 10e-9
 PULSE_STEP = 0.01
+PULSE_STOP = 150e-9
 NOISE_CHARGE = 7e-15
-# every step up to the largest linear charge must lie within 1% of the fitted line, so the smallest step is
-# 0.1 V: the 6 mV peak of a 0.01 V step is read only to about 1% through the simulator's tolerances
+NOISE_STOP = 200e-9
+SHAPER_CAPACITANCE = 1e-12
+
+# the smallest step is 0.1 V, since every step up to the largest linear charge must lie within 1% of the fitted
+# line and the 6 mV peak of a 0.01 V step is read only to about 1% through the simulator's tolerances
 LINEARITY_STEPS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 
-# positive charge into INP, then negative charge into INN, which gives the same sense of OUTP - OUTN
+# positive into INP, then negative into INN
 LINEARITY_SIDES = (("INP", 1), ("INN", -1))
 
-# a linearity run ends 40 ns after its step starts, well past the output's peak at 17 ns or less at every corner
-# on the schematic; gonsa post fails a run whose output still rises at its end
+# each run stops well past its output's peak, which comes at most 17 ns after a linearity step on the schematic
+# and 110 ns after the APD pulse's start, and gonsa post fails a run whose output still rises at its end
 LINEARITY_STOP = 50e-9
-APD_CHARGE = 100e-15
-APD_RISE = 5e-9
-APD_DECAY = 40e-9
-
-# the APD response peaks within 110 ns of its start; gonsa post fails a run whose output still rises at its end
 APD_STOP = 200e-9
-SHAPER_TAU = 25e-9
+
+# APD current samples
+APD_SAMPLE = 1e-9
+APD_SPAN = 400e-9
+
+# start-up ramp
 RAMP = 1e-6
 STARTUP_STOP = 40e-6
 STARTUP_STEP = 20e-9
+
+# open-loop drive
 INDUCTOR = "1G"
 COUPLING = "1"
 
-# the kit's res_xhigh_po body is a behavioural source in ngspice-45, so it gives no thermal noise; the noise
+# the kit's res_xhigh_po body is a behavioural source in ngspice-45 and gives no thermal noise, so the noise
 # bench measures each Rf and puts a copy's noise current into its FBP or FBN with no signal through it
 NOISE_COPY = """\
 alter itestp dc = 1e-7
@@ -55,10 +61,10 @@ alter itestn dc = 0
 NAMES = ("openloop", "loop", "noise", "offset", "supply", "cm", "headroom", "pulse", "linearity", "apd",
          "startup")
 
-# the benches whose figures gonsa post computes from their raw files; the others print their own
+# benches that gonsa post reads
 POSTED = ("openloop", "loop", "noise", "headroom", "pulse", "linearity", "apd", "startup")
 
-# the decks that name the schematic's devices, which only gonsa compare runs, since extraction renumbers them
+# schematic-only decks that name devices
 SCHEMATIC = ("operating", "margins", "cascodes")
 
 HEADROOM_TABLE = "headroom.txt"
@@ -132,19 +138,27 @@ def dut(sheet, joins):
     sheet.place("csa.sym", "name=xdut", nets)
 
 
-def supplies(sheet, sizing, detector_net="INP", balance_net="INN"):
+def picofarads(capacitance):
+    return f"{capacitance / 1e-12:.6g}p"
+
+
+def loads(spec, detector_net="INP", balance_net="INN"):
+    """The detector, balance and load capacitors as (name, value, net)."""
+    return (("Cdetector", picofarads(spec.cd), detector_net), ("Cbalance", picofarads(spec.balance), balance_net),
+            ("Cloadp", picofarads(spec.cl), "OUTP"), ("Cloadn", picofarads(spec.cl), "OUTN"))
+
+
+def supplies(sheet, sizing, spec, detector_net="INP", balance_net="INN"):
     sheet.element("vsource", "Vdd", "{vdd}", "VDD", "0")
     sheet.element("isource", "Ibias", f"{sizing['currents']['reference']:.6g}", "VDD", "IBIAS")
     sheet.element("vsource", "Vocm", f"{sizing['vocm']:.6g}", "VOCM", "0")
-    sheet.element("capa", "Cdetector", DETECTOR, detector_net, "0")
-    sheet.element("capa", "Cbalance", DETECTOR, balance_net, "0")
-    sheet.element("capa", "Cloadp", LOAD, "OUTP", "0")
-    sheet.element("capa", "Cloadn", LOAD, "OUTN", "0")
+    for name, value, net in loads(spec, detector_net, balance_net):
+        sheet.element("capa", name, value, net, "0")
 
 
-def closed(sheet, sizing):
+def closed(sheet, sizing, spec):
     dut(sheet, {"FBP": "INP", "FBN": "INN", "TAILG": "CMFB"})
-    supplies(sheet, sizing)
+    supplies(sheet, sizing, spec)
 
 
 def sense_vector(side):
@@ -152,10 +166,10 @@ def sense_vector(side):
     return f"i(vsense{side[-1].lower()})"
 
 
-def step_source(sheet, side, height, capacitance=f"{INJECTION:g}"):
+def step_source(sheet, spec, side, height, capacitance):
     """A step through the injection capacitor into INP or INN, with a zero-volt source in series whose current
     the post-processing integrates into the charge that enters the input."""
-    delay, rise = STEP_DELAY, STEP_RISE
+    delay, rise = STEP_DELAY, spec.step_rise
     letter = side[-1].lower()
     sheet.element("vsource", f"Vq{letter}", f"dc 0 ac 1 pwl(0 0 {delay:g} 0 {delay + rise:g} {height})",
                   f"Q{side}", "0")
@@ -163,9 +177,9 @@ def step_source(sheet, side, height, capacitance=f"{INJECTION:g}"):
     sheet.element("vsource", f"Vsense{letter}", "0", f"SENSE{side}", side)
 
 
-def openloop(sheet, sizing):
+def openloop(sheet, sizing, spec):
     dut(sheet, {"TAILG": "CMFB"})
-    supplies(sheet, sizing, "FBP", "FBN")
+    supplies(sheet, sizing, spec, "FBP", "FBN")
     for side, sign in (("P", 0.5), ("N", -0.5)):
         sheet.element("ind", f"Lopen{side.lower()}", INDUCTOR, f"FB{side}", f"IN{side}")
         sheet.element("capa", f"Cdrive{side.lower()}", COUPLING, f"DRIVE{side}", f"IN{side}")
@@ -180,9 +194,9 @@ write openloop.raw v(outp) v(outn) v(inp) v(inn)
 """
 
 
-def loop(sheet, sizing):
+def loop(sheet, sizing, spec):
     dut(sheet, {})
-    supplies(sheet, sizing, "FBP", "FBN")
+    supplies(sheet, sizing, spec, "FBP", "FBN")
     for probe, amplifier, feedback in (("p", "INP", "FBP"), ("n", "INN", "FBN"), ("c", "TAILG", "CMFB")):
         sheet.element("vsource", f"Vprobe{probe}", "dc 0 ac 0", amplifier, feedback)
         sheet.element("isource", f"Iprobe{probe}", "dc 0 ac 0", "0", amplifier)
@@ -197,26 +211,26 @@ def loop(sheet, sizing):
     return ".control\nset filetype=binary\nset appendwrite\nop\n" + "".join(runs) + ".endc\n"
 
 
-def shaper(sheet):
-    tau = SHAPER_TAU
-    resistance = tau / 1e-12
+def shaper(sheet, spec):
+    resistance = spec.peaking / SHAPER_CAPACITANCE
     sheet.controlled("vcvs", "Eshaper1", "1", "SHAPER1", "0", "OUTP", "OUTN")
-    sheet.element("capa", "Cshaper1", "1p", "SHAPER1", "SHAPER2")
+    sheet.element("capa", "Cshaper1", picofarads(SHAPER_CAPACITANCE), "SHAPER1", "SHAPER2")
     sheet.element("res", "Rshaper1", f"{resistance:g} noisy=0", "SHAPER2", "0")
     sheet.controlled("vcvs", "Eshaper2", "1", "SHAPER3", "0", "SHAPER2", "0")
     sheet.element("res", "Rshaper2", f"{resistance:g} noisy=0", "SHAPER3", "SHAPER4")
-    sheet.element("capa", "Cshaper2", "1p", "SHAPER4", "0")
+    sheet.element("capa", "Cshaper2", picofarads(SHAPER_CAPACITANCE), "SHAPER4", "0")
     sheet.controlled("vcvs", "Eshaper3", "1", "SHAPED", "0", "SHAPER4", "0")
 
 
-def noise(sheet, sizing):
-    closed(sheet, sizing)
-    shaper(sheet)
+def noise(sheet, sizing, spec):
+    closed(sheet, sizing, spec)
+    shaper(sheet, spec)
 
-    # the known charge enters as a current, because a 0.7 pF injection capacitor on INP alone would unbalance the
-    # inputs during .noise and turn the bias lines' common-mode noise into differential noise
-    level = NOISE_CHARGE / STEP_RISE
-    start, end, edge = STEP_DELAY, STEP_DELAY + STEP_RISE, STEP_RISE / 100
+    # the known charge enters as a current, because an injection capacitor on INP alone would unbalance the inputs
+    # during .noise and turn the bias lines' common-mode noise into differential noise
+    rise = spec.step_rise
+    level = NOISE_CHARGE / rise
+    start, end, edge = STEP_DELAY, STEP_DELAY + rise, rise / 100
     pulse = f"{start:g} 0 {start + edge:g} {level:.6g} {end:g} {level:.6g} {end + edge:g} 0"
     sheet.element("isource", "Iq", f"dc 0 ac 1 pwl(0 0 {pulse})", "0", "INP")
     for side in ("p", "n"):
@@ -233,7 +247,7 @@ op
 {NOISE_COPY}op
 noise v(shaped) iq dec 20 1k 10g 1
 write noise.raw all
-tran 0.1n 200n
+tran 0.1n {NOISE_STOP / 1e-9:g}n
 let charge = {NOISE_CHARGE:.6g}
 write charge.raw v(shaped) charge
 .endc
@@ -242,8 +256,8 @@ write charge.raw v(shaped) charge
 
 def operating_deck(figure, expression):
     """A closed-loop bench that prints one figure of its operating point."""
-    def write(sheet, sizing):
-        closed(sheet, sizing)
+    def write(sheet, sizing, spec):
+        closed(sheet, sizing, spec)
         return f".control\nop\nlet {figure} = {expression}\nprint {figure}\n.endc\n"
     return write
 
@@ -254,7 +268,8 @@ cm = operating_deck("error_mv", "1000 * ((v(xdut.vop1) + v(xdut.von1)) / 2 - v(v
 
 
 def netlist_units(sizing):
-    """The units of each transistor as the csa's schematic draws them, which may differ from the sizing's."""
+    """The units of each transistor as the csa's schematic draws them, which are the sizing's except in a copy
+    that a fault patch changes."""
     units = {}
     for part in csa_schematic.parts(sizing):
         units[part.device] = units.get(part.device, 0) + 1
@@ -273,17 +288,16 @@ def operating_raw(raw, vectors):
     return "\n".join(lines) + "\n"
 
 
-def headroom(sheet, sizing):
-    closed(sheet, sizing)
+def headroom(sheet, sizing, spec):
+    closed(sheet, sizing, spec)
 
-    # show lists every transistor without the deck naming one, so the bench runs on an extracted netlist too, whose
-    # devices are renumbered
+    # show m lists every transistor
     return f".control\nop\nshow m : vds vdsat id > {HEADROOM_TABLE}\n.endc\n"
 
 
-def margins(sheet, sizing):
+def margins(sheet, sizing, spec):
     """The schematic-only deck of each device's VDS less its Vdsat and of the CMFB ratio, by instance name."""
-    closed(sheet, sizing)
+    closed(sheet, sizing, spec)
     units = netlist_units(sizing)
     by_name = {device["name"]: device for device in sizing["transistors"]}
     vectors = {"ratio": f"({units['M25']} * abs({device_vector(by_name['M25'], 'id')})) / "
@@ -294,32 +308,33 @@ def margins(sheet, sizing):
     return operating_raw("margins.raw", vectors)
 
 
-def pulse(sheet, sizing):
-    closed(sheet, sizing)
-    step_source(sheet, "INP", PULSE_STEP)
+def pulse(sheet, sizing, spec):
+    closed(sheet, sizing, spec)
+    step_source(sheet, spec, "INP", PULSE_STEP, f"{spec.injection:g}")
     return f"""\
 .control
 set filetype=binary
-tran 0.1n 150n
+tran 0.1n {PULSE_STOP / 1e-9:g}n
 write pulse.raw v(outp) v(outn) {sense_vector("INP")}
 .endc
 """
 
 
-def linearity(sheet, sizing):
-    closed(sheet, sizing)
+def linearity(sheet, sizing, spec):
+    closed(sheet, sizing, spec)
 
     # both inputs have an injection path, and a run sets the capacitor of the input that it does not step to zero,
-    # so that this input carries its 10 pF alone
+    # so that this input carries its detector or balance capacitor alone
+    injection = spec.injection
     first = LINEARITY_SIDES[0][0]
     parameters = {}
     for side, _ in LINEARITY_SIDES:
         parameters[f"height_{side.lower()}"] = LINEARITY_STEPS[0] if side == first else 0
-        parameters[f"injection_{side.lower()}"] = INJECTION if side == first else 0
-        step_source(sheet, side, f"{{height_{side.lower()}}}", f"{{injection_{side.lower()}}}")
+        parameters[f"injection_{side.lower()}"] = injection if side == first else 0
+        step_source(sheet, spec, side, f"{{height_{side.lower()}}}", f"{{injection_{side.lower()}}}")
     sheet.code("parameters", ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()))
 
-    # runs of each side in the order of LINEARITY_SIDES
+    # runs of each side
     runs = []
     for side, sign in LINEARITY_SIDES:
         for height in LINEARITY_STEPS:
@@ -327,23 +342,23 @@ def linearity(sheet, sizing):
             for other, _ in LINEARITY_SIDES:
                 stepped = other == side
                 lines.append(f"alterparam height_{other.lower()} = {sign * height if stepped else 0:g}")
-                lines.append(f"alterparam injection_{other.lower()} = {INJECTION if stepped else 0:g}")
+                lines.append(f"alterparam injection_{other.lower()} = {injection if stepped else 0:g}")
             runs.append("\n".join(lines) + f"\nreset\ntran 0.1n {LINEARITY_STOP / 1e-9:g}n\n"
                         f"write linearity.raw v(outp) v(outn) {sense_vector(side)}\n")
 
-    # the transients keep only the vectors that they write
+    # save only the written vectors
     senses = " ".join(sense_vector(side) for side, _ in LINEARITY_SIDES)
     sheet.code("save", f".save v(outp) v(outn) {senses}")
     return ".control\nset filetype=binary\nset appendwrite\n" + "".join(runs) + ".endc\n"
 
 
-def cascodes(sheet, sizing):
+def cascodes(sheet, sizing, spec):
     """The schematic-only deck of the cascodes' currents through the linearity bench's largest step of each
     sign, where its runs carry the least."""
-    closed(sheet, sizing)
+    closed(sheet, sizing, spec)
     names = [f"{quantity}_{side.lower()}" for side, _ in LINEARITY_SIDES for quantity in ("height", "injection")]
     for side, _ in LINEARITY_SIDES:
-        step_source(sheet, side, f"{{height_{side.lower()}}}", f"{{injection_{side.lower()}}}")
+        step_source(sheet, spec, side, f"{{height_{side.lower()}}}", f"{{injection_{side.lower()}}}")
     sheet.code("parameters", ".param " + " ".join(f"{name}=0" for name in names))
 
     # device currents are kept in a transient only when the netlist asks for them
@@ -356,29 +371,33 @@ def cascodes(sheet, sizing):
         for other, _ in LINEARITY_SIDES:
             stepped = other == side
             lines.append(f"alterparam height_{other.lower()} = {sign * LINEARITY_STEPS[-1] if stepped else 0:g}")
-            lines.append(f"alterparam injection_{other.lower()} = {INJECTION if stepped else 0:g}")
+            lines.append(f"alterparam injection_{other.lower()} = {spec.injection if stepped else 0:g}")
         runs.append("\n".join(lines) + f"\nreset\ntran 0.1n {LINEARITY_STOP / 1e-9:g}n\n"
                     f"write cascodes.raw {currents}\n")
     return ".control\nset filetype=binary\nset appendwrite\n" + "".join(runs) + ".endc\n"
 
 
-def apd_points():
-    """The APD-like current as PWL points: a linear 5 ns rise, then a 40 ns exponential decay, 1 ns apart."""
-    peak = APD_CHARGE / (APD_RISE / 2 + APD_DECAY)
+def apd_points(spec):
+    """The APD-like current of the specification as PWL points, a linear rise and then an exponential decay,
+    sampled every APD_SAMPLE and at the end of the rise."""
+    rise, decay = spec.apd_rise, spec.apd_decay
+    peak = spec.apd_charge / (rise / 2 + decay)
+    times = [step * APD_SAMPLE for step in range(1, round(APD_SPAN / APD_SAMPLE) + 1)]
+    if not any(math.isclose(time, rise, rel_tol=1e-9) for time in times):
+        times = sorted(times + [rise])
     points = [(0.0, 0.0), (STEP_DELAY, 0.0)]
-    for step in range(1, 401):
-        time = step * 1e-9
-        if time <= APD_RISE:
-            value = peak * time / APD_RISE
+    for time in times:
+        if time <= rise:
+            value = peak * time / rise
         else:
-            value = peak * math.exp(-(time - APD_RISE) / APD_DECAY)
+            value = peak * math.exp(-(time - rise) / decay)
         points.append((STEP_DELAY + time, value))
     return points
 
 
-def apd(sheet, sizing):
-    closed(sheet, sizing)
-    points = " ".join(f"{time:.4g} {value:.6g}" for time, value in apd_points())
+def apd(sheet, sizing, spec):
+    closed(sheet, sizing, spec)
+    points = " ".join(f"{time:.4g} {value:.6g}" for time, value in apd_points(spec))
     sheet.element("isource", "Iapd", f"dc 0 pwl({points})", "0", "INP")
     return f"""\
 .control
@@ -416,7 +435,7 @@ def startup_probes(sizing):
     return sorted({node_vector(node) for node in nodes})
 
 
-def startup(sheet, sizing):
+def startup(sheet, sizing, spec):
     dut(sheet, {"FBP": "INP", "FBN": "INN", "TAILG": "CMFB"})
 
     # the bias current and VOCM rise with the supply, while .op takes each source's dc value
@@ -425,8 +444,7 @@ def startup(sheet, sizing):
                                             "IBIAS"),
                                            ("vsource", "Vocm", f"{sizing['vocm']:.6g}", "VOCM", "0")):
         sheet.element(kind, name, f"dc {value} pwl(0 0 {RAMP:g} {value})", plus, minus)
-    for name, value, net in (("Cdetector", DETECTOR, "INP"), ("Cbalance", DETECTOR, "INN"),
-                             ("Cloadp", LOAD, "OUTP"), ("Cloadn", LOAD, "OUTN")):
+    for name, value, net in loads(spec):
         sheet.element("capa", name, value, net, "0")
     probes = " ".join(startup_probes(sizing))
     return f"""\
@@ -441,8 +459,8 @@ write startup.raw {probes}
 """
 
 
-def operating(sheet, sizing):
-    closed(sheet, sizing)
+def operating(sheet, sizing, spec):
+    closed(sheet, sizing, spec)
     units = netlist_units(sizing)
     vectors = {f"node_{node.lower()}": node_vector(node) for node in sorted(sizing["figures"]["tt"]["nodes"])
                if node != "VSS"}
@@ -457,14 +475,18 @@ WRITERS = {"openloop": openloop, "loop": loop, "noise": noise, "offset": offset,
 COMPARED = ("operating", "openloop", "loop", "noise")
 
 
-def bench_text(name, sizing, symbol_dir):
+def bench_text(name, sizing, symbol_dir, spec):
     sheet = Sheet(symbol_dir)
-    control = WRITERS[name](sheet, sizing)
+    control = WRITERS[name](sheet, sizing, spec)
     sheet.code("control", control)
     return sheet.text()
 
 
-def write_benches(sizing, schematic_dir, out_dir, names=NAMES):
+def write_benches(sizing, schematic_dir, out_dir, names=NAMES, spec=None):
+    """Each named bench as a schematic and its deck, with the stimuli and capacitors of the given specification,
+    by default SPEC read from the working folder."""
+    if spec is None:
+        spec = read_spec(SPEC)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     symbol = Path(schematic_dir) / f"{csa_schematic.CELL}.sym"
@@ -475,21 +497,23 @@ def write_benches(sizing, schematic_dir, out_dir, names=NAMES):
     decks = []
     for name in names:
         schematic = out_dir / f"{name}.sch"
-        schematic.write_text(bench_text(name, sizing, out_dir))
+        schematic.write_text(bench_text(name, sizing, out_dir, spec))
         decks.append(netlist(schematic, subckt=False))
     return decks
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gonsa benches", description="write the csa's benches and their decks")
+    parser.add_argument("--spec", type=Path, default=SPEC)
     parser.add_argument("--sizing", type=Path, default=Path("build/csa/sizing.json"))
     parser.add_argument("--schematic", type=Path, default=Path("build/schematic"))
     parser.add_argument("--out", type=Path, default=Path("build/benches"))
     arguments = parser.parse_args(argv)
     try:
+        spec = read_spec(arguments.spec)
         sizing = csa_schematic.read_sizing(arguments.sizing)
-        decks = write_benches(sizing, arguments.schematic, arguments.out, NAMES + SCHEMATIC)
-    except SchematicError as error:
+        decks = write_benches(sizing, arguments.schematic, arguments.out, NAMES + SCHEMATIC, spec)
+    except (SchematicError, SpecError) as error:
         raise SystemExit(f"gonsa benches: {error}") from None
     for deck in decks:
         print(deck)
