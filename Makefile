@@ -61,8 +61,8 @@ layout: $(LAYOUT) $(CSA_LAYOUT)
 $(LAYOUT): layout/unit.tcl layout/input_pair.py gonsa/layout/draw.py gonsa/pair.py | $(INSTALLED)
 	$(GONSA) layout --out build/layout
 
-# the csa's layout follows its schematic's netlist, which make csa rewrites each time
-$(CSA_LAYOUT): csa layout/cells.tcl layout/csa.py $(wildcard gonsa/layout/*.py) | $(INSTALLED)
+# the csa's layout follows its schematic's netlist, which make csa rewrites each time, and the sizing's currents
+$(CSA_LAYOUT): csa $(SIZING) layout/cells.tcl layout/csa.py $(wildcard gonsa/layout/*.py) | $(INSTALLED)
 	$(GONSA) layout --cell csa --out build/layout
 
 check: $(LAYOUT) $(CSA_LAYOUT)

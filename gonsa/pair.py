@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from gonsa.unit import FINGER_WIDTH, FINGERS
+
 MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 
 
@@ -7,9 +9,9 @@ MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 class PairArray:
     rows: int = 10
     columns: int = 20
-    finger_width: float = 5.0
+    finger_width: float = FINGER_WIDTH
     length: float = 0.35
-    fingers: int = 2
+    fingers: int = FINGERS
 
     @property
     def units_per_device(self):

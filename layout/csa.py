@@ -22,29 +22,22 @@ TRUNK_WIDTH = 0.4
 SUPPLY_TRUNK_WIDTH = 3.0
 TRUNK_PITCH = 0.8
 STUB_WIDTH = 0.5
+CUT_PITCH = 0.4
+CROSSING_GAP = 2.0
+SUPPLIES = ("VDD", "VSS")
 
-# met4 spacing is 0.3 um; stubs that overlap in x keep 0.4 um between edges
+# metal4 gaps above the kit's 0.3 um spacing, between stubs that overlap in x and between crossings
 STUB_SPACE = 0.4
+CROSSING_SPACE = 0.5
 
-# the kit's average current limits at 90 C, in mA a cut and mA an um of width; every path is drawn for 1.5 times
-# its current
+# the kit's average current limits at 90 C, in mA a cut or an um of width
 VIA1_LIMIT = 0.29
 VIA2_LIMIT = 0.48
 VIA3_LIMIT = 0.48
 METAL2_LIMIT = 2.8
+
+# every path is drawn for this multiple of the current that the sizing gives it
 CURRENT_MARGIN = 1.5
-
-# the sizing's branch currents in mA, rounded up, on the nets whose current crosses one stub or one resistor head;
-# a supply stub carries at most the tail mirror's share on one side
-CURRENTS = {"VDD": 1.5, "VSS": 1.5, "TAIL": 1.0, "F1": 0.66, "F2": 0.66, "S3": 0.66, "S4": 0.66, "CMFB": 0.5,
-            "CMD": 0.5, "D25": 0.5, "C1": 0.25, "C2": 0.25, "C3": 0.25, "C4": 0.25, "SB5": 0.16, "VON1": 0.16,
-            "VOP1": 0.16, "X1": 0.16, "X2": 0.16}
-CUT_PITCH = 0.4
-
-# met4 spacing is 0.3 um; the crossings keep 0.5 um between edges
-CROSSING_GAP = 2.0
-CROSSING_SPACE = 0.5
-SUPPLIES = ("VDD", "VSS")
 
 # rpm spacing is 1.27 um, and resistors of unequal length must not leave notches in their implants
 RESISTOR_GAP = 1.5
@@ -56,7 +49,7 @@ LANE_PITCH = 1.0
 LANE_WIDTH = 0.5
 
 
-# the central column from the top down, a row's blocks side by side; the side columns from the top down
+# floorplan rows from the top down
 CENTRE_ROWS = (
     ("tail_mirror",), ("drain_replica",), ("pair",), ("loads",), ("load_bias",), ("load_cascodes",),
     ("cascode_bias",), ("sink_cascodes",), ("degeneration_p", "sinks", "degeneration_n"),
@@ -66,8 +59,76 @@ LEFT_COLUMN = ("feedback_cap_p", "feedback_p", "follower_p", "filters", "filter_
 RIGHT_COLUMN = ("feedback_cap_n", "feedback_n", "follower_n", "filter_caps_p")
 
 
-def cuts(net, limit):
-    return max(1, math.ceil(CURRENT_MARGIN * CURRENTS.get(net, 0.0) / limit - 1e-9))
+def read_sizing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"no sizing {path}")
+    try:
+        sizing = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise LayoutError(f"cannot read the sizing {path}: {error}")
+    if not isinstance(sizing, dict) or not isinstance(sizing.get("transistors"), list):
+        raise LayoutError(f"the sizing {path} has no list of transistors")
+    return sizing
+
+
+def transistor_currents(sizing):
+    """Each transistor's current in mA at the typical corner, from its record in the sizing."""
+    currents = {}
+    for record in sizing["transistors"]:
+        if not isinstance(record, dict):
+            raise LayoutError(f"the sizing has a transistor record that is not a table: {record!r}")
+        name = record.get("name")
+        try:
+            current = float(record["current_ua"]) / 1000
+        except (KeyError, TypeError, ValueError):
+            raise LayoutError(f"the sizing gives transistor {name} no current_ua")
+        if not math.isfinite(current) or current < 0:
+            raise LayoutError(f"the sizing gives transistor {name} a current of {record['current_ua']} uA")
+        currents[name] = current
+    return currents
+
+
+def net_currents(sizing, netlist):
+    """The current in mA that crosses each net on a transistor's drain or source, from the netlist's nets and the
+    sizing's currents."""
+    currents = transistor_currents(sizing)
+    leaving = {}
+    entering = {}
+    for name, transistor in netlist.transistors.items():
+        if name not in currents:
+            raise LayoutError(f"the sizing gives no current for transistor {name} of the netlist")
+
+        # a pfet passes its current from source to drain, an nfet from drain to source
+        polarity = transistor.model.split("_")[0]
+        if polarity == "pfet":
+            high, low = transistor.source, transistor.drain
+        elif polarity == "nfet":
+            high, low = transistor.drain, transistor.source
+        else:
+            raise LayoutError(f"transistor {name} is a {transistor.model}, neither pfet nor nfet")
+        leaving[high] = leaving.get(high, 0.0) + currents[name]
+        entering[low] = entering.get(low, 0.0) + currents[name]
+
+    # resistors carry the difference where a net's transistors bring in and take out unequal currents
+    through = {net: max(leaving.get(net, 0.0), entering.get(net, 0.0)) for net in leaving.keys() | entering.keys()}
+
+    # each side's supply trunk feeds about half of the csa, so a supply stub or crossing takes half of what the
+    # transistors draw from VDD, and VSS the same, since the sinks return their current through resistors
+    if "VDD" not in leaving:
+        raise LayoutError("no transistor of the netlist draws current from VDD")
+    for net in SUPPLIES:
+        through[net] = leaving["VDD"] / 2
+    return through
+
+
+def drawn_currents(sizing, netlist):
+    """Each net's current with the margin, in mA."""
+    return {net: CURRENT_MARGIN * current for net, current in net_currents(sizing, netlist).items()}
+
+
+def cuts(current, limit):
+    return max(1, math.ceil(current / limit - 1e-9))
 
 
 def stack_width(count):
@@ -110,25 +171,25 @@ def load_cell(layout, path, name):
     return cell
 
 
-def group_cell(layout, units, plan, netlist, stub_slots=0):
+def group_cell(layout, unit_cells, plan, netlist, stub_slots=0):
     devices = {}
     counts = {}
-    model = None
+    kind = None
     for name in plan.devices:
         transistor = netlist.transistors[name]
         devices[name] = (transistor.drain, transistor.gate, transistor.source)
         counts[name] = transistor.units
-        if model not in (None, transistor.kind):
-            raise LayoutError(f"group {plan.name} mixes {model} and {transistor.kind}")
-        model = transistor.kind
-    unit = units[model]
-    polarity = "p" if "pfet" in model[0] else "n"
+        if kind not in (None, transistor.kind):
+            raise LayoutError(f"group {plan.name} mixes {kind} and {transistor.kind}")
+        kind = transistor.kind
+    unit = unit_cells[kind]
+    polarity = "p" if "pfet" in kind[0] else "n"
     wells = {netlist.transistors[name].body for name in plan.devices}
     rail = wells.pop()
     if wells:
         raise LayoutError(f"group {plan.name} has more than one body net")
 
-    # the pair keeps the plan's pattern while its devices are equal
+    # the pair's point-symmetric pattern while its devices are equal
     first_count, *other_counts = counts.values()
     if plan.name == PAIR_GROUP and other_counts == [first_count]:
         rows, columns = pair_grid(counts)
@@ -140,7 +201,7 @@ def group_cell(layout, units, plan, netlist, stub_slots=0):
 
     sides = {net: side_of(net) for device in devices.values() for net in device}
     sides[rail] = "both"
-    # dummy rows above and below are the pair's, as the plan draws it; other groups end each row with a dummy
+    # dummy rows for the pair only
     group = Group(plan.name, polarity, devices, pattern, rows, columns, rail, sides, plan.name == PAIR_GROUP,
                   stub_slots)
     return build_group(layout, unit, group)
@@ -166,7 +227,7 @@ def bank_side(net):
     return "left" if found == "common" else found
 
 
-def resistor_bank(layout, name, resistors, cells, side):
+def resistor_bank(layout, name, resistors, cells, side, currents):
     """Resistors side by side, each head joined through a stub to a track below or above and on to a side bus."""
     cell = layout.create_cell(name)
     draw = Drawing(layout, cell)
@@ -195,8 +256,8 @@ def resistor_bank(layout, name, resistors, cells, side):
         bus_x[(net, "right")] = body_right + 1.0 + (number + 0.5) * BUS_PITCH
 
     # each track carries its net's current and holds its via2 cuts in a column on every bus
-    widths = {net: max(HEAD_TRACK_WIDTH, stack_width(cuts(net, VIA2_LIMIT)),
-                       snap(CURRENT_MARGIN * CURRENTS.get(net, 0.0) / METAL2_LIMIT)) for net in nets}
+    widths = {net: max(HEAD_TRACK_WIDTH, stack_width(cuts(currents.get(net, 0.0), VIA2_LIMIT)),
+                       snap(currents.get(net, 0.0) / METAL2_LIMIT)) for net in nets}
     bottom_y = {}
     y = -HEAD_TRACK_GAP
     for net in bottom_nets:
@@ -214,7 +275,7 @@ def resistor_bank(layout, name, resistors, cells, side):
         for head, net, tracks in ((heads[0], resistor.minus, bottom_y), (heads[1], resistor.plus, top_y)):
             y = tracks[net]
             middle = snap((head.left + head.right) / 2)
-            count = cuts(net, VIA1_LIMIT)
+            count = cuts(currents.get(net, 0.0), VIA1_LIMIT)
             half = max(VIA1_PAD, stack_width(count)) / 2
             edge = head.bottom + 0.5 if y < head.bottom else head.top - 0.5
             draw.box(MET1, middle - half, min(edge, y - VIA1_PAD / 2), middle + half, max(edge, y + VIA1_PAD / 2))
@@ -223,7 +284,7 @@ def resistor_bank(layout, name, resistors, cells, side):
     for tracks in (bottom_y, top_y):
         for net, y in tracks.items():
             draw.box(MET2, left, y - widths[net] / 2, right, y + widths[net] / 2)
-            count = cuts(net, VIA2_LIMIT)
+            count = cuts(currents.get(net, 0.0), VIA2_LIMIT)
             for (bus_net, _), x_bus in bus_x.items():
                 if bus_net == net:
                     for number in range(count):
@@ -236,7 +297,7 @@ def resistor_bank(layout, name, resistors, cells, side):
         draw.box(MET3, x_bus - BUS_WIDTH / 2, low, x_bus + BUS_WIDTH / 2, high)
         buses.append(Bus(net, x_bus, low, high))
 
-    # p-tap ring for the resistors' substrate
+    # substrate ring
     outer = (left - 1.6, low - 1.6, right + 1.6, high + 1.6)
     draw.ring(PSDM, outer, RING_WIDTH, 0.13, CONTACT_PITCH)
     ring_sides = {bus_side for _, bus_side in bus_x} | ({"left", "right"} if side("VSS") == "both" else {side("VSS")})
@@ -289,7 +350,7 @@ def cap_field(layout, name, capacitors, cells, columns, channel):
                  max(middle, edge) + LANE_WIDTH / 2, lane_y + LANE_WIDTH / 2)
         terminals.append(Terminal(capacitor.top, edge, lane_y, lane_y, channel, MET4))
 
-    # bottom plates joined on metal3 across the gaps, and a bus on the channel side
+    # bottom plates and their bus
     bottom_net = capacitors[0].bottom
     height = rows * pitch_y - lanes_height
     # straps cross only the slots that hold a capacitor, so none runs over an empty slot of the last row
@@ -325,24 +386,22 @@ def plate_box(layout, cell):
     raise LayoutError(f"capacitor cell {cell.name} has no metal4 plate over its capm")
 
 
-def block_terminals(block):
-    """Each bus of a block as a terminal in the top cell, facing the channel on its side."""
-    box = block.box
+def block_terminals(block, x=0.0, y=0.0):
+    """Each bus of a block placed at x, y as a terminal, facing the channel on its side."""
+    box = block.cell.dbbox()
     middle = (box.left + box.right) / 2
     terminals = []
     for bus in block.buses:
         if isinstance(bus, Terminal):
-            terminals.append(Terminal(bus.net, bus.x + block.x, bus.bottom + block.y, bus.top + block.y,
-                                      block.column, bus.layer))
+            terminals.append(Terminal(bus.net, bus.x + x, bus.bottom + y, bus.top + y, block.column, bus.layer))
             continue
-        x = bus.x + block.x
         if block.column == "left":
             channel = "left"
         elif block.column == "right":
             channel = "right"
         else:
-            channel = "left" if x < middle else "right"
-        terminals.append(Terminal(bus.net, x, bus.bottom + block.y, bus.top + block.y, channel))
+            channel = "left" if bus.x < middle else "right"
+        terminals.append(Terminal(bus.net, bus.x + x, bus.bottom + y, bus.top + y, channel))
     return terminals
 
 
@@ -371,12 +430,16 @@ def stack_column(rows, top, x_edge, align):
 
 
 class Router:
-    def __init__(self, draw):
+    def __init__(self, draw, currents):
         self.draw = draw
+        self.currents = currents
         self.stubs = []
 
+    def cuts(self, net):
+        return cuts(self.currents.get(net, 0.0), VIA3_LIMIT)
+
     def width(self, net):
-        return max(STUB_WIDTH, stack_width(cuts(net, VIA3_LIMIT)))
+        return max(STUB_WIDTH, stack_width(self.cuts(net)))
 
     def free(self, net, y, left, right):
         width = self.width(net)
@@ -418,13 +481,14 @@ class Router:
         self.vias(terminal.net, trunk_x, y)
 
     def vias(self, net, x, y):
-        count = cuts(net, VIA3_LIMIT)
+        count = self.cuts(net)
         for number in range(count):
             self.draw.via3(x, snap(y + (number - (count - 1) / 2) * CUT_PITCH))
 
 
-def build(netlist_path, cells_dir, out_path, report_path):
+def build(netlist_path, sizing_path, cells_dir, out_path, report_path):
     netlist = read_netlist(netlist_path)
+    currents = drawn_currents(read_sizing(sizing_path), netlist)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("csa")
@@ -432,11 +496,11 @@ def build(netlist_path, cells_dir, out_path, report_path):
     cells_dir = Path(cells_dir)
 
     # device cells from Magic
-    units = {}
+    unit_cells = {}
     for transistor in netlist.transistors.values():
-        if transistor.kind not in units:
+        if transistor.kind not in unit_cells:
             name = transistor.cell
-            units[transistor.kind] = load_cell(layout, cells_dir / f"{name}.gds", name)
+            unit_cells[transistor.kind] = load_cell(layout, cells_dir / f"{name}.gds", name)
     passives = {}
     for device in list(netlist.resistors.values()) + list(netlist.capacitors.values()):
         if device.cell not in passives:
@@ -446,7 +510,7 @@ def build(netlist_path, cells_dir, out_path, report_path):
     blocks = {}
     grids = {}
     for plan in GROUPS:
-        group = group_cell(layout, units, plan, netlist)
+        group = group_cell(layout, unit_cells, plan, netlist)
         blocks[plan.name] = Block(plan.name, group.cell, plan.column, group.buses)
         grids[plan.name] = {"rows": group.rows, "columns": group.columns,
                             "empty": sum(owner is None for owner in group.pattern.values())}
@@ -465,7 +529,8 @@ def build(netlist_path, cells_dir, out_path, report_path):
     )
     for name, members, column in banks:
         side = bank_side if column == "centre" else (lambda net, column=column: "right" if column == "left" else "left")
-        cell, buses = resistor_bank(layout, name, [resistors[member] for member in members], passives, side)
+        cell, buses = resistor_bank(layout, name, [resistors[member] for member in members], passives, side,
+                                    currents)
         blocks[name] = Block(name, cell, column, buses)
     fields = (
         ("filter_caps_n", [capacitors[name] for name in capacitors if capacitors[name].bottom == "VSS"], 2, "left"),
@@ -493,16 +558,15 @@ def build(netlist_path, cells_dir, out_path, report_path):
         for block in row:
             if block.name in plans:
                 layout.delete_cell(block.cell.cell_index())
-                group = group_cell(layout, units, plans[block.name], netlist, slots)
+                group = group_cell(layout, unit_cells, plans[block.name], netlist, slots)
                 block.cell = group.cell
                 block.buses = group.buses
     stack_column(centre, 0.0, 0.0, "centre")
     centre_left = min(block.box.left for row in centre for block in row)
     centre_right = max(block.box.right for row in centre for block in row)
 
-    # trunks in each channel
     # a net with one bus only, such as INP, keeps to that bus and stays out of the channels
-    terminals = [terminal for block in blocks.values() for terminal in block_terminals_at_origin(block)]
+    terminals = [terminal for block in blocks.values() for terminal in block_terminals(block)]
     counts = {}
     for terminal in terminals:
         counts[terminal.net] = counts.get(terminal.net, 0) + 1
@@ -523,19 +587,18 @@ def build(netlist_path, cells_dir, out_path, report_path):
     trunk_x = {}
     for channel, (low, high) in (("left", left_channel), ("right", right_channel)):
         x = low
-        # the supplies are outermost on both sides, and the right channel mirrors the left one's order
+        # supplies outermost, right channel mirrored
         order = sorted(channel_nets[channel], key=lambda net: (net not in SUPPLIES, mirror_name(net)))
         for net in order if channel == "left" else list(reversed(order)):
             pitch = SUPPLY_TRUNK_WIDTH + 0.6 if net in SUPPLIES else TRUNK_PITCH
             trunk_x[(channel, net)] = snap(x + pitch / 2)
             x += pitch
 
-    # stubs, fixed lanes first
-    router = Router(draw)
-    terminals = [terminal for block in blocks.values() for terminal in block_terminals(block)]
+    # stubs, fixed lanes first, then the shortest buses, which have the fewest heights to choose from
+    router = Router(draw, currents)
+    terminals = [terminal for block in blocks.values() for terminal in block_terminals(block, block.x, block.y)]
     reach = {}
     lone_terminals = {}
-    # fixed lanes first, then the shortest buses, which have the fewest heights to choose from
     for terminal in sorted(terminals, key=lambda terminal: (terminal.layer != MET4, terminal.top - terminal.bottom)):
         if terminal.net in lone:
             lone_terminals[terminal.net] = terminal
@@ -575,7 +638,7 @@ def build(netlist_path, cells_dir, out_path, report_path):
         width = SUPPLY_TRUNK_WIDTH if net in SUPPLIES else TRUNK_WIDTH
         draw.box(MET3, x - width / 2, min(ys) - 0.6, x + width / 2, max(ys) + 0.6)
 
-    # every net labelled once on a trunk, or on its only bus
+    # one label for each net
     labelled = set()
     for (channel, net), ys in sorted(reach.items()):
         if net in labelled:
@@ -608,23 +671,16 @@ def build(netlist_path, cells_dir, out_path, report_path):
     print(f"csa: {len(blocks)} blocks, {box.width():.2f} x {box.height():.2f} um, {report['area_um2']:.0f} um2")
 
 
-def block_terminals_at_origin(block):
-    saved = (block.x, block.y)
-    block.x, block.y = 0.0, 0.0
-    terminals = block_terminals(block)
-    block.x, block.y = saved
-    return terminals
-
-
 def main():
     parser = argparse.ArgumentParser(description="place and wire the csa")
     parser.add_argument("--netlist", required=True)
+    parser.add_argument("--sizing", required=True)
     parser.add_argument("--cells", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--report", required=True)
     arguments = parser.parse_args()
     try:
-        build(arguments.netlist, arguments.cells, arguments.out, arguments.report)
+        build(arguments.netlist, arguments.sizing, arguments.cells, arguments.out, arguments.report)
     except LayoutError as error:
         sys.exit(f"csa: {error}")
 

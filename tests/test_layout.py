@@ -5,6 +5,7 @@ import pytest
 
 from gonsa.cli import main
 from gonsa.layout import draw
+from gonsa.pair import ARRAY
 
 ROOT = Path(__file__).resolve().parents[1]
 AREA = re.compile(r"^(A|B) gates \((?:INP|INN)\): (\d+), area ([\d.]+) um2", re.M)
@@ -25,10 +26,11 @@ def test_other_finger_widths_draw_a_clean_array(at_root, tmp_path, capsys, finge
     assert code == 0, output
 
     # 100 units of two fingers of W_f by 0.35 um for each device
-    expected = 100 * 2 * finger_width * 0.35
+    gates = ARRAY.units_per_device * ARRAY.fingers
+    assert (gates, ARRAY.length) == (200, 0.35)
     for kind, count, area in AREA.findall(output):
-        assert int(count) == 200, output
-        assert float(area) == pytest.approx(expected, abs=1e-3), output
+        assert int(count) == gates, output
+        assert float(area) == pytest.approx(gates * finger_width * ARRAY.length, abs=1e-3), output
 
 
 def test_finger_too_narrow_for_the_tracks_stops(at_root, tmp_path):
@@ -43,3 +45,14 @@ def test_missing_pdk_stops(at_root, tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         draw.main(["--out", str(tmp_path)])
     assert "PDK_ROOT is not set" in str(stop.value)
+
+
+def test_csa_without_its_sizing_stops_before_drawing(at_root, tmp_path):
+    netlist = tmp_path / "csa.spice"
+    netlist.write_text(".subckt csa INP VDD VSS\n"
+                       "XM1_1 VSS INP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=2 m=1\n.ends\n")
+    with pytest.raises(SystemExit) as stop:
+        draw.main(["--cell", "csa", "--netlist", str(netlist), "--sizing", str(tmp_path / "absent.json"),
+                   "--out", str(tmp_path / "layout")])
+    assert "no sizing" in str(stop.value)
+    assert not (tmp_path / "layout" / "cells").exists()

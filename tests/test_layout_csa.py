@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import re
 import subprocess
 import sys
@@ -15,6 +17,7 @@ from gonsa.layout.check import LayoutCheck
 from gonsa.layout.groupcheck import check_centroid_spread
 from gonsa.layout.geometry import Geometry
 from gonsa.layout.groups import GROUPS, matched_groups
+from gonsa.layout.netlist import read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "build" / "csa" / "sizing.json"
@@ -82,6 +85,54 @@ def test_clean_csa_passes(csa, capsys):
     assert "group follower_p: MFP, 2 rows, dummies at both ends of 2 of 2 active rows" in output
     assert "116 dummy gates in the row above, 116 dummy gates in the row below" in output
     assert "n-tap ring on OUTN, p-tap ring on VSS" in output
+
+
+# branch currents
+
+def layout_module():
+    spec = importlib.util.spec_from_file_location("csa_layout", ROOT / "layout" / "csa.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_net_currents_follow_the_sizings_branches(csa):
+    # the typical corner's currents stay within 5% of the branch currents that the sizing designs for
+    sizing = json.loads(SIZING.read_text())
+    currents = layout_module().net_currents(sizing, read_netlist(csa[1]))
+    branches = {"TAIL": "tail", "F1": "sink", "S4": "sink", "CMFB": "m25", "CMD": "m25", "D25": "m25",
+                "C1": "cmfb_sink", "C4": "cmfb_sink", "X2": "cascode", "VON1": "cascode", "OUTP": "follower"}
+    for net, branch in branches.items():
+        assert currents[net] == pytest.approx(sizing["currents"][branch] * 1e3, rel=0.05), net
+    for net in ("VDD", "VSS"):
+        assert currents[net] == pytest.approx(sizing["currents"]["supply"] * 1e3 / 2, rel=0.05), net
+
+
+def via3_on_trunk(path, net):
+    """The via3 cuts of the top cell on the trunk that carries the net's label."""
+    layout = cases.load(path)
+    top = layout.cell("csa")
+    labels = [text for text in top.shapes(layout.layer(70, 5)).each() if text.text_string == net]
+    assert len(labels) == 1, f"{len(labels)} labels of {net}"
+    x = labels[0].text_pos.x
+    return sum(1 for shape in top.shapes(layout.layer(70, 44)).each() if shape.box.center().x == x)
+
+
+def test_higher_tail_current_draws_more_cuts_on_tail(csa, tmp_path):
+    # 30% more in M5 takes TAIL from 4 to 5 via3 a stub end, where 20% stays within 4
+    sizing = json.loads(SIZING.read_text())
+    for record in sizing["transistors"]:
+        if record["name"] == "M5":
+            record["current_ua"] *= 1.3
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    out = tmp_path / "csa.gds"
+    layout_module().build(csa[1], path, csa[0].parent / "cells", out, tmp_path / "csa.json")
+    base = via3_on_trunk(csa[0], "TAIL")
+    higher = via3_on_trunk(out, "TAIL")
+    assert base > 0 and base % 4 == 0
+    assert higher == base // 4 * 5
+    assert via3_on_trunk(out, "F1") == via3_on_trunk(csa[0], "F1")
 
 
 # centroids

@@ -8,7 +8,7 @@ from gonsa.layout.layers import DIFF, LI, LICON, MET1, MET2, MET3, NSDM, NWELL, 
 
 TRACK_WIDTH = 0.32
 
-# met2 spacing is 0.14 um; a via pad on a track is no wider than the track, so 0.2 um leaves margin
+# met2 spacing is 0.14 um, and a via pad is no wider than its track, so this leaves margin
 TRACK_SPACE = 0.2
 GATE_PITCH = 0.7
 BUS_WIDTH = 0.6
@@ -16,23 +16,25 @@ BUS_PITCH = 1.1
 RING_WIDTH = 0.5
 ROW_GAP = 0.3
 
-# the first gate track and the tap strip sit this far above a unit's top edge
+# heights above a unit's top edge
 GATE_OFFSET = 0.435
 TAP_STRIP = (0.435, 0.935)
 
-# diffusion spacing is 0.27 um; NMOS units have no well frame, so their pitch is the diffusion plus this gap
+# NMOS units have no well frame, so their pitch is their diffusion and this gap, which keeps the 0.27 um diffusion
+# spacing
 DIFF_GAP = 0.33
 
-# the n-well reaches 0.6 um past the n-tap ring, and the p-tap ring sits 0.6 um past the well
+# the p-tap ring sits as far past the n-well as the well reaches past the n-tap ring
 WELL_MARGIN = 0.6
-PTAP_GAP = 1.2
+PTAP_GAP = 2 * WELL_MARGIN
 IMPLANT_MARGIN = 0.13
 BUS_MARGIN = 0.6
 
-# the height that one metal4 stub at the level above takes on a bus
+# bus height for one stub
 STUB_ROOM = 1.4
 
-# taps and rings carry no current, and every contact is a node of the rc extraction, so they are sparse
+# taps and rings are contacted sparsely, since they carry no current and every contact is a node of the rc
+# extraction
 CONTACT_PITCH = 4.0
 
 
@@ -72,6 +74,8 @@ def unit_geometry(layout, unit):
     tallest = max(box.height() for box in boxes)
     stripes = [box for box in boxes if box.height() == tallest]
     pads = [box for box in boxes if box.height() != tallest]
+
+    # the wiring takes the middle stripe as the source and the outer two as drains, so a unit has two fingers
     if len(stripes) != 3 or len(pads) != 2:
         raise LayoutError(f"unit {unit.name} has {len(stripes)} metal1 stripes and {len(pads)} gate pads, "
                           f"expected 3 and 2")
@@ -115,7 +119,8 @@ def ordered_nets(group):
 
 
 def build_group(layout, unit, group):
-    """Draw a group of units with a dummy at both ends of each row, tracks, buses and rings; the pair adds dummy rows."""
+    """A group's units with a dummy at both ends of each row, dummy rows if the group has them, and its tracks,
+    buses and rings."""
     cell = layout.create_cell(group.name)
     draw = Drawing(layout, cell)
     frame = unit.dbbox()
@@ -130,11 +135,11 @@ def build_group(layout, unit, group):
     pitch_x = unit_pitch(layout, unit, group.polarity)
 
     channel_nets, gate_nets = ordered_nets(group)
-    channel = track_offsets(len(channel_nets), stripe_bottom, stripe_top)
-    gates = [snap(unit_top + GATE_OFFSET + number * GATE_PITCH) for number in range(len(gate_nets))]
-    pitch_y = snap(max(gates[-1] + TRACK_WIDTH / 2, unit_top + TAP_STRIP[1]) + ROW_GAP)
+    channel_heights = track_offsets(len(channel_nets), stripe_bottom, stripe_top)
+    gate_heights = [snap(unit_top + GATE_OFFSET + number * GATE_PITCH) for number in range(len(gate_nets))]
+    pitch_y = snap(max(gate_heights[-1] + TRACK_WIDTH / 2, unit_top + TAP_STRIP[1]) + ROW_GAP)
 
-    # buses inside the inner ring, each side's nets on its side
+    # buses inside the inner ring
     nets = list(dict.fromkeys(channel_nets + gate_nets))
     left_nets = [net for net in nets if group.sides.get(net, "common") in ("left", "both", "common")]
     right_nets = [net for net in nets if group.sides.get(net, "common") in ("right", "both")]
@@ -169,8 +174,8 @@ def build_group(layout, unit, group):
         reverse = grid_row % 2 == 1
         channel_order = list(reversed(channel_nets)) if reverse else channel_nets
         gate_order = list(reversed(gate_nets)) if reverse else gate_nets
-        tracks = dict(zip(channel_order, channel))
-        gate_tracks = dict(zip(gate_order, gates))
+        tracks = dict(zip(channel_order, channel_heights))
+        gate_tracks = dict(zip(gate_order, gate_heights))
         if dummy_row:
             tracks = {group.rail: tracks[group.rail]}
             gate_tracks = {}
@@ -184,7 +189,7 @@ def build_group(layout, unit, group):
             wire_unit(draw, group, owner, origin_x, origin_y, tracks, gate_tracks, stripe_x, stripe_top, pads,
                       centre_x)
 
-        # implant under the row, tap strip above it
+        # implant and tap strip
         draw.box(implant_layer, array_left, origin_y + implant.bottom, array_right, origin_y + implant.top)
         strip_bottom, strip_top = (snap(origin_y + unit_top + edge) for edge in TAP_STRIP)
         draw.box(TAP, array_left, strip_bottom, array_right, strip_top)
@@ -193,7 +198,7 @@ def build_group(layout, unit, group):
         draw.box(LI, inner[0], strip_bottom, inner[2], strip_top)
         draw.contact_row(LICON, 0.17, CONTACT_PITCH, array_left, array_right, (strip_bottom + strip_top) / 2, True)
 
-        # tracks of equal length, ring to ring
+        # tracks, ring to ring
         for net, offset in list(tracks.items()) + list(gate_tracks.items()):
             y = origin_y + offset
             draw.box(MET2, inner[0] - RING_WIDTH, y - TRACK_WIDTH / 2, inner[2] + RING_WIDTH, y + TRACK_WIDTH / 2)
@@ -201,7 +206,7 @@ def build_group(layout, unit, group):
                 if net in buses:
                     draw.via2(buses[net], y)
 
-        # rail track onto the inner ring
+        # rail track to the ring
         y = origin_y + tracks[group.rail]
         draw.via1(inner[0] - RING_WIDTH / 2, y)
         draw.via1(inner[2] + RING_WIDTH / 2, y)
@@ -225,8 +230,8 @@ def build_group(layout, unit, group):
         outer = inner_outer
         draw.ring(PSDM, outer, RING_WIDTH, IMPLANT_MARGIN, CONTACT_PITCH)
 
-    # an outer p-tap ring reaches metal3 on both sides, for the substrate tie at the level above; an NMOS group's
-    # only ring carries the rail tracks and so is tied through the rail's buses
+    # an outer p-tap ring reaches metal3 on both sides for the substrate tie at the level above, while an NMOS
+    # group's only ring carries the rail tracks and is tied through the rail's buses
     if group.polarity == "p":
         for x in (outer[0] + RING_WIDTH / 2, outer[2] - RING_WIDTH / 2):
             bottom = outer[1] + RING_WIDTH + 1.0
@@ -243,11 +248,11 @@ def build_group(layout, unit, group):
 
 
 def wire_unit(draw, group, owner, origin_x, origin_y, tracks, gate_tracks, stripe_x, stripe_top, pads, centre_x):
-    # join both gate pads
+    # gate pads
     draw.box(MET1, origin_x + pads.left, origin_y + pads.bottom, origin_x + pads.right, origin_y + pads.top)
 
     if owner is None:
-        # gate, source and drains all to the rail
+        # dummy on the rail
         middle = origin_x + stripe_x[1]
         draw.box(MET1, middle - 0.115, origin_y + stripe_top - 0.1, middle + 0.115, origin_y + pads.bottom + 0.1)
         for x in stripe_x:
@@ -259,7 +264,7 @@ def wire_unit(draw, group, owner, origin_x, origin_y, tracks, gate_tracks, strip
     for x in (stripe_x[0], stripe_x[2]):
         draw.via1(origin_x + x, origin_y + tracks[drain])
 
-    # gate stub up to its track
+    # gate stub
     stub_top = origin_y + gate_tracks[gate] + VIA1_PAD / 2
     draw.box(MET1, origin_x + centre_x - VIA1_PAD / 2, origin_y + pads.bottom,
              origin_x + centre_x + VIA1_PAD / 2, stub_top)

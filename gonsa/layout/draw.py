@@ -44,7 +44,7 @@ def draw_unit(out_dir, finger_width):
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir()
     environment = dict(os.environ, UNIT_OUT=str(unit.resolve()), UNIT_RUN=str(run.resolve()),
-                       UNIT_WF=f"{finger_width:g}")
+                       UNIT_WF=f"{finger_width:g}", UNIT_NF=str(ARRAY.fingers), UNIT_L=f"{ARRAY.length:g}")
     log = out_dir / "pair_unit.log"
     run_logged(magic_command(Path("layout") / "unit.tcl"), log, environment)
 
@@ -107,13 +107,13 @@ def draw_cells(netlist, out_dir):
     return cells_dir
 
 
-def place_csa(netlist_path, cells_dir, out_dir):
+def place_csa(netlist_path, sizing_path, cells_dir, out_dir):
     out = out_dir / "csa.gds"
     out.unlink(missing_ok=True)
     log = out_dir / "csa.log"
     environment = python_environment()
-    command = [sys.executable, str(Path("layout") / "csa.py"), "--netlist", str(netlist_path), "--cells",
-               str(cells_dir), "--out", str(out), "--report", str(out_dir / "csa.json")]
+    command = [sys.executable, str(Path("layout") / "csa.py"), "--netlist", str(netlist_path), "--sizing",
+               str(sizing_path), "--cells", str(cells_dir), "--out", str(out), "--report", str(out_dir / "csa.json")]
     run_logged(command, log, environment)
     if not out.is_file():
         raise SystemExit(f"gonsa layout: no {out}, see {log}")
@@ -128,6 +128,8 @@ def main(argv=None):
     parser.add_argument("--cell", choices=("input_pair", "csa"), default="input_pair",
                         help="the pair's test cell, or the whole csa from its schematic's netlist")
     parser.add_argument("--netlist", default="build/schematic/csa.spice")
+    parser.add_argument("--sizing", default="build/csa/sizing.json",
+                        help="the csa's sizing, whose transistor currents set the cuts and strap widths")
     arguments = parser.parse_args(argv)
     out_dir = Path(arguments.out)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -136,10 +138,13 @@ def main(argv=None):
         place_array(unit, out_dir)
     else:
         netlist_path = Path(arguments.netlist)
+        sizing_path = Path(arguments.sizing)
         try:
             netlist = read_netlist(netlist_path)
         except NetlistError as error:
             raise SystemExit(f"gonsa layout: {error}")
+        if not sizing_path.is_file():
+            raise SystemExit(f"gonsa layout: no sizing {sizing_path}, which make size writes")
         cells_dir = draw_cells(netlist, out_dir)
-        place_csa(netlist_path, cells_dir, out_dir)
+        place_csa(netlist_path, sizing_path, cells_dir, out_dir)
     return 0
