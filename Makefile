@@ -53,12 +53,12 @@ compare: benches
 crossings: benches
 	$(GONSA) compare --crossings
 
-$(SCHEMATIC): gonsa/schematic.py gonsa/xschem.py gonsa/pair.py | $(INSTALLED)
+$(SCHEMATIC): gonsa/schematic.py gonsa/xschem.py gonsa/pair.py gonsa/unit.py | $(INSTALLED)
 	$(GONSA) schematic --cell input_pair --out build/schematic
 
 layout: $(LAYOUT) $(CSA_LAYOUT)
 
-$(LAYOUT): layout/unit.tcl layout/input_pair.py gonsa/layout/draw.py gonsa/pair.py | $(INSTALLED)
+$(LAYOUT): layout/unit.tcl layout/input_pair.py gonsa/layout/draw.py gonsa/pair.py gonsa/unit.py | $(INSTALLED)
 	$(GONSA) layout --out build/layout
 
 # the csa's layout follows its schematic's netlist, which make csa rewrites each time, and the sizing's currents

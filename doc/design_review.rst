@@ -746,7 +746,7 @@ The csa's whole layout (The csa layout) was reviewed by a reviewer with no part 
      - R3 and RB5 now stand left of the sinks and R4 right of them, each bank returns VSS on both sides, and each head track and its cuts follow the net's current. S3 and S4 still spread over 17 mV in `make ir_drop`, so the row stays open under L1.
    * - L3
      - Single cuts carried more than the kit's average current limit: TAIL's via3 2.06 times, S3, S4, F1 and F2 1.36 times, the resistor heads' via1 2.25 times.
-     - Every stub and resistor head takes cuts for 1.5 times its net's current at the kit's limits, which layout/csa.py lists as CURRENTS and the *_LIMIT values.
+     - Every stub and resistor head takes cuts for 1.5 times its net's current at the kit's limits. layout/csa.py takes each net's current from the sizing and holds the *_LIMIT values.
    * - L4
      - The supply stubs were 1.2 um wide and the two sides' supply trunks met once, above the top block.
      - Supply stubs are 2.2 um wide with five via3 at each end, and VDD and VSS cross below the bottom block as well.
@@ -758,7 +758,7 @@ The csa's whole layout (The csa layout) was reviewed by a reviewer with no part 
      - The tracks now run the first half's nets, the shared nets, and the second half's in mirror order, so VOCM sits between VON1 and VOP1. The comment says what the reversal does.
    * - L7
      - The pattern solver fixes the first moment only, so the spreads of the devices differ, and check-layout passes a nested pattern with all of M8 in the middle.
-     - Not acted on. The check holds the centroids only, as the issue asks.
+     - check-layout now also holds each device's spread, its radius of gyration about the group's centroid in x and in y, and fails a group whose devices of equal unit counts differ by more than 1.5 times (The csa layout, section Layout check). tests/cases/csa_layouts.py nests M8 inside M9 in the loads with equal centroids, and the check fails it at 2.666 in x. Devices of unequal unit counts are not compared, so load_bias, cascode_bias and reference hold no spread, and the pair's test cell has no spread check.
    * - L8
      - INP and INN are clean of the outputs, but their gate tracks couple 110 fF to each other.
      - Not acted on, since 110 fF beside 10 pF of detector changes the charge gain by about 1%.

@@ -145,7 +145,7 @@ Wiring
 
 Each channel holds a metal3 trunk for every net that has buses on that side, the supplies outermost and the right channel in the mirror of the left one's order. A metal4 stub joins each bus to its trunk through via3 at both ends, and each stub takes a height of its own where it crosses another. A group whose row it shares with resistors has buses long enough for every stub of the row. A net with a single bus, such as INP, INN and TAILG, has no trunk and is labelled on its bus, so the inputs stay inside the pair's group and away from the output trunks. Nets with trunks on both sides cross above the top block, and VDD and VSS below the bottom block as well.
 
-Every stub and every resistor head takes enough cuts, and every resistor track enough width, for 1.5 times its net's current at the kit's average current limits at 90 C: 0.29 mA for a via1, 0.48 mA for a via2 or via3 and 2.8 mA for each um of metal2. The currents are the sizing's branch currents, listed in layout/csa.py, with 1.5 mA for a supply stub, the most that the tail mirror draws on one side. A supply stub is then 2.2 um wide with five via3 at each end, TAIL's 1.8 um with four, and the supply trunks are 3 um wide.
+Every stub and every resistor head takes enough cuts, and every resistor track enough width, for 1.5 times its net's current at the kit's average current limits at 90 C, which are 0.29 mA for a via1, 0.48 mA for a via2 or via3 and 2.8 mA for each um of metal2. The layout reads each transistor's current at the typical corner from the sizing, build/csa/sizing.json or the file given with --sizing, and the nets from the schematic's netlist. A pfet passes its current from source to drain and an nfet from drain to source. A net carries the larger of what its transistors bring in and what they take out, since its resistors carry the difference, so TAIL carries M5's current and S3 what M3 passes to R3. Each side's supply trunk feeds about half of the csa, so a supply stub or crossing is drawn for half of what the transistors draw from VDD, and VSS for the same. A supply stub is then 2.2 um wide with five via3 at each end, TAIL's 1.8 um with four, and the supply trunks are 3 um wide. Cuts come in whole numbers, so a current moves a strap only where it crosses a cut's share: TAIL keeps four via3 up to 1.28 mA. A sizing that is missing or unreadable, or that gives a transistor of the netlist no current, stops the layout.
 
 Every capacitor's top plate leaves on a metal4 lane of its own in the gap above its row, and the bottom plates of a field are joined on metal3. The resistors stand side by side with their heads joined to metal2 tracks below and above, and their implants kept 1.5 um apart, since rpm spacing is 1.27 um and resistors of unequal length must not leave notches in their implants.
 

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 import re
 from pathlib import Path
@@ -51,6 +52,15 @@ def cards(text):
     return {words[0]: words[3] for words in lines if words and words[0][0] == "C"}
 
 
+def sizing_copy(folder, **values):
+    """The project's sizing with the given specification values, as if it had been made from them."""
+    sizing = json.loads(SIZING.read_text())
+    sizing["values"].update(values)
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    return path
+
+
 @pytest.fixture(scope="module")
 def twenty(tmp_path_factory):
     """Every deck that gonsa benches writes from the project's sizing and a specification with a detector and
@@ -59,8 +69,9 @@ def twenty(tmp_path_factory):
         pytest.fail(f"no sizing {SIZING}; run make size first")
     folder = tmp_path_factory.mktemp("bench_spec")
     spec = spec_copy(folder, ('cd = "10 pF"', 'cd = "20 pF"'), ('balance = "10 pF"', 'balance = "20 pF"'))
-    csa_schematic.build(SIZING, folder / "schematic")
-    benches.main(["--spec", str(spec), "--sizing", str(SIZING), "--schematic", str(folder / "schematic"),
+    sizing = sizing_copy(folder, cd=20e-12, balance=20e-12)
+    csa_schematic.build(sizing, folder / "schematic")
+    benches.main(["--spec", str(spec), "--sizing", str(sizing), "--schematic", str(folder / "schematic"),
                   "--out", str(folder / "benches")])
     return {name: (folder / "benches" / f"{name}.spice").read_text() for name in benches.NAMES + benches.SCHEMATIC}
 
@@ -85,6 +96,28 @@ def test_each_input_capacitor_reads_its_own_key(tmp_path, spec, detector, balanc
     assert element_value(text, "Cdetector") == f"{detector / 1e-12:g}p"
     assert element_value(text, "Cbalance") == f"{balance / 1e-12:g}p"
     assert element_value(text, "Cloadp") == element_value(text, "Cloadn") == "2p"
+
+
+def test_a_sizing_made_from_another_detector_stops_the_benches(tmp_path):
+    spec = spec_copy(tmp_path, ('cd = "10 pF"', 'cd = "20 pF"'), ('balance = "10 pF"', 'balance = "20 pF"'))
+    with pytest.raises(SystemExit, match=r"gonsa benches: the sizing was made with cd = 1e-11, .* gives 2e-11"):
+        benches.main(["--spec", str(spec), "--sizing", str(SIZING), "--out", str(tmp_path / "benches")])
+
+
+def test_a_sizing_without_a_new_key_stops_the_benches(tmp_path):
+    sizing = json.loads(SIZING.read_text())
+    del sizing["values"]["apd_decay"]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    with pytest.raises(SystemExit, match="made without the specification key apd_decay"):
+        benches.main(["--spec", str(SPEC), "--sizing", str(path), "--out", str(tmp_path / "benches")])
+
+
+def test_a_sizing_with_no_recorded_values_stops_the_benches(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(dict(SMALL, vocm=0.94)))
+    with pytest.raises(SystemExit, match="records no specification values"):
+        benches.main(["--spec", str(SPEC), "--sizing", str(path), "--out", str(tmp_path / "benches")])
 
 
 # stimuli

@@ -108,6 +108,20 @@ def test_net_currents_follow_the_sizings_branches(csa):
         assert currents[net] == pytest.approx(sizing["currents"]["supply"] * 1e3 / 2, rel=0.05), net
 
 
+# kept as a listed miss: 20% more in M5 stays within TAIL's four via3 cuts, so no strap widens
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the straps follow the current in whole cuts")
+def test_a_tail_20_percent_higher_widens_the_tail_straps(csa):
+    module = layout_module()
+    netlist = read_netlist(csa[1])
+    sizing = json.loads(SIZING.read_text())
+    base = module.Router(None, module.drawn_currents(sizing, netlist))
+    for record in sizing["transistors"]:
+        if record["name"] == "M5":
+            record["current_ua"] *= 1.2
+    higher = module.Router(None, module.drawn_currents(sizing, netlist))
+    assert higher.width("TAIL") > base.width("TAIL")
+
+
 def via3_on_trunk(path, net):
     """The via3 cuts of the top cell on the trunk that carries the net's label."""
     layout = cases.load(path)

@@ -502,6 +502,19 @@ def write_benches(sizing, schematic_dir, out_dir, names=NAMES, spec=None):
     return decks
 
 
+def check_sizing_spec(sizing, spec):
+    """Stop on a sizing that was made from other values than the specification that the benches read."""
+    made = sizing.get("values")
+    if not isinstance(made, dict):
+        raise SchematicError("the sizing records no specification values; run gonsa size")
+    for key, value in spec.values.items():
+        if key not in made:
+            raise SchematicError(f"the sizing was made without the specification key {key}; run gonsa size")
+        if not isinstance(made[key], (int, float)) or abs(made[key] - value) > 1e-9 * abs(value):
+            raise SchematicError(f"the sizing was made with {key} = {made[key]!r}, and {spec.path} gives {value:g}; "
+                                 f"run gonsa size")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gonsa benches", description="write the csa's benches and their decks")
     parser.add_argument("--spec", type=Path, default=SPEC)
@@ -512,6 +525,7 @@ def main(argv=None):
     try:
         spec = read_spec(arguments.spec)
         sizing = csa_schematic.read_sizing(arguments.sizing)
+        check_sizing_spec(sizing, spec)
         decks = write_benches(sizing, arguments.schematic, arguments.out, NAMES + SCHEMATIC, spec)
     except (SchematicError, SpecError) as error:
         raise SystemExit(f"gonsa benches: {error}") from None

@@ -12,3 +12,4 @@ A test case that fails is kept and listed here with its reason, and does not fai
 | tests/test_sizing_review.py::test_cm_error_over_mismatch_holds_the_bias_chain | 8.7 mV against the case's 11.9 mV of sigma | The case adds its own bias-chain term to the terms of the figure, which hold the bias chain as a term of their own, so the chain is counted twice. |
 | `make compare`, VCN at ff_cold | 1.177 V against 1.157 V | res_high_po_0p35 at the low resistor corner, which gonsa's passive values put 3.4% low (B7). Listed as gonsa:compare:node. |
 | tests/test_passive_corners.py::test_a_resistor_at_a_corner_agrees_with_the_kit_within_1_percent, the two 0p35 corner cases | 11732 Ohm against 11358 Ohm at ss, 85 C, resistors high; 8374 Ohm against 8659 Ohm at ff, -20 C, resistors low | gonsa's passive values of res_high_po_0p35 lie 3.2% and 3.4% further from nominal than the kit's corner models that the benches use, while res_high_po_5p73 and the nominal corner agree within 1% (The csa schematic and benches, section Findings, B7). |
+| tests/test_layout_csa.py::test_a_tail_20_percent_higher_widens_the_tail_straps | TAIL keeps four via3 cuts and a 1.8 um stub | The layout draws each strap for whole via3 cuts of 0.48 mA at 1.5 times the net's current. M5's 0.989 mA at tt needs 3.09 cuts and 20% more needs 3.71, so both take four, and TAIL's straps widen only above 1.28 mA. tests/test_layout_csa.py::test_higher_tail_current_draws_more_cuts_on_tail raises M5 by 30%, which takes TAIL to five cuts. |
