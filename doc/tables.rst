@@ -119,7 +119,7 @@ Building the tables
 
 The DC deck holds one unit of each length in parallel between the same nodes. For each VSB it sets the bulk source and runs one nested DC sweep of VGS inside VDS for each run of equal VDS steps, saving the model's operating-point parameters of every unit to a binary raw file. The noise deck passes the drain current of each unit through a zero-volt source whose current a unit transresistance copies into a series chain, so that one .noise run splits the output noise by device and by mechanism. It runs .noise at each point of the noise grid, one point per decade from 1 kHz to 10 MHz, and appends every run to one raw file.
 
-A run that exits with an error, prints an error, leaves a raw file missing, truncated or garbled, gives fewer points than the grid, or gives a drain current, an output conductance or a noise density at or below zero stops the build with a message that names its log. The table is written under a temporary name and renamed when it is complete, so a half-written table is never read, and one left by a killed build is removed when the next build starts. The run folder is removed once its table is written and kept with its logs when the run fails.
+A run that exits with an error, prints an error, leaves a raw file missing, truncated or garbled, gives fewer points than the grid, or gives a drain current, an output conductance or a noise density at or below zero stops the build with a message that names the table and its log. The table is written under a temporary name and renamed when it is complete, so a half-written table is never read, and one left by a killed build is removed when the next build starts. The run folder is removed once its table is written and kept with its logs when the run fails.
 
 The tables are stored as build/tables/DEVICE__CORNER.npz with a key that hashes the model library with every file that its process section includes, the corner's process and temperature, the grid, the unit and the noise frequencies. A build keeps every table whose key matches and whose every array reads back whole, and simulates only the others, so a second `gonsa tables` with nothing changed simulates nothing. `make tables` runs the build, and `gonsa tables --devices D --corners C` builds a part of the set.
 

@@ -3,9 +3,11 @@ import re
 import subprocess
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 
-from gonsa.tables.grid import TableBuildError
-
 FAILURE = re.compile(r"^\s*error|\berror\b|aborted|valid modelname|singular matrix|fatal|no such", re.IGNORECASE)
+
+
+class NgspiceError(Exception):
+    pass
 
 
 def run_ngspice(deck, run_dir, name):
@@ -17,10 +19,10 @@ def run_ngspice(deck, run_dir, name):
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, stdout=stream,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
     if result.returncode != 0:
-        raise TableBuildError(f"ngspice exited with {result.returncode}, see {log}")
+        raise NgspiceError(f"ngspice exited with {result.returncode}, see {log}")
     for line in log.read_text(errors="replace").splitlines():
         if FAILURE.search(line):
-            raise TableBuildError(f"ngspice reported '{line.strip()}', see {log}")
+            raise NgspiceError(f"ngspice reported '{line.strip()}', see {log}")
     return log
 
 

@@ -119,7 +119,8 @@ def test_swapped_corners_stop(tmp_path, scales):
 
 def test_negative_resistance_stops(tmp_path):
     pdk_root = cases.fake_kit(tmp_path / "pdk", scales={"tt": 1.0, "hh": -1.1, "ll": 0.9})
-    with pytest.raises(PassivesError, match=r"hh at -?\d+ C: sky130_fd_pr__res_\w+ of L = 2 um measures -[\d.]+ Ohm"):
+    with pytest.raises(PassivesError, match=r"the passive measurement at hh, -?\d+ C: sky130_fd_pr__res_\w+ of "
+                                            r"L = 2 um measures -[\d.]+ Ohm"):
         build_passives(tmp_path / "out", pdk_root=str(pdk_root), report=quiet)
     assert not (tmp_path / "out" / VALUES).exists()
 
@@ -253,10 +254,21 @@ def test_second_build_simulates_nothing(measured, fake_path):
 
 def test_failed_run_stops_and_names_its_log(tmp_path, fake_path):
     fake_path("echo fake run\nexit 3\n")
-    with pytest.raises(PassivesError, match=r"(tt|hh|ll) at -?\d+ C: ngspice exited with 3, see "
-                                            r".*runs/(tt|hh|ll)__-?\d+/passives\.log"):
+    with pytest.raises(PassivesError, match=r"^the passive measurement at (tt|hh|ll), -?\d+ C: ngspice exited with 3, "
+                                            r"see .*runs/(tt|hh|ll)__-?\d+/passives\.log$") as stop:
         build_passives(tmp_path, report=quiet)
+    assert "table" not in str(stop.value)
     assert not (tmp_path / VALUES).exists()
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["--out", str(tmp_path)])
+    assert str(stop.value).startswith("gonsa passives: the passive measurement at ")
+
+
+def test_failed_run_outside_the_pool_is_a_passive_error(tmp_path, fake_path):
+    fake_path("echo fake run\nexit 3\n")
+    with pytest.raises(PassivesError, match=r"^ngspice exited with 3, see .*runs/tt__27/passives\.log$") as stop:
+        measure.measure("tt", 27.0, tmp_path, str(kit.library()))
+    assert type(stop.value) is PassivesError
 
 
 def test_error_in_the_log_stops(tmp_path, fake_path):

@@ -327,10 +327,18 @@ def test_other_key_is_measured_again(tmp_path, fake_path, tables):
     write_coefficients(tmp_path / "out", key="other")
     fake_path("echo fake run\nexit 1\n")
     lines = []
-    with pytest.raises(PelgromError, match=r"ngspice exited with 1, see .*/runs/\S+/pelgrom\.log"):
+    with pytest.raises(PelgromError, match=r"^the Pelgrom measurement of .+: ngspice exited with 1, "
+                                           r"see .*/runs/\S+/pelgrom\.log$"):
         pelgrom.build(tmp_path / "out", jobs=2, tables=tables, report=lines.append)
     assert lines == [f"pelgrom: 43 runs to make in {tmp_path / 'out'}"]
     assert json.loads((tmp_path / "out" / "coefficients.json").read_text())["key"] == "other"
+
+
+def test_failed_run_outside_the_pool_is_a_pelgrom_error(tmp_path, fake_path):
+    fake_path("echo fake run\nexit 1\n")
+    with pytest.raises(PelgromError, match=r"^ngspice exited with 1, see .*pelgrom\.log$") as stop:
+        pelgrom.measure_resistor(PLAN, 1, tmp_path, str(kit.library()))
+    assert type(stop.value) is PelgromError
 
 
 def test_error_in_the_log_stops(tmp_path, fake_path, tables):

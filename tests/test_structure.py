@@ -6,6 +6,10 @@ import pytest
 PACKAGE = Path(__file__).resolve().parent.parent / "gonsa"
 LONGEST = 500
 
+# modules that the tables, the measurements and the sizing run on, and the packages above them
+LOW = ("gonsa.ngspice", "gonsa.rawfile", "gonsa.unit")
+HIGH = ("gonsa.tables", "gonsa.passives", "gonsa.pelgrom", "gonsa.csa", "gonsa.layout")
+
 
 def module_name(path):
     parts = path.relative_to(PACKAGE.parent).with_suffix("").parts
@@ -68,6 +72,12 @@ def circles(edges):
     return sorted(found)
 
 
+def imports_from(edges, module, packages):
+    """The modules in any of the packages that a module imports."""
+    return sorted(name for name in edges.get(module, ())
+                  if any(name == package or name.startswith(package + ".") for package in packages))
+
+
 def test_no_module_imports_another_that_imports_it_back():
     assert circles(graph()) == []
 
@@ -75,6 +85,17 @@ def test_no_module_imports_another_that_imports_it_back():
 def test_every_module_is_short():
     long = {name: len(path.read_text().splitlines()) for name, path in modules().items()}
     assert {name: count for name, count in long.items() if count > LONGEST} == {}
+
+
+@pytest.mark.parametrize("module", LOW)
+def test_a_low_module_imports_no_higher_one(module):
+    assert imports_from(graph(), module, HIGH) == []
+
+
+def test_an_import_of_a_higher_module_is_found():
+    edges = {"gonsa.ngspice": {"gonsa.tables.grid", "gonsa.tablesets", "gonsa.kit"}, "gonsa.rawfile": {"gonsa.csa"}}
+    assert imports_from(edges, "gonsa.ngspice", HIGH) == ["gonsa.tables.grid"]
+    assert imports_from(edges, "gonsa.rawfile", HIGH) == ["gonsa.csa"]
 
 
 @pytest.mark.parametrize("edges", [

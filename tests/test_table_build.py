@@ -83,7 +83,8 @@ def test_damaged_table_with_a_readable_key_is_built_again(tiny, tmp_path, fake_p
     (tmp_path / "nfet_01v8__tt.npz").write_bytes(bytes(data))
     fake_path("exit 1\n")
     lines = []
-    with pytest.raises(TableBuildError, match=r"nfet_01v8 at tt: ngspice exited with 1"):
+    with pytest.raises(TableBuildError, match=r"^the table of nfet_01v8 at tt: ngspice exited with 1, "
+                                              r"see .*dc\.log$"):
         build_tiny(tmp_path, report=lines.append)
     assert lines[0] == f"tables: 0 up to date, 1 to build in {tmp_path}"
 
@@ -91,7 +92,8 @@ def test_damaged_table_with_a_readable_key_is_built_again(tiny, tmp_path, fake_p
 def test_stale_table_is_built_again(tmp_path, fake_path):
     (tmp_path / "nfet_01v8__tt.npz").write_bytes(b"stale")
     fake_path("exit 1\n")
-    with pytest.raises(TableBuildError, match=r"nfet_01v8 at tt: ngspice exited with 1"):
+    with pytest.raises(TableBuildError, match=r"^the table of nfet_01v8 at tt: ngspice exited with 1, "
+                                              r"see .*dc\.log$"):
         build_tiny(tmp_path)
 
 
@@ -102,6 +104,13 @@ def test_failed_run_names_its_log_and_leaves_no_table(tmp_path, fake_path):
         build_tiny(tmp_path)
     assert leftovers(tmp_path) == []
     assert (tmp_path / "runs" / "nfet_01v8__tt" / "dc.log").read_text() == "fake run\n"
+
+
+def test_failed_run_outside_the_pool_is_a_table_error(tmp_path, fake_path):
+    fake_path("echo fake run\nexit 3\n")
+    with pytest.raises(TableBuildError, match=r"^ngspice exited with 3, see .*dc\.log$") as stop:
+        build.table_run("* deck\n.end\n", tmp_path, "dc")
+    assert type(stop.value) is TableBuildError
 
 
 def test_run_without_raw_file_stops(tmp_path, fake_path):

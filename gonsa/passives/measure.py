@@ -10,11 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from gonsa import kit
-from gonsa.ngspice import finished_runs, run_ngspice
+from gonsa.ngspice import NgspiceError, finished_runs, run_ngspice
 from gonsa.passives.values import (CAPACITOR, CORNERS, FORMAT, FREQUENCY, PASSIVES, RESISTORS, SHAPES, TEMPS,
                                    VALUES, VOLTS, Passives, PassivesError, kit_limits, values, values_key)
 from gonsa.rawfile import RawFileError, read_raw
-from gonsa.tables.grid import TableBuildError
 
 # the models are linear in length and in the terms of the capacitor fit, so a worse residual is a fault
 RESIDUAL = 2e-4
@@ -60,7 +59,7 @@ def measure(section, temp, root, library):
     (run_dir / ".spiceinit").write_text("set num_threads=1\n")
     try:
         log = run_ngspice(deck(section, temp, library), run_dir, "passives")
-    except TableBuildError as error:
+    except NgspiceError as error:
         raise PassivesError(str(error)) from None
 
     # the sources deliver current into r0 and c0, which ngspice counts as negative
@@ -164,8 +163,8 @@ def build_passives(root=PASSIVES, kit_name=kit.KIT, pdk_root=None, jobs=None, re
     points = [(section, temp) for section in CORNERS.values() for temp in TEMPS]
     report(f"passives: {len(points)} runs to measure in {root}")
     runs = {}
-    tasks = [((section, temp), f"{section} at {temp:g} C", (section, temp, str(root), library))
-             for section, temp in points]
+    tasks = [((section, temp), f"the passive measurement at {section}, {temp:g} C",
+              (section, temp, str(root), library)) for section, temp in points]
     for (section, temp), (result, seconds) in finished_runs(measure, tasks, jobs, PassivesError):
         runs[section, temp] = result
         report(f"[{len(runs)}/{len(points)}] {section} {temp:g} C: {seconds:.1f} s")
