@@ -3,8 +3,8 @@ from dataclasses import dataclass, field
 
 from gonsa import kit
 from gonsa.spec import Corner
-from gonsa.tables.grid import FINGER_WIDTH, FINGERS
 from gonsa.tables.lookup import BOLTZMANN, TableError, load
+from gonsa.unit import FINGER_WIDTH, FINGERS
 
 
 # width of one table unit
@@ -90,7 +90,7 @@ class Transistor:
 
 
 @dataclass
-class Resistor:
+class SizedResistor:
     name: str
     kind: str
     ohms: float
@@ -124,7 +124,8 @@ class Design:
     targets: dict = field(default_factory=dict)
 
     def add(self, element):
-        group = {Transistor: self.transistors, Resistor: self.resistors, Capacitor: self.capacitors}[type(element)]
+        groups = {Transistor: self.transistors, SizedResistor: self.resistors, Capacitor: self.capacitors}
+        group = groups[type(element)]
         if element.name in group:
             raise SizingError(f"the sizing made {element.name} twice")
         group[element.name] = element

@@ -5,6 +5,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from gonsa import kit
+from gonsa.unit import FINGERS
 from gonsa.xschem import (HEADER, SchematicError, card_parameters, kit_rcfile, netlist, number, subckt_cards,
                           symbol_text)
 
@@ -23,7 +24,6 @@ PORTS = (
     ("VDD", "iopin"),
     ("VSS", "iopin"),
 )
-FINGERS = 2
 RESISTOR_WIDTHS = {"high_po_5p73": 5.73, "high_po_0p35": 0.35, "xhigh_po_0p35": 0.35}
 CAPACITOR_MODEL = "cap_mim_m3_1"
 

@@ -4,7 +4,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 
 from gonsa import kit
-from gonsa.csa.devices import DESIGN_CORNER, RESISTOR_KINDS, CornerTables, Design, Resistor, SizingError
+from gonsa.csa.devices import DESIGN_CORNER, RESISTOR_KINDS, CornerTables, Design, SizedResistor, SizingError
 from gonsa.csa.judge import judge
 from gonsa.csa.loops import loop_gain, solve_degeneration
 from gonsa.csa.noise import enc_figures
@@ -220,8 +220,8 @@ def degenerate(design, spec, passives, table_root, corner_tables, wanted, jobs):
     rule = (f"{ohms:.0f} Ohm between each pair's sources is the least that keeps {wanted:g} deg of common-mode "
             f"margin at every corner")
     for name, plus, minus in (("RC1", "C1", "C2"), ("RC2", "C3", "C4")):
-        design.resistors[name] = Resistor(name, RESISTOR_KINDS["cmfb"], ohms, length, plus, minus,
-                                          "CMFB degeneration", rule)
+        design.resistors[name] = SizedResistor(name, RESISTOR_KINDS["cmfb"], ohms, length, plus, minus,
+                                               "CMFB degeneration", rule)
     return rule
 
 

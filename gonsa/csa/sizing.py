@@ -3,33 +3,32 @@ import math
 from gonsa.csa.devices import (CASCODE_N_LENGTH, CMFB_DEVICE, CMFB_GM_ID, CMFB_LENGTH, FAMILIES, FOLLOWER_N,
                                FOLLOWER_P, MIRROR_DEVICE, MIRROR_GM_ID, MIRROR_LENGTH, PAIR_DEVICE, PAIR_LENGTH,
                                REFERENCE_UNITS, REPLICA_SHARE, RESISTOR_KINDS, SINK_UNIT_BRANCHES, UNIT_WIDTH,
-                               Capacitor, Design, Resistor, SizingError, Transistor, even_units, family_length,
-                               finger_width, units_for)
+                               Capacitor, Design, SizedResistor, SizingError, Transistor, even_units,
+                               family_length, finger_width, units_for)
 
 
-# sink drop and room above saturation
+# sink drop and saturation margins
 SINK_DROP = 0.20
 SINK_ROOM = 0.12
 LOAD_ROOM = 0.15
 
-# branch current over what slewing needs
+# slewing current margin
 SLEW_FACTOR = 1.4
 
-# first guess of the cm crossover
+# first cm crossover guess
 CM_CROSSOVER = 60e6
 
-# bias line filters
-# The resistor of each line sets the time constant with its gates and capacitors together, and the capacitors
-# bring each line to a least capacitance, since at a fixed time constant the resistor's own noise falls as the
-# capacitance rises.
+# The resistor of each bias line filter sets the time constant with its gates and capacitors together, and the
+# capacitors bring each line to a least capacitance, since at a fixed time constant the resistor's own noise
+# falls as the capacitance rises.
 FILTER_TAU = 1.5e-6
 FILTER_CAPACITANCE = 12e-12
 FILTER_FARADS = 1.6e-12
 
-# drain voltage at which the gates' capacitance is read, which hardly moves it
+# The gates' capacitance is read at one drain voltage, since the drain voltage hardly moves it.
 FILTER_GATE_VDS = 0.5
 
-# tag, line, filtered line, rail, branch current and users of each filter
+# tag, line, filtered line, rail, current and users
 FILTERS = (
     ("T", "VBN", "VBNT", "VSS", "cmfb_sink", "CMFB tails"),
     ("N", "VBN", "VBNF", "VSS", "follower", "follower sink"),
@@ -38,7 +37,7 @@ FILTERS = (
     ("S", "VBNS", "VBNSF", "VSS", "sink", "sinks"),
 )
 
-# output capacitance besides Cf, until a first design gives its own
+# output capacitance besides Cf
 OUTPUT_ESTIMATE = 0.25e-12
 
 
@@ -127,9 +126,10 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
         add(Transistor(name, sink_device, sink_length, sink_units, drain, "VBNSF", source, "VSS", "sink",
                        family_rule("sink", f"; {sink_units} units for {sink * 1e3:.3f} mA")))
     for name, plus in (("R3", "S3"), ("R4", "S4")):
-        add(Resistor(name, RESISTOR_KINDS["rs"], rs_ohms, passives.length_for(RESISTOR_KINDS["rs"], rs_ohms),
-                     plus, "VSS", "sink degeneration",
-                     f"{SINK_DROP:g} V at {sink * 1e3:.3f} mA, so that the sink's noise is set mostly by the resistor"))
+        add(SizedResistor(name, RESISTOR_KINDS["rs"], rs_ohms, passives.length_for(RESISTOR_KINDS["rs"], rs_ohms),
+                          plus, "VSS", "sink degeneration",
+                          f"{SINK_DROP:g} V at {sink * 1e3:.3f} mA, so that the sink's noise is set mostly by the "
+                          f"resistor"))
     probe = design.transistors["M3"]
     point = tables.at_current(probe, sink, 0.3, SINK_DROP)
     for _ in range(4):
@@ -141,11 +141,11 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
                    f"{REFERENCE_UNITS} units of the sinks, so the sinks carry {sink_units / REFERENCE_UNITS:g} times "
                    f"its current"))
     replica_ohms = rs_ohms * sink_units / REFERENCE_UNITS
-    add(Resistor("RB5", RESISTOR_KINDS["replica"], replica_ohms,
-                 passives.length_for(RESISTOR_KINDS["replica"], replica_ohms), "SB5", "VSS",
-                 "sink replica degeneration",
-                 f"R3 times {sink_units / REFERENCE_UNITS:g} and of R3's kind, so the replica's drop equals the "
-                 f"sinks' over resistor corners"))
+    add(SizedResistor("RB5", RESISTOR_KINDS["replica"], replica_ohms,
+                      passives.length_for(RESISTOR_KINDS["replica"], replica_ohms), "SB5", "VSS",
+                      "sink replica degeneration",
+                      f"R3 times {sink_units / REFERENCE_UNITS:g} and of R3's kind, so the replica's drop equals the "
+                      f"sinks' over resistor corners"))
 
     # NMOS cascodes and their replica
     cascode_units = int(round(cascode / unit))
@@ -160,11 +160,11 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
     add(Transistor("MB7", device, CASCODE_N_LENGTH, 1, "VCN", "VCN", "SB7", "VSS", "NMOS cascode bias",
                    "one unit of the cascodes on a resistor that drops the fold-node voltage"))
     fold_ohms = fold / unit
-    add(Resistor("RB7", RESISTOR_KINDS["fold"], fold_ohms, passives.length_for(RESISTOR_KINDS["fold"], fold_ohms),
-                 "SB7", "VSS", "fold-node bias", f"{fold:.3f} V at {unit * 1e6:g} uA: the sinks' drop, Vdsat and "
-                 f"{SINK_ROOM * 1e3:g} mV"))
+    add(SizedResistor("RB7", RESISTOR_KINDS["fold"], fold_ohms,
+                      passives.length_for(RESISTOR_KINDS["fold"], fold_ohms), "SB7", "VSS", "fold-node bias",
+                      f"{fold:.3f} V at {unit * 1e6:g} uA: the sinks' drop, Vdsat and {SINK_ROOM * 1e3:g} mV"))
 
-    # PMOS loads, cascodes and their replica
+    # PMOS loads, cascodes and bias
     load_device, _, _ = FAMILIES["pbias"]
     load_length = lengths["pbias"][0]
     for name, drain in (("M8", "X1"), ("M9", "X2")):
@@ -180,9 +180,9 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
     add(Transistor("MB9", pcascode_device, pcascode_length, 1, "VCP", "VCP", "SB9", "VDD", "PMOS cascode bias",
                    "one unit of the PMOS cascodes under a resistor that drops the loads' VSD"))
     load_ohms = load_drop / unit
-    add(Resistor("RB9", RESISTOR_KINDS["load"], load_ohms, passives.length_for(RESISTOR_KINDS["load"], load_ohms),
-                 "VDD", "SB9", "load bias", f"{load_drop:.3f} V at {unit * 1e6:g} uA: the loads' Vdsat and "
-                 f"{LOAD_ROOM * 1e3:g} mV"))
+    add(SizedResistor("RB9", RESISTOR_KINDS["load"], load_ohms,
+                      passives.length_for(RESISTOR_KINDS["load"], load_ohms), "VDD", "SB9", "load bias",
+                      f"{load_drop:.3f} V at {unit * 1e6:g} uA: the loads' Vdsat and {LOAD_ROOM * 1e3:g} mV"))
     design.targets["load_drop"] = load_drop
 
     # input pair
@@ -204,7 +204,7 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
                        f"rule allows fingers up to {bound:.2f} um", finger_width=fingers_width))
     design.targets["tail_node"] = vocm + source_gate
 
-    # tail mirror with a drain replica
+    # tail mirror and drain replica
     tail_vsd = vdd - design.targets["tail_node"]
     point = tables.point(MIRROR_DEVICE, MIRROR_LENGTH, tail_vsd, 0.0, gm_id=MIRROR_GM_ID)
     tail_width = tail / point["id_w"]
@@ -226,7 +226,7 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
                    f"the pair's device at {replica_units} units with its gate at VOCM, so that M25's drain sits at "
                    f"the tail node's level over corners and supply"))
 
-    # common-mode sensing pairs and their split tails
+    # CMFB sensing pairs and tails
     cmfb_point = None
     source = vocm - 0.5
     for _ in range(5):
@@ -245,13 +245,13 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
                        family_rule("nbias", f"; {tail_units_cmfb} units for {cmfb_sink * 1e3:.3f} mA")))
     design.targets["cmfb_source"] = source
 
-    # CMFB degeneration, a first estimate unless given, solved later
+    # CMFB degeneration
     output = spec.cf * spec.cd / (spec.cf + spec.cd) + OUTPUT_ESTIMATE
     gm = cmfb_units * cmfb_point["gm_id"] * cmfb_point["id_w"] * UNIT_WIDTH
     ohms = max(1 / (math.pi * CM_CROSSOVER * output) - 2 / gm, 100.0) if cmfb_ohms is None else cmfb_ohms
     for name, plus, minus in (("RC1", "C1", "C2"), ("RC2", "C3", "C4")):
-        add(Resistor(name, RESISTOR_KINDS["cmfb"], ohms, passives.length_for(RESISTOR_KINDS["cmfb"], ohms), plus,
-                     minus, "CMFB degeneration", "first estimate" if cmfb_ohms is None else "given"))
+        add(SizedResistor(name, RESISTOR_KINDS["cmfb"], ohms, passives.length_for(RESISTOR_KINDS["cmfb"], ohms),
+                          plus, minus, "CMFB degeneration", "first estimate" if cmfb_ohms is None else "given"))
 
     # followers
     for name, (device, length, target), gate, drain, source_node, body, load_name in (
@@ -296,7 +296,7 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
     add(Transistor("MB8", nbias_device, nbias_length, 1, "VCP", "VBN", "VSS", "VSS", "bias mirror",
                    "draws the PMOS cascode bias"))
 
-    # filtered bias lines, since the lines' noise reaches the outputs through every mirror on them
+    # bias line filters
     side = passives.side_for(FILTER_FARADS)
     for tag, line, filtered, rail, current, users in FILTERS:
         gates = sum(device.units * tables.at_current(device, design.currents[current], FILTER_GATE_VDS)["cgg"]
@@ -304,10 +304,11 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
         count = max(1, math.ceil((FILTER_CAPACITANCE - gates) / FILTER_FARADS - 1e-9))
         ohms = FILTER_TAU / (gates + count * FILTER_FARADS)
         length = passives.length_for(RESISTOR_KINDS["filter"], ohms)
-        add(Resistor(f"RF{tag}", RESISTOR_KINDS["filter"], ohms, length, line, filtered, f"{users} bias filter",
-                     f"{ohms / 1e3:.0f} kOhm with {gates * 1e12:.1f} pF of gates and {count} capacitor"
-                     f"{'s' * (count > 1)} of {FILTER_FARADS * 1e12:g} pF, {FILTER_TAU * 1e6:g} us, puts the corner "
-                     f"of {line}'s noise far below the shaper's band"))
+        add(SizedResistor(f"RF{tag}", RESISTOR_KINDS["filter"], ohms, length, line, filtered,
+                          f"{users} bias filter",
+                          f"{ohms / 1e3:.0f} kOhm with {gates * 1e12:.1f} pF of gates and {count} capacitor"
+                          f"{'s' * (count > 1)} of {FILTER_FARADS * 1e12:g} pF, {FILTER_TAU * 1e6:g} us, puts the "
+                          f"corner of {line}'s noise far below the shaper's band"))
         for index in range(1, count + 1):
             add(Capacitor(f"CF{tag}{index}", FILTER_FARADS, side, filtered, rail, f"{users} bias filter",
                           f"cap_mim_m3_1, {side:g} um square"))
@@ -319,6 +320,6 @@ def build(spec, passives, tables, vocm, cascode, follower, pair_gm_id, lengths, 
                       f"cap_mim_m3_1, {side:g} um square for {spec.cf * 1e12:g} pF, top plate to the input side"))
     rf_length = passives.length_for(RESISTOR_KINDS["feedback"], spec.rf)
     for name, plus, minus in (("RF1", "FBP", "VON1"), ("RF2", "FBN", "VOP1")):
-        add(Resistor(name, RESISTOR_KINDS["feedback"], spec.rf, rf_length, plus, minus, "feedback resistor",
-                     f"res_xhigh_po_0p35, {rf_length:g} um for {spec.rf / 1e3:g} kOhm"))
+        add(SizedResistor(name, RESISTOR_KINDS["feedback"], spec.rf, rf_length, plus, minus, "feedback resistor",
+                          f"res_xhigh_po_0p35, {rf_length:g} um for {spec.rf / 1e3:g} kOhm"))
     return design

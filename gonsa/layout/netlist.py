@@ -35,7 +35,7 @@ class Transistor:
 
 
 @dataclass
-class Resistor:
+class ResistorInstance:
     name: str
     model: str
     length: float
@@ -123,7 +123,7 @@ def add_device(netlist, instance, model, nodes, parameters):
     elif model.startswith("res_"):
         if len(nodes) != 3:
             raise ValueError("a resistor has two terminals and a body")
-        netlist.resistors[instance[1:]] = Resistor(instance[1:], model, float(parameters["l"]), *nodes)
+        netlist.resistors[instance[1:]] = ResistorInstance(instance[1:], model, float(parameters["l"]), *nodes)
     elif model.startswith("cap_mim"):
         if len(nodes) != 2:
             raise ValueError("a MIM capacitor has two terminals")

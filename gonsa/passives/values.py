@@ -30,7 +30,7 @@ class PassivesError(Exception):
 
 
 @dataclass(frozen=True)
-class Resistor:
+class ResistorKind:
     kind: str
     width: float
     lengths: tuple
@@ -46,9 +46,9 @@ class Resistor:
 RESISTORS = {
     resistor.kind: resistor
     for resistor in (
-        Resistor("xhigh_po_0p35", 0.35, (2.0, 20.0, 200.0)),
-        Resistor("high_po_0p35", 0.35, (2.0, 20.0, 200.0)),
-        Resistor("high_po_5p73", 5.73, (2.0, 20.0, 200.0)),
+        ResistorKind("xhigh_po_0p35", 0.35, (2.0, 20.0, 200.0)),
+        ResistorKind("high_po_0p35", 0.35, (2.0, 20.0, 200.0)),
+        ResistorKind("high_po_5p73", 5.73, (2.0, 20.0, 200.0)),
     )
 }
 CAPACITOR = f"{kit.PREFIX}cap_mim_m3_1"

@@ -5,12 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from gonsa.unit import FINGER_WIDTH, FINGERS
+
 FORMAT = 1
 TABLES = Path("build/tables")
 
-# one unit of two fingers of 5 um with the source strip in the middle, as the input pair draws it
-FINGER_WIDTH = 5.0
-FINGERS = 2
 DIFFUSION = 0.29
 
 DC_COLUMNS = ("id", "gm", "gds", "gmb", "vt", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "cbd", "cbs")
