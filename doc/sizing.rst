@@ -360,7 +360,7 @@ Predicted failures
 
 No binding row is predicted to fail at the five corners or at the crossings. The copy with Ids25/Ids5 cut to 0.1 loses its common-mode margin at every corner, as the planted fault requires. The common-mode error over 30 mismatch samples, which the second review proposes as a row, is predicted at 20.7 mV of 3 sigma at tt, most of it from the bias chain and the tail mirror.
 
-The common-mode issue asks that figure to stay within 20 mV on the bench, and three changes were made toward it. The table gives the figure that the cm bench read over 30 samples at tt after each.
+The target for that figure on the bench is 20 mV, and three changes were made toward it. The table gives the figure that the cm bench read over 30 samples at tt after each.
 
 .. list-table::
    :header-rows: 1

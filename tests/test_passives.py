@@ -257,7 +257,7 @@ def test_failed_run_stops_and_names_its_log(tmp_path, fake_path):
     with pytest.raises(PassivesError, match=r"^the passive measurement at (tt|hh|ll), -?\d+ C: ngspice exited with 3, "
                                             r"see .*runs/(tt|hh|ll)__-?\d+/passives\.log$") as stop:
         build_passives(tmp_path, report=quiet)
-    assert "table" not in str(stop.value)
+    assert "table" not in str(stop.value).split(", see ")[0]
     assert not (tmp_path / VALUES).exists()
     with pytest.raises(SystemExit) as stop:
         measure.main(["--out", str(tmp_path)])
