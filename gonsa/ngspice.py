@@ -10,7 +10,7 @@ class NgspiceError(Exception):
     pass
 
 
-def run_ngspice(deck, run_dir, name):
+def run_ngspice(deck, run_dir, name, error=NgspiceError):
     deck_path = run_dir / f"{name}.sp"
     log = run_dir / f"{name}.log"
     deck_path.write_text(deck)
@@ -19,10 +19,10 @@ def run_ngspice(deck, run_dir, name):
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, stdout=stream,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
     if result.returncode != 0:
-        raise NgspiceError(f"ngspice exited with {result.returncode}, see {log}")
+        raise error(f"ngspice exited with {result.returncode}, see {log}")
     for line in log.read_text(errors="replace").splitlines():
         if FAILURE.search(line):
-            raise NgspiceError(f"ngspice reported '{line.strip()}', see {log}")
+            raise error(f"ngspice reported '{line.strip()}', see {log}")
     return log
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from gonsa import kit
-from gonsa.ngspice import NgspiceError, finished_runs, run_ngspice
+from gonsa.ngspice import finished_runs, run_ngspice
 from gonsa.rawfile import RawFileError, read_raw
 from gonsa.tables.grid import TABLES, instance_parameters, unit_geometry
 
@@ -221,17 +221,10 @@ def fresh_run_dir(root, name):
     return run_dir
 
 
-def pelgrom_run(deck, run_dir):
-    try:
-        return run_ngspice(deck, run_dir, "pelgrom")
-    except NgspiceError as error:
-        raise PelgromError(str(error)) from None
-
-
 def measure_fet(device, length, plan, seed, vgs, run_dir, library):
     """Threshold and current-factor sigmas of one device at one length, one area a width."""
     deck = fet_deck(device, length, plan, seed, vgs, library)
-    log = pelgrom_run(deck, run_dir)
+    log = run_ngspice(deck, run_dir, "pelgrom", PelgromError)
     names = [f"i(vd{number})" for number in range(len(plan.widths) * plan.instances)]
     logs = []
     slopes = []
@@ -270,7 +263,7 @@ def measure_fet(device, length, plan, seed, vgs, run_dir, library):
 def measure_resistor(plan, seed, run_dir, library, model=RESISTOR):
     """Sigma of the relative value of one resistor at each length."""
     width = RESISTORS[model]
-    log = pelgrom_run(resistor_deck(plan, seed, library, model), run_dir)
+    log = run_ngspice(resistor_deck(plan, seed, library, model), run_dir, "pelgrom", PelgromError)
     names = [f"i(vr{number})" for number in range(len(plan.resistor_lengths) * plan.resistor_instances)]
     [(_, current)] = read_plots(run_dir / "pelgrom.raw", names, 1, 1, log)
     current = current[:, 0]

@@ -109,7 +109,7 @@ def test_failed_run_names_its_log_and_leaves_no_table(tmp_path, fake_path):
 def test_failed_run_outside_the_pool_is_a_table_error(tmp_path, fake_path):
     fake_path("echo fake run\nexit 3\n")
     with pytest.raises(TableBuildError, match=r"^ngspice exited with 3, see .*dc\.log$") as stop:
-        build.table_run("* deck\n.end\n", tmp_path, "dc")
+        run_ngspice("* deck\n.end\n", tmp_path, "dc", TableBuildError)
     assert type(stop.value) is TableBuildError
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from gonsa import kit
-from gonsa.ngspice import NgspiceError, finished_runs, run_ngspice
+from gonsa.ngspice import finished_runs, run_ngspice
 from gonsa.passives.values import (CAPACITOR, CORNERS, FORMAT, FREQUENCY, PASSIVES, RESISTORS, SHAPES, TEMPS,
                                    VALUES, VOLTS, Passives, PassivesError, kit_limits, values, values_key)
 from gonsa.rawfile import RawFileError, read_raw
@@ -57,10 +57,7 @@ def measure(section, temp, root, library):
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     (run_dir / ".spiceinit").write_text("set num_threads=1\n")
-    try:
-        log = run_ngspice(deck(section, temp, library), run_dir, "passives")
-    except NgspiceError as error:
-        raise PassivesError(str(error)) from None
+    log = run_ngspice(deck(section, temp, library), run_dir, "passives", PassivesError)
 
     # the sources deliver current into r0 and c0, which ngspice counts as negative
     try:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from gonsa import kit
-from gonsa.ngspice import NgspiceError, finished_runs, run_ngspice
+from gonsa.ngspice import finished_runs, run_ngspice
 from gonsa.rawfile import RawFileError, read_raw
 from gonsa.tables.grid import (DC_COLUMNS, FLICKER_FREQUENCIES, GRID, NOISE_COLUMNS, TABLES, WHITE_FREQUENCY,
                                TableBuildError, even_runs, instance_parameters, table_key, table_path,
@@ -196,13 +196,6 @@ def read_noise(device, grid, run_dir, log):
     return table
 
 
-def table_run(deck, run_dir, name):
-    try:
-        return run_ngspice(deck, run_dir, name)
-    except NgspiceError as error:
-        raise TableBuildError(str(error)) from None
-
-
 def build_one(device_name, corner_name, grid, root, library, key):
     started = time.monotonic()
     device = kit.device(device_name)
@@ -212,9 +205,9 @@ def build_one(device_name, corner_name, grid, root, library, key):
     run_dir.mkdir(parents=True)
     (run_dir / ".spiceinit").write_text("set num_threads=1\n")
 
-    dc_log = table_run(dc_deck(device, corner, grid, library), run_dir, "dc")
+    dc_log = run_ngspice(dc_deck(device, corner, grid, library), run_dir, "dc", TableBuildError)
     dc = read_dc(device, grid, run_dir, dc_log)
-    noise_log = table_run(noise_deck(device, corner, grid, library), run_dir, "noise")
+    noise_log = run_ngspice(noise_deck(device, corner, grid, library), run_dir, "noise", TableBuildError)
     noise = read_noise(device, grid, run_dir, noise_log)
 
     # write beside the final name and rename, so that no half-written table is ever read
